@@ -425,7 +425,7 @@ def ring_fmax():
     missing = [p for p in needed if not os.path.exists(os.path.join(ROOT, p))]
     cells = open(NETLIST).read().lower()
     missing += [c for c in ("bias", "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
-                            "dac_unit", "dac_lsb") if f".subckt {c} " not in cells]
+                            "dac_unit", "dac_switch", "dac_lsb") if f".subckt {c} " not in cells]
     if missing:
         log("ring path not available (" + ", ".join(missing) + "), no fmax")
         return None

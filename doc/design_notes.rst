@@ -85,10 +85,11 @@ Bias and DAC
 ------------
 
 Code 0 gave 3 uA instead of 80 uA
-   An instance ``m=`` on a subcircuit replaces the ``m`` of the devices
-   inside it, and the MSB unit's source carries m = 32. MSB groups are built
-   by doubling subcircuits. The LSB groups and the fixed share use ``m=`` on
-   the LSB unit, whose devices all have m = 1, which the loop needs for speed.
+   In ngspice's default mode an instance ``m=`` on a subcircuit replaces the
+   ``m`` of the devices inside it (only ``ngbehavior=hsa``, which signoff
+   sets, multiplies the two), and the MSB unit's source carried m = 32.
+   Every DAC leaf device now has m = 1, so an instance ``m=`` means the same
+   in both modes.
 
 The bias start-up never released at tt
    A short-channel sensor lost to the pull-up. The sensor is 20 mirror units,
@@ -184,9 +185,19 @@ The DCDL preset failed at ss_hot
 Each deck spent a minute expanding its subcircuits
    ngspice spent 56 s on subcircuit and parameter expansion of the loop deck,
    mostly for the DAC's 595 devices, and about 40 s a reference cycle in the
-   transient. The DAC's LSB groups use ``m=`` on the LSB unit. The fixed
-   share stays in MSB units, because as 800 LSB units it slowed the DAC's
-   settling to 0.1 LSB and failed the dac bench.
+   transient, although the DAC's 11 code groups and its fixed share each
+   switch as one. Each group is now one set of unit devices under an instance
+   ``m=``: an MSB group is ``dac_unit`` (the sources) with ``dac_switch`` (one
+   steering pair), an LSB group is ``dac_lsb``. The DAC fell from 310 to 60
+   devices. A free-running ring deck at band 6, M = 15, L = 39, tt kept its
+   frequency (799.364 MHz) and mean VR (1.19695 V) to every printed digit and
+   ran about three times faster (25 to 31 s against 9 to 11 s a deck, on a
+   machine loaded 2 to 2.7), and the dac bench printed the same figures at
+   every corner. The fixed share stays in MSB units, because as 800 LSB units
+   its switches slowed the DAC's settling to 0.1 LSB and failed the dac bench.
+   The kit draws mismatch once an instance, so a group under ``m=`` carries a
+   single unit's mismatch. No bench simulates DAC mismatch yet; one that does
+   must expand the groups unit by unit.
 
 A positive start error left the injected edge outside SEL
    SEL opens only about 34 ps before the replica edge reaches the mux at tt.

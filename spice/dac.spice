@@ -1,43 +1,28 @@
 * Tuning DAC
 
-* Build the MSB groups by doubling, because ngspice lets an instance m= override the m of
-* devices inside the leaf, and dac_unit's source carries m=32. The LSB groups use m= on
-* dac_lsb, whose devices all have m=1, so each copy keeps its own switch pair as the doubled
-* groups do, with a fifth of the devices to simulate. The fixed share stays in MSB units:
-* as 800 LSB units its switches slowed the DAC's settling to 0.1 LSB.
-.subckt dac_unit_x2 IBN D IDAC VDD VSS
-x1 IBN D IDAC VDD VSS dac_unit
-x2 IBN D IDAC VDD VSS dac_unit
-.ends dac_unit_x2
-
-.subckt dac_unit_x4 IBN D IDAC VDD VSS
-x1 IBN D IDAC VDD VSS dac_unit_x2
-x2 IBN D IDAC VDD VSS dac_unit_x2
-.ends dac_unit_x4
-
-.subckt dac_unit_x8 IBN D IDAC VDD VSS
-x1 IBN D IDAC VDD VSS dac_unit_x4
-x2 IBN D IDAC VDD VSS dac_unit_x4
-.ends dac_unit_x8
-
-.subckt dac_unit_x16 IBN D IDAC VDD VSS
-x1 IBN D IDAC VDD VSS dac_unit_x8
-x2 IBN D IDAC VDD VSS dac_unit_x8
-.ends dac_unit_x16
-
+* Each group is one set of unit devices under an instance m=, and every device in the
+* leaves has m=1. ngspice's default mode replaces a device's own m with the instance m= in
+* every instance of the leaf, and only ngbehavior=hsa multiplies the two. An MSB group has
+* 32 sources to a switch pair, so its sources (dac_unit) and its switch pair (dac_switch)
+* are placed as two instances. The fixed share stays in MSB units, because as 800 LSB
+* units its switches slowed the DAC's settling to 0.1 LSB.
 .subckt dac IBN M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 IDAC VDD VSS
 
 * Fixed share, 25 MSB units always steered to IDAC
-xfixed16 IBN VDD IDAC VDD VSS dac_unit_x16
-xfixed8 IBN VDD IDAC VDD VSS dac_unit_x8
-xfixed1 IBN VDD IDAC VDD VSS dac_unit
+xfixed_source IBN XFIXED VSS dac_unit m=800
+xfixed XFIXED VDD IDAC VDD VSS dac_switch m=25
 
-* MSB field
-xm0 IBN M0 IDAC VDD VSS dac_unit
-xm1 IBN M1 IDAC VDD VSS dac_unit_x2
-xm2 IBN M2 IDAC VDD VSS dac_unit_x4
-xm3 IBN M3 IDAC VDD VSS dac_unit_x8
-xm4 IBN M4 IDAC VDD VSS dac_unit_x16
+* MSB field, 32 unit sources a switch pair
+xm0_source IBN XM0 VSS dac_unit m=32
+xm0 XM0 M0 IDAC VDD VSS dac_switch
+xm1_source IBN XM1 VSS dac_unit m=64
+xm1 XM1 M1 IDAC VDD VSS dac_switch m=2
+xm2_source IBN XM2 VSS dac_unit m=128
+xm2 XM2 M2 IDAC VDD VSS dac_switch m=4
+xm3_source IBN XM3 VSS dac_unit m=256
+xm3 XM3 M3 IDAC VDD VSS dac_switch m=8
+xm4_source IBN XM4 VSS dac_unit m=512
+xm4 XM4 M4 IDAC VDD VSS dac_switch m=16
 
 * LSB field
 xl0 IBN L0 IDAC VDD VSS dac_lsb
