@@ -390,8 +390,8 @@ xen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 xbias hi ibn vdd 0 bias
 xdac ibn hi hi hi hi hi hi hi hi hi hi hi idac vdd 0 dac
-xheader idac en vr vrd vdd 0 header
-xring vr ref lo hi hi hi hi p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+xheader idac en vr vrd vrr vdd 0 header
+xring vr vrr ref lo hi hi hi hi p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
 cibn ibn 0 10f
 cidac idac 0 10f
 cvr vr 0 10f

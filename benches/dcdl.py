@@ -66,8 +66,8 @@ xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 * bias, DAC at M={m} L={l}, header, free-running ring in band {band}
 xbias hi ibn vdd 0 bias
 xdac ibn {mbits} {lbits} idac vdd 0 dac
-xheader idac en vr vrd vdd 0 header
-xring vr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring
+xheader idac en vr vrd vrr vdd 0 header
+xring vr vrr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
 
 * wire between blocks and the phase buffer estimate on every tap
 cibn ibn 0 10f
@@ -192,7 +192,9 @@ def simulate(name, band, code, slots=None, periods=None):
         text += line_text(slots)
         t_from = T_SLOTS
         tstop = T_SLOTS + len(slots) * SLOT
-        periods = int((tstop - T_SLOTS) * 0.5)
+        # Count periods at 400 MHz, so a 600 MHz ring that starts late in the
+        # window still gives them all.
+        periods = int((tstop - T_SLOTS) * 0.4)
     else:
         t_from = T_EN + T_RING
         tstop = t_from + (periods + 1.5) * 1e3 / F_SLOWEST_MHZ

@@ -191,8 +191,8 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=()):
             "vref ref 0 0", "vsel sel 0 0", f"vselb selb 0 {vdd}",
             "xbias vdd ibn vdd 0 bias",
             "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
-            "xheader idac en vr vrd vdd 0 header",
-            "xring vr ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring"]
+            "xheader idac en vr vrd vrr vdd 0 header",
+            "xring vr vrr ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring"]
     for k in range(8):
         body.append(f"cp{k} p{k} 0 20f")
         body.append(f"xbuf{k} p{k} p{(k + 4) % 8} out{k} vdd 0 phbuf")

@@ -54,10 +54,10 @@ xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 * bias, DAC at M={m} L={l}, header
 xbias hi ibn vdd 0 bias
 xdac ibn {mbits} {lbits} idac vdd 0 dac
-xheader idac en vr vrd vddr 0 header
+xheader idac en vr vrd vrr vddr 0 header
 
 * ring free-running: SEL low, SELB high, REF held low
-xring vr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 vddr 0 ring
+xring vr vrr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 rx vddr 0 ring
 
 * wire between blocks
 cibn ibn 0 10f

@@ -290,3 +290,70 @@ plan was changed, and the second round found E1 to E6 in the changed plan.
      - low
      - FAST and SLOW return the logic to the acquisition gear.
      - logic unit bench.
+
+Review of the injection repair
+------------------------------
+
+The first transistor loop did not lock because the REF path kicked VR and the
+select window missed the ring's own edge. The repair moves the replica onto a
+third follower output of the header (VRR), decouples VR, VRD and VRR, delays
+REF ahead of a balanced splitter in the replica, and closes SEL from the
+injected edge through copies of the mux and stage 0 on VRR (a new ring output,
+RX, into ``selpulse``). One reviewer, given the specification, its limits, the
+plan and this change with its first figures at tt, worked cases through it.
+No simulation was run for the review. Figures in the fix column come from
+scratch decks of the oscillator with REF, ``selpulse`` and the ring at band 6,
+M = 15, L = 39 at tt, with no frequency loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The VR kick is not repaired. While SEL is high, mux 0 cuts stage 3
+       off from stage 0's input, so that input's charge comes from VRR, and
+       the current-fed VR keeps the surplus. VR stepped up 15 to 30 mV at
+       each injection and decayed in 2 to 3 ns. The periods after injection
+       read 1220 1234 1242 1246 1248 1248 1249 ps, an F_REF edge error of
+       about 15 ps, which alone gives about -28 dBc of spur.
+     - high
+     - Each ``inj_mux`` carries a dummy path: during SEL, the ring input A
+       charges a copy of a stage's input gates on VR, and the copy is
+       cleared to ground while SEL is low. Every stage carries the same mux.
+       VR then stayed within 1.3 mV of its value before REF, and the
+       injected ring's periods read 1270 1269 1269 1269 1269 1269 1269 ps.
+     - tt deck run only; the ``inject`` bench and its VR kick row are
+       pending.
+   * - G2
+     - The injected pair is skewed: P and PB 10 to 15 ps apart, and AB0
+       falls about 74 ps before A0 rises, because the replica's pull-down sees
+       a 1.8 V input and its pull-up only VRR. With VR held ideal the periods
+       read 1258 1250 1250 1250 1250 1250 1250 ps, a 2 ps F_REF component
+       against 1.25 ps.
+     - medium
+     - None yet. The reviewer proposes driving the replica from VRR-swing
+       inputs with a ring stage's own sizes.
+     - pending: ``inject`` bench rows for pair skew and the period pattern.
+   * - G3
+     - The VRD and VRR followers share one level shifter, so VRR's 50 mV dip
+       at each REF edge reaches VRD by about 1 to 2 mV (1 to 3 ps of static
+       T1 - T0), an estimate.
+     - low
+     - None yet: a level shifter for each follower, or the VRD rows measured
+       with the REF path switching.
+     - pending: the VRD and VRR rows of the ``inject`` bench.
+
+Checked and found sound by the same reviewer, by hand from the tt figures and
+the kit's gate delays at its slow and fast corners: the select window at every
+corner (lead about 245 to 330 ps, close 250 to 390 ps after the injected edge,
+at least 200 ps before the ring's next transition at 840 MHz), SEL and SELB
+skew (5 ps), no window at the REF fall for 45 to 55 % duty, the NAND driven at
+VRR swing, the SELD lead at the extractor, standby with VRR low, and the VRR
+follower's balance. Not checked: the kick and pattern at ss_hot, ff_cold and
+FCW 6, a ring started a half period out of phase at FCW 6 (the window is
+shorter than T/2 there), VRR - VR at the lowest DAC code, and the layout.

@@ -1,13 +1,23 @@
 * Ring oscillator core
 
-.subckt ring VR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS
+.subckt ring VR VRR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
 
 * Reference path
-* The replica carries no band bank so its edge completes inside the select pulse in every
-* band; stage 0 gives the injected edge the band's own slope.
-xrep REF RY RYB VR VDD VSS replica
-xreptap RY RT VR VSS tap
-xreptapb RYB RTB VR VSS tap
+* The replica runs from VRR, so the REF path takes no charge from the ring's supply. It
+* carries no band bank; stage 0 gives the injected edge the band's own slope.
+xrep REF RY RYB VRR VDD VSS replica
+xreptap RY RT VRR VSS tap
+xreptapb RYB RTB VRR VSS tap
+
+* Window close, copies of mux 0, stage 0 and the next mux on VRR
+* RX falls one stage delay after the injected edge, so SEL closes a stage delay of the
+* band and corner after the REF edge at the mux, whatever the VDD gates do.
+xrxmux VSS VSS RYB RY VDD VSS AX AXB VRR VSS inj_mux
+xrxstage AX AXB RX XB VRR VSS ring_stage
+xrxcap RX B0 B1 B2 VDD VSS band_cap
+xrxcapb XB B0 B1 B2 VDD VSS band_cap
+xrxnext RX XB VSS VSS VSS VDD NX NXB VRR VSS inj_mux
+xrxtapb XB XT VRR VSS tap
 
 * Stage 0 takes the replica edge during SEL
 xmux0 YB3 Y3 RYB RY SEL SELB A0 AB0 VR VSS inj_mux
@@ -62,10 +72,14 @@ cwr RY VSS 2f
 cwrb RYB VSS 2f
 cwt RT VSS 2f
 cwtb RTB VSS 2f
+cwax AX VSS 2f
+cwaxb AXB VSS 2f
+cwxb XB VSS 2f
 
 * Wire estimate, nets from other blocks
 cwref REF VSS 10f
 cwsel SEL VSS 10f
 cwselb SELB VSS 10f
+cwrx RX VSS 10f
 
 .ends ring

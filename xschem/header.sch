@@ -112,9 +112,64 @@ C {lab_pin.sym} 3980 220 0 0 {name=l69 lab=VRD}
 C {lab_pin.sym} 4020 220 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 4020 190 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 4020 250 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 220 0 0 {name=M19 L=0.5 W=5.6 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {matches M10: sets the VRR pass current} 4450 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4380 220 0 0 {name=l73 lab=NBIAS}
+C {lab_pin.sym} 4420 220 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 4420 190 0 1 {name=l75 lab=XR}
+C {lab_pin.sym} 4420 250 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 220 0 0 {name=M20 L=0.5 W=4.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {bleed, matches M11, so VRR sits at VR with no load} 4850 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4780 220 0 0 {name=l77 lab=NBIAS}
+C {lab_pin.sym} 4820 220 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 4820 190 0 1 {name=l79 lab=VRR}
+C {lab_pin.sym} 4820 250 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 0 0 0 {name=M21 L=0.18 W=4.0 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+T {matches M12, so VRR follows VR; shares the level shift with VRD} 4850 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4780 0 0 0 {name=l81 lab=SHIFT}
+C {lab_pin.sym} 4820 0 0 1 {name=l82 lab=VRR}
+C {lab_pin.sym} 4820 -30 0 1 {name=l83 lab=VRR}
+C {lab_pin.sym} 4820 30 0 1 {name=l84 lab=XR}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M22 L=0.3 W=1.0 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+T {VRR pass device, as M14} 5250 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5180 0 0 0 {name=l85 lab=XR}
+C {lab_pin.sym} 5220 0 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 5220 -30 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 5220 30 0 1 {name=l88 lab=VRR}
+C {sky130_fd_pr/pfet_01v8.sym} 5600 0 0 0 {name=M23 L=0.3 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode load, as M15} 5650 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5580 0 0 0 {name=l89 lab=XR}
+C {lab_pin.sym} 5620 0 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 5620 -30 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 5620 30 0 1 {name=l92 lab=XR}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 0 0 0 {name=M24 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {turns the VRR pass device off in standby} 6050 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5980 0 0 0 {name=l93 lab=EN}
+C {lab_pin.sym} 6020 0 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 6020 -30 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 6020 30 0 1 {name=l96 lab=XR}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 220 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {holds VRR low in standby} 6050 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5980 220 0 0 {name=l97 lab=ENB}
+C {lab_pin.sym} 6020 220 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 6020 190 0 1 {name=l99 lab=VRR}
+C {lab_pin.sym} 6020 250 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 220 0 0 {name=M26 L=4.0 W=10.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {VRR decoupling, about 2.7 pF: the replica takes about 0.2 pC an edge} 6450 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6380 220 0 0 {name=l101 lab=VRR}
+C {lab_pin.sym} 6420 220 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 6420 190 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 6420 250 0 1 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 220 0 0 {name=M27 L=4.0 W=10.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {VR decoupling, about 2.7 pF; L=4 keeps the channel resistance low at the REF rate} 6850 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6780 220 0 0 {name=l105 lab=VR}
+C {lab_pin.sym} 6820 220 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 6820 190 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 6820 250 0 1 {name=l108 lab=VSS}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=IDAC}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=EN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=VR}
 C {opin.sym} -400 120 0 0 {name=p4 lab=VRD}
+C {opin.sym} -400 140 0 0 {name=p7 lab=VRR}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}

@@ -2,7 +2,7 @@
 * Each node is an RC whose conductance grows with VR, so the stage delay falls
 * as the header current rises. The band code scales the conductance as the
 * switched capacitors would.
-.subckt ring VR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS
+.subckt ring VR VRR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
 .param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
 .func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/v(VR)))}
 
@@ -13,6 +13,11 @@ Bg g VSS V = max(v(VR) - vt, 0.01)**1.5 / (1 + 0.09*(7 - (v(B0)>0.9 ? 1 : 0) - 2
 Bri refi VSS V = v(VR) * (v(REF) > 0.9 ? 0 : 1)
 Rri refi refis 1k
 Cri refis VSS 60f
+
+* window close: the injected edge one stage later
+Rrx refis rxd 1k
+Crx rxd VSS 60f
+Brx RX VSS V = v(rxd) > v(VR)/2 ? v(VR) : 0
 Bsel s VSS V = 1/(1 + exp(-(v(SEL) - 0.9)/0.05))
 Bm3 m3 VSS V = v(s)*v(refis) + (1 - v(s))*v(n3)
 Bm7 m7 VSS V = v(s)*(v(VR) - v(refis)) + (1 - v(s))*v(n7)

@@ -1,8 +1,6 @@
 * Select pulse, behavioural view
-.subckt selpulse REF SEL SELB VDD VSS
-Rd REF refd 1k
-Cd refd VSS 0.4p
-Bsel selx VSS V = (v(REF) > v(VDD)/2 && v(refd) < v(VDD)/2) ? v(VDD) : 0
+.subckt selpulse REF RX SEL SELB VDD VSS
+Bsel selx VSS V = (v(REF) > v(VDD)/2 && v(RX) > 0.5) ? v(VDD) : 0
 Rs selx SEL 100
 Cs SEL VSS 100f
 Bselb SELB VSS V = v(VDD) - v(SEL)
