@@ -172,6 +172,13 @@ The free-running search found no oscillation
    the bias on from the operating point and enable only the header, as the
    loop does, and the loop deck starts from its operating point.
 
+The dcdl bench lost a 600 MHz point
+   With the new header the ring in band 2 near 600 MHz gave no frequency at
+   tt, and the bench stopped. The single-slot decks counted five periods in
+   a 10 ns window, which a 600 MHz ring whose first edge comes late does not
+   fill. Periods are now counted at 400 MHz, four in a slot. The same count
+   is the likely cause of the points lost at ff_cold (review F7).
+
 Early period counts read above the ring's highest frequency
    Counting periods from the fourth rising edge after the enable gave 1.36 GHz
    in band 1 at ff_cold, where band 7 at full code runs at 1.23 GHz. Periods
@@ -203,8 +210,8 @@ A positive start error left the injected edge outside SEL
    SEL opens only about 34 ps before the replica edge reaches the mux at tt.
    A ring started fast by 6 LSB (0.3 %) brings its own edge FCW about 30 ps
    early, at the edge of that window, and a behavioural swap run started fast
-   lost its injection. The loop bench starts 6 LSB slow, and a wider SEL lead
-   is an open item with review E1.
+   lost its injection. The loop bench starts 6 LSB slow. Since the window
+   repair (below) SEL opens about 290 ps before the injected edge at tt.
 
 The lock test required a 312 ps injection delay
    The first test asked that the injected edge fall within T0/4 of REF, but
@@ -221,16 +228,32 @@ The DCDL calibration crept in one fine step every two cycles
    DCDL four fine steps a decision after each entry into TRACK, until its
    decisions have changed sign twice.
 
-Injection disturbs the ring (open)
-   In the signed-off loop at tt the ring, once injected, ran about 2 % slow,
-   with a T0 of 1270 to 1280 ps against 1253 ps free-running at the same code.
-   Its injected edge wandered 400 to 1500 ps after REF and some cycles held
-   seven edges. A deck with only REF, the select pulse and the ring at that
-   code showed the same, so the FTL is not the cause, and adding the select
-   strobe replica did not move the free-running frequency (797.7 MHz with and
-   without it). The likely causes are the 40 to 50 ps skew between SEL and
-   SELB, which lets the two mux paths fight at the opening, and a SEL lead of
-   only about 34 ps. Both are open with review finding E1.
+The injected edge drifted away from REF
+   In the signed-off loop at tt the ring, once injected, ran about 2 % slow
+   and its injected edge wandered 400 to 1500 ps after REF. A deck with only
+   REF, the select pulse and the ring at band 6 showed the same: the ring's
+   first edge after REF came 132, 247, 338, 433, 515, 565, 588 ps after it in
+   successive cycles. SEL opened 131 ps after REF, but the replica edge had
+   already crossed at 104 ps, so the REF edge reached the mux before the
+   window opened and the ring's own edge was never replaced. The replica now
+   delays REF by six VDD inverters ahead of a balanced splitter and runs from
+   VRR, and SEL is closed by the injected edge itself, through copies of the
+   mux and stage 0 on VRR (RX). In the same deck the window opened 185 ps
+   after REF, the injected edge reached the mux at 474 ps and SEL closed
+   305 ps after it, and the ring's first edge after REF held at 761 to
+   764 ps from the second injected cycle on.
+
+VR stepped up at every injection
+   With the replica on VRR and 2.7 pF on VR, VR rose 15 to 30 mV at each
+   injection and decayed in 2 to 3 ns, so the periods after the injection
+   read 1220 1234 1242 1246 1248 1248 1249 ps. With VR held by an ideal
+   source the pattern went away, so VR alone caused it. While SEL is high,
+   stage 0's input is charged by the replica from VRR instead of by stage 3
+   from VR, and the current-fed VR keeps the charge it did not deliver. Each
+   mux now has a dummy path: during SEL the ring input charges a copy of a
+   stage's input gates on VR, and the copy is cleared to ground while SEL is
+   low. VR then stayed within 1.3 mV and the periods read 1270 1269 1269 1269
+   1269 1269 1269 ps.
 
 Logic
 -----

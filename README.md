@@ -18,18 +18,19 @@ paper 7.1), moved from varactor tuning to a current-tuned ring and to SKY130.
 
 ```
  REF ─┬─► selpulse ──SEL/SELB──┬──────────────────┐
-      │                        └─► seldly ─SELD─┐ │          B<2:0>
+      │      ▲ RX              └─► seldly ─SELD─┐ │          B<2:0>
       └─► replica ──► inj_mux ◄─────────────────┼─┘     ┌──────┴──────┐
-                         │                      │       │             │
+          (on VRR) └─► close copies ─RX         │       │             │
  bias ─► dac ─IDAC─► header ─VR─► ring: 4 pseudo-differential stages, 8 taps
-             ▲ M, L      └─VRD─┐        │ P0..P7
-             │                 │        ▼
-             │                 │     phbuf ×8 ──► OUT0..OUT7 (100 fF spine each)
-             │                 │        │ OUT0 = CK
-             │                 ▼        ▼
-             │      bbpd ◄── dcdl ◄─E1─ edgex ◄── SELD, STEP, K
-             │        ▲ Q                 │ E2, FAST, SLOW
-             │        └───────────────────┘
+             ▲ M, L    │ └─VRR─► replica, close copies, seldly
+             │         └─VRD─┐        │ P0..P7
+             │               │        ▼
+             │               │     phbuf ×8 ──► OUT0..OUT7 (100 fF spine each)
+             │               │        │ OUT0 = CK
+             │               ▼        ▼
+             │    bbpd ◄── dcdl ◄─E1─ edgex ◄── SELD, STEP, K
+             │      ▲ Q                 │ E2, FAST, SLOW
+             │      └───────────────────┘
              └──── botlock_ctrl (SystemVerilog, REF falling edge) ◄── Q, FAST, SLOW
                    STEP, K, band, M, L, DC, DF, EN ──► analog blocks via kit buffers
 ```
