@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BEHAVIOURAL := ring,tuning,selpulse,edgex,dcdl,bbpd,phbuf
 
-.PHONY: all netlist rtl cosim-smoke test loop loop-behav signoff clean
+.PHONY: all netlist rtl cosim-smoke test loop loop-behav plots signoff clean
 
 all: netlist rtl
 
@@ -43,6 +43,14 @@ loop: all
 # Close the loop on behavioural views (BEHAVIOURAL lists them)
 loop-behav: all
 	python3 benches/loop.py --corner tt --behavioural $(BEHAVIOURAL)
+
+# Draw the tuning curves and the lock transient at tt
+# The tuning bench runs again with five codes a band; the lock plot reads the
+# last loop run at tt.
+plots: all
+	BOTLOCK_TUNING_POINTS=5 signoff sim signoff/botlock.toml tuning --corner tt
+	python3 doc/plots.py --tuning build/signoff/botlock.sim.tuning/spec/tuning/tt/command.log \
+	  --loop build/signoff/botlock.sim.loop/spec/loop/tt
 
 # Sign off every configuration
 signoff: all

@@ -24,7 +24,7 @@ BAND_FIRST = 4
 
 # Timing in ns: the header is enabled at T_EN, duty is read after T_SETTLE
 T_EN = 1.0
-T_SETTLE = 20.0
+T_SETTLE = 80.0
 T_WINDOW = 8.0
 T_STEP_PS = 10
 
@@ -64,7 +64,7 @@ cvrd vrd 0 10f
 * eight buffers on complementary tap pairs, 20 fF of wire on each tap
 {buffers}
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -102,7 +102,7 @@ def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
         f".include {NETLIST}",
         f".include {STDCELLS}",
         f".include {ROOT}/spice/edgex.spice",
-        ".options method=trap",
+        ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vdut vdd_dut 0 {vdd}",
@@ -380,7 +380,7 @@ RING_DECK = """* ring at its highest frequency
 .include {stdcells}
 .include {root}/spice/dac.spice
 .include {root}/spice/ring.spice
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {vdd}
 vhi hi_src 0 {vdd}
 xhi hi_src 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
@@ -406,11 +406,11 @@ cp6 p6 0 25f
 cp7 p7 0 25f
 .control
 set num_threads=1
-tran 10p 40n 0 10p
-meas tran vr_avg avg v(vr) from=21n to=40n
+tran 10p 80n 0 10p
+meas tran vr_avg avg v(vr) from=61n to=80n
 let half = vr_avg / 2
-meas tran t_first when v(p0)=half rise=1 from=21n
-meas tran t_last when v(p0)=half rise=11 from=21n
+meas tran t_first when v(p0)=half rise=1 from=61n
+meas tran t_last when v(p0)=half rise=11 from=61n
 if t_last > t_first
   let f_mhz = 10 / (t_last - t_first) / 1e6
   echo "ring_f_mhz = $&f_mhz"

@@ -27,8 +27,8 @@ WORKERS = 2
 
 # Timing in ns: the header is enabled at T_EN; VR settles in T_RING, VRD in T_SETTLE, then the slots
 T_EN = 1.0
-T_RING = 10.0
-T_SETTLE = 25.0
+T_RING = 70.0
+T_SETTLE = 80.0
 T_SLOTS = T_EN + T_SETTLE
 SLOT = 10.0
 E1_AT = 0.5
@@ -100,7 +100,7 @@ cbbpd e1d 0 10f
 """
 
 CONTROL = """
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {tstep}p {tstop}n 0 {tstep}p

@@ -40,7 +40,7 @@ ce1 E1 0 10f
 cout OUT 0 20f
 
 .save v(vdd) v(e1) v(out) i(vrd) i(vline)
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 op

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -26,6 +27,7 @@ LIMIT = 15e-12
 HOLD_CYCLES = 8
 BUDGET_MINUTES = 30.0
 COARSE_BRACKET = 8
+SETTLE = 80
 
 CORNERS = {
     "tt": ("tt", 1.8, 27),
@@ -55,7 +57,7 @@ BEHAVIOURAL_VIEWS = {
 
 # Plain trapezoidal integration shows false slow tails in the DAC's steering
 # nodes after a code change; a little damping removes them.
-OPTIONS = ".options method=trap xmu=0.4"
+OPTIONS = ".options method=trap xmu=0.4 klu"
 
 CODE_PORTS = (["B0", "B1", "B2"] + [f"M{i}" for i in range(5)] + [f"L{i}" for i in range(6)]
               + [f"DC{i}" for i in range(5)] + [f"DF{i}" for i in range(5)])
@@ -206,12 +208,12 @@ def free_running(setup, settings, name):
     """Free-running frequency of the ring and mean VR at each (band, word)."""
     jobs = []
     for index, (band, word) in enumerate(settings):
-        # Count periods only after VR has settled: counts taken in the first
-        # nanoseconds after the enable read above the ring's highest frequency.
-        control = [".control", "set num_threads=1", "tran 10p 42n 0 10p",
-                   "meas tran ta when v(p0)=v(p4) rise=1 from=20n",
-                   "meas tran tb when v(p0)=v(p4) rise=9 from=20n",
-                   "meas tran vrmean avg v(vr) from=20n to=42n",
+        # Count periods only after VR has settled: VR's decoupling takes
+        # 50 to 80 ns to charge and settle after the enable.
+        control = [".control", "set num_threads=1", f"tran 10p {SETTLE + 22}n 0 10p",
+                   f"meas tran ta when v(p0)=v(p4) rise=1 from={SETTLE}n",
+                   f"meas tran tb when v(p0)=v(p4) rise=9 from={SETTLE}n",
+                   f"meas tran vrmean avg v(vr) from={SETTLE}n to={SETTLE + 22}n",
                    "echo \"setting $&ta $&tb $&vrmean\"", ".endc"]
         jobs.append((f"{name}_{index}", "\n".join(oscillator_body(setup, band, word) + control)))
     results = []
@@ -276,13 +278,13 @@ def dcdl_delays(setup, band, word, settings, name="dcdl_preset"):
     vdd = setup.vdd
     jobs = []
     for index, (dc, df) in enumerate(settings):
-        extra = [f"vpulse pin 0 pulse(0 {vdd} 8n 100p 100p 0.6n 10n)",
+        extra = [f"vpulse pin 0 pulse(0 {vdd} {SETTLE - 2}n 100p 100p 0.6n 10n)",
                  "xin pin 0 0 vddi vddi e1 sky130_fd_sc_hd__buf_2",
                  "xdcdl e1 DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 vrd e1d vdd 0 dcdl",
                  "xload e2 e1d q qb vdd 0 bbpd", "ve2 e2 0 0",
-                 ".control", "set num_threads=1", "tran 10p 25n 0 10p",
-                 f"meas tran d when v(e1d)={vdd / 2} rise=1 from=18.3n",
-                 f"meas tran s when v(e1)={vdd / 2} rise=1 from=17n",
+                 ".control", "set num_threads=1", f"tran 10p {SETTLE + 15}n 0 10p",
+                 f"meas tran d when v(e1d)={vdd / 2} rise=1 from={SETTLE + 8.3}n",
+                 f"meas tran s when v(e1)={vdd / 2} rise=1 from={SETTLE + 7}n",
                  "echo \"setting $&d $&s\"", ".endc"]
         jobs.append((f"{name}_{index}", "\n".join(oscillator_body(setup, band, word, dc, df, extra))))
     delays = []
@@ -340,7 +342,10 @@ def loop_deck(setup, cycles):
     body.append(f".model tologic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     outputs = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
     body.append(f"alogic [dref drst dq dfast dslow] [{outputs}] ctrl")
-    body.append(f".model ctrl d_cosim simulation=\"ivlng\" delay=300p sim_args=[\"{vvp}\"]")
+    # Copy the logic beside the deck: ngspice lowercases a .model's strings,
+    # which breaks an absolute path with capitals in it.
+    shutil.copy(vvp, setup.folder / "loop_cosim.vvp")
+    body.append(".model ctrl d_cosim simulation=\"ivlng\" delay=300p sim_args=[\"loop_cosim.vvp\"]")
     analog = " ".join(f"{name}_l" for name in COSIM_OUTPUTS)
     body.append(f"aout [{outputs}] [{analog}] fromlogic")
     body.append(f".model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)")
@@ -356,11 +361,12 @@ def loop_deck(setup, cycles):
     body.append(".include top.spice")
     (setup.folder / "top.spice").write_text((ROOT / "spice/botlock.spice").read_text())
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"tran 10p {stop:.4g} 0 10p",
-               "wrdata loop.txt v(xtop.p0) v(xtop.p4) v(ref) v(out0) i(vdd) v(step_a) v(q_a) v(fast_a) v(slow_a) v(xtop.sel) v(xtop.seld) v(xtop.e1) v(xtop.e2) v(xtop.e1d)",
-               "wrdata codes.txt " + " ".join(f"v({name}_a)" for name in COSIM_OUTPUTS if name != "ref"),
-               ".endc"]
+    # Keep only the vectors written out: the whole deck's vectors took 2.2 GB.
+    waves = ("v(xtop.p0) v(xtop.p4) v(ref) v(out0) i(vdd) v(step_a) v(q_a) v(fast_a) v(slow_a) v(xtop.sel) "
+             "v(xtop.seld) v(xtop.e1) v(xtop.e2) v(xtop.e1d)")
+    codes = " ".join(f"v({name}_a)" for name in COSIM_OUTPUTS if name != "ref")
+    control = [f".save {waves} {codes}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 10p {stop:.4g} 0 10p", f"wrdata loop.txt {waves}", f"wrdata codes.txt {codes}", ".endc"]
     return "\n".join(body + control)
 
 
@@ -425,8 +431,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
-    parser.add_argument("--cycles", type=int, default=28)
-    parser.add_argument("--offset", type=int, default=-6, help="tuning-code error at the start, in LSB")
+    parser.add_argument("--cycles", type=int, default=32)
+    parser.add_argument("--offset", type=int, default=-2, help="tuning-code error at the start, in LSB")
     parser.add_argument("--codes", help="band,word to skip the free-running search (swap runs only)")
     args = parser.parse_args()
     setup = Setup(args)

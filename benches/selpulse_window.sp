@@ -50,7 +50,7 @@ cp5 p5 0 25f
 cp6 p6 0 25f
 cp7 p7 0 25f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 let halfsup = vsup / 2

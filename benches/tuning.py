@@ -19,6 +19,9 @@ STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BANDS = range(8)
 CODE_FULL = 32 * 31 + 63
+# Codes a band: the ends for the rows; the plot target asks for five.
+POINTS = int(os.environ.get("BOTLOCK_TUNING_POINTS", "2"))
+CODES = tuple(round(CODE_FULL * k / (POINTS - 1)) for k in range(POINTS))
 F_TARGET = 800.0
 KDAC_STEP = 32
 
@@ -26,7 +29,7 @@ KDAC_STEP = 32
 # Start from standby because a ring whose header is on at the operating point can sit latched
 # in its common mode; a standby exit is also how the loop starts it.
 T_EN = 1.0
-T_SETTLE = 20.0
+T_SETTLE = 80.0
 PERIODS = 10
 F_GUESS = {0: 380.0, CODE_FULL: 650.0}
 STEPS_PER_CYCLE = 50
@@ -75,7 +78,7 @@ cp5 p5 0 25f
 cp6 p6 0 25f
 cp7 p7 0 25f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {tstep}p {tstop}n 0 {tstep}p
@@ -181,8 +184,8 @@ def kdac_band(low, high):
 
 
 def main():
-    log(f"{len(BANDS)} bands at DAC zero and full, VDD {VDD} V")
-    jobs = [(b, c) for b in BANDS for c in (0, CODE_FULL)]
+    log(f"{len(BANDS)} bands at {len(CODES)} DAC codes from zero to full, VDD {VDD} V")
+    jobs = [(b, c) for b in BANDS for c in CODES]
     try:
         with ThreadPoolExecutor(2) as pool:
             results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
@@ -218,6 +221,8 @@ def main():
     for b in BANDS:
         print(f"f_b{b}_lo_mhz = {low[b]:.1f}")
         print(f"f_b{b}_hi_mhz = {high[b]:.1f}")
+        for c in CODES[1:-1]:
+            print(f"f_b{b}_w{c}_mhz = {results[(b, c)]['f_mhz']:.1f}")
     if kdac is not None:
         print(f"kdac_khz = {kdac:.1f}")
         print(f"kdac_band = {band}")

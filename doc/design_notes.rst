@@ -255,6 +255,35 @@ VR stepped up at every injection
    low. VR then stayed within 1.3 mV and the periods read 1270 1269 1269 1269
    1269 1269 1269 ps.
 
+The period pattern grew by itself under injection
+   The whole analog top at tt, held at a code whose free-running period was
+   1249 ps, still settled to 1203 1226 1238 1244 1247 1247 1248 ps with T1 at
+   1353 ps, and VR stepped up 23 mV at each injection, although the ring's
+   charge per period stayed within 4 fC of its free-running 850 fC. Under
+   injection the ring must make eight periods a reference cycle, so a long T1
+   leaves the header's current on VR, VR rises, the next periods shorten and
+   T1 grows again. With 2.7 pF this loop has a gain near 2 and the pattern
+   holds itself up. Its gain falls as 7 k I / C_VR (k about 2.2 ps a mV of
+   VR, I about 0.68 mA) once VR's time constant is longer than a reference
+   cycle, so VR now carries about 16 pF. The same deck then settled to 1241
+   1243 1244 1244 1245 1245 1246 ps with 3 mV of VR ripple. VR now takes 50
+   to 80 ns to charge and settle after the enable, so the free-running benches
+   count periods from 80 ns.
+
+The loop does not settle after the injection repair (open)
+   In the loop at tt (``signoff sim``, 32 cycles, preset 2 LSB below the
+   free-running code) the injection held, at 787 ps after REF within 1.4 ps,
+   with eight edges every cycle. T1 - T0 first fell from +20 to -149 ps in
+   six cycles while VR settled under injection, and the FTL then raised the
+   tuning word one LSB a TRACK slot, bringing T1 - T0 back to zero after 20
+   cycles. It kept rising to +41 ps at the end of the run. Under injection VR
+   settles where the ring's charge for eight periods equals the header's
+   charge for a reference cycle, so a DAC step moves T0 about 2.8 ps against
+   0.54 ps in the free-running ring, and the 16 pF on VR adds a lag of about
+   30 ns. The bang-bang loop therefore overshoots by several LSB. Open: a
+   stiffer ring supply or a loop gain and settling schedule set for the
+   injected ring.
+
 Logic
 -----
 

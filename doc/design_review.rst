@@ -325,8 +325,12 @@ M = 15, L = 39 at tt, with no frequency loop.
      - Each ``inj_mux`` carries a dummy path: during SEL, the ring input A
        charges a copy of a stage's input gates on VR, and the copy is
        cleared to ground while SEL is low. Every stage carries the same mux.
-       VR then stayed within 1.3 mV of its value before REF, and the
-       injected ring's periods read 1270 1269 1269 1269 1269 1269 1269 ps.
+       In the oscillator deck VR then stayed within 1.3 mV of its value
+       before REF. In the whole analog top a second cause showed: under
+       injection a long T1 leaves charge on VR, which shortens the next
+       periods and lengthens T1 again, a loop whose gain was near 2 with
+       2.7 pF. VR now carries about 16 pF, and the top at a fixed code
+       settled to periods within 5 ps of each other with 3 mV of VR ripple.
      - tt deck run only; the ``inject`` bench and its VR kick row are
        pending.
    * - G2

@@ -27,14 +27,19 @@ def figures(log):
 
 
 def tuning(log, output):
-    """Band ends of the free-running ring against the DAC code."""
+    """Free-running frequency of each band at the tuning bench's DAC codes."""
     values = figures(log)
     plt.figure(figsize=(5, 3.4), dpi=100)
     for band in range(8):
-        low, high = values.get(f"f_b{band}_lo_mhz"), values.get(f"f_b{band}_hi_mhz")
-        if low is None or high is None:
-            sys.exit(f"plots: band {band} is missing from {log}")
-        plt.plot([0, CODE_FULL], [low, high], marker="o", label=f"band {band}")
+        points = {0: values.get(f"f_b{band}_lo_mhz"), CODE_FULL: values.get(f"f_b{band}_hi_mhz")}
+        for name, value in values.items():
+            found = re.fullmatch(rf"f_b{band}_w(\d+)_mhz", name)
+            if found:
+                points[int(found.group(1))] = value
+        if None in points.values() or len(points) < 5:
+            sys.exit(f"plots: band {band} has fewer than five codes in {log}")
+        codes = sorted(points)
+        plt.plot(codes, [points[code] for code in codes], marker="o", label=f"band {band}")
     plt.axhspan(600, 800, color="0.9", zorder=0)
     plt.xlabel("tuning word 32 M + L")
     plt.ylabel("frequency (MHz)")

@@ -160,8 +160,8 @@ C {lab_pin.sym} 6380 220 0 0 {name=l101 lab=VRR}
 C {lab_pin.sym} 6420 220 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 6420 190 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 6420 250 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 6800 220 0 0 {name=M27 L=4.0 W=10.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-T {VR decoupling, about 2.7 pF; L=4 keeps the channel resistance low at the REF rate} 6850 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 220 0 0 {name=M27 L=4.0 W=10.0 nf=1 mult=48 model=nfet_01v8 spiceprefix=X}
+T {VR decoupling, about 16 pF: under injection VR integrates the period error, and below about 10 pF the period pattern grows} 6850 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6780 220 0 0 {name=l105 lab=VR}
 C {lab_pin.sym} 6820 220 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 6820 190 0 1 {name=l107 lab=VSS}

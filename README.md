@@ -41,68 +41,65 @@ Every figure names the run that made it and whether it comes from the
 schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
-All figures below come from `signoff run signoff/botlock.toml` on the
-schematic (transistors with estimated wire loads and junction areas), bench
-and corner as named. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C),
-ff_cold (1.89 V, −40 C).
+The figures below come from `signoff sim signoff/botlock.toml BENCH --corner
+CORNER` runs of each bench on this revision, on the schematic (transistors
+with estimated wire loads and junction areas), unless a note says otherwise.
+Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V, −40 C).
+CI's `signoff run` judges every row at every corner again.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | ≤ 600 | 384.3 | 356.7 | 430.1 | tuning |
-| range_high, highest frequency (MHz) | ≥ 800 | 1054.0 | 893.8 | 1228.5 | tuning |
-| band_overlap (%) | ≥ 10 | 81.4 | 77.1 | 83.7 | tuning |
-| band_span | ≥ 1.4 | 1.686 | 1.495 | 1.801 | tuning |
-| K_DAC-VCO near 800 MHz (kHz/LSB) | | 357.0 | 215.1 | 463.5 | tuning |
-| dcdl_low, tmin (ps) | ≤ 1200 | 978.1 | 1068.7 | no value (3) | dcdl |
-| dcdl_high, tmax (ps) | ≥ 1720 | 3254.5 | 3473.7 | no value (3) | dcdl |
-| dcdl_step, fine step (ps) | ≤ 8 | 7.25 | 6.14 | no value (3) | dcdl |
-| dcdl_gapless, fine cover | ≥ 1 | 1.027 | 0.899 (unmet) | no value (3) | dcdl |
-| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
-| counter_speed | ≥ 1 | 1.889 | 1.615 | 2.041 | counter |
-| bias_start (ns) | ≤ 1000 | 429.7 | 362.6 | 387.8 | bias |
-| lock_typical, lock (1 = locked) | ≥ 1 | 0 (unmet) | no value (2) | no value (2) | loop |
-| t1_t0, worst \|T1 − T0\| held (ps) | ≤ 15 | 424 (unmet) | no value (2) | no value (2) | loop |
-| power_analog (mW) | ≤ 11 | 5.96 | | | loop |
+| range_low, lowest frequency (MHz) | ≤ 600 | 379.8 | 356.7 (1) | 430.1 (1) | tuning |
+| range_high, highest frequency (MHz) | ≥ 800 | 1037.0 | 893.8 (1) | 1228.5 (1) | tuning |
+| band_overlap (%) | ≥ 10 | 81.9 | 77.1 (1) | 83.7 (1) | tuning |
+| band_span | ≥ 1.4 | 1.694 | 1.495 (1) | 1.801 (1) | tuning |
+| dcdl_low, tmin (ps) | ≤ 1200 | 958.2 | 1060.0 | 882.1 | dcdl |
+| dcdl_high, tmax (ps) | ≥ 1720 | 3206.8 | 3449.4 | 3363.4 | dcdl |
+| dcdl_step, fine step (ps) | ≤ 8 | 6.94 | 6.80 | 5.91 | dcdl |
+| dcdl_gapless, fine cover | ≥ 1 | 1.187 | 0.815 (unmet) | 0.924 (unmet) | dcdl |
+| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd (1) |
+| counter_speed | ≥ 1 | 1.921 | 1.615 (1) | 2.041 (1) | counter |
+| bias_start (ns) | ≤ 1000 | 429.7 | 362.6 | 387.8 | bias (1) |
+| lock_typical, lock (1 = locked) | ≥ 1 | 0 (unmet) | not run | not run | loop |
+| t1_t0, worst \|T1 − T0\| held (ps) | ≤ 15 | 40.9 (unmet) | not run | not run | loop |
+| power_analog (mW) | ≤ 11 | 6.82 | | | loop |
 
-The project's own rows, from the same run:
+The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) | 2 (unmet) | counter |
-| counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 | 0 | counter |
-| counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 | 0.001 | counter |
-| dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.741 | 0.952 | dac (1) |
-| dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.259 | 0.048 | dac (1) |
+| counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) (1) | 2 (unmet) (1) | counter |
+| counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 (1) | 0 (1) | counter |
+| counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 (1) | 0.001 (1) | counter |
+| dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.741 | 0.952 | dac |
+| dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.259 | 0.048 | dac |
 
-The transistor loop does not lock yet. Once injected, the ring runs about
-2 % slow (T0 of 1270 to 1280 ps against 1253 ps free-running at the same
-code) and its injected edge wanders 400 to 1500 ps after REF, so T1 − T0
-swings by ±400 ps. REF and SEL alone, without the FTL, show the same, so the
-ring's injection must be mended before the loop can lock. The loop figures
-come from the signoff run made before the DCDL acquisition gear and the
-DCDL preset bracket were added.
+(1) From the signoff run of the first loop, before the injection repair. The
+bbpd and bias cells did not change since; the ring at ss_hot and ff_cold did.
 
-(1) From `signoff sim signoff/botlock.toml dac` after the DAC's fixed share
-went back to MSB units; in the signoff run before that change the bench's
-settling check refused to print at tt and ss_hot.
-
-(2) At ss_hot the DCDL preset failed in that run (since mended); the ff_cold
-run was stopped to free the machine.
-
-(3) At ff_cold a search point of the dcdl bench gave no ring frequency (band 2
-near 600 MHz in the signoff run, band 0 near 800 MHz in a later run of the
-bench alone), so the bench printed no figure.
+The injection now holds. In the loop at tt the injected edge sits 787 ps
+after REF within 1.4 ps from cycle to cycle, and every reference cycle holds
+eight ring edges. The loop does not lock yet: from a start 2 LSB below the
+free-running code, T1 − T0 first fell to −149 ps while VR settled under
+injection, was brought back to zero by the FTL after 20 cycles, and then
+overshot to +41 ps at the end of the 32-cycle run. Under injection VR moves
+several times further for one DAC step than in the free-running ring, and its
+16 pF decoupling adds a 30 ns lag to the frequency loop, so the bang-bang loop
+overshoots. The design notes give the causes and figures.
 
 The phase buffers' duty, measured by `benches/buffers.py` outside CI without
-mismatch, was 0.70, 0.97 and 1.16 % from 50 % at tt, ss_hot and ff_cold
-(schematic, ring at the lowest and highest VR of its 800 MHz band). The model
-rows (spur, jitter, relock, FTL bandwidth, K match, model agreement), phase
-spacing, the logic's flow rows and standby are not built yet.
+mismatch before the injection repair, was 0.70, 0.97 and 1.16 % from 50 % at
+tt, ss_hot and ff_cold (schematic, ring at the lowest and highest VR of its
+800 MHz band). The model rows (spur, jitter, relock, FTL bandwidth, K match,
+model agreement), phase spacing, the logic's flow rows and standby are not
+built yet.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning plot joins each band's measured ends (DAC code 0 and full). The
-loop plot shows the signed-off run at tt, which did not lock.
+The tuning plot shows the tuning bench at tt with five DAC codes a band
+(`make plots`), run before VR's decoupling grew from 2.7 to 16 pF; the band
+ends of the two runs agree within 0.2 MHz. The loop plot shows the 32-cycle loop run at tt, which did not
+lock.
 
 ![Loop transient at tt](doc/lock_tt.png)
 
@@ -115,7 +112,7 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 `$PDK_ROOT`. Two commands cover a fresh machine:
 
 ```
-make loop      # run the transistor loop at tt (signoff sim, about an hour)
+make loop      # run the transistor loop at tt (signoff sim, about 30 minutes)
 make test      # measurement and logic tests
 ```
 
