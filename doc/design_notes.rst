@@ -280,7 +280,9 @@ The loop does not settle after the injection repair (open)
    settles where the ring's charge for eight periods equals the header's
    charge for a reference cycle, so a DAC step moves T0 about 2.8 ps against
    0.54 ps in the free-running ring, and the 16 pF on VR adds a lag of about
-   30 ns. The bang-bang loop therefore overshoots by several LSB. Open: a
+   30 ns. The bang-bang loop therefore overshoots by several LSB. In the same
+   bench in ``.ci/run`` the injection held at ss_hot and ff_cold as well, and
+   the held |T1 - T0| was 48.3 and 96.2 ps there. Open: a
    stiffer ring supply or a loop gain and settling schedule set for the
    injected ring.
 

@@ -41,48 +41,47 @@ Every figure names the run that made it and whether it comes from the
 schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
-The figures below come from `signoff sim signoff/botlock.toml BENCH --corner
-CORNER` runs of each bench on this revision, on the schematic (transistors
-with estimated wire loads and junction areas), unless a note says otherwise.
-Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V, −40 C).
-CI's `signoff run` judges every row at every corner again.
+The figures below come from the `signoff run signoff/botlock.toml` that
+`.ci/run` made on a clean clone of this revision (20 December 2026, 55
+minutes on 8 cores), on the schematic (transistors with estimated wire loads
+and junction areas). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C),
+ff_cold (1.89 V, −40 C).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | ≤ 600 | 379.8 | 356.7 (1) | 430.1 (1) | tuning |
-| range_high, highest frequency (MHz) | ≥ 800 | 1037.0 | 893.8 (1) | 1228.5 (1) | tuning |
-| band_overlap (%) | ≥ 10 | 81.9 | 77.1 (1) | 83.7 (1) | tuning |
-| band_span | ≥ 1.4 | 1.694 | 1.495 (1) | 1.801 (1) | tuning |
+| range_low, lowest frequency (MHz) | ≤ 600 | 379.8 | 351.8 | 425.1 | tuning |
+| range_high, highest frequency (MHz) | ≥ 800 | 1037.0 | 880.3 | 1206.8 | tuning |
+| band_overlap (%) | ≥ 10 | 81.9 | 77.7 | 84.1 | tuning |
+| band_span | ≥ 1.4 | 1.694 | 1.505 | 1.807 | tuning |
 | dcdl_low, tmin (ps) | ≤ 1200 | 958.2 | 1060.0 | 882.1 | dcdl |
 | dcdl_high, tmax (ps) | ≥ 1720 | 3206.8 | 3449.4 | 3363.4 | dcdl |
 | dcdl_step, fine step (ps) | ≤ 8 | 6.94 | 6.80 | 5.91 | dcdl |
 | dcdl_gapless, fine cover | ≥ 1 | 1.187 | 0.815 (unmet) | 0.924 (unmet) | dcdl |
-| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd (1) |
-| counter_speed | ≥ 1 | 1.921 | 1.615 (1) | 2.041 (1) | counter |
-| bias_start (ns) | ≤ 1000 | 429.7 | 362.6 | 387.8 | bias (1) |
-| lock_typical, lock (1 = locked) | ≥ 1 | 0 (unmet) | not run | not run | loop |
-| t1_t0, worst \|T1 − T0\| held (ps) | ≤ 15 | 40.9 (unmet) | not run | not run | loop |
+| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
+| counter_speed | ≥ 1 | 1.921 | 1.639 | 2.078 | counter |
+| bias_start (ns) | ≤ 1000 | 428.6 | 364.0 | 390.1 | bias |
+| lock_typical, lock (1 = locked) | ≥ 1 | 0 (unmet) | 0 (unmet) | 0 (unmet) | loop |
+| t1_t0, worst \|T1 − T0\| held (ps) | ≤ 15 | 40.9 (unmet) | 48.3 (unmet) | 96.2 (unmet) | loop |
 | power_analog (mW) | ≤ 11 | 6.82 | | | loop |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) (1) | 2 (unmet) (1) | counter |
-| counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 (1) | 0 (1) | counter |
-| counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 (1) | 0.001 (1) | counter |
+| counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) | 2 (unmet) | counter |
+| counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 | 0 | counter |
+| counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 | 0.001 | counter |
 | dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.741 | 0.952 | dac |
 | dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.259 | 0.048 | dac |
 
-(1) From the signoff run of the first loop, before the injection repair. The
-bbpd and bias cells did not change since; the ring at ss_hot and ff_cold did.
-
-The injection now holds. In the loop at tt the injected edge sits 787 ps
-after REF within 1.4 ps from cycle to cycle, and every reference cycle holds
-eight ring edges. The loop does not lock yet: from a start 2 LSB below the
+The injection now holds. In the loop the injected edge sits 787, 899 and
+692 ps after REF at tt, ss_hot and ff_cold, within 1.4, 0.6 and 4.0 ps from
+cycle to cycle over the held cycles, and every reference cycle holds eight
+ring edges. The loop does not lock yet: from a start 2 LSB below the
 free-running code, T1 − T0 first fell to −149 ps while VR settled under
 injection, was brought back to zero by the FTL after 20 cycles, and then
-overshot to +41 ps at the end of the 32-cycle run. Under injection VR moves
+overshot to +41 ps at the end of the 32-cycle run. At ss_hot T1 − T0 was
+still converging (−22 ps at the end) and at ff_cold it ended at 96 ps. Under injection VR moves
 several times further for one DAC step than in the free-running ring, and its
 16 pF decoupling adds a 30 ns lag to the frequency loop, so the bang-bang loop
 overshoots. The design notes give the causes and figures.
