@@ -6,8 +6,11 @@ its fix. Every figure here comes from the schematic (transistors with
 junction areas and estimated wire loads, or the behavioural views where a
 note says so), at tt unless a corner is named. It was taken from the block's
 own bench run with ``signoff sim`` while the block was designed, or from the
-loop bench (``benches/loop.py``) where the note is about the loop. None comes
-from the model or an extracted layout.
+loop bench (``benches/loop.py``) where the note is about the loop. The notes
+on the injection repair also use uncommitted ngspice decks of the oscillator
+or of the analog top (``spice/botlock.spice``) with REF and fixed codes and no
+frequency loop, each run once at tt with the kit's combined models; they say
+so. None comes from the model or an extracted layout.
 
 Loop and benches
 ----------------
@@ -172,6 +175,13 @@ The free-running search found no oscillation
    the bias on from the operating point and enable only the header, as the
    loop does, and the loop deck starts from its operating point.
 
+The loop's logic did not run from a path with capitals
+   In a copy of the project under a folder with capital letters, the logic
+   in ``d_cosim`` stopped with "Unable to open input file" and the loop bench
+   found no code log, because ngspice lowercases the strings of a ``.model``
+   line. The bench now copies the logic beside its deck and names it
+   without a folder.
+
 The dcdl bench lost a 600 MHz point
    With the new header the ring in band 2 near 600 MHz gave no frequency at
    tt, and the bench stopped. The single-slot decks counted five periods in
@@ -233,7 +243,7 @@ The injected edge drifted away from REF
    and its injected edge wandered 400 to 1500 ps after REF. A deck with only
    REF, the select pulse and the ring at band 6 showed the same: the ring's
    first edge after REF came 132, 247, 338, 433, 515, 565, 588 ps after it in
-   successive cycles. SEL opened 131 ps after REF, but the replica edge had
+   successive cycles (uncommitted deck). SEL opened 131 ps after REF, but the replica edge had
    already crossed at 104 ps, so the REF edge reached the mux before the
    window opened and the ring's own edge was never replaced. The replica now
    delays REF by six VDD inverters ahead of a balanced splitter and runs from
@@ -256,7 +266,7 @@ VR stepped up at every injection
    1269 1269 1269 ps.
 
 The period pattern grew by itself under injection
-   The whole analog top at tt, held at a code whose free-running period was
+   An uncommitted deck of the whole analog top at tt, held at a code whose free-running period was
    1249 ps, still settled to 1203 1226 1238 1244 1247 1247 1248 ps with T1 at
    1353 ps, and VR stepped up 23 mV at each injection, although the ring's
    charge per period stayed within 4 fC of its free-running 850 fC. Under
