@@ -254,7 +254,8 @@ The injected edge drifted away from REF
    764 ps from the second injected cycle on.
 
 VR stepped up at every injection
-   With the replica on VRR and 2.7 pF on VR, VR rose 15 to 30 mV at each
+   In an uncommitted oscillator deck with the replica on VRR and 2.7 pF on
+   VR, VR rose 15 to 30 mV at each
    injection and decayed in 2 to 3 ns, so the periods after the injection
    read 1220 1234 1242 1246 1248 1248 1249 ps. With VR held by an ideal
    source the pattern went away, so VR alone caused it. While SEL is high,
