@@ -58,11 +58,11 @@ module loop_cosim (
 
   // Read the preload
   // The file holds one hex value a line: band, M, L, DC, DF, FCW and an
-  // optional gain G, which defaults to 2.
+  // optional gain G, which defaults to 3.
   initial begin
     if (!$value$plusargs("preload:%s", preload_name)) preload_name = "preload.txt";
     if (!$value$plusargs("codes:%s", codes_name)) codes_name = "logic_codes.txt";
-    value[6] = 2;
+    value[6] = 3;
     preload_file = $fopen(preload_name, "r");
     if (preload_file == 0) $fatal(1, "loop_cosim: cannot open %0s", preload_name);
     for (int i = 0; i < 7; i++) begin

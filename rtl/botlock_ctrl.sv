@@ -67,10 +67,17 @@ module botlock_ctrl (
   logic       dac_end;
   logic       no_band;
   logic       lost;
-  logic [2:0] reversals;
+  logic [1:0] gear;
+  logic [1:0] decision_gear;
+  logic       reversal;
+  logic       run_out;
+  logic [2:0] same_sign;
+  logic       flagged;
   logic       have_last;
   logic       last_up;
-  logic       acquiring;
+  logic [2:0] fraction;
+  logic [4:0] word_m;
+  logic [5:0] word_l;
   logic [1:0] cal_reversals;
   logic       cal_have_last;
   logic       cal_last;
@@ -80,7 +87,7 @@ module botlock_ctrl (
   botlock_regs regs (
     .ref_clk, .rst_n, .addr, .wdata(wdata[6:0]), .we, .rdata,
     .state, .locked, .lost, .no_band, .dcdl_end, .dac_end,
-    .band, .m, .l, .dc, .df,
+    .band, .m(word_m), .l(word_l), .dc, .df,
     .fcw, .gain, .standby, .override_enable, .override_band,
     .start_track, .restart,
     .write_band_m, .write_l, .write_dc, .write_df
@@ -131,36 +138,62 @@ module botlock_ctrl (
   assign direct = fast || slow;
   assign track_up = !fast && (slow || bbpd_q);
 
-  // Acquire at full gain
-  // After each entry into TRACK, and after every FAST or SLOW slot, the
-  // integrator steps one LSB a decision until the BBPD decisions have changed
-  // sign four times, then runs at the programmed gain. This pulls in a preset
-  // or held code within a few slots while the tracking bandwidth stays that of
-  // the gain register.
-  assign acquiring = reversals != 3'd4;
+  // Shift gears on reversals
+  // Each entry into TRACK from a preload, and a second FAST or SLOW slot in
+  // a row, starts at one LSB a decision. Each reversal of the BBPD decision
+  // halves the step down to the programmed gain, and eight decisions of one
+  // sign double it again. Reversals are not counted while the DCDL is still
+  // taking its four-step strides, because its decisions are not yet
+  // trustworthy. Standby exit resumes at the programmed gain, because the
+  // held codes are already close.
+  assign reversal = have_last && bbpd_q != last_up;
+  assign run_out = have_last && !reversal && same_sign == 3'd7;
+
+  always_comb begin
+    if (reversal && !cal_acquiring && gear < gain) decision_gear = gear + 2'd1;
+    else if (run_out && gear != 2'd0) decision_gear = gear - 2'd1;
+    else if (gear > gain) decision_gear = gain;
+    else decision_gear = gear;
+  end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      reversals <= '0;
+      gear <= '0;
       have_last <= 1'b0;
       last_up <= 1'b0;
-    end else if (enter_track || restart || (track_slot && direct)) begin
-      reversals <= '0;
+      same_sign <= '0;
+      flagged <= 1'b0;
+    end else if (start || restart || code_write) begin
+      gear <= '0;
       have_last <= 1'b0;
-    end else if (track_slot && acquiring) begin
+      same_sign <= '0;
+      flagged <= 1'b0;
+    end else if (resume) begin
+      gear <= gain;
+      have_last <= 1'b0;
+      same_sign <= '0;
+      flagged <= 1'b0;
+    end else if (track_slot && direct) begin
+      if (flagged) gear <= '0;
+      have_last <= 1'b0;
+      same_sign <= '0;
+      flagged <= 1'b1;
+    end else if (track_slot) begin
+      gear <= decision_gear;
       have_last <= 1'b1;
       last_up <= bbpd_q;
-      if (have_last && bbpd_q != last_up) reversals <= reversals + 3'd1;
+      same_sign <= reversal || run_out ? 3'd0 : same_sign + 3'd1;
+      flagged <= 1'b0;
     end
   end
 
   botlock_integrator integrator (
-    .ref_clk, .rst_n, .gain,
-    .clear(enter_track || (track_slot && direct)),
-    .bypass(acquiring),
+    .ref_clk, .rst_n,
+    .gear(decision_gear),
+    .clear(start || restart || code_write),
     .up(track_slot && !direct && bbpd_q),
     .down(track_slot && !direct && !bbpd_q),
-    .carry, .borrow
+    .carry, .borrow, .fraction
   );
 
   assign tune_up = (track_slot && !fast && slow) || carry;
@@ -197,8 +230,16 @@ module botlock_ctrl (
     .fine_value(restart ? 6'(L_MID) : wdata[5:0]),
     .stride(6'd1),
     .up(tune_up), .down(tune_down),
-    .coarse(m), .fine(l),
+    .coarse(word_m), .fine(word_l),
     .at_top(tune_top), .at_bottom(tune_bottom)
+  );
+
+  // Dither the DAC with the fraction
+  botlock_dither dither (
+    .ref_clk, .rst_n,
+    .clear(start || restart || code_write),
+    .hold(state != TRACK || standby),
+    .fraction, .word_m, .word_l, .m, .l
   );
 
   // DCDL code

@@ -61,7 +61,7 @@ module botlock_regs (
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       fcw <= 4'd8;
-      gain <= 2'd2;
+      gain <= 2'd3;
       standby <= 1'b0;
       override_enable <= 1'b0;
       override_band <= 3'd4;

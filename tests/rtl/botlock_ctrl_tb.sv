@@ -40,6 +40,20 @@ module botlock_ctrl_tb;
 
   botlock_ctrl dut (.*);
 
+  // Dither alone
+  logic       dither_clear = 1'b0;
+  logic       dither_hold = 1'b0;
+  logic [2:0] dither_fraction = 3'd0;
+  logic [4:0] dither_m = 5'd16;
+  logic [5:0] dither_l = 6'd32;
+  wire  [4:0] dither_out_m;
+  wire  [5:0] dither_out_l;
+
+  botlock_dither dither_dut (
+    .ref_clk, .rst_n, .clear(dither_clear), .hold(dither_hold), .fraction(dither_fraction),
+    .word_m(dither_m), .word_l(dither_l), .m(dither_out_m), .l(dither_out_l)
+  );
+
   // Run REF at 100 MHz, falling at 5 ns
   always #5 ref_clk = !ref_clk;
 
@@ -105,6 +119,11 @@ module botlock_ctrl_tb;
     return 32 * m + l;
   endfunction
 
+  // Tuning word in eighths of an LSB, fraction included
+  function automatic int eighths();
+    return 8 * (32 * int'(dut.word_m) + int'(dut.word_l)) + int'(dut.fraction);
+  endfunction
+
   function automatic int delay_code();
     return 16 * dc + df;
   endfunction
@@ -130,11 +149,11 @@ module botlock_ctrl_tb;
     cycle(q, 1'b0, 1'b0);
   endtask
 
-  // Pass the acquisition gear
-  // Five alternating decisions give the four sign changes that end it and
-  // leave the tuning word one LSB above where it started.
+  // Pass the acquisition gears
+  // Seven alternating decisions after a preload give four reversals once
+  // the DCDL's own acquisition has ended, which reach any programmed gain.
   task automatic acquire();
-    for (int i = 0; i < 5; i++) track_pair(1'(i % 2 == 0), 1'b0, 1'b0);
+    for (int i = 0; i < 7; i++) track_pair(1'(i % 2 == 0), 1'b0, 1'b0);
   endtask
 
   // Pass the DCDL's acquisition gear
@@ -181,7 +200,7 @@ module botlock_ctrl_tb;
 
     // Read every register after reset
     $display("rtl: register map");
-    read(CTRL, value);     check(value === 8'h28, "CTRL reads FCW 8, gain 2");
+    read(CTRL, value);     check(value === 8'h38, "CTRL reads FCW 8, gain 3");
     read(COMMAND, value);  check(value === 8'h00, "state reads IDLE");
     read(BAND, value);     check(value === 8'h04, "BAND reads override off, value 4");
     read(STATUS, value);   check(value === 8'h00, "STATUS reads clear");
@@ -323,76 +342,112 @@ module botlock_ctrl_tb;
     check(dc === 5'd0 && df === 5'd0, "DCDL code holds at its bottom");
     read(STATUS, value);   check(value[4] === 1'b1, "DCDL-at-end set at DC 0, DF 0");
 
-    // Integrate bang-bang decisions at every gain
+    // Halve the step on each reversal
     $display("rtl: integrator");
+    write(CTRL, 8'h38);
+    preload(4, 16, 32, 16, 16);
+    origin = eighths();
+    track_pair(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin + 8, "gear 0: an up moves one LSB");
+    track_pair(1'b0, 1'b0, 1'b0);
+    check(eighths() == origin, "a reversal while the DCDL acquires keeps gear 0");
+    track_pair(1'b0, 1'b0, 1'b0);
+    check(eighths() == origin - 8, "gear 0 holds while the sign holds");
+    track_pair(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin - 4, "first reversal halves the step");
+    track_pair(1'b0, 1'b0, 1'b0);
+    check(eighths() == origin - 6, "second reversal halves it again");
+    track_pair(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin - 5, "third reversal reaches an eighth");
+    track_pair(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin - 4, "gain 3 stays at an eighth");
+
+    // Integrate decisions at every gain
     for (int gain = 0; gain < 4; gain++) begin
-      full = (1 << gain) - 1;
-      middle = (1 << gain) / 2;
       write(CTRL, 8'(gain * 16 + 8));
-
       preload(4, 16, 32, 16, 16);
       acquire();
-      origin = current();
-      repeat (40) track_pair(1'b1, 1'b0, 1'b0);
-      expected = (middle + 40) >> gain;
-      check(current() == origin + expected, $sformatf("gain %0d: 40 ups give %0d LSB", gain, expected));
+      origin = eighths();
+      repeat (7) track_pair(1'b1, 1'b0, 1'b0);
+      expected = 7 * (8 >> gain);
+      check(eighths() == origin + expected, $sformatf("gain %0d: 7 ups give %0d eighths", gain, expected));
+      track_pair(1'b1, 1'b0, 1'b0);
+      expected += 8 >> (gain == 0 ? 0 : gain - 1);
+      check(eighths() == origin + expected, $sformatf("gain %0d: the eighth up in a row doubles the step", gain));
 
-      preload(4, 16, 32, 16, 16);
+      // Alternate decisions once settled
       acquire();
-      origin = current();
-      repeat (40) track_pair(1'b0, 1'b0, 1'b0);
-      expected = (40 + full - middle) >> gain;
-      check(current() == origin - expected, $sformatf("gain %0d: 40 downs give %0d LSB", gain, expected));
-
-      preload(4, 16, 32, 16, 16);
-      acquire();
-      origin = current();
-      lowest = origin;
-      highest = origin;
+      lowest = eighths();
+      highest = lowest;
       for (int i = 0; i < 40; i++) begin
         track_pair(1'(i % 2 == 0), 1'b0, 1'b0);
-        lowest = current() < lowest ? current() : lowest;
-        highest = current() > highest ? current() : highest;
+        lowest = eighths() < lowest ? eighths() : lowest;
+        highest = eighths() > highest ? eighths() : highest;
       end
-      check(m === 5'd16, $sformatf("gain %0d: dither keeps M", gain));
-      check(highest - lowest <= (gain < 2 ? 1 : 0), $sformatf("gain %0d: dither moves at most one LSB", gain));
+      check(highest - lowest == (8 >> gain), $sformatf("gain %0d: alternate decisions move one step", gain));
     end
 
-    // Move one LSB per four net decisions at the default gain
-    write(CTRL, 8'h28);
+    // Reset the gear on a second FAST in a row
+    write(CTRL, 8'h38);
     preload(4, 16, 32, 16, 16);
     acquire();
-    repeat (2) track_pair(1'b1, 1'b0, 1'b0);
-    for (int i = 0; i < 3; i++) begin
-      origin = current();
-      repeat (3) track_pair(1'b1, 1'b0, 1'b0);
-      moved = current() != origin;
-      track_pair(1'b1, 1'b0, 1'b0);
-      check(!moved && current() == origin + 1, "gain 2: one LSB per four ups");
-    end
-
-    // Clear the fraction on FAST
-    preload(4, 16, 32, 16, 16);
-    acquire();
-    origin = current();
-    track_pair(1'b1, 1'b0, 1'b0);
-    check(current() == origin, "gain 2: one up from mid-scale holds");
+    origin = eighths();
     track_pair(1'b1, 1'b1, 1'b0);
-    check(current() == origin - 1, "FAST steps one whole LSB");
+    check(eighths() == origin - 8, "FAST steps one whole LSB");
     track_pair(1'b1, 1'b0, 1'b0);
-    check(current() == origin, "FAST returns to the acquisition gear");
-    acquire();
-    origin = current();
+    check(eighths() == origin - 7, "one FAST keeps the gear");
+    origin = eighths();
+    track_pair(1'b1, 1'b1, 1'b0);
+    track_pair(1'b1, 1'b1, 1'b0);
+    check(eighths() == origin - 16, "two FAST slots step two LSB");
     track_pair(1'b1, 1'b0, 1'b0);
-    check(current() == origin, "fraction back at mid-scale after FAST");
-    track_pair(1'b1, 1'b0, 1'b0);
-    check(current() == origin + 1, "second up after FAST carries");
+    check(eighths() == origin - 8, "two FAST slots in a row return to gear 0");
+
+    // Dither the DAC with the fraction
+    $display("rtl: dither");
+    for (int fraction = 0; fraction < 8; fraction++) begin
+      for (int place = 0; place < 3; place++) begin
+        dither_fraction = 3'(fraction);
+        dither_m = place == 0 ? 5'd16 : (place == 1 ? 5'd10 : 5'd31);
+        dither_l = place == 0 ? 6'd40 : 6'd63;
+        dither_clear = 1'b1;
+        @(negedge ref_clk);
+        #1 dither_clear = 1'b0;
+        origin = 32 * int'(dither_m) + int'(dither_l);
+        lowest = 32 * int'(dither_out_m) + int'(dither_out_l);
+        highest = lowest;
+        expected = 0;
+        for (int i = 0; i < 8; i++) begin
+          expected += 32 * int'(dither_out_m) + int'(dither_out_l) - origin;
+          lowest = 32 * int'(dither_out_m) + int'(dither_out_l) < lowest ? 32 * int'(dither_out_m) + int'(dither_out_l) : lowest;
+          highest = 32 * int'(dither_out_m) + int'(dither_out_l) > highest ? 32 * int'(dither_out_m) + int'(dither_out_l) : highest;
+          @(negedge ref_clk);
+          #1;
+        end
+        check(expected == (place == 2 ? 0 : fraction),
+              $sformatf("fraction %0d at M %0d L %0d: eight cycles add %0d LSB", fraction, dither_m, dither_l, expected));
+        check(highest - lowest <= 1, $sformatf("fraction %0d: the DAC moves at most one LSB", fraction));
+        check(dither_out_l >= 6'd32 || place == 0, "dither across the seam re-enters L at 32");
+      end
+    end
+    dither_hold = 1'b1;
+    dither_m = 5'd16;
+    dither_l = 6'd40;
+    dither_fraction = 3'd3;
+    #1 lowest = int'(dither_out_l);
+    repeat (8) begin
+      @(negedge ref_clk);
+      #1;
+      if (int'(dither_out_l) != lowest) lowest = -1;
+    end
+    check(lowest >= 0, "a held dither keeps its output");
+    dither_hold = 1'b0;
 
     // Hold codes in standby and resume in TRACK
     $display("rtl: standby");
     preload(4, 20, 40, 12, 7);
     track_pair(1'b0, 1'b0, 1'b1);
-    write(CTRL, 8'h68);
+    write(CTRL, 8'h78);
     cycle(1'b1, 1'b0, 1'b1);
     check(en === 1'b0 && step === 1'b0, "standby drops EN and STEP");
     read(COMMAND, value);  check(value === 8'h02, "state reads STANDBY");
@@ -400,10 +455,14 @@ module botlock_ctrl_tb;
     expected = delay_code();
     repeat (6) cycle(1'b1, 1'b1, 1'b0);
     check(current() == origin && delay_code() == expected && en === 1'b0, "codes held in standby");
-    write(CTRL, 8'h28);
+    write(CTRL, 8'h38);
     cycle(1'b0, 1'b0, 1'b0);
     check(en === 1'b1 && step === 1'b1, "standby exit raises EN and starts a TRACK slot");
     check(current() == origin && delay_code() == expected, "standby exit keeps the held codes");
+    origin = eighths();
+    track_pair(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin + (8 >> 3), "standby exit resumes at the programmed gain");
+    origin = current();
     track_pair(1'b0, 1'b0, 1'b1);
     check(current() == origin + 1, "tracking resumes after standby");
 
@@ -412,9 +471,9 @@ module botlock_ctrl_tb;
     check(step === 1'b0 && m === 5'd16 && l === 6'd32 && dc === 5'd16 && df === 5'd16 && band === 3'd4,
           "restart returns to IDLE at mid-code");
     read(COMMAND, value);  check(value === 8'h00, "state reads IDLE after restart");
-    write(CTRL, 8'h68);
+    write(CTRL, 8'h78);
     cycle(1'b0, 1'b0, 1'b0);
-    write(CTRL, 8'h28);
+    write(CTRL, 8'h38);
     cycle(1'b0, 1'b0, 1'b0);
     check(en === 1'b1 && step === 1'b0, "standby entered from IDLE returns to IDLE");
 

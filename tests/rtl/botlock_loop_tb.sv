@@ -6,7 +6,8 @@ module botlock_loop_tb;
 
   localparam real T_REF = 10000.0;
   localparam real T_LOCK = 1250.0;
-  localparam real K_DAC = 3.0e-4;
+  localparam real K_DAC = 2.1e-3;
+  localparam real VR_LAG = 0.32;
   localparam real K_DCDL = 3.0;
   localparam real WINDOW_OPEN = 5000.0;
   localparam real T1_LIMIT = 15.0;
@@ -45,15 +46,23 @@ module botlock_loop_tb;
 
   always #5 ref_clk = !ref_clk;
 
-  // Model the ring and the DCDL
-  // One LSB of the tuning word moves the ring frequency by K_DAC of its
-  // value, which is 240 kHz at 800 MHz, and one fine DCDL step is 3 ps.
+  // Model the injected ring and the DCDL
+  // Under injection one LSB of the DAC moves T0 by K_DAC of its value, about
+  // 2.6 ps at 800 MHz, and VR follows the DAC with a lag of about 26 ns, so
+  // it closes a third of the gap each reference cycle. One fine DCDL step
+  // is 3 ps.
+  real supply = 0.0;
+
   function automatic int word();
     return 32 * int'(m) + int'(l);
   endfunction
 
+  always @(negedge ref_clk) begin
+    #0.5 supply = supply + VR_LAG * (word() - supply);
+  end
+
   function automatic real period();
-    return T_LOCK / (1.0 + K_DAC * (word() - lock_word));
+    return T_LOCK / (1.0 + K_DAC * (supply - lock_word));
   endfunction
 
   function automatic real delay();
@@ -150,27 +159,28 @@ module botlock_loop_tb;
     #20 rst_n = 1'b1;
 
     // Lock from a frequency and a delay offset
-    run("offset start", lock_word + 40, 272 - 28, 1200);
+    supply = lock_word + 6;
+    run("offset start", lock_word + 6, 272 - 28, 1200);
     check(worst <= T1_LIMIT, "offset start settles within 15 ps");
     check(locked === 1'b1 && lock_cycle >= 0, "offset start locks");
-    run("offset start below", lock_word - 40, 272 + 28, 1200);
+    run("offset start below", lock_word - 6, 272 + 28, 1200);
     check(worst <= T1_LIMIT, "offset start below settles within 15 ps");
     check(locked === 1'b1, "offset start below locks");
 
     // Lock with 3 ps rms of BBPD noise
     noise_rms = 3.0;
-    run("offset start with 3 ps noise", lock_word + 40, 272 - 28, 1200);
+    run("offset start with 3 ps noise", lock_word + 6, 272 - 28, 1200);
     check(worst <= T1_LIMIT, "noisy start settles within 15 ps");
     check(locked === 1'b1, "noisy start locks");
     noise_rms = 0.0;
 
     // Pull a ring 15 % fast through FAST
-    run("ring 15 % fast", lock_word + 500, 272, 5000);
+    run("ring 15 % fast", lock_word + 70, 272, 5000);
     check(worst <= T1_LIMIT, "fast ring settles within 15 ps");
     check(locked === 1'b1, "fast ring locks");
 
     // Pull a ring 14 % slow through SLOW
-    run("ring 14 % slow", lock_word - 470, 272, 5000);
+    run("ring 14 % slow", lock_word - 67, 272, 5000);
     check(worst <= T1_LIMIT, "slow ring settles within 15 ps");
     check(locked === 1'b1, "slow ring locks");
 
