@@ -156,3 +156,102 @@ def duty(time, voltage, level):
             raise MeasureError("clock edges do not alternate")
         high.append((inside[0] - start) / (stop - start))
     return float(np.mean(high))
+
+
+def reference_component(edges, period, fcw):
+    """Complex F_REF component of an edge train's error from an even grid.
+
+    The edges cover whole reference cycles, FCW a cycle, the first edge of each
+    cycle being its injected edge. The error is each edge's time less the grid of
+    spacing period/FCW from the first edge, with its mean removed; the result is
+    the peak amplitude and phase of its component at the reference frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if fcw < 2:
+        raise MeasureError("FCW must be 2 or more")
+    if edges.ndim != 1 or edges.size < 2 * fcw or edges.size % fcw:
+        raise MeasureError(f"{edges.size} edges are not two or more whole cycles of {fcw}")
+    if not np.all(np.isfinite(edges)):
+        raise MeasureError("an edge time is not finite")
+    spacing = period / fcw
+    steps = np.diff(edges)
+    if np.any(steps < 0.75 * spacing) or np.any(steps > 1.25 * spacing):
+        raise MeasureError("edges are missing, doubled or out of order")
+    index = np.arange(edges.size)
+    error = edges - edges[0] - index * spacing
+    error -= error.mean()
+    return complex(2.0 / edges.size * np.sum(error * np.exp(-2j * np.pi * index / fcw)))
+
+
+def settle_cycles(delays, limit, hold):
+    """Reference cycles until a delay stays within the limit of its settled value.
+
+    The settled value is the mean of the last `hold` delays. Returns the count of
+    cycles, the first being 1, or None when the last `hold` delays disagree.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.size <= hold:
+        raise MeasureError(f"{delays.size} cycles, not more than the {hold} that set the settled value")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("a delay is not finite")
+    first = lock_cycle(delays - delays[-hold:].mean(), limit, hold)
+    return None if first is None else first + 1
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def supply_kicks(time, supply, rises, falls, period, window):
+    """Shift of a supply's mean over a window after each REF edge, from its mean over the cycle.
+
+    Each cycle runs from a rising edge to rising edge + period and must hold
+    exactly one falling edge. Returns the shifts after the rising and falling
+    edges, one row a cycle.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size == 0:
+        raise MeasureError("no reference cycle")
+    rows = []
+    for rise in rises:
+        fall = falls[(falls > rise) & (falls < rise + period)]
+        if fall.size != 1:
+            raise MeasureError(f"the cycle at {rise:.4g} s holds {fall.size} falling edges")
+        cycle = window_mean(time, supply, rise, rise + period)
+        rows.append((window_mean(time, supply, rise, rise + window) - cycle,
+                     window_mean(time, supply, fall[0], fall[0] + window) - cycle))
+    return np.array(rows)
+
+
+def pair_skews(time, true, complement, level, start, stop, reach):
+    """Skew of each edge of a complementary pair between start and stop.
+
+    Every crossing of the true signal is paired with the opposite crossing of its
+    complement nearest to it, which must lie within `reach`. Returns complement
+    minus true, one value an edge, in time order.
+    """
+    skews = []
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        mine = crossings(time, true, level, edge)
+        theirs = crossings(time, complement, level, other)
+        mine = mine[(mine >= start) & (mine <= stop)]
+        for t in mine:
+            if theirs.size == 0:
+                raise MeasureError(f"the complement has no {other} edge")
+            nearest = theirs[np.argmin(np.abs(theirs - t))]
+            if abs(nearest - t) > reach:
+                raise MeasureError(f"no {other} edge of the complement within {reach:.3g} s of {t:.4g} s")
+            skews.append((t, nearest - t))
+    if not skews:
+        raise MeasureError("the pair has no edge in the window")
+    skews.sort()
+    return np.array([skew for _, skew in skews])

@@ -281,21 +281,40 @@ The period pattern grew by itself under injection
    to 80 ns to charge and settle after the enable, so the free-running benches
    count periods from 80 ns.
 
-The loop does not settle after the injection repair (open)
+The loop did not settle after the injection repair
    In the loop at tt (``signoff sim``, 32 cycles, preset 2 LSB below the
    free-running code) the injection held, at 787 ps after REF within 1.4 ps,
    with eight edges every cycle. T1 - T0 first fell from +20 to -149 ps in
-   six cycles while VR settled under injection, and the FTL then raised the
-   tuning word one LSB a TRACK slot, bringing T1 - T0 back to zero after 20
-   cycles. It kept rising to +41 ps at the end of the run. Under injection VR
-   settles where the ring's charge for eight periods equals the header's
-   charge for a reference cycle, so a DAC step moves T0 about 2.8 ps against
-   0.54 ps in the free-running ring, and the 16 pF on VR adds a lag of about
-   30 ns. The bang-bang loop therefore overshoots by several LSB. In the same
-   bench in ``.ci/run`` the injection held at ss_hot and ff_cold as well, and
-   the held |T1 - T0| was 48.3 and 96.2 ps there. Open: a
-   stiffer ring supply or a loop gain and settling schedule set for the
-   injected ring.
+   six cycles, and the FTL then raised the tuning word one LSB a TRACK slot,
+   bringing T1 - T0 back to zero after 20 cycles. It kept rising to +41 ps at
+   the end of the run. Under injection VR settles where the ring's charge for
+   eight periods equals the header's charge for a reference cycle, so a DAC
+   LSB moves T1 - T0 far more than the free-running K_DAC-VCO suggests
+   (11.7 ps in the open-loop top at tt, against 4.3 ps from 0.54 ps of T0),
+   and VR's 16 pF adds a lag of about 26 ns. Whole-LSB bang-bang steps can
+   neither settle inside 15 ps nor avoid overshoot. The logic now dithers
+   the DAC with the integrator's 3-bit fraction at every REF falling edge
+   (first-order sigma-delta), so VR's decoupling averages it to 1/8 LSB, and
+   a gear starts at one LSB a decision and halves the step at each reversal
+   of the BBPD decision (review H1 to H7).
+
+Starting VR near its operating point moved the ring
+   To shorten the search decks, VR, VRR and VRD were started with ``.ic`` at
+   the means of an earlier deck. At tt, band 6, word 551 the free-running
+   ring then read 806.5 MHz after 25 ns and 797.3 MHz after 120 ns, against
+   800.1 MHz for the same deck started from zero and counted from 80, 130 or
+   180 ns (scratch decks of ``benches/loop.py``'s oscillator). Some node
+   keeps the forced operating point for over 100 ns, so every deck still
+   starts from zero with EN rising at 1 ns.
+
+The preset started the loop far from lock
+   The loop bench preset its word 2 LSB below the free-running word, and a
+   review of the loop log put the lock word under injection several LSB
+   higher. The bench now runs the whole analog top at two fixed words, with
+   STEP alternating as the logic drives it, and presets 2 LSB below the word
+   where T1 - T0 crosses zero. At tt the two runs read +29.8 ps at word 553
+   and +123.2 ps at word 561, a lock word of 550.4, within 1 LSB of the
+   free-running word 551.
 
 Logic
 -----

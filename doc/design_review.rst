@@ -361,3 +361,109 @@ VRR swing, the SELD lead at the extractor, standby with VRR low, and the VRR
 follower's balance. Not checked: the kick and pattern at ss_hot, ff_cold and
 FCW 6, a ring started a half period out of phase at FCW 6 (the window is
 shorter than T/2 there), VRR - VR at the lowest DAC code, and the layout.
+
+Review of the dithered tuning word
+----------------------------------
+
+The loop after the injection repair overshot, because under injection the
+current-fed VR settles where the ring's charge for eight periods meets the
+header's charge for a reference cycle. A DAC LSB then moves T0 about 2.7 ps at
+tt against 0.54 ps free-running, about 21 ps of T1 - T0, seven times the
+static budget's 3 ps. The change under review: the FTL integrator's 3-bit
+fraction drives a first-order sigma-delta that adds 0 or 1 LSB to the DAC word
+at every REF falling edge, so VR's decoupling averages the dither; a gear
+starts at one LSB a decision and halves the step at each BBPD reversal down to
+the programmed gain (default 1/8 LSB); the loop bench starts VR at its
+free-running value with ``.ic`` and runs 40 reference cycles. Blocks, ports
+and slot timing were unchanged. One reviewer, given the specification, its
+limits, the plan, the earlier reviews, the design notes and the logic, worked
+the cases below. No transistor simulation was run for the review. Its figures
+come from a sub-cycle scratch model of the FTL with VR as a lag, by hand, and
+from fits of K and VR's time constant to the logs of the loop bench in the
+last ``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The preset starts 7 to 9 LSB from lock, not 2 to 3: fitted to the tt
+       log, the lock word under injection is 556 to 558 against 551
+       free-running, so the -2 LSB preset starts 170 to 190 ps off. Presetting
+       VR does not help, because VR relaxes to the preset word's own injected
+       level during the preload. In the model 60 to 75 % of 40-cycle runs pass
+       at tt and 2 to 17 % at ff_cold.
+     - high
+     - Taken. The loop bench finds the lock word under injection from two
+       open-loop injected runs at fixed words and presets 2 LSB from it. The
+       ``.ic`` start was dropped: started that way, a free-running deck at tt
+       settled 6 MHz away from the same deck started from zero (806.5 against
+       800.1 MHz), so some node keeps the forced state for over 100 ns.
+     - ``loop`` bench, ``kinjected_ps`` figure.
+   * - H2
+     - Early TRACK decisions can be wrong. In the last ``.ci/run``, ff_cold's
+       first five TRACK decisions alternated while T1 - T0 was -294 to
+       -205 ps, and at ss_hot four downs came at -62 to -45 ps while the DCDL
+       recalibrated in four-step strides across its DC 2 to DC 1 seam. The
+       halving gear would drop to 1/8 LSB with 205 ps left at ff_cold.
+     - high
+     - Taken in part. Reversals are not counted while the DCDL takes its
+       four-step strides, and eight decisions of one sign double the step.
+       Why ff_cold's decisions were wrong is not yet known.
+     - pending: ``lock`` and ``t1_t0`` at ff_cold.
+   * - H3
+     - At ff_cold K is 24 to 33 ps of T1 - T0 a LSB, so 1/8 LSB is 3 to 4 ps;
+       with 1.5 ps of BBPD noise the linearised loop has 12 to 14 MHz of
+       bandwidth with 11 to 22 dB of peaking, against 10 MHz. K also varies
+       about 2.3 to 1 across a band.
+     - medium
+     - Not taken yet: a 5-bit fraction and sigma-delta (1/32 LSB) with the
+       gain set per corner from the model.
+     - pending: ``ftl_bandwidth`` (model).
+   * - H4
+     - Wake loses the held codes if the first TRACK slots after standby read
+       SLOW while VR recharges: each steps a whole LSB, and relock takes 18 to
+       33 cycles against 16 in the model.
+     - medium
+     - Not taken yet: blank TRACK, FAST, SLOW and the DCDL strides for about
+       six cycles after wake, then resume at the programmed gain (resume at
+       the programmed gain is taken).
+     - pending: ``wake``, ``standby``.
+   * - H5
+     - The dither ripple grows with K and VR's time constant: 2.2 to 5.5 ps
+       peak to peak at tt, 8.3 ps at K = 32 ps a LSB, 17 ps at K = 42 ps with
+       15 ns. A fraction of 4/8 always meets TRACK at the same phase, a mean
+       offset of 1.1 to 1.9 ps. Across the M/L seam the step is 1.26 LSB.
+     - medium
+     - Budget line written per corner (2.6 + 3.5 ps at tt, about 4 + 5.4 ps
+       at ff_cold) once K and the time constant are measured at each corner;
+       a second-order modulator to be weighed.
+     - pending: ``spur``, ``t1_t0`` at the corners.
+   * - H6
+     - None. The settled model's F_REF component is 0.5 to 2.1 ps, the
+       largest F_REF/N tone -51 dBc at tt, and the dither lowers the in-band
+       tone jitter.
+     - low
+     - The jitter budget's dither line rises from 1.0 to 1.2 to 2.8 ps.
+     - pending: ``spur``, ``jitter`` (model).
+   * - H7
+     - The dithered M and L are decoded from registers without a register of
+       their own, so they can glitch just after the falling edge; one
+       spurious FAST or SLOW while locked reset the gear to one LSB.
+     - low
+     - Taken in part: the gear returns to one LSB only after two flagged
+       slots in a row. The decoded outputs stay unregistered, because a
+       register would add a reference cycle of loop delay, and they settle
+       just after the falling edge, when no edge is in the DCDL.
+     - ``botlock_ctrl_tb`` (Icarus).
+
+Checked and found sound by the same reviewer in the scratch model: the lock
+detector once settled, tracking of temperature drift, and the DCDL's CAL
+slot under dither (T0 moves 0.7 ps or less). Not checked: any transistor
+simulation, FCW 6 and 7, DAC mismatch at the seam and glitch charge, and the
+cause of the wrong decisions at ff_cold.

@@ -368,12 +368,12 @@ module botlock_ctrl_tb;
       preload(4, 16, 32, 16, 16);
       acquire();
       origin = eighths();
-      repeat (7) track_pair(1'b1, 1'b0, 1'b0);
-      expected = 7 * (8 >> gain);
-      check(eighths() == origin + expected, $sformatf("gain %0d: 7 ups give %0d eighths", gain, expected));
+      repeat (3) track_pair(1'b1, 1'b0, 1'b0);
+      expected = 3 * (8 >> gain);
+      check(eighths() == origin + expected, $sformatf("gain %0d: 3 ups give %0d eighths", gain, expected));
       track_pair(1'b1, 1'b0, 1'b0);
       expected += 8 >> (gain == 0 ? 0 : gain - 1);
-      check(eighths() == origin + expected, $sformatf("gain %0d: the eighth up in a row doubles the step", gain));
+      check(eighths() == origin + expected, $sformatf("gain %0d: the fourth up in a row doubles the step", gain));
 
       // Alternate decisions once settled
       acquire();

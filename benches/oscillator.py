@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Botlock oscillator set-up shared by the benches"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+SETTLE = 80
+
+CORNERS = {
+    "tt": ("tt", 1.8, 27),
+    "ss_hot": ("ss", 1.71, 125),
+    "ff_cold": ("ff", 1.89, -40),
+}
+
+TRANSISTOR_VIEWS = {
+    "ring": "spice/ring.spice",
+    "dac": "spice/dac.spice",
+    "edgex": "spice/edgex.spice",
+    "dcdl": "spice/dcdl.spice",
+    "bbpd": "spice/bbpd.spice",
+    "seldly": "spice/seldly.spice",
+}
+
+# Behavioural views, for the swap runs only; a signed-off run uses none.
+BEHAVIOURAL_VIEWS = {
+    "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap", "seldly"]),
+    "tuning": ("spice/behav/tuning.spice", ["bias", "dac", "header", "dac_unit", "dac_switch", "dac_lsb"]),
+    "selpulse": ("spice/behav/selpulse.spice", ["selpulse"]),
+    "edgex": ("spice/behav/edgex.spice", ["edgex", "tspc_dff", "edge_sel"]),
+    "dcdl": ("spice/behav/dcdl.spice", ["dcdl", "dcdl_coarse", "dcdl_fine"]),
+    "bbpd": ("spice/behav/bbpd.spice", ["bbpd", "sa_ff", "sr_latch"]),
+    "phbuf": ("spice/behav/phbuf.spice", ["phbuf"]),
+}
+
+# Plain trapezoidal integration shows false slow tails in the DAC's steering
+# nodes after a code change; a little damping removes them.
+OPTIONS = ".options method=trap xmu=0.4 klu"
+
+CODE_PORTS = (["B0", "B1", "B2"] + [f"M{i}" for i in range(5)] + [f"L{i}" for i in range(6)]
+              + [f"DC{i}" for i in range(5)] + [f"DF{i}" for i in range(5)])
+
+
+# Name that prefixes the messages and the run folder; each bench sets its own
+BENCH = "oscillator"
+
+
+def say(message):
+    print(f"{BENCH}: {message}", file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def split_code(word):
+    """Tuning word 32*M + L as (M, L) with L kept in its upper half where it can."""
+    word = int(np.clip(word, 0, 31 * 32 + 63))
+    m = min(word // 32, 31)
+    l = word - 32 * m
+    if l < 32 and m > 0:
+        m, l = m - 1, l + 32
+    return m, l
+
+
+def subcircuits(text):
+    """Split a netlist into its subcircuits by name, keeping anything outside them."""
+    blocks, outside, current, name = {}, [], None, None
+    for line in text.splitlines():
+        head = line.strip().lower()
+        if head.startswith(".subckt"):
+            name = line.split()[1].lower()
+            current = [line]
+        elif head.startswith(".ends") and current is not None:
+            current.append(line)
+            blocks[name] = "\n".join(current)
+            current, name = None, None
+        elif current is not None:
+            current.append(line)
+        else:
+            outside.append(line)
+    return blocks, "\n".join(outside)
+
+
+def kit_cells(names):
+    """The kit's standard cells that the deck uses, taken from its SPICE file."""
+    blocks, _ = subcircuits(STDCELLS.read_text())
+    missing = [name for name in names if name.lower() not in blocks]
+    if missing:
+        raise SystemExit(f"{BENCH}: kit cells not found: {missing}")
+    return "\n".join(blocks[name.lower()] for name in names)
+
+
+class Setup:
+    """Corner, models, cells and views of one run."""
+
+    def __init__(self, args):
+        self.signoff = "SIGNOFF_DIR" in os.environ
+        if self.signoff:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            if args.behavioural:
+                raise SystemExit(f"{BENCH}: behavioural views are never used in a signed-off run")
+        else:
+            self.corner = args.corner
+            process, self.vdd, temp = CORNERS[args.corner]
+            views = "-".join(sorted(name for name in (args.behavioural or "").split(",") if name))
+            self.folder = ROOT / "build" / BENCH / (args.corner + (f"-behav-{views}" if views else ""))
+            self.header = (f".lib {COMBINED} {process}\n.temp {temp}\n.param vdd={self.vdd}\n")
+            cells = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
+        unknown = set(self.behavioural) - set(BEHAVIOURAL_VIEWS)
+        if unknown:
+            raise SystemExit(f"{BENCH}: no behavioural view of {sorted(unknown)}")
+        replaced = {cell for name in self.behavioural for cell in BEHAVIOURAL_VIEWS[name][1]}
+        blocks, _ = subcircuits(cells)
+        kept = [text for name, text in blocks.items() if name not in replaced]
+        views = [(ROOT / path).read_text() for name, path in TRANSISTOR_VIEWS.items()
+                 if not any(name in BEHAVIOURAL_VIEWS[b][1] for b in self.behavioural)]
+        views += [(ROOT / BEHAVIOURAL_VIEWS[name][0]).read_text() for name in self.behavioural]
+        self.cells = "\n".join(kept + views + [kit_cells(["sky130_fd_sc_hd__clkbuf_4",
+                                                          "sky130_fd_sc_hd__buf_2"])])
+
+    def run_many(self, jobs):
+        """Run several decks at once, one ngspice thread each."""
+        workers = int(os.environ.get("BOTLOCK_JOBS", "2"))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            return list(pool.map(lambda job: self.run(*job), jobs))
+
+    def run(self, name, body, timeout=None):
+        """Write a deck, run ngspice in the run folder, return its output."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* {name}\n{self.header}\n.include {name}.cells.spice\n{OPTIONS}\n{body}\n.end\n")
+        (self.folder / f"{name}.cells.spice").write_text(self.cells + "\n")
+        say(f"running {name} at {self.corner}")
+        start = time.time()
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                text=True, timeout=timeout)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        failed = result.returncode != 0 or "aborted" in result.stdout or "FATAL" in result.stdout
+        if failed:
+            raise SystemExit(f"{BENCH}: ngspice failed on {name}, see {self.folder / (name + '.log')}")
+        say(f"{name} took {time.time() - start:.0f} s")
+        return result.stdout
+
+
+def code_sources(codes, vdd, supply="vddi"):
+    """Static code levels, each through a kit buffer so the block sees a real driver."""
+    lines = []
+    for port in CODE_PORTS:
+        level = vdd if codes.get(port, 0) else 0
+        lines.append(f"v{port.lower()}_src {port.lower()}_src 0 {level}")
+        lines.append(f"x{port.lower()}_buf {port.lower()}_src 0 0 {supply} {supply} {port} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def code_map(band, m, l, dc, df):
+    values = {}
+    for prefix, value, width in (("B", band, 3), ("M", m, 5), ("L", l, 6), ("DC", dc, 5), ("DF", df, 5)):
+        for i, bit in enumerate(bits(value, width)):
+            values[f"{prefix}{i}"] = bit
+    return values
+
+
+def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
+    """Bias, DAC, header and ring with loaded taps, enabled at 1 ns, codes held."""
+    vdd = setup.vdd
+    m, l = split_code(word)
+    codes = code_map(band, m, l, dc, df)
+    body = [f"vdd vdd 0 {vdd}", f"vddi vddi 0 {vdd}", f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})"]
+    if injected:
+        body += [f"vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)",
+                 "xrefbuf refsrc 0 0 vddi vddi ref sky130_fd_sc_hd__clkbuf_4", "cref ref 0 10f",
+                 "xsel ref rx sel selb vdd 0 selpulse"]
+    else:
+        body += ["vref ref 0 0", "vsel sel 0 0", f"vselb selb 0 {vdd}"]
+    body += ["xbias vdd ibn vdd 0 bias",
+            "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
+            "xheader idac en vr vrd vrr vdd 0 header",
+            "xring vr vrr ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring"]
+    for k in range(8):
+        body.append(f"cp{k} p{k} 0 20f")
+        body.append(f"xbuf{k} p{k} p{(k + 4) % 8} out{k} vdd 0 phbuf")
+        body.append(f"cout{k} out{k} 0 100f")
+    for port in CODE_PORTS:
+        body.append(f"v{port.lower()} {port} 0 {vdd if codes[port] else 0}")
+    return body + list(extra)
+
+
+def free_running(setup, settings, name):
+    """Free-running frequency of the ring and mean VR at each (band, word)."""
+    jobs = []
+    for index, (band, word) in enumerate(settings):
+        # Count periods only after VR has settled: VR's decoupling takes
+        # 50 to 80 ns to charge and settle after the enable.
+        control = [".control", "set num_threads=1", f"tran 10p {SETTLE + 22}n 0 10p",
+                   f"meas tran ta when v(p0)=v(p4) rise=1 from={SETTLE}n",
+                   f"meas tran tb when v(p0)=v(p4) rise=9 from={SETTLE}n",
+                   f"meas tran vrmean avg v(vr) from={SETTLE}n to={SETTLE + 22}n",
+                   "echo \"setting $&ta $&tb $&vrmean\"", ".endc"]
+        jobs.append((f"{name}_{index}", "\n".join(oscillator_body(setup, band, word) + control)))
+    results = []
+    for (job, _), output, setting in zip(jobs, setup.run_many(jobs), settings):
+        found = re.search(r"^setting( .*)?$", output, re.M)
+        if not found:
+            raise SystemExit(f"{BENCH}: {job} gave no result")
+        fields = (found.group(1) or "").split()
+        if len(fields) != 3:
+            say(f"{job} {setting}: the ring did not run eight periods")
+            results.append((float("nan"), float("nan")))
+            continue
+        ta, tb, vr = (float(value) for value in fields)
+        results.append((8.0 / (tb - ta), vr))
+    return results
+
+
+def find_codes(setup, target):
+    """Band and tuning word that put the free-running ring at the target frequency."""
+    probe = lambda band, word, name: free_running(setup, [(band, word)], name)[0][0]
+    return search_codes(probe, target)
+
+
+def search_codes(probe, target):
+    """Binary band search at mid-code, then a secant search of the word in the band."""
+    mid = 16 * 32 + 32
+    band, step, visited = 4, 2, {}
+    while True:
+        frequency = probe(band, mid, f"codes_band{band}")
+        if not np.isfinite(frequency):
+            raise SystemExit(f"{BENCH}: the ring does not oscillate in band {band}")
+        say(f"band {band} mid-code: {frequency / 1e6:.1f} MHz")
+        visited[band] = frequency
+        if step == 0:
+            break
+        band = band + step if frequency < target else band - step
+        step //= 2
+    band = min(visited, key=lambda b: abs(visited[b] - target))
+
+    # secant on the word
+    points = [(mid, visited[band])]
+    word = mid + (256 if visited[band] < target else -256)
+    for attempt in range(3):
+        points.append((word, probe(band, word, f"codes_word{attempt}")))
+        (w0, f0), (w1, f1) = points[-2], points[-1]
+        if not np.isfinite(f1) or f1 == f0:
+            raise SystemExit(f"{BENCH}: band {band} does not tune between words {w0} and {w1}")
+        slope = (f1 - f0) / (w1 - w0)
+        if slope <= 0:
+            raise SystemExit(f"{BENCH}: band {band} tunes the wrong way between words {w0} and {w1}")
+        word = int(round(w1 + (target - f1) / slope))
+        if not 0 <= word <= 31 * 32 + 63:
+            raise SystemExit(f"{BENCH}: band {band} cannot reach {target / 1e6:.0f} MHz")
+        if abs(word - w1) <= 2:
+            break
+    say(f"band {band}, word {word} ({split_code(word)}), {slope / 1e3:.0f} kHz/LSB")
+    return band, word, slope
