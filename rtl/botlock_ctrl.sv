@@ -141,13 +141,14 @@ module botlock_ctrl (
   // Shift gears on reversals
   // Each entry into TRACK from a preload, and a second FAST or SLOW slot in
   // a row, starts at one LSB a decision. Each reversal of the BBPD decision
-  // halves the step down to the programmed gain, and eight decisions of one
-  // sign double it again. Reversals are not counted while the DCDL is still
+  // halves the step down to the programmed gain, and four decisions of one
+  // sign double it again, so the loop keeps up with a ring that is still
+  // drifting after its start. Reversals are not counted while the DCDL is still
   // taking its four-step strides, because its decisions are not yet
   // trustworthy. Standby exit resumes at the programmed gain, because the
   // held codes are already close.
   assign reversal = have_last && bbpd_q != last_up;
-  assign run_out = have_last && !reversal && same_sign == 3'd7;
+  assign run_out = have_last && !reversal && same_sign == 3'd3;
 
   always_comb begin
     if (reversal && !cal_acquiring && gear < gain) decision_gear = gear + 2'd1;
