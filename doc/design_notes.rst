@@ -313,8 +313,36 @@ The preset started the loop far from lock
    higher. The bench now runs the whole analog top at two fixed words, with
    STEP alternating as the logic drives it, and presets 2 LSB below the word
    where T1 - T0 crosses zero. At tt the two runs read +29.8 ps at word 553
-   and +123.2 ps at word 561, a lock word of 550.4, within 1 LSB of the
-   free-running word 551.
+   and +123.2 ps at word 561 after 150 ns, and +37 and +86 ps at words 553
+   and 557 after 300 ns (scratch decks of the same top), a lock word of 550
+   and 12.2 ps of T1 - T0 a LSB. The loop itself (``benches/loop.py`` at tt
+   outside sign-off, 40 cycles) still crossed zero only near word 558,
+   because of the band caps' memory below. Open.
+
+The band caps remember the ring's past swing (open)
+   An open band cap's bottom plate floats between its MIM cap and the
+   switch's drain junction, and the junction clamps its negative swing, so
+   its level is set by the largest swing it has seen. At tt, word 557, the
+   whole top at fixed codes settled at T1 - T0 +85 ps when it started in
+   band 6 and at +70 ps when it spent its first 5 ns in band 4, as the
+   logic's reset leaves it; with the logic driving STEP, EN and the band it
+   settled at +66 ps. In the loop the start left a disturbance of about
+   -130 ps against a lagged model of the fixed-code top, which decayed over
+   some 150 ns (scratch decks of the top). A 500 kOhm poly resistor from each
+   bottom plate to VDD removed the memory (both starts settled at -124 ps)
+   but slowed the band by about 430 ps of T1 - T0 through the resistor's own
+   capacitance and left a period-2 pattern of 40 ps, so it was not taken.
+   The FTL now doubles its step after four decisions of one sign, so it can
+   follow the drift, and the loop bench runs 56 cycles.
+
+T1 - T0 of the open-loop top depends on the time step
+   The whole top at tt, word 553, fixed codes, read T1 - T0 +40.8, +31.2,
+   +5.1 and -44.4 ps after 150 ns with a largest time step of 5, 10, 20 and
+   40 ps, and VR 1208.5, 1208.3, 1207.5 and 1206.0 mV. Under injection VR
+   integrates the small charge error of each step. Every bench keeps 10 ps,
+   about 15 ps from the converged figure, and the loop absorbs the offset as
+   a shift of about one LSB in its lock word. The same decks took 629, 277,
+   196 and 187 s.
 
 Logic
 -----

@@ -374,7 +374,8 @@ fraction drives a first-order sigma-delta that adds 0 or 1 LSB to the DAC word
 at every REF falling edge, so VR's decoupling averages the dither; a gear
 starts at one LSB a decision and halves the step at each BBPD reversal down to
 the programmed gain (default 1/8 LSB); the loop bench starts VR at its
-free-running value with ``.ic`` and runs 40 reference cycles. Blocks, ports
+free-running value with ``.ic`` and runs 40 reference cycles. What was taken
+is in the fix column. Blocks, ports
 and slot timing were unchanged. One reviewer, given the specification, its
 limits, the plan, the earlier reviews, the design notes and the logic, worked
 the cases below. No transistor simulation was run for the review. Its figures
@@ -399,11 +400,13 @@ last ``.ci/run``.
        level during the preload. In the model 60 to 75 % of 40-cycle runs pass
        at tt and 2 to 17 % at ff_cold.
      - high
-     - Taken. The loop bench finds the lock word under injection from two
-       open-loop injected runs at fixed words and presets 2 LSB from it. The
-       ``.ic`` start was dropped: started that way, a free-running deck at tt
-       settled 6 MHz away from the same deck started from zero (806.5 against
-       800.1 MHz), so some node keeps the forced state for over 100 ns.
+     - Taken in part. The loop bench finds the lock word of the whole top at
+       fixed codes from two open-loop runs and presets 2 LSB below it. At tt
+       that word was 550, while the loop crossed zero near 558, because the
+       band caps' floating bottom plates remember the start (design notes).
+       The ``.ic`` start was dropped: started that way, a free-running deck
+       at tt settled 6 MHz away from the same deck started from zero (806.5
+       against 800.1 MHz).
      - ``loop`` bench, ``kinjected_ps`` figure.
    * - H2
      - Early TRACK decisions can be wrong. In the last ``.ci/run``, ff_cold's
@@ -413,7 +416,7 @@ last ``.ci/run``.
        halving gear would drop to 1/8 LSB with 205 ps left at ff_cold.
      - high
      - Taken in part. Reversals are not counted while the DCDL takes its
-       four-step strides, and eight decisions of one sign double the step.
+       four-step strides, and four decisions of one sign double the step.
        Why ff_cold's decisions were wrong is not yet known.
      - pending: ``lock`` and ``t1_t0`` at ff_cold.
    * - H3
