@@ -328,10 +328,14 @@ The band caps remember the ring's past swing (open)
    logic's reset leaves it; with the logic driving STEP, EN and the band it
    settled at +66 ps. In the loop the start left a disturbance of about
    -130 ps against a lagged model of the fixed-code top, which decayed over
-   some 150 ns (scratch decks of the top). A 500 kOhm poly resistor from each
-   bottom plate to VDD removed the memory (both starts settled at -124 ps)
-   but slowed the band by about 430 ps of T1 - T0 through the resistor's own
-   capacitance and left a period-2 pattern of 40 ps, so it was not taken.
+   some 150 ns (scratch decks of the top). Two pull-ups on each open bottom
+   plate were tried in the same deck. A pfet (W 0.42, L 8) to VDD removed
+   the memory (both starts settled at -123 ps) but slowed the band by about
+   210 ps of T1 - T0 through its gate capacitance. A 500 kOhm poly resistor
+   to VDD removed it too but slowed the band by about 430 ps through the
+   resistor's own capacitance and left a period-2 pattern of 40 ps. Neither
+   is taken yet, because either moves every band and needs every bench run
+   again.
    The FTL now doubles its step after four decisions of one sign, so it can
    follow the drift, and the loop bench runs 56 cycles.
 
