@@ -71,3 +71,19 @@ def test_read_codes_garbled(tmp_path, text):
     path.write_text(text)
     with pytest.raises((loop.measure.MeasureError, ValueError)):
         loop.read_codes(path)
+
+
+@pytest.mark.parametrize("lock,slope", [(550.4, 11.7e-12), (557.0, 22e-12), (548.2, 5e-12)])
+def test_injected_code_interpolates(monkeypatch, lock, slope):
+    errors = lambda setup, band, words, dcdl: [slope * (word - lock) for word in words]
+    monkeypatch.setattr(loop, "injected_errors", errors)
+    word, found = loop.find_injected_code(None, 6, 551, (4, 8))
+    assert word == round(lock)
+    assert found == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("slope", [-11.7e-12, 0.0])
+def test_injected_code_fails_on_a_reversed_top(monkeypatch, slope):
+    monkeypatch.setattr(loop, "injected_errors", lambda setup, band, words, dcdl: [slope * word for word in words])
+    with pytest.raises(SystemExit):
+        loop.find_injected_code(None, 6, 551, (4, 8))
