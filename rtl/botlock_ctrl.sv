@@ -29,6 +29,7 @@ module botlock_ctrl (
   localparam int L_MID = 32;
   localparam int DC_MID = 16;
   localparam int DF_MID = 16;
+  localparam logic [3:0] SETTLE_SLOTS = 4'd8;
   localparam logic [2:0] BAND_MID = 3'd4;
 
   logic [1:0] state;
@@ -73,6 +74,7 @@ module botlock_ctrl (
   logic       run_out;
   logic [2:0] same_sign;
   logic       flagged;
+  logic [3:0] settling;
   logic       have_last;
   logic       last_up;
   logic [2:0] fraction;
@@ -94,7 +96,10 @@ module botlock_ctrl (
   );
 
   assign k = 3'(fcw - 4'd1);
-  assign en = state != STANDBY;
+  // Run the ring only in TRACK
+  // EN stays low through reset and while codes are loaded, so the ring
+  // starts with its own codes and VR charges from zero.
+  assign en = state == TRACK;
 
   // Sequence the modes
   // Standby exit goes straight back to TRACK with the held codes. A code write
@@ -132,7 +137,20 @@ module botlock_ctrl (
   end
 
   // Route the decision of the slot that just ended
-  assign running = state == TRACK && !standby && !restart && !start && !code_write;
+  // Wait for VR after the ring starts
+  // VR's decoupling takes 50 to 80 ns to charge, so decisions of the first
+  // eight slots after a start or a standby exit are ignored while STEP runs.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settling <= '0;
+    end else if (enter_track) begin
+      settling <= SETTLE_SLOTS;
+    end else if (state == TRACK && settling != '0) begin
+      settling <= settling - 4'd1;
+    end
+  end
+
+  assign running = state == TRACK && settling == '0 && !standby && !restart && !start && !code_write;
   assign cal_slot = running && !step;
   assign track_slot = running && step;
   assign direct = fast || slow;

@@ -136,6 +136,18 @@ module botlock_ctrl_tb;
     write(CODE_DC, 8'(dc_value));
     write(CODE_DF, 8'(df_value));
     write(COMMAND, 8'h01);
+    settle();
+  endtask
+
+  // Let VR settle after a start
+  // The logic ignores the decisions of its first eight slots, while STEP runs.
+  task automatic settle();
+    int word_before;
+    int delay_before;
+    word_before = current();
+    delay_before = delay_code();
+    for (int i = 0; i < 8; i++) cycle(1'b1, 1'b1, 1'b1);
+    check(current() == word_before && delay_code() == delay_before, "no decisions while VR settles");
   endtask
 
   // Run one slot of a known kind
@@ -190,7 +202,7 @@ module botlock_ctrl_tb;
     #1;
     $display("rtl: reset");
     check(outputs_known(), "outputs known in reset");
-    check(step === 1'b0 && en === 1'b1 && locked === 1'b0, "STEP low, EN high, unlocked in reset");
+    check(step === 1'b0 && en === 1'b0 && locked === 1'b0, "STEP low, EN low, unlocked in reset");
     check(band === 3'd4 && m === 5'd16 && l === 6'd32, "tuning at mid-code in reset");
     check(dc === 5'd16 && df === 5'd16 && k === 3'd7, "DCDL at mid-code, K 7 in reset");
     #20 rst_n = 1'b1;
@@ -459,6 +471,7 @@ module botlock_ctrl_tb;
     cycle(1'b0, 1'b0, 1'b0);
     check(en === 1'b1 && step === 1'b1, "standby exit raises EN and starts a TRACK slot");
     check(current() == origin && delay_code() == expected, "standby exit keeps the held codes");
+    settle();
     origin = eighths();
     track_pair(1'b1, 1'b0, 1'b0);
     check(eighths() == origin + (8 >> 3), "standby exit resumes at the programmed gain");
@@ -475,7 +488,7 @@ module botlock_ctrl_tb;
     cycle(1'b0, 1'b0, 1'b0);
     write(CTRL, 8'h38);
     cycle(1'b0, 1'b0, 1'b0);
-    check(en === 1'b1 && step === 1'b0, "standby entered from IDLE returns to IDLE");
+    check(en === 1'b0 && step === 1'b0, "standby entered from IDLE returns to IDLE");
 
     // Lock on quiet windows and lose lock on a wild one
     $display("rtl: lock detector");
