@@ -260,7 +260,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
-    parser.add_argument("--cycles", type=int, default=56)
+    parser.add_argument("--cycles", type=int, default=48)
     parser.add_argument("--offset", type=int, default=-2, help="tuning-code error at the start, in LSB")
     parser.add_argument("--codes", help="band,word to skip the free-running search (swap runs only)")
     args = parser.parse_args()

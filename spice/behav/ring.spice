@@ -4,20 +4,34 @@
 * switched capacitors would.
 .subckt ring VR VRR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
 .param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
-.func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/v(VR)))}
+* The floor on VR keeps the operating point finite in standby, where VR is 0.
+.func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/max(v(VR), 0.1)))}
 
 * band scaling, band 0 slowest
 Bg g VSS V = max(v(VR) - vt, 0.01)**1.5 / (1 + 0.09*(7 - (v(B0)>0.9 ? 1 : 0) - 2*(v(B1)>0.9 ? 1 : 0) - 4*(v(B2)>0.9 ? 1 : 0)))
 
+* supply current from VR
+* About 710 fF switched a period at the modelled frequency, as the transistor
+* ring's 850 fC a period at 1.2 V, so a current-fed header finds its VR.
+Bload VR VSS I = 1.334m*v(VR)*v(g)
+
 * replica and mux at stage 0
-Bri refi VSS V = v(VR) * (v(REF) > 0.9 ? 0 : 1)
+* The replica edge reaches the mux about 470 ps after REF, as the transistor
+* replica's six inverters and splitter bring it at tt, so SEL opens well ahead.
+Brd rd0 VSS V = v(REF) > v(VDD)/2 ? 0 : 1
+Rrd rd0 rd 1k
+Crd rd VSS 620f
+Bri refi VSS V = v(VR) * (v(rd) > 0.5 ? 1 : 0)
 Rri refi refis 1k
 Cri refis VSS 60f
 
-* window close: the injected edge one stage later
-Rrx refis rxd 1k
-Crx rxd VSS 60f
-Brx RX VSS V = v(rxd) > v(VR)/2 ? v(VR) : 0
+* window close: a copy of stage 0 on the replica edge
+* RX falls one stage delay after the injected edge reaches the mux.
+Bxa VSS xa I = gstage*v(g)*(inv(v(VR) - v(refis)) - v(xa) + coupling*(inv(v(xb)) - v(xa)))
+Bxb VSS xb I = gstage*v(g)*(inv(v(refis)) - v(xb) + coupling*(inv(v(xa)) - v(xb)))
+Cxa xa VSS {cnode}
+Cxb xb VSS {cnode}
+Erx RX VSS xa VSS 1
 Bsel s VSS V = 1/(1 + exp(-(v(SEL) - 0.9)/0.05))
 Bm3 m3 VSS V = v(s)*v(refis) + (1 - v(s))*v(n3)
 Bm7 m7 VSS V = v(s)*(v(VR) - v(refis)) + (1 - v(s))*v(n7)
@@ -54,10 +68,23 @@ E6 P6 VSS n6 VSS 1
 E7 P7 VSS n7 VSS 1
 .ends ring
 
-* Select strobe replica, behavioural view: SEL through an RC of about one
-* stage, tap and phase buffer
+* Select strobe replica, behavioural view
+* SEL at the VR level through a copy of stage 0, taps and the phase buffer in
+* whichever view the run uses. A stage copy keeps the width of SEL, where an
+* RC of a stage swallowed the short pulse.
 .subckt seldly VR SEL SELB B0 B1 B2 SELD VDD VSS
-Rd SEL seld_rc 1k
-Cd seld_rc VSS 0.25p
-Bout SELD VSS V = v(VDD)*(0.5 + 0.5*tanh(20*(v(seld_rc) - v(VDD)/2)))
+.param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
+.func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/max(v(VR), 0.1)))}
+Bg g VSS V = max(v(VR) - vt, 0.01)**1.5 / (1 + 0.09*(7 - (v(B0)>0.9 ? 1 : 0) - 2*(v(B1)>0.9 ? 1 : 0) - 4*(v(B2)>0.9 ? 1 : 0)))
+Bl l VSS V = v(VR)*min(max(v(SEL)/v(VDD), 0), 1)
+Bya VSS ya I = gstage*v(g)*(inv(v(VR) - v(l)) - v(ya) + coupling*(inv(v(yb)) - v(ya)))
+Byb VSS yb I = gstage*v(g)*(inv(v(l)) - v(yb) + coupling*(inv(v(ya)) - v(yb)))
+Cya ya VSS {cnode}
+Cyb yb VSS {cnode}
+Eta ta VSS ya VSS 1
+Etb tb VSS yb VSS 1
+Cta ta VSS 20f
+Ctb tb VSS 20f
+xbuf ta tb SELD VDD VSS phbuf
+Cseld SELD VSS 100f
 .ends seldly

@@ -13,9 +13,11 @@ Bcode IDAC VSS I = (v(IBN) > 0.3 ? 1 : 0) * (80u + 0.1u*(32*(bit(v(M0)) + 2*bit(
 
 .subckt header IDAC EN VR VRD VRR VDD VSS
 Vdiode VDD IDAC 0.8
-Bvr vrx VSS V = v(EN) > 0.9 ? 0.85 + 2000*i(Vdiode) : 0
-Rvr vrx VR 100
-Cvr VR VSS 20p
+* The source adds back the ring's current times Rvr, so VR does not sag with load.
+Bvr vrx VSS V = v(EN) > 0.9 ? 0.85 + 2000*i(Vdiode) + 100*i(Vload) : 0
+Rvr vrx vrs 100
+Cvr vrs VSS 20p
+Vload vrs VR 0
 Evrd VRD VSS VR VSS 1
 Evrr VRR VSS VR VSS 1
 .ends header
