@@ -339,6 +339,18 @@ The band caps remember the ring's past swing (open)
    The FTL now doubles its step after four decisions of one sign, so it can
    follow the drift, and the loop bench runs 56 cycles.
 
+The loop ran the ring on the logic's reset codes
+   With the dithered word and the gears, the loop at tt (``signoff sim``, 56
+   cycles) rose one LSB a TRACK slot from its preset 548 to 559, turned,
+   then had to follow a lock word that drifted down from about 558 to 551
+   over 300 ns, and ended with T1 - T0 between -19.1 and +7.3 ps over its
+   last eight cycles (-2.8 ps in the last). The ring had run from reset on
+   the logic's own reset codes (band 4, word 544, DC and DF 16) for up to
+   35 ns before the preload reached them, and the band caps kept that start
+   (note below). EN now stays low until TRACK, so the ring starts from
+   standby with its own codes, as in the fixed-code decks, and the logic
+   ignores its first eight slots while VR charges (review F14 and H4).
+
 T1 - T0 of the open-loop top depends on the time step
    The whole top at tt, word 553, fixed codes, read T1 - T0 +40.8, +31.2,
    +5.1 and -44.4 ps after 150 ns with a largest time step of 5, 10, 20 and

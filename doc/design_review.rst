@@ -433,10 +433,10 @@ last ``.ci/run``.
        SLOW while VR recharges: each steps a whole LSB, and relock takes 18 to
        33 cycles against 16 in the model.
      - medium
-     - Not taken yet: blank TRACK, FAST, SLOW and the DCDL strides for about
-       six cycles after wake, then resume at the programmed gain (resume at
-       the programmed gain is taken).
-     - pending: ``wake``, ``standby``.
+     - Taken: the logic ignores the decisions of its first eight slots after
+       a start or a standby exit while STEP runs, and resumes at the
+       programmed gain after a standby exit. EN stays low until TRACK.
+     - ``botlock_ctrl_tb`` (Icarus); pending: ``wake``, ``standby``.
    * - H5
      - The dither ripple grows with K and VR's time constant: 2.2 to 5.5 ps
        peak to peak at tt, 8.3 ps at K = 32 ps a LSB, 17 ps at K = 42 ps with
