@@ -220,8 +220,9 @@ A positive start error left the injected edge outside SEL
    SEL opens only about 34 ps before the replica edge reaches the mux at tt.
    A ring started fast by 6 LSB (0.3 %) brings its own edge FCW about 30 ps
    early, at the edge of that window, and a behavioural swap run started fast
-   lost its injection. The loop bench starts 6 LSB slow. Since the window
-   repair (below) SEL opens about 290 ps before the injected edge at tt.
+   lost its injection. The loop bench then started 6 LSB slow. Since the
+   window repair (below) SEL opens about 290 ps before the injected edge at
+   tt, and the bench starts 2 LSB below its preset word.
 
 The lock test required a 312 ps injection delay
    The first test asked that the injected edge fall within T0/4 of REF, but
@@ -349,7 +350,30 @@ The loop ran the ring on the logic's reset codes
    35 ns before the preload reached them, and the band caps kept that start
    (note below). EN now stays low until TRACK, so the ring starts from
    standby with its own codes, as in the fixed-code decks, and the logic
-   ignores its first eight slots while VR charges (review F14 and H4).
+   ignores its first eight slots while VR charges (review F14 and H4). In
+   the ``.ci/run`` of commit 3bf0eee the loop then locked at ss_hot (14.05
+   ps, from cycle 33 of 48) but not at tt (31.2 ps) or ff_cold (74.1 ps).
+   At tt T1 - T0 still swung from +100 to below -100 ps between 100 and
+   200 ns, after the eight ignored slots, and the word rose from 548 to 557
+   before it turned, so the loop's lock word still sits about 5 LSB above
+   the fixed-code top's. Open.
+
+The behavioural views no longer fitted the ring
+   The swap runs (``benches/loop.py --behavioural`` at tt, outside sign-off)
+   stopped at the DCDL preset, because the behavioural DCDL spanned only 894
+   to 1008 ps. Its line is now fitted to the transistor line at tt (865 ps
+   plus 85 ps a coarse step and 4.3 ps a fine step). The behavioural ring
+   divided by VR and gave 0/0 when started from standby, its replica edge
+   reached the mux 34 ps after SEL opened, and its select strobe replica (an
+   RC of 1 kOhm and 0.25 pF) swallowed the 130 ps SEL pulse, so SELD never
+   rose and the word ran away. The ring view now floors VR in its stage
+   function, delays the replica edge to about 470 ps after REF, closes SEL
+   from a copy of stage 0, draws the charge a CMOS ring would from VR, and
+   makes SELD from SEL through a stage copy and a real ``phbuf``. With these
+   views the all-behavioural loop locked at 9.7 ps, and so did the runs with
+   ``phbuf``, ``bbpd`` and ``edgex`` swapped to transistors; the ``dcdl`` and
+   ``selpulse`` swaps missed by a few ps and the tuning swap was not run to
+   the end (``signoff/pending``, swap_runs).
 
 T1 - T0 of the open-loop top depends on the time step
    The whole top at tt, word 553, fixed codes, read T1 - T0 +40.8, +31.2,

@@ -50,7 +50,7 @@ def tuning(log, output):
     print(f"plots: wrote {output}")
 
 
-def lock(folder, output):
+def lock(folder, output, corner):
     """T1 - T0 of each reference cycle and the logic's tuning word."""
     folder = Path(folder)
     table = np.loadtxt(folder / "t1t0.txt")
@@ -58,13 +58,17 @@ def lock(folder, output):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     upper.plot(table[:, 0] * 1e9, table[:, 1] * 1e12, marker=".")
     upper.axhspan(-15, 15, color="0.9", zorder=0)
+    # Clip the ring's start from standby, which is hundreds of ps off
+    upper.set_ylim(-100, 100)
     upper.set_ylabel("T1 - T0 (ps)")
-    upper.set_title("Transistor loop at tt, FCW 8, schematic (loop bench)", fontsize=9)
-    lower.step(codes[:, 0] * 1e9, codes[:, 3] * 32 + codes[:, 4], where="post", label="tuning word")
-    lower.step(codes[:, 0] * 1e9, codes[:, 5] * 16 + codes[:, 6], where="post", label="DCDL 16 DC + DF")
+    upper.set_title(f"Transistor loop at {corner}, FCW 8, schematic (loop bench)", fontsize=9)
+    started = codes[:, 0] > 20e-9
+    lower.step(codes[started, 0] * 1e9, codes[started, 3] * 32 + codes[started, 4], where="post", color="C0")
     lower.set_xlabel("time (ns)")
-    lower.set_ylabel("code")
-    lower.legend(fontsize=7)
+    lower.set_ylabel("tuning word", color="C0")
+    delay = lower.twinx()
+    delay.step(codes[started, 0] * 1e9, codes[started, 5] * 16 + codes[started, 6], where="post", color="C1")
+    delay.set_ylabel("DCDL 16 DC + DF", color="C1")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
@@ -72,11 +76,16 @@ def lock(folder, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tuning", default=ROOT / "build/signoff/botlock/spec/tuning/tt/command.log")
-    parser.add_argument("--loop", default=ROOT / "build/signoff/botlock/spec/loop/tt")
+    parser.add_argument("--tuning", help="tuning bench log at tt")
+    parser.add_argument("--loop", help="loop bench run folder")
+    parser.add_argument("--corner", default="tt", help="corner of the loop run")
     args = parser.parse_args()
-    tuning(args.tuning, ROOT / "doc/tuning_tt.png")
-    lock(args.loop, ROOT / "doc/lock_tt.png")
+    if not args.tuning and not args.loop:
+        parser.error("give --tuning, --loop or both")
+    if args.tuning:
+        tuning(args.tuning, ROOT / "doc/tuning_tt.png")
+    if args.loop:
+        lock(args.loop, ROOT / f"doc/lock_{args.corner}.png", args.corner)
 
 
 if __name__ == "__main__":

@@ -11,9 +11,11 @@
 Bg g VSS V = max(v(VR) - vt, 0.01)**1.5 / (1 + 0.09*(7 - (v(B0)>0.9 ? 1 : 0) - 2*(v(B1)>0.9 ? 1 : 0) - 4*(v(B2)>0.9 ? 1 : 0)))
 
 * supply current from VR
-* About 710 fF switched a period at the modelled frequency, as the transistor
-* ring's 850 fC a period at 1.2 V, so a current-fed header finds its VR.
-Bload VR VSS I = 1.334m*v(VR)*v(g)
+* The switched charge a period is VR times 559 fF and the band's share, about
+* 710 fF in band 4 as the transistor ring's 850 fC at 1.2 V, so a current-fed
+* header finds its VR. The band cancels from the current, as it does in the
+* ring, and sets the frequency at that current.
+Bload VR VSS I = 1.05m*v(VR)*max(v(VR) - vt, 0.01)**1.5
 
 * replica and mux at stage 0
 * The replica edge reaches the mux about 470 ps after REF, as the transistor

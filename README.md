@@ -42,10 +42,10 @@ schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
 The figures below come from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of this revision (20 December 2026, 55
-minutes on 8 cores), on the schematic (transistors with estimated wire loads
-and junction areas). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C),
-ff_cold (1.89 V, −40 C).
+`.ci/run` made on a clean clone of commit 3bf0eee (20 December 2026, 53
+minutes on 8 cores, 311 CPU minutes), on the schematic (transistors with
+estimated wire loads and junction areas). Corners: tt (1.80 V, 27 C), ss_hot
+(1.71 V, 125 C), ff_cold (1.89 V, −40 C).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -60,9 +60,10 @@ ff_cold (1.89 V, −40 C).
 | bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
 | counter_speed | ≥ 1 | 1.921 | 1.639 | 2.078 | counter |
 | bias_start (ns) | ≤ 1000 | 428.6 | 364.0 | 390.1 | bias |
-| lock_typical, lock (1 = locked) | ≥ 1 | 0 (unmet) | 0 (unmet) | 0 (unmet) | loop |
-| t1_t0, worst \|T1 − T0\| held (ps) | ≤ 15 | 40.9 (unmet) | 48.3 (unmet) | 96.2 (unmet) | loop |
-| power_analog (mW) | ≤ 11 | 6.82 | | | loop |
+| lock_typical, locked at tt (1 = locked) | ≥ 1 | 0 (unmet) | | | loop |
+| lock, locked (1 = locked) | ≥ 1 | 0 (unmet) | 1 | 0 (unmet) | loop |
+| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 31.2 (unmet) | 14.05 | 74.1 (unmet) | loop |
+| power_analog (mW) | ≤ 11 | 6.81 | | | loop |
 
 The project's own rows:
 
@@ -73,18 +74,45 @@ The project's own rows:
 | counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 | 0.001 | counter |
 | dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.741 | 0.952 | dac |
 | dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.259 | 0.048 | dac |
+| inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 5 (unmet) | 2 | 5 (unmet) | inject |
+| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.263 | 1.237 | 0.440 | inject |
+| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.098 | 0.213 | 0.409 | inject |
+| inject_sel_open, SEL lead (ps) | ≥ 150 | 236.3 | 298.9 | 185.6 | inject |
+| inject_sel_close, SEL close (ps) | ≥ 150 | 368.4 | 437.9 | 306.0 | inject |
+| inject_pair_skew (ps) | ≤ 10 | 24.9 (unmet) | 25.3 (unmet) | 24.0 (unmet) | inject |
+| ring_start, start from the operating point | ≥ 1 | 0 (unmet) | 1 | 1 | inject |
+| ring_fmax, highest frequency (MHz) | ≥ 1000 | | 881.9 (unmet) | | inject |
 
-The injection now holds. In the loop the injected edge sits 787, 899 and
-692 ps after REF at tt, ss_hot and ff_cold, within 1.4, 0.6 and 4.0 ps from
-cycle to cycle over the held cycles, and every reference cycle holds eight
-ring edges. The loop does not lock yet: from a start 2 LSB below the
-free-running code, T1 − T0 first fell to −149 ps while VR settled under
-injection, was brought back to zero by the FTL after 20 cycles, and then
-overshot to +41 ps at the end of the 32-cycle run. At ss_hot T1 − T0 was
-still converging (−22 ps at the end) and at ff_cold it ended at 96 ps. Under injection VR moves
-several times further for one DAC step than in the free-running ring, and its
-16 pF decoupling adds a 30 ns lag to the frequency loop, so the bang-bang loop
-overshoots. The design notes give the causes and figures.
+The injection holds at every corner, with eight ring edges in every
+reference cycle, the injected edge 787, 899 and 692 ps after REF and steady
+within 0.9 ps. Under injection the current-fed VR settles where the ring's
+charge for eight periods meets the header's charge for a reference cycle, so
+one DAC LSB moves T1 − T0 by 11.7, 5.7 and 14.1 ps at tt, ss_hot and
+ff_cold (open-loop runs of the whole top in the loop bench), several times
+the static budget. The logic therefore dithers the DAC with the FTL
+integrator's fraction at every REF falling edge, so VR's 16 pF averages it
+to 1/8 LSB, and steps with a gear: one LSB a decision after a start, halved
+at each reversal of the BBPD decision and doubled after four decisions of
+one sign. EN stays low until TRACK, and the first eight slots are ignored
+while VR charges.
+
+In this run the transistor loop locked at ss_hot (held |T1 − T0| 14.05 ps,
+within 15 ps from cycle 33 of 48) but not yet at tt or ff_cold, where T1 − T0
+was still settling at the end of the 48 cycles (31.2 and 74.1 ps). At tt the
+loop's lock word sits about 5 LSB above the word at which the whole top at
+fixed codes has T1 = T0, so the preset starts about 80 ps away, and the
+ring's start from standby leaves a disturbance that lasts longer than the
+eight ignored slots. The band caps' floating bottom plates, which make the
+ring's frequency depend on its past swing, are one candidate (design notes).
+
+The inject bench (REF, `selpulse` and the whole ring with the loop open)
+shows the select window open and closed with margins of at least 185 and
+306 ps, a VR kick of at most 0.41 mV and an F_REF component of the settled
+period pattern of at most 1.24 ps. The replica's complementary inputs are
+still about 25 ps apart, the ring does not start by itself from its
+operating point at tt, a 1 % step in the reference period takes more than
+four cycles to settle at tt and ff_cold, and the schematic ring reaches
+881.9 MHz at ss_hot against the 1000 MHz that the drawn ring will need.
 
 The phase buffers' duty, measured by `benches/buffers.py` outside CI without
 mismatch before the injection repair, was 0.70, 0.97 and 1.16 % from 50 % at
@@ -97,8 +125,11 @@ built yet.
 
 The tuning plot shows the tuning bench at tt with five DAC codes a band
 (`make plots`), run before VR's decoupling grew from 2.7 to 16 pF; the band
-ends of the two runs agree within 0.2 MHz. The loop plot shows the 32-cycle loop run at tt, which did not
-lock.
+ends of the two runs agree within 0.2 MHz. The loop plots show the loop
+bench of the run above at ss_hot, where it locked, and at tt, where it did
+not; the ring's start from standby, hundreds of ps off, is clipped.
+
+![Loop transient at ss_hot](doc/lock_ss_hot.png)
 
 ![Loop transient at tt](doc/lock_tt.png)
 
@@ -111,7 +142,7 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 `$PDK_ROOT`. Two commands cover a fresh machine:
 
 ```
-make loop      # run the transistor loop at tt (signoff sim, about 30 minutes)
+make loop      # run the transistor loop at tt (signoff sim, about 40 minutes)
 make test      # measurement and logic tests
 ```
 
