@@ -376,7 +376,7 @@ The behavioural views no longer fitted the ring
    the end (``signoff/pending``, swap_runs).
 
 T1 - T0 of the open-loop top depends on the time step
-   The whole top at tt, word 553, fixed codes, read T1 - T0 +40.8, +31.2,
+   The whole top at tt, word 553, fixed codes (uncommitted scratch decks), read T1 - T0 +40.8, +31.2,
    +5.1 and -44.4 ps after 150 ns with a largest time step of 5, 10, 20 and
    40 ps, and VR 1208.5, 1208.3, 1207.5 and 1206.0 mV. Under injection VR
    integrates the small charge error of each step. Every bench keeps 10 ps,
