@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BEHAVIOURAL := ring,tuning,selpulse,edgex,dcdl,bbpd,phbuf
 
-.PHONY: all netlist rtl cosim-smoke test loop loop-behav plots signoff clean
+.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav plots signoff clean
 
 all: netlist rtl
 
@@ -35,6 +35,10 @@ cosim-smoke: rtl
 # Run the measurement and logic tests
 test: rtl
 	python3 -m pytest -q tests
+
+# Run the logic bench in Verilator around the analog model
+logic:
+	python3 benches/logic.py
 
 # Run the transistor loop at tt
 loop: all

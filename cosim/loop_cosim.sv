@@ -41,10 +41,15 @@ module loop_cosim (
   integer    items;
   real       edge_time;
 
+  // Tie the extractor's count to K
+  // The analog top gives no count yet. K is what an injected ring on
+  // frequency reads, so the loop stays in TRACK as before. A search after
+  // leaving TRACK would read exactly 32 K and mean nothing.
   botlock_ctrl ctrl (
     .ref_clk, .rst_n, .addr, .wdata, .we, .rdata,
     .bbpd_q, .fast, .slow,
-    .step, .k, .band, .m, .l, .dc, .df, .en, .locked
+    .step, .k, .band, .m, .l, .dc, .df, .en, .locked,
+    .count({1'b0, k}), .inject()
   );
 
   // Map the vector to the instance's net list
@@ -101,6 +106,20 @@ module loop_cosim (
   // Report the lock flag
   always @(locked) begin
     if (rst_n === 1'b1) $display("loop_cosim: lock flag %0d at %0.1f ns", locked, $realtime);
+  end
+
+  // Report an exit from TRACK
+  // With the count tied to K, the run is void from here on.
+  reg        tracking = 1'b0;
+
+  always @(negedge ref_clk) begin
+    #0.1;
+    if (rst_n === 1'b1 && ctrl.state == 3'd1) begin
+      tracking <= 1'b1;
+    end else if (rst_n === 1'b1 && tracking) begin
+      tracking <= 1'b0;
+      $display("loop_cosim: the logic left TRACK at %0.1f ns, the count is tied to K and the run is void", $realtime);
+    end
   end
 
   // Log the codes after each falling edge

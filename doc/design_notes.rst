@@ -384,6 +384,15 @@ T1 - T0 of the open-loop top depends on the time step
    a shift of about one LSB in its lock word. The same decks took 629, 277,
    196 and 187 s.
 
+   The damping of the trapezoidal rule (``xmu=0.4``) causes most of the
+   error. The same deck with plain trapezoidal integration read +42.3 and
+   +24.5 ps at 10 and 20 ps, and with second-order Gear +42.3, +25.8 and -47.7 ps at 5, 10 and
+   20 ps (scratch decks copied from the loop bench of the ``.ci/run`` of
+   commit 3bf0eee, run side by side). A 20 ps ceiling saves under a
+   third of the run time (277 against 196 s), because the truncation error control refines every
+   edge anyway, so the ceiling stays at 10 ps. The damping stays until the
+   false tails that it was added for are shown gone without it.
+
 Logic
 -----
 
@@ -405,3 +414,17 @@ The logic did not run inside ngspice
    and the logic silently stopped. The time is first assigned to a real
    variable. The loop bench now fails when the ngspice log holds ``FATAL`` or
    when the logic's code log is missing.
+
+The lock flag outlived TRACK by one edge
+   After an FCW change while locked, the logic bench found the lock flag
+   still high at the first edge in BAND. The lock detector was cleared from
+   the registered state, so the clear came one edge after the sequencer had
+   left TRACK. It is now cleared from the sequencer's next state.
+
+Outputs stayed unknown under a reset held from power-up
+   In the Icarus reset test, with the reset pin low from time zero, every
+   register read as unknown until the first REF falling edge. The
+   flip-flops' asynchronous reset is written as a falling-edge event, and a
+   pin that starts low gives none. The test now drives the pin from unknown
+   to low, as a real power-up does.
+

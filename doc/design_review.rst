@@ -28,8 +28,8 @@ First review of the plan
        against 16.
      - high
      - Standby exit goes straight to TRACK with the held band, M, L, DC and DF.
-     - pending: rows ``relock`` (model) and ``wake`` (transistor loop), logic
-       bench case for standby exit.
+     - logic bench case ``standby_exit``; pending: rows ``relock`` (model) and
+       ``wake`` (transistor loop).
    * - R2
      - A DAC that moves a third of the ring current cannot give a 1.4:1 band,
        because VR rises with current.
@@ -56,8 +56,8 @@ First review of the plan
      - high
      - The DCDL covers 1.20 to 1.72 ns. A DCDL code at either end blocks lock
        and sets a status bit.
-     - rows ``dcdl_low`` and ``dcdl_high``; the logic's DCDL end bit (logic
-       bench pending).
+     - rows ``dcdl_low`` and ``dcdl_high``; logic bench case
+       ``calibration_fails``.
    * - R6
      - A fast ring passes edge K before the TRACK window opens and is read as
        too slow; a 3-bit counter aliases edge K+8.
@@ -65,7 +65,8 @@ First review of the plan
      - A 4-bit saturating counter, cleared by every injection, and the FAST
        and SLOW flags that override the BBPD in TRACK.
      - row ``counter_speed``; own row ``counter_flags``; logic bench cases
-       pending.
+       ``ring_2x_fast``, ``ring_2x_slow``, ``preload_2x_fast`` and
+       ``preload_2x_slow``.
    * - R7
      - The transistor loop cannot start from preset codes, so it would need
        about 530 reference cycles from reset.
@@ -86,7 +87,8 @@ First review of the plan
      - medium
      - DSAR verifies the band and hops without re-centring. An FCW write
        restarts at BAND.
-     - pending: sequencer and logic bench cases.
+     - logic bench cases ``ring_2x_fast``, ``no_band`` and
+       ``fcw_change_locked``.
    * - R10
      - The DCDL step scales with gate delay but the DAC step does not, so
        ``k_match`` leaves 0.5 to 2 at ss_hot.
@@ -142,7 +144,7 @@ specification. Each was worked through the first loop's design.
      - DSAR goes to TRACK at M = 0 or 31. A band hop happens only when the
        whole word reaches its end, and the flag only below band 0 or above
        band 7.
-     - pending: the sequencer is not built yet.
+     - logic bench cases ``ring_2x_fast`` and ``no_band``; ``botlock_ctrl_tb``.
    * - C5
      - An FCW write and a standby exit in the same CTRL write give the
        sequencer conflicting orders.
@@ -150,7 +152,7 @@ specification. Each was worked through the first loop's design.
      - Restart only when the FCW value changes. A change during standby or in
        the write that leaves it is held, and standby is then left through
        BAND.
-     - pending: the sequencer is not built yet.
+     - logic bench case ``fcw_write_in_standby``.
 
 Review of the changes for the first loop
 ----------------------------------------
@@ -198,7 +200,8 @@ plan was changed, and the second round found E1 to E6 in the changed plan.
      - medium
      - The logic will sample on REF falling delayed by about 1 ns.
      - pending: the first loop runs at FCW 8, where the decision is ready
-       0.5 ns early at ss_hot.
+       0.5 ns early at ss_hot. The delayed sample clock is not part of the
+       logic.
    * - D5
      - The extractor's clock load on OUT0 delays phase 0 by 14 to 19 ps.
      - medium
@@ -239,7 +242,8 @@ plan was changed, and the second round found E1 to E6 in the changed plan.
        the word end without hysteresis.
      - low
      - A "codes valid" bit, and a hop only after eight pushes past the end.
-     - pending: the sequencer is not built yet.
+     - logic bench cases ``standby_before_lock`` and ``ring_2x_fast``;
+       ``botlock_ctrl_tb`` (eight pushes).
    * - D13
      - FAST and SLOW cleared the fraction to 0, which biased the integrator.
      - low
@@ -259,8 +263,10 @@ plan was changed, and the second round found E1 to E6 in the changed plan.
      - high
      - Acquire frequency by counting ring edges with injection off, and turn
        injection and the BBPD on only once the count is right.
-     - pending: cold start (the sequencer). The loop bench starts within
-       0.3 % of lock, inside the window.
+     - logic bench cases ``cold_start_fcw6`` to ``cold_start_fcw8``,
+       ``ring_2x_fast``, ``ring_2x_slow`` and ``no_band``. The analog top
+       does not yet give the count or take the injection enable. The loop
+       bench starts within 0.3 % of lock, inside the window.
    * - E2
      - The clear sampler gets only the SEL lead before the injected edge
        reaches CK, and a TSPC flop needs 120 to 220 ps.
@@ -470,3 +476,347 @@ detector once settled, tracking of temperature drift, and the DCDL's CAL
 slot under dither (T0 moves 0.7 ps or less). Not checked: any transistor
 simulation, FCW 6 and 7, DAC mismatch at the seam and glitch charge, and the
 cause of the wrong decisions at ff_cold.
+
+Review of the count-first acquisition
+-------------------------------------
+
+The change for E1 moved frequency acquisition to a free-running edge count.
+BAND, then DSAR on M and L, sum the extractor's count over 32 windows after
+8 windows for VR, injection turns on only once the last trial's count lies in
+a window around 32 FCW, and DCAL follows DSAR. It added two ports to the
+logic (COUNT<3:0> in, INJ out) and changed the restart, hop and standby rules.
+A review read the specification, the limits, the plan, the earlier reviews,
+the design notes, the logic and its bench, and the analog netlists of the
+extractor and the ring, and found J1 to J13. It ran no simulation apart from
+a short Python repeat of the DCAL binary search on the bench model's DCDL.
+Only tt figures existed, so every ss_hot and ff_cold statement in it is a
+condition to be shown. Review E1's lock range is taken as about 0.8 % fast
+to 2.4 % slow.
+
+The last column says what was taken and where. Every change was judged in
+the logic bench, the Icarus benches and the lint, and none on transistors.
+The logic mends J1, J4, J5, J6, J9 and J13. The others need the analog top,
+which must meet the port table after this one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 22 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Taken, where, and what stays open
+   * - J1
+     - Two count conventions. TRACK took K = FCW - 1 as a full window, while
+       the searches compared the 32-window sum with 32 FCW, and the model's
+       free-running branch counted every edge in 10 ns. At tt and FCW 8 a
+       ring at 800 MHz sums 224 against 256, so DSAR lands at 900 MHz
+       (+12.5 %), and at FCW 7 and 6 at +14.3 and +16.7 %, 16 to 21 times
+       past the lock range's fast edge. DCAL then ends at DC = DF = 0.
+     - high
+     - Define COUNT as the edges after the clearing edge and compare the sum
+       with 32 K. Count the same way in the model.
+     - Taken. COUNT is defined in the port table below, the goal is 32 K
+       (``rtl/botlock_sequencer.sv``), and the model counts edges after each
+       clear, free-running and injected (``tests/logic/analog_model.h``).
+       Case ``count_convention`` checks K in every window at exactly
+       100 FCW MHz and injection at the first verify at FCW 6, 7 and 8. With
+       the earlier logic it fails at +17.1, +14.4 and +12.7 %. The ties in
+       ``botlock_ctrl_tb``, ``botlock_loop_tb`` and ``loop_cosim`` give K,
+       which is what an injected ring on frequency reads.
+   * - J2
+     - The extractor has no COUNT. Its counter is preset to 9 - K and keeps
+       counting through the sample. Wired raw it reads 9 on frequency, and
+       DSAR would aim at 700 MHz at FCW 8 and at 300 MHz at FCW 6, below
+       band 0's tt bottom of 379.8 MHz.
+     - high
+     - A 4-bit capture register in ``edgex``, loaded at the clear with the
+       count less the preset, saturating at 15.
+     - Not taken here: analog. The port table states what COUNT must be.
+       Open, with a counter bench row for COUNT at FCW 6 and 8, locked and
+       free-running, every corner.
+   * - J3
+     - F14 cannot fire on a stopped ring. With no CK edge there is no clear,
+       so COUNT and SLOW keep the last live window's values and the output
+       stays dead with EN high. The model gave 0 and SLOW.
+     - high
+     - Reset the capture register from SELD so that a window without an edge
+       reads 0, or add a "CK seen" bit. The model keeps the last count.
+     - Not taken here: analog. The port table requires a window without a
+       clear to read 0, and the model follows it, holding FAST, SLOW and the
+       BBPD latch at their last values. Case ``ring_stops_count_held`` runs
+       the extractor as drawn (last count held) and fails with any logic. It
+       stays as a listed miss until the extractor meets the table.
+   * - J4
+     - DCAL ran with injection off, so the clear was the first free-running
+       edge after SELD, 0 to T0 late. At FCW 6 the CAL decision is then
+       ready at 4.28 to 5.95 ns, and the 4.5 ns sample reads the previous
+       decision for 87 % of phases (16 % at FCW 8). Each bit then acts on
+       the trial before it, and DCAL ends up to 128 fine steps off.
+     - high
+     - Turn INJ on at DCAL entry, wait 8 cycles for VR, then run DCAL on the
+       injected ring.
+     - Taken in ``rtl/botlock_sequencer.sv``: INJ is high in DCAL and TRACK,
+       and DCAL drops its first eight decisions. The model resolves a CAL
+       slot after the 4.5 ns sample when its clear is late. Case
+       ``dcal_late_phase`` (FCW 6 and 8, three starts each) ends within
+       2.2 ps of T0 with no late decision. The earlier logic with only J1
+       mended ends 12.3 ps off with 20 late decisions and fails it. D4's
+       delayed sample is still needed at FCW 6 at ss_hot.
+   * - J5
+     - The count window is one edge wider in frequency than stated. Counts
+       32 FCW - 4 to 32 FCW + 1 pass rings from -2.60 to +1.04 % at FCW 6
+       and -2.23 to +0.89 % at FCW 7, past the lock range. A word at its top
+       with the ring 2.5 % slow at FCW 6 can be injected.
+     - medium
+     - Accept 32 FCW - 3 to 32 FCW (all edges), so that rings pass from
+       -2.08 to +0.52 % at FCW 6 and -1.56 to +0.39 % at FCW 8.
+     - Taken: the sum of counts is accepted from 32 K - 3 to 32 K, the same
+       window. ``botlock_ctrl_tb`` checks 32 K - 4, - 3, 0 and + 1. Case
+       ``window_edges_fcw6`` (word at its top 2.5 % slow, at its bottom
+       0.9 % fast) keeps injection off. The earlier logic with only J1
+       mended injects both and fails it. The percentages in the logic
+       coverage below are corrected.
+   * - J6
+     - The search lands 0 to +0.39 % fast at FCW 8, 0.41 % from the fast
+       edge of the lock range, and a verify that misses repeats the
+       480-cycle search without limit or status bit.
+     - medium
+     - Aim at ``total > goal - 2``. Allow two verify retries, then set a
+       status bit.
+     - Taken. The search aims 2 edges below the goal. After a third missed
+       verify the logic stops in IDLE with EN low and sets COMMAND bit 3,
+       which a restart or a start clears. A hop counts as a miss. Cases
+       ``verify_drift`` (one edge of drift before the verify, FCW 6 and 8,
+       first verify passes) and ``verify_keeps_missing``. The cold starts
+       inject 0.73 to 0.75 % slow, and after the drift 0.18 to 0.21 % slow.
+       The earlier logic with only J1 mended passes the drift case at
+       0.45 and 0.72 % fast, near the 0.8 % edge, and repeats its search
+       without end when every verify misses.
+   * - J7
+     - INJ has no place in the analog top. A gate at ``selpulse`` would stop
+       the clears, or hold SEL high and read 0 or 1 every window. A gate at
+       mux 0 adds a delay that ``seldly`` does not copy.
+     - medium
+     - INJ as a ``ring`` port gating SEL and SELB at mux 0 through a
+       balanced pair, the same gate tied on in ``seldly``.
+     - Not taken here: analog. The port table states where INJ gates. Open,
+       with the inject bench rows that the review names.
+   * - J8
+     - Injection now starts at a random phase, up to T0/2 from REF (625 ps
+       at FCW 8, 833 ps at FCW 6). The inject bench starts only 150 ps off,
+       and the model locks at once.
+     - medium
+     - Show capture from the worst phase, or turn INJ on only in a cycle
+       whose clear falls in the SEL window.
+     - Partly taken: DCAL ignores eight cycles after INJ rises, which the
+       port table turns into a capture requirement. The capture itself and
+       a model that captures over cycles are open.
+   * - J9
+     - The restart can repeat itself. The first trial's dropped windows
+       still counted as quiet, so a ring whose first edge comes after 80 ns
+       is restarted for ever. The model charged VR in one cycle.
+     - medium
+     - Do not count quiet windows until the first trial's settle windows
+       have passed. Stop after 3 restarts with a status bit.
+     - Taken. Quiet windows count only after the eight settle windows of a
+       trial or of DCAL. After three restarts in a row a fourth stop leaves
+       the logic in IDLE with EN low and COMMAND bit 4 set. The model
+       charges VR within about 1 % in 70 ns and can delay the ring's start.
+       Cases ``ring_starts_late`` (100 ns) and ``ring_never_starts``. The
+       ring start and VR charge at ss_hot and ff_cold stay open.
+   * - J10
+     - VR's discharge within 160 ns is not shown. M4 alone (W 0.84 um,
+       L 0.15 um) must remove 18.9 pC, 118 uA on average over 16 cycles.
+     - medium
+     - A row, and a wider M4 if it fails at ss_hot.
+     - Not taken here: analog. The port table states the requirement. Open.
+   * - J11
+     - The count's capture time has no margin with injection off. The
+       slowest trial ring puts it at about 3.4 ns at tt, and a binary bus
+       changing at the sample can read 0 or 15.
+     - medium
+     - Gray-code the capture or add a valid bit. A capture-time row.
+     - Not taken here: analog. The port table gives COUNT a stable interval
+       around the sample. Open.
+   * - J12
+     - The transistor loop ties the count to K. Any exit from TRACK there
+       sums exactly 32 K, and no search runs on transistors.
+     - low
+     - Drive the count from ``edgex`` after J1 and J2. Until then fail the
+       loop run if the logic leaves TRACK.
+     - Partly taken: ``cosim/loop_cosim.sv`` prints that the logic left
+       TRACK and that the run is void. ``benches/loop.py`` does not fail on
+       it yet. The count from ``edgex`` is open.
+   * - J13
+     - A restart written in standby entered BAND for one cycle, so EN rose
+       for 10 ns with standby set.
+     - low
+     - Hold the restart until the exit.
+     - Taken: the exit then goes through BAND. ``botlock_ctrl_tb`` (EN low
+       throughout) and case ``restart_in_standby``.
+
+The earlier ``loss_of_lock`` case passed only on the model's old count. With
+the count defined as above, a ring stepped 1.5 % fast while locked reads K in
+about seven windows of eight, because it lies in the extractor's dead zone
+(D3), and the model's BBPD out of the lock range is a coin, so the flag
+stayed high with 87 ps of T1 - T0. The logic now also drops lock on a second
+count other than K (and other than 0) within one window of 32 decisions,
+because an injected ring inside the lock range reads exactly K. A window
+without any edge is left to the restart of a stopped ring.
+
+The review also found these sound: the 9-bit tally cannot overflow, a 4-bit
+saturating count cannot alias, the windows tile from clear to clear, and the
+SAR order always ends and reaches both word ends. After this change a cold
+start locks 817 cycles after BIAS in the bench, against 745 before it,
+because DCAL now waits 8 cycles under injection. The review did not examine
+the Icarus reset test, the OpenROAD slack or the standby relock rows under
+the new order.
+
+Ports that the analog top must provide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic samples every input at REF falling, which comes 4.5 to 5.5 ns
+after REF rising (45 to 55 % duty), and changes every output there. A window
+runs from one clear to the next. With INJ high the clear is the injected edge
+at the extractor's clock, and with INJ low it is the first CK edge after
+SELD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Requirement
+   * - COUNT<3:0>
+     - to logic
+     - The number of CK edges after a window's clearing edge and before the
+       clear that ends it, saturating at 15. It reads K = FCW - 1 for an
+       injected ring on frequency and for a free-running ring at exactly
+       FCW x 100 MHz. It comes from a capture register loaded on the CK edge
+       that takes the clear, with the counter's 9 - K preset removed (J2).
+       The register is reset from SELD every cycle, so a window without a
+       clear reads 0 (J3). It must not change from 4.3 to 5.7 ns after REF
+       rising at any corner. A clear later than 4.3 ns still clears the
+       counter but is not captured, so that window reads 0 (J11).
+   * - INJ
+     - from logic
+     - High in DCAL and TRACK, low in reset, BIAS, BAND, DSAR, IDLE and
+       STANDBY. It gates SEL and SELB at mux 0 alone, through a balanced
+       pair, and ``seldly`` carries the same gate tied on, so SELD keeps its
+       lead (J7). ``selpulse`` is not gated, so the clears go on with INJ
+       low. After INJ rises the injected edge must settle within 8 reference
+       cycles from any phase, FCW 6 and 8, every corner (J8).
+   * - EN
+     - from logic
+     - Unchanged. After EN rises the ring must give CK edges within 80 ns.
+       A ring that gives none within about 150 ns is restarted (J9). After
+       EN falls, VR must be discharged and the ring stopped within 16
+       reference cycles, ring latched, ss_hot and ff_cold (J10).
+   * - FAST, SLOW, Q
+     - to logic
+     - Unchanged. The logic does not rely on them for a stopped ring.
+
+Two status bits were added to the read-back of COMMAND: bit 3 is set when a
+search has missed its verify three times, and bit 4 when the ring has stayed
+stopped after three restarts. In either case the logic waits in IDLE with EN
+low. A restart or a start clears both.
+
+Logic coverage
+--------------
+
+The logic bench (``benches/logic.py``, row ``logic_bench``) runs the
+controller in Verilator around a behavioural model of the ring, DAC, DCDL,
+BBPD and extractor, and closes every loop of the sequencer. It covers R1,
+R9, C4, C5, D11, D12, E1, the plan's F14 and the logic's share of J1 to J13,
+with the cases below. D4 is not covered: the later sample that it needs
+comes from a delayed clock outside the logic, and FCW 6 is not run in the
+transistor loop.
+
+For E1 the band search and DSAR count ring edges with injection off, over
+32 reference cycles a trial after 8 cycles for VR, and the word search runs
+on M and then on L. COUNT gives the edges after each window's clear, so a
+ring on frequency sums 32 K. The search aims 2 edges below 32 K, and
+injection is turned on only when the last trial's sum lies from 3 edges
+below 32 K to 32 K. A ring can then pass from 2.08 % slow to 0.52 % fast at
+FCW 6, 1.79 % slow to 0.45 % fast at FCW 7 and 1.56 % slow to 0.39 % fast at
+FCW 8, and the search lands 0.39 to 0.78 % slow at FCW 8. DCAL then runs
+with injection on after 8 cycles for VR, so the DCDL is calibrated at the
+injected ring's final period. The analog top gives neither COUNT nor takes
+INJ yet, so the ``d_cosim`` wrapper ties the count to K.
+
+The model follows the port table of the last review: a window without a
+clear reads 0, a stopped ring holds FAST, SLOW and the BBPD latch, and with
+injection off the clear is the first ring edge after SELD, so a late clear
+can put a CAL decision after the 4.5 ns sample. Case
+``ring_stops_count_held`` fails, and is listed as a miss until the
+extractor gives 0 for a window without a clear (J3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - #
+     - Behaviour in the logic
+     - Logic bench case
+   * - R1
+     - Standby exit enters TRACK at the next edge with the held band, M, L,
+       DC and DF.
+     - ``standby_exit`` (100 us of standby)
+   * - R9
+     - A word at its end hops one band and searches the word again, never
+       re-centring. An FCW write restarts at BAND.
+     - ``ring_2x_fast``, ``preload_2x_fast``, ``fcw_change_locked``
+   * - C4
+     - A verify that misses with the word at its end hops one band. The
+       no-band flag is raised only where a hop would leave band 0 or 7.
+     - ``no_band``, ``ring_2x_fast``
+   * - C5
+     - An FCW changed during standby, or in the write that leaves it, is
+       held, and standby is then left through BAND.
+     - ``fcw_write_in_standby``
+   * - D11
+     - Standby exit goes straight to TRACK only with codes from a lock or a
+       preload start, otherwise through BAND.
+     - ``standby_before_lock``
+   * - D12
+     - A hop or the no-band flag waits for eight pushes past the word's end.
+     - ``ring_2x_fast``, ``preload_2x_fast``; ``botlock_ctrl_tb``
+   * - E1
+     - Injection stays off until the count lies in the lock window.
+     - ``cold_start_fcw6``, ``cold_start_fcw7``, ``cold_start_fcw8``,
+       ``ring_2x_fast``, ``ring_2x_slow``, ``no_band``
+   * - F14
+     - EN is low through reset and BIAS. After eight slots without edge K
+       (in the searches and DCAL, eight windows without an edge after the
+       settle windows) EN falls for 16 cycles, BAND follows, and STATUS
+       counts the restart.
+     - ``ring_stops``, ``preload_2x_slow``; every cold start checks EN
+       through BIAS
+   * - J1
+     - COUNT reads K on frequency, and the searches aim at 32 K.
+     - ``count_convention``
+   * - J3
+     - A window without a clear reads 0 (the analog top's part).
+     - ``ring_stops_count_held``, a listed miss
+   * - J4
+     - DCAL runs on the injected ring after 8 cycles for VR.
+     - ``dcal_late_phase``
+   * - J5, J6
+     - The verify accepts 32 K - 3 to 32 K. Two retries, then IDLE with
+       COMMAND bit 3.
+     - ``window_edges_fcw6``, ``verify_drift``, ``verify_keeps_missing``;
+       ``botlock_ctrl_tb``
+   * - J9
+     - Quiet windows count only after the settle windows. Three restarts,
+       then IDLE with COMMAND bit 4.
+     - ``ring_starts_late``, ``ring_never_starts``
+   * - J13
+     - A restart written in standby is held until the exit.
+     - ``restart_in_standby``; ``botlock_ctrl_tb``
+   * - Lock
+     - Lock is lost on a wild window, a code at an end, or a second count
+       other than K and 0 within a window of decisions.
+     - ``loss_of_lock``; ``botlock_ctrl_tb``

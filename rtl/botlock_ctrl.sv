@@ -18,12 +18,12 @@ module botlock_ctrl (
   output logic [4:0] dc,
   output logic [4:0] df,
   output logic       en,
-  output logic       locked
+  output logic       locked,
+  input  logic [3:0] count,
+  output logic       inject
 );
 
-  localparam logic [1:0] IDLE = 2'd0;
-  localparam logic [1:0] TRACK = 2'd1;
-  localparam logic [1:0] STANDBY = 2'd2;
+  localparam logic [2:0] TRACK = 3'd1;
 
   localparam int M_MID = 16;
   localparam int L_MID = 32;
@@ -32,11 +32,27 @@ module botlock_ctrl (
   localparam logic [3:0] SETTLE_SLOTS = 4'd8;
   localparam logic [2:0] BAND_MID = 3'd4;
 
-  logic [1:0] state;
-  logic       resume_track;
+  logic [2:0] state;
   logic       start;
   logic       resume;
+  logic       acquired;
+  logic       leave;
+  logic       searching;
   logic       enter_track;
+  logic       fresh;
+  logic       fcw_change;
+  logic       load_band;
+  logic [2:0] band_value;
+  logic       load_word;
+  logic [4:0] m_value;
+  logic [5:0] l_value;
+  logic       load_delay;
+  logic [4:0] dc_value;
+  logic [4:0] df_value;
+  logic       ring_restart;
+  logic       acquire_failed;
+  logic       ring_dead;
+  logic       slipped;
 
   logic [3:0] fcw;
   logic [1:0] gain;
@@ -88,53 +104,34 @@ module botlock_ctrl (
   // Registers
   botlock_regs regs (
     .ref_clk, .rst_n, .addr, .wdata(wdata[6:0]), .we, .rdata,
-    .state, .locked, .lost, .no_band, .dcdl_end, .dac_end,
+    .state, .locked, .lost, .no_band, .dcdl_end, .dac_end, .ring_restart, .acquire_failed, .ring_dead,
     .band, .m(word_m), .l(word_l), .dc, .df,
     .fcw, .gain, .standby, .override_enable, .override_band,
-    .start_track, .restart,
+    .start_track, .restart, .fcw_change,
     .write_band_m, .write_l, .write_dc, .write_df
   );
 
   assign k = 3'(fcw - 4'd1);
-  // Run the ring only in TRACK
-  // EN stays low through reset and while codes are loaded, so the ring
-  // starts with its own codes and VR charges from zero.
-  assign en = state == TRACK;
 
   // Sequence the modes
-  // Standby exit goes straight back to TRACK with the held codes. A code write
-  // stops tracking until the next start, so a preload is never mixed with
+  // EN stays low through reset, BIAS and while codes are loaded, so the ring
+  // starts with its own codes and VR charges from zero. A code write stops
+  // the sequencer until the next start, so a preload is never mixed with
   // decisions.
   assign code_write = write_band_m || write_l || write_dc || write_df;
-  assign start = start_track && !standby && state != STANDBY;
-  assign resume = state == STANDBY && !standby && resume_track;
-  assign enter_track = start || resume;
+  assign enter_track = start || resume || acquired;
+  assign fresh = start || acquired || searching || code_write;
 
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state <= IDLE;
-      resume_track <= 1'b0;
-      step <= 1'b0;
-    end else if (restart) begin
-      state <= IDLE;
-      resume_track <= 1'b0;
-      step <= 1'b0;
-    end else if (standby && state != STANDBY) begin
-      state <= STANDBY;
-      resume_track <= state == TRACK;
-      step <= 1'b0;
-    end else if (enter_track) begin
-      state <= TRACK;
-      step <= 1'b1;
-    end else if (state == STANDBY && !standby) begin
-      state <= IDLE;
-    end else if (state == TRACK && code_write) begin
-      state <= IDLE;
-      step <= 1'b0;
-    end else if (state == TRACK) begin
-      step <= !step;
-    end
-  end
+  botlock_sequencer sequencer (
+    .ref_clk, .rst_n, .standby, .restart, .start_track, .code_write, .fcw_change,
+    .k, .override_enable, .count, .bbpd_q,
+    .band, .word_m, .word_l, .dc, .df,
+    .tune_up, .tune_down, .tune_top, .tune_bottom,
+    .settling(settling != '0), .locked, .slipped,
+    .state, .step, .en, .inject, .start, .resume, .acquired, .leave, .searching,
+    .load_band, .band_value, .load_word, .m_value, .l_value,
+    .load_delay, .dc_value, .df_value, .no_band, .ring_restart, .acquire_failed, .ring_dead
+  );
 
   // Route the decision of the slot that just ended
   // Wait for VR after the ring starts
@@ -150,7 +147,7 @@ module botlock_ctrl (
     end
   end
 
-  assign running = state == TRACK && settling == '0 && !standby && !restart && !start && !code_write;
+  assign running = state == TRACK && settling == '0 && !standby && !restart && !start && !code_write && !leave;
   assign cal_slot = running && !step;
   assign track_slot = running && step;
   assign direct = fast || slow;
@@ -182,7 +179,7 @@ module botlock_ctrl (
       last_up <= 1'b0;
       same_sign <= '0;
       flagged <= 1'b0;
-    end else if (start || restart || code_write) begin
+    end else if (fresh) begin
       gear <= '0;
       have_last <= 1'b0;
       same_sign <= '0;
@@ -209,7 +206,7 @@ module botlock_ctrl (
   botlock_integrator integrator (
     .ref_clk, .rst_n,
     .gear(decision_gear),
-    .clear(start || restart || code_write),
+    .clear(fresh),
     .up(track_slot && !direct && bbpd_q),
     .down(track_slot && !direct && !bbpd_q),
     .carry, .borrow, .fraction
@@ -243,10 +240,10 @@ module botlock_ctrl (
     .COARSE_WIDTH(5), .FINE_WIDTH(6), .COARSE_RESET(M_MID), .FINE_RESET(L_MID)
   ) tuning (
     .ref_clk, .rst_n,
-    .load_coarse(write_band_m || restart),
-    .load_fine(write_l || restart),
-    .coarse_value(restart ? 5'(M_MID) : wdata[4:0]),
-    .fine_value(restart ? 6'(L_MID) : wdata[5:0]),
+    .load_coarse(write_band_m || load_word),
+    .load_fine(write_l || load_word),
+    .coarse_value(load_word ? m_value : wdata[4:0]),
+    .fine_value(load_word ? l_value : wdata[5:0]),
     .stride(6'd1),
     .up(tune_up), .down(tune_down),
     .coarse(word_m), .fine(word_l),
@@ -256,7 +253,7 @@ module botlock_ctrl (
   // Dither the DAC with the fraction
   botlock_dither dither (
     .ref_clk, .rst_n,
-    .clear(start || restart || code_write),
+    .clear(fresh),
     .hold(state != TRACK || standby),
     .fraction, .word_m, .word_l, .m, .l
   );
@@ -266,10 +263,10 @@ module botlock_ctrl (
     .COARSE_WIDTH(5), .FINE_WIDTH(5), .COARSE_RESET(DC_MID), .FINE_RESET(DF_MID)
   ) delay_line (
     .ref_clk, .rst_n,
-    .load_coarse(write_dc || restart),
-    .load_fine(write_df || restart),
-    .coarse_value(restart ? 5'(DC_MID) : wdata[4:0]),
-    .fine_value(restart ? 5'(DF_MID) : wdata[4:0]),
+    .load_coarse(write_dc || load_delay),
+    .load_fine(write_df || load_delay),
+    .coarse_value(load_delay ? dc_value : wdata[4:0]),
+    .fine_value(load_delay ? df_value : wdata[4:0]),
     .stride(cal_acquiring ? 5'd4 : 5'd1),
     .up(cal_slot && !bbpd_q), .down(cal_slot && bbpd_q),
     .coarse(dc), .fine(df),
@@ -280,26 +277,33 @@ module botlock_ctrl (
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       band <= BAND_MID;
-    end else if (restart) begin
-      band <= BAND_MID;
     end else if (override_enable) begin
       band <= override_band;
     end else if (write_band_m) begin
       band <= wdata[7:5];
+    end else if (load_band) begin
+      band <= band_value;
     end
   end
 
   // Flag codes at their ends
   assign dcdl_end = dcdl_top || dcdl_bottom;
   assign dac_end = tune_top || tune_bottom;
-  assign no_band = (tune_up && tune_top && band == 3'd7) || (tune_down && tune_bottom && band == 3'd0);
 
+  // Re-acquire on a lost lock
+  // A code at its end also drops the flag, but then the word's own hop
+  // decides, after its pushes past the end.
+  assign slipped = lost && !(dcdl_end || dac_end);
+
+  // Judge lock on the decisions and on the count
+  // A window without any edge is left to the restart of a stopped ring.
   botlock_lock_detect lock_detect (
     .ref_clk, .rst_n,
-    .clear(state == IDLE || restart || start),
+    .clear(searching || start),
     .decision(track_slot),
     .up(track_up),
     .at_end(dcdl_end || dac_end),
+    .slip(running && count != '0 && count != {1'b0, k}),
     .locked, .lost
   );
 

@@ -7,6 +7,7 @@ module botlock_lock_detect (
   input  logic decision,
   input  logic up,
   input  logic at_end,
+  input  logic slip,
   output logic locked,
   output logic lost
 );
@@ -22,13 +23,32 @@ module botlock_lock_detect (
   logic quiet_before;
   logic quiet;
   logic wild;
+  logic [1:0] slips;
+  logic broken;
 
   // Judge each window of 32 decisions
   assign next_balance = up ? balance + 7'sd1 : balance - 7'sd1;
   assign magnitude = next_balance < 0 ? -next_balance : next_balance;
   assign window_done = decision && &count;
-  assign quiet = magnitude <= 7'(QUIET);
+  assign quiet = magnitude <= 7'(QUIET) && slips == '0 && !slip;
   assign wild = magnitude >= 7'(WILD);
+
+  // Count windows that the injection did not hold
+  // An injected ring inside the lock range gives exactly K edges after each
+  // clear. Out of the range FAST and the BBPD can stay quiet for long (the
+  // extractor's dead zone), so a second count other than K within one
+  // window of decisions drops the lock.
+  assign broken = slip && slips != '0;
+
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slips <= '0;
+    end else if (clear || window_done) begin
+      slips <= '0;
+    end else if (slip && slips != 2'd2) begin
+      slips <= slips + 2'd1;
+    end
+  end
 
   // Count ups less downs over the window
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -57,7 +77,7 @@ module botlock_lock_detect (
       if (clear) begin
         quiet_before <= 1'b0;
         locked <= 1'b0;
-      end else if (locked && (at_end || (window_done && wild))) begin
+      end else if (locked && (at_end || broken || (window_done && wild))) begin
         quiet_before <= 1'b0;
         locked <= 1'b0;
         lost <= 1'b1;

@@ -7,12 +7,15 @@ module botlock_regs (
   input  logic [6:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
-  input  logic [1:0] state,
+  input  logic [2:0] state,
   input  logic       locked,
   input  logic       lost,
   input  logic       no_band,
   input  logic       dcdl_end,
   input  logic       dac_end,
+  input  logic       ring_restart,
+  input  logic       acquire_failed,
+  input  logic       ring_dead,
   input  logic [2:0] band,
   input  logic [4:0] m,
   input  logic [5:0] l,
@@ -25,6 +28,7 @@ module botlock_regs (
   output logic [2:0] override_band,
   output logic       start_track,
   output logic       restart,
+  output logic       fcw_change,
   output logic       write_band_m,
   output logic       write_l,
   output logic       write_dc,
@@ -44,6 +48,7 @@ module botlock_regs (
   logic no_band_sticky;
   logic bad_fcw_sticky;
   logic fcw_valid;
+  logic [1:0] restarts;
 
   assign fcw_valid = wdata[3:0] == 4'd6 || wdata[3:0] == 4'd7 || wdata[3:0] == 4'd8;
 
@@ -54,6 +59,7 @@ module botlock_regs (
   assign write_l = we && addr == ADDR_L;
   assign write_dc = we && addr == ADDR_DC;
   assign write_df = we && addr == ADDR_DF;
+  assign fcw_change = we && addr == ADDR_CTRL && fcw_valid && wdata[3:0] != fcw;
 
   // Write control fields
   // An FCW outside 6 to 8 is refused and flagged, while the rest of the
@@ -105,13 +111,24 @@ module botlock_regs (
     end
   end
 
+  // Count ring restarts, saturating
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restarts <= '0;
+    end else if (ring_restart && restarts != 2'd3) begin
+      restarts <= restarts + 2'd1;
+    end else if (we && addr == ADDR_STATUS && wdata[6]) begin
+      restarts <= '0;
+    end
+  end
+
   // Read back
   always_comb begin
     case (addr)
       ADDR_CTRL: rdata = {1'b0, standby, gain, fcw};
-      ADDR_COMMAND: rdata = {6'd0, state};
+      ADDR_COMMAND: rdata = {3'd0, ring_dead, acquire_failed, state};
       ADDR_BAND: rdata = {4'd0, override_enable, override_band};
-      ADDR_STATUS: rdata = {2'd0, dac_end, dcdl_end, bad_fcw_sticky, no_band_sticky, loss_sticky, locked};
+      ADDR_STATUS: rdata = {restarts, dac_end, dcdl_end, bad_fcw_sticky, no_band_sticky, loss_sticky, locked};
       ADDR_BAND_M: rdata = {band, m};
       ADDR_L: rdata = {2'd0, l};
       ADDR_DC: rdata = {3'd0, dc};

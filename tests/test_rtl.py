@@ -16,7 +16,7 @@ def run(command):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("bench", ["botlock_ctrl_tb", "botlock_loop_tb"])
+@pytest.mark.parametrize("bench", ["botlock_ctrl_tb", "botlock_loop_tb", "botlock_reset_tb"])
 def test_icarus_bench(bench):
     BUILD.mkdir(parents=True, exist_ok=True)
     image = BUILD / f"{bench}.vvp"

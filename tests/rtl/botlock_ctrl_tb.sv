@@ -22,6 +22,14 @@ module botlock_ctrl_tb;
   wire  [4:0] df;
   wire        en;
   wire        locked;
+  wire        inject;
+
+  // Count of the extractor
+  // A ring injected on frequency gives K edges after each clear, which is
+  // the tie unless a case drives the count itself.
+  logic       count_forced = 1'b0;
+  logic [3:0] count_value = 4'd0;
+  wire  [3:0] count = count_forced ? count_value : {1'b0, k};
 
   int passed = 0;
   int failed = 0;
@@ -61,7 +69,7 @@ module botlock_ctrl_tb;
   // A reduction XOR is used because $isunknown misreads concatenations wider
   // than 32 bits in Icarus 13.
   function automatic logic outputs_known();
-    return ^{rdata, step, k, band, m, l, dc, df, en, locked} !== 1'bx;
+    return ^{rdata, step, k, band, m, l, dc, df, en, locked, inject} !== 1'bx;
   endfunction
 
   // Watch for unknown outputs
@@ -186,6 +194,21 @@ module botlock_ctrl_tb;
     cal_toggle = !cal_toggle;
   endtask
 
+  // Run one word search of twelve 40-slot trials
+  // Every window reads K, except one in the verify trial, which moves the
+  // verify's sum by the offset.
+  task automatic search(input int offset);
+    for (int edge_index = 1; edge_index <= 480; edge_index++) begin
+      @(posedge ref_clk);
+      count_value = 4'(int'(k) + (edge_index == 460 ? offset : 0));
+      bbpd_q = 1'b0;
+      fast = 1'b0;
+      slow = 1'b0;
+      @(negedge ref_clk);
+      #1;
+    end
+  endtask
+
   logic [7:0] value;
   int origin;
   int expected;
@@ -208,12 +231,12 @@ module botlock_ctrl_tb;
     #20 rst_n = 1'b1;
     repeat (3) cycle(1'b1, 1'b0, 1'b1);
     check(step === 1'b0 && m === 5'd16 && l === 6'd32 && dc === 5'd16 && df === 5'd16,
-          "IDLE ignores decisions after reset");
+          "BIAS ignores decisions after reset");
 
     // Read every register after reset
     $display("rtl: register map");
     read(CTRL, value);     check(value === 8'h38, "CTRL reads FCW 8, gain 3");
-    read(COMMAND, value);  check(value === 8'h00, "state reads IDLE");
+    read(COMMAND, value);  check(value === 8'h03, "state reads BIAS");
     read(BAND, value);     check(value === 8'h04, "BAND reads override off, value 4");
     read(STATUS, value);   check(value === 8'h00, "STATUS reads clear");
     read(BAND_M, value);   check(value === 8'h90, "band and M read 4 and 16");
@@ -479,16 +502,78 @@ module botlock_ctrl_tb;
     track_pair(1'b0, 1'b0, 1'b1);
     check(current() == origin + 1, "tracking resumes after standby");
 
-    // Restart to IDLE at mid-code
+    // Restart the band search at mid-code
     write(COMMAND, 8'h02);
     check(step === 1'b0 && m === 5'd16 && l === 6'd32 && dc === 5'd16 && df === 5'd16 && band === 3'd4,
-          "restart returns to IDLE at mid-code");
-    read(COMMAND, value);  check(value === 8'h00, "state reads IDLE after restart");
+          "restart enters BAND at mid-code");
+    read(COMMAND, value);  check(value === 8'h04, "state reads BAND after restart");
     write(CTRL, 8'h78);
     cycle(1'b0, 1'b0, 1'b0);
+    check(en === 1'b0, "standby during BAND drops EN");
     write(CTRL, 8'h38);
     cycle(1'b0, 1'b0, 1'b0);
-    check(en === 1'b0 && step === 1'b0, "standby entered from IDLE returns to IDLE");
+    read(COMMAND, value);
+    check(value === 8'h04 && en === 1'b1 && step === 1'b0, "standby entered from BAND returns to BAND");
+
+    // Hold a restart written in standby until the exit
+    preload(4, 20, 40, 12, 7);
+    write(CTRL, 8'h78);
+    cycle(1'b0, 1'b0, 1'b0);
+    write(COMMAND, 8'h02);
+    moved = en;
+    repeat (4) begin
+      cycle(1'b0, 1'b0, 1'b0);
+      moved = moved | en;
+    end
+    read(COMMAND, value);
+    check(value === 8'h02 && moved === 1'b0, "a restart written in standby keeps EN low");
+    write(CTRL, 8'h38);
+    cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);
+    check(value === 8'h04 && en === 1'b1, "the exit after a restart in standby enters BAND");
+
+    // Accept the count from 3 edges below 32 K to 32 K
+    // With the band overridden, DSAR follows the restart at once. Every trial
+    // at the goal reads fast, so the word ends at 0.
+    $display("rtl: count window");
+    count_forced = 1'b1;
+    write(BAND, 8'h0c);
+    write(COMMAND, 8'h02);
+    cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);  check(value === 8'h05, "an overridden band enters DSAR at once");
+    search(1);
+    read(COMMAND, value);  check(value === 8'h05 && inject === 1'b0, "a verify at 32 K + 1 misses");
+    check(m === 5'd16 && l === 6'd32, "a missed verify searches again from mid-code");
+    read(STATUS, value);   check(value[2] === 1'b1, "a fast word at its bottom in a fixed band raises no-band");
+    write(STATUS, 8'h04);
+    search(-4);
+    read(COMMAND, value);  check(value === 8'h05 && inject === 1'b0, "a verify at 32 K - 4 misses");
+    search(-4);
+    read(COMMAND, value);
+    check(value === 8'h08 && en === 1'b0 && inject === 1'b0, "a third miss stops with EN low and the acquisition-failed bit");
+    repeat (4) cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);  check(value === 8'h08, "the stop holds");
+    write(COMMAND, 8'h02);
+    cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);  check(value === 8'h05, "a restart clears the acquisition-failed bit");
+    search(-3);
+    read(COMMAND, value);
+    check(value === 8'h06 && inject === 1'b1 && en === 1'b1, "a verify at 32 K - 3 turns injection on in DCAL");
+    check(dc === 5'd16 && df === 5'd16, "DCAL starts at mid-code");
+    repeat (8) cycle(1'b1, 1'b0, 1'b0);
+    read(COMMAND, value);
+    check(value === 8'h06 && dc === 5'd16 && df === 5'd16, "DCAL ignores eight slots while VR settles");
+    repeat (10) cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);
+    check(value === 8'h01 && dc === 5'd31 && df === 5'd31 && inject === 1'b1, "ten CAL decisions, then TRACK");
+    write(CTRL, 8'h36);
+    cycle(1'b0, 1'b0, 1'b0);
+    read(COMMAND, value);  check(value === 8'h05 && inject === 1'b0, "an FCW write searches again with injection off");
+    search(0);
+    read(COMMAND, value);  check(value === 8'h06 && inject === 1'b1, "FCW 6: a verify at 32 K turns injection on");
+    write(BAND, 8'h00);
+    write(CTRL, 8'h38);
+    count_forced = 1'b0;
 
     // Lock on quiet windows and lose lock on a wild one
     $display("rtl: lock detector");
@@ -512,6 +597,26 @@ module botlock_ctrl_tb;
     check(locked === 1'b0 && value[1] === 1'b1, "24 net ups in a window drop lock and set loss-of-lock");
     write(STATUS, 8'h02);
     read(STATUS, value);   check(value[1] === 1'b0, "loss-of-lock cleared by writing one");
+
+    // Lose lock on a second count other than K within a window
+    preload(4, 16, 32, 16, 16);
+    for (int i = 0; i < 64; i++) track_pair(1'(i % 16 < 10), 1'b0, 1'b0);
+    check(locked === 1'b1, "lock before the count checks");
+    count_forced = 1'b1;
+    count_value = 4'd0;
+    repeat (2) cycle(1'b0, 1'b0, 1'b0);
+    check(locked === 1'b1, "windows without an edge leave lock to the ring restart");
+    count_value = 4'(int'(k) + 1);
+    cycle(1'b0, 1'b0, 1'b0);
+    check(locked === 1'b1, "one count above K keeps lock");
+    count_value = 4'(int'(k) - 1);
+    cycle(1'b0, 1'b0, 1'b0);
+    count_forced = 1'b0;
+    check(locked === 1'b0, "a second count other than K drops lock at once");
+    cycle(1'b0, 1'b0, 1'b0);
+    read(STATUS, value);
+    check(locked === 1'b0 && value[1] === 1'b1, "and sets loss-of-lock an edge later");
+    write(STATUS, 8'h02);
     preload(4, 16, 32, 31, 31);
     for (int i = 0; i < 96; i++) begin
       track(1'(i % 2), 1'b0, 1'b0);
@@ -520,10 +625,13 @@ module botlock_ctrl_tb;
     check(locked === 1'b0, "DCDL code at its end blocks lock");
 
     // Flag an FCW that no band reaches
+    // The flag, like a band hop, waits for eight pushes past the word's end.
     $display("rtl: no-band flag");
     preload(7, 31, 62, 16, 16);
     track_pair(1'b0, 1'b0, 1'b1);
     read(STATUS, value);   check(value[2] === 1'b0, "no-band clear below the top of band 7");
+    repeat (7) track_pair(1'b0, 1'b0, 1'b1);
+    read(STATUS, value);   check(value[2] === 1'b0, "no-band clear after seven pushes at the top of band 7");
     track_pair(1'b0, 1'b0, 1'b1);
     read(STATUS, value);   check(value[2] === 1'b1, "no-band set by SLOW at the top of band 7");
     write(STATUS, 8'h04);
@@ -531,7 +639,7 @@ module botlock_ctrl_tb;
     track_pair(1'b0, 1'b0, 1'b1);
     read(STATUS, value);   check(value[2] === 1'b0, "no-band clear at the top of band 4");
     preload(0, 0, 0, 16, 16);
-    track_pair(1'b0, 1'b1, 1'b0);
+    repeat (8) track_pair(1'b0, 1'b1, 1'b0);
     read(STATUS, value);   check(value[2] === 1'b1, "no-band set by FAST at the bottom of band 0");
 
     // Report

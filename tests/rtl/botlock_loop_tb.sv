@@ -32,6 +32,11 @@ module botlock_loop_tb;
   wire  [4:0] df;
   wire        en;
   wire        locked;
+  wire        inject;
+
+  // Tie the count to K, the edges after each clear of an injected ring on
+  // frequency, so the logic stays in TRACK
+  wire  [3:0] count = {1'b0, k};
 
   int  passed = 0;
   int  failed = 0;

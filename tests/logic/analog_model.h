@@ -1,0 +1,220 @@
+// Analog blocks around the logic, one reference cycle a step
+
+#pragma once
+
+#include <cmath>
+#include <cstdint>
+#include <random>
+
+struct Outputs {
+  int step;
+  int k;
+  int band;
+  int m;
+  int l;
+  int dc;
+  int df;
+  int en;
+  int inject;
+};
+
+struct Inputs {
+  int bbpd_q;
+  int fast;
+  int slow;
+  int count;
+};
+
+class AnalogModel {
+ public:
+  // Ring, DAC and header
+  // Each band spans 1.5:1 across the word and the next band starts 1.33
+  // times higher, so adjacent bands overlap by a third of a span. One LSB
+  // moves T1 - T0 by about 2.6 ps at 800 MHz.
+  static constexpr double F_BASE_MHZ = 200.0;
+  static constexpr double BAND_RATIO = 1.33;
+  static constexpr double WORD_SPAN = 0.5;
+  static constexpr double WORD_TOP = 1055.0;
+
+  // Reference, select window and extractor
+  // Times are from the REF rising edge. The injected edge leaves the mux at
+  // T_INJ and reaches the extractor's clock at T_CLEAR, and SELD opens the
+  // clear SELD_LEAD before that. The BBPD's E2 gate, resolution, latch and
+  // setup take T_DECIDE, and the logic samples at REF falling with 45 %
+  // duty.
+  static constexpr double T_REF = 10000.0;
+  static constexpr double T_INJ = 300.0;
+  static constexpr double T_CLEAR = 760.0;
+  static constexpr double SELD_LEAD = 150.0;
+  static constexpr double T_FALL = 5000.0;
+  static constexpr double T_SAMPLE = 4500.0;
+  static constexpr double T_DECIDE = 650.0;
+  static constexpr double SEL_HALF = 150.0;
+  static constexpr int COUNT_MAX = 15;
+
+  // Injection pulls the ring only from 0.8 % fast to 2.4 % slow
+  static constexpr double WINDOW_FAST = 0.008;
+  static constexpr double WINDOW_SLOW = 0.024;
+
+  // VR follows the DAC with a lag, settles within about 1 % in 70 ns after
+  // EN rises, and discharges with EN low
+  static constexpr double VR_LAG = 0.32;
+  static constexpr double VR_CHARGE = 0.5;
+  static constexpr double VR_DISCHARGE = 0.3;
+  static constexpr double VR_RUN = 0.5;
+  static constexpr double VR_EMPTY = 0.05;
+
+  double scale = 1.0;
+  double dcdl_offset = 1195.0;
+  double dcdl_step = 1.0;
+  double noise_ps = 2.0;
+  bool stopped = false;
+  int fcw = 8;
+
+  // Ring start after EN rises, in reference cycles
+  long start_delay = 0;
+
+  // Extractor as drawn: a window without a clear keeps the last count
+  bool count_held = false;
+
+  double vr = 0.0;
+  double supply_word = 544.0;
+  long en_cycles = 0;
+  int last_q = 0;
+  int last_fast = 0;
+  int last_slow = 0;
+  int last_count = 0;
+  int late_decisions = 0;
+
+  explicit AnalogModel(uint32_t seed) : random_(seed) {}
+
+  static double word(const Outputs &out) { return 32.0 * out.m + out.l; }
+
+  double frequency_mhz(int band, double word_value) const {
+    return scale * F_BASE_MHZ * std::pow(BAND_RATIO, band) * (1.0 + WORD_SPAN * word_value / WORD_TOP);
+  }
+
+  // Free-running period in ps at the present VR
+  double period(const Outputs &out) const {
+    return 1.0e6 / (frequency_mhz(out.band, supply_word) * vr);
+  }
+
+  double delay(const Outputs &out) const { return dcdl_offset + dcdl_step * (16 * out.dc + out.df); }
+
+  bool running() const { return vr > VR_RUN && !stopped && en_cycles >= start_delay; }
+
+  // Injected period against the ring's own
+  double t1_minus_t0(const Outputs &out) const {
+    double t0 = period(out);
+    return T_REF - (fcw - 1) * t0 - t0;
+  }
+
+  // Free-running frequency error against FCW x F_REF
+  double offset(const Outputs &out) const { return T_REF / (fcw * period(out)) - 1.0; }
+
+  bool in_window(const Outputs &out) const {
+    double ratio = fcw * period(out) / T_REF;
+    return ratio > 1.0 - WINDOW_FAST && ratio < 1.0 + WINDOW_SLOW;
+  }
+
+  // Decide the slot in progress, at the REF rising edge
+  // COUNT is the number of CK edges after the clearing edge of a window and
+  // before the next clear, which is K on frequency, saturating at 15. A
+  // window without a clear reads 0. With a stopped ring no CK edge comes,
+  // so the flags keep their last values and the BBPD latch holds its last
+  // decision.
+  Inputs decide(const Outputs &out) {
+    double now = clock_;
+    clock_ += T_REF;
+    Inputs in{last_q, last_fast, last_slow, count_held ? last_count : 0};
+    if (!out.en || !running()) {
+      live_ = false;
+      return in;
+    }
+
+    double t0 = period(out);
+    if (!live_) {
+      live_ = true;
+      since_clear_ = 0;
+      next_edge_ = now + t0 * uniform_(random_);
+    }
+
+    // Count to this cycle's clear
+    // An injected edge replaces a ring edge inside the select window. With
+    // injection off the clear is the first ring edge after SELD.
+    bool locked_in = out.inject && in_window(out);
+    double clear;
+    if (locked_in) {
+      clear = now + T_CLEAR;
+      while (next_edge_ < clear - SEL_HALF) {
+        since_clear_++;
+        next_edge_ += t0;
+      }
+      next_edge_ = clear + t0;
+    } else {
+      while (next_edge_ < now + T_CLEAR - SELD_LEAD) {
+        since_clear_++;
+        next_edge_ += t0;
+      }
+      clear = next_edge_;
+      next_edge_ += t0;
+    }
+    in.count = since_clear_ > COUNT_MAX ? COUNT_MAX : since_clear_;
+    since_clear_ = 0;
+    last_count = in.count;
+
+    if (out.step) {
+      in.fast = in.count > fcw - 1 || (fcw - 1) * t0 < T_FALL - T_INJ;
+      in.slow = in.count < fcw - 1;
+      if (locked_in) {
+        in.bbpd_q = T_REF - (fcw - 1) * t0 + noise() < delay(out);
+      } else {
+        in.bbpd_q = coin();
+      }
+      last_q = in.bbpd_q;
+    } else {
+      // Resolve the CAL slot on edges 1 and 2 after the clear
+      // A late clear puts the decision after the sample, and the logic then
+      // reads the latch's decision from the slot before.
+      in.fast = 0;
+      in.slow = 0;
+      int decision = t0 + noise() < delay(out);
+      double ready = clear - now - T_CLEAR + T_INJ + 2.0 * t0 + T_DECIDE;
+      if (ready > T_SAMPLE) {
+        in.bbpd_q = last_q;
+        late_decisions++;
+      } else {
+        in.bbpd_q = decision;
+      }
+      last_q = decision;
+    }
+    last_fast = in.fast;
+    last_slow = in.slow;
+    return in;
+  }
+
+  // Move VR after the falling edge's new codes
+  void settle(const Outputs &out) {
+    if (out.en) {
+      vr += VR_CHARGE * (1.0 - vr);
+      supply_word += VR_LAG * (word(out) - supply_word);
+      en_cycles++;
+    } else {
+      vr *= VR_DISCHARGE;
+      en_cycles = 0;
+      if (vr < VR_EMPTY) stopped = false;
+    }
+  }
+
+ private:
+  std::mt19937 random_;
+  std::normal_distribution<double> normal_{0.0, 1.0};
+  std::uniform_real_distribution<double> uniform_{0.0, 1.0};
+  double clock_ = 0.0;
+  double next_edge_ = 0.0;
+  int since_clear_ = 0;
+  bool live_ = false;
+
+  double noise() { return noise_ps * normal_(random_); }
+  int coin() { return static_cast<int>(random_() & 1u); }
+};

@@ -144,6 +144,7 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 ```
 make loop      # run the transistor loop at tt (signoff sim, about 40 minutes)
 make test      # measurement and logic tests
+make logic     # the logic bench in Verilator (about 15 s)
 ```
 
 `bash .ci/run` builds everything from source, runs the tests, runs
@@ -158,7 +159,7 @@ make test      # measurement and logic tests
 | ngspice 45 | every bench, and the loop with the logic in `d_cosim` |
 | xschem | leaf-cell schematics, netlisted by `make netlist` |
 | Icarus Verilog 13 | the logic in the loop (`d_cosim`, `ivlng`) and its unit benches |
-| Yosys, Verilator | synthesis and lint checks of the logic |
+| Yosys, Verilator | synthesis and lint checks of the logic; Verilator also runs the logic bench |
 | Python 3 with NumPy, pytest, Matplotlib | benches, measurement code and plots |
 
 `signoff run signoff/botlock.toml` judges every row of the specification. Its
