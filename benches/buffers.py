@@ -2,69 +2,28 @@
 # Phase buffer duty bench
 
 import os
-import subprocess
 import sys
+from pathlib import Path
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import oscillator  # noqa: E402
+from oscillator import T_ENABLE, block_setup, driven_body, say  # noqa: E402
 
-ROOT = os.getcwd()
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-RUNDIR = os.environ["SIGNOFF_DIR"]
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-SEED = os.environ.get("SIGNOFF_SEED", "")
-VDD = float(os.environ["SIGNOFF_VDD"])
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+oscillator.BENCH = "buffers"
 
 CODE_FULL = 32 * 31 + 63
 F_TARGET = 800.0
 BAND_FIRST = 4
 
 # Timing in ns: the header is enabled at T_EN, duty is read after T_SETTLE
-T_EN = 1.0
+T_EN = T_ENABLE
 T_SETTLE = 80.0
 T_WINDOW = 8.0
 T_STEP_PS = 10
 
-DECK = """Phase buffers on the free-running ring, band {band} code {code}
-.include {header}
-.include {netlist}
-.include {root}/spice/dac.spice
-.include {root}/spice/ring.spice
-.include {stdcells}
-
-* supplies; the buffers have their own so their power can be read
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-
-* static inputs through kit buffers
-vhi hisrc 0 {vdd}
-xhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
-xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
-ven ensrc 0 pwl(0 0 {t_en}n 0 {t_en_end}n {vdd})
-xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-
-* bias, DAC at M={m} L={l}, header
-xbias hi ibn vdd 0 bias
-xdac ibn {mbits} {lbits} idac vdd 0 dac
-xheader idac en vr vrd vrr vdd 0 header
-
-* ring free-running: SEL low, SELB high, REF held low
-xring vr vrr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
-
-* wire between blocks
-cibn ibn 0 10f
-cidac idac 0 10f
-cvr vr 0 10f
-cvrd vrd 0 10f
-
-* eight buffers on complementary tap pairs, 20 fF of wire on each tap
-{buffers}
-
-.options method=trap klu
+# The buffers run from their own supply, VDDB, so their power can be read.
+CONTROL = """.save {outs} i(vddb) v(vr)
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,14 +36,7 @@ meas tran vr_avg avg v(vr) from={tstart}n to={tstop}n
 let power_mw = -i_buffers * {vdd} * 1e3
 echo "power_mw = $&power_mw"
 echo "vr_v = $&vr_avg"
-.endc
-.end
-"""
-
-
-def log(text):
-    sample = f" seed {SEED}" if SEED else ""
-    print(f"buffers {CORNER}{sample}: {text}", flush=True)
+.endc"""
 
 
 class SimulationError(Exception):
@@ -97,79 +49,69 @@ def code_fields(code):
     return m, code - 32 * m
 
 
-def bits(value, width):
-    return " ".join("hi" if (value >> k) & 1 else "lo" for k in range(width))
-
-
-def buffer_lines():
-    lines = []
-    for k in range(8):
-        lines.append(f"cw{k} p{k} 0 20f")
-    for k in range(8):
-        lines.append(f"xphbuf{k} p{k} p{(k + 4) % 8} out{k} vddb 0 phbuf")
-        lines.append(f"cspine{k} out{k} 0 100f")
-    return "\n".join(lines)
-
-
-def simulate(band, code):
-    """Run the ring at one band and code; return the frequency, each duty, VR and buffer power."""
-    m, l = code_fields(code)
-    name = f"b{band}_c{code}"
-    table = os.path.join(RUNDIR, f"buffers_{name}.txt")
+def deck(setup, band, code):
+    """Ring at one band and code with its eight buffers on complementary tap pairs."""
+    name = f"buffers_b{band}_c{code}"
     tstart = T_EN + T_SETTLE
-    text = DECK.format(
-        band=band, code=code, header=HEADER, netlist=NETLIST, root=ROOT, stdcells=STDCELLS, vdd=VDD,
-        t_en=T_EN, t_en_end=T_EN + 0.1, m=m, l=l, mbits=bits(m, 5), lbits=bits(l, 6), bbits=bits(band, 3),
-        buffers=buffer_lines(), tstep=T_STEP_PS, tstart=tstart, tstop=tstart + T_WINDOW, table=table,
-        outs=" ".join(f"v(out{k})" for k in range(8)))
-    deck = os.path.join(RUNDIR, f"buffers_{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    if os.path.exists(table):
-        os.remove(table)
-    run = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
-    with open(os.path.join(RUNDIR, f"buffers_{name}.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    found = {}
-    for line in run.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key in ("power_mw", "vr_v"):
-            found[key] = float(value)
-    if run.returncode != 0 or len(found) != 2 or not os.path.exists(table):
-        raise SimulationError(f"band {band} code {code}: simulation failed (see buffers_{name}.log)")
+    control = CONTROL.format(tstep=T_STEP_PS, tstart=tstart, tstop=tstart + T_WINDOW, table=f"{name}.txt",
+                             outs=" ".join(f"v(out{k})" for k in range(8)), vdd=setup.vdd)
+    body = driven_body(setup, band, code, load="buffers", buffer_supply="vddb")
+    return name, "\n".join(body + [control])
 
-    # Read every output's duty at half the supply
-    try:
-        wave = measure.read_wrdata(table)
-        time = wave["time"]
-        f_mhz = measure.frequency(measure.crossings(time, wave["v(out0)"], VDD / 2, "rise"), skip=0) / 1e6
-        duties = [measure.duty(time, wave[f"v(out{k})"], VDD / 2) for k in range(8)]
-    except (measure.MeasureError, KeyError) as error:
-        raise SimulationError(f"band {band} code {code}: {error}") from None
-    log(f"band {band} M={m} L={l}: {f_mhz:.1f} MHz, VR {found['vr_v']:.3f} V, "
-        f"duty {100 * min(duties):.2f} to {100 * max(duties):.2f} %")
-    return dict(f_mhz=f_mhz, duties=duties, **found)
+
+def simulate(setup, band, codes):
+    """Run the ring at one band and each code; return the frequency, each duty, VR and buffer power."""
+    jobs = [deck(setup, band, code) for code in codes]
+    for name, _ in jobs:
+        (setup.folder / f"{name}.txt").unlink(missing_ok=True)
+    results = []
+    for code, (name, _), output in zip(codes, jobs, setup.run_many(jobs)):
+        m, l = code_fields(code)
+        found = {}
+        for line in output.splitlines():
+            key, _, value = line.partition(" = ")
+            if key in ("power_mw", "vr_v"):
+                found[key] = float(value)
+        table = setup.folder / f"{name}.txt"
+        if len(found) != 2 or not table.exists():
+            raise SimulationError(f"band {band} code {code}: simulation failed (see {name}.log)")
+
+        # Read every output's duty at half the supply
+        try:
+            wave = measure.read_wrdata(table)
+            time = wave["time"]
+            half = setup.vdd / 2
+            f_mhz = measure.frequency(measure.crossings(time, wave["v(out0)"], half, "rise"), skip=0) / 1e6
+            duties = [measure.duty(time, wave[f"v(out{k})"], half) for k in range(8)]
+        except (measure.MeasureError, KeyError) as error:
+            raise SimulationError(f"band {band} code {code}: {error}") from None
+        sample = os.environ.get("SIGNOFF_SEED", "")
+        say(f"band {band} M={m} L={l}{f' seed {sample}' if sample else ''}: {f_mhz:.1f} MHz, "
+            f"VR {found['vr_v']:.3f} V, duty {100 * min(duties):.2f} to {100 * max(duties):.2f} %")
+        results.append(dict(f_mhz=f_mhz, duties=duties, **found))
+    return results
 
 
 def main():
+    setup = block_setup("Phase buffer duty bench")
+
     # Step through the bands until one holds the target between its DAC ends
     band = BAND_FIRST
     tried = set()
     while True:
         tried.add(band)
         try:
-            low = simulate(band, 0)
-            high = simulate(band, CODE_FULL)
+            low, high = simulate(setup, band, (0, CODE_FULL))
         except SimulationError as error:
-            log(str(error))
+            say(str(error))
             return 1
         if low["f_mhz"] <= F_TARGET <= high["f_mhz"]:
             break
         step = 1 if high["f_mhz"] < F_TARGET else -1
         if band + step not in range(8) or band + step in tried:
-            log(f"no band holds {F_TARGET:.0f} MHz")
+            say(f"no band holds {F_TARGET:.0f} MHz")
             return 1
-        log(f"band {band} spans {low['f_mhz']:.1f} to {high['f_mhz']:.1f} MHz, trying band {band + step}")
+        say(f"band {band} spans {low['f_mhz']:.1f} to {high['f_mhz']:.1f} MHz, trying band {band + step}")
         band += step
 
     worst = max(abs(100 * d - 50) for run in (low, high) for d in run["duties"])
@@ -181,6 +123,7 @@ def main():
     print(f"vr_high_v = {high['vr_v']:.3f}")
     print(f"power_low_mw = {low['power_mw']:.3f}")
     print(f"power_high_mw = {high['power_mw']:.3f}")
+    setup.report_minutes()
     return 0
 
 

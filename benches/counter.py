@@ -2,20 +2,19 @@
 # Edge extractor counter bench
 
 import math
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-ROOT = os.getcwd()
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-RUNDIR = os.environ["SIGNOFF_DIR"]
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-VDD = float(os.environ["SIGNOFF_VDD"])
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscillator  # noqa: E402
+from oscillator import CORNERS, block_setup, driven_body, say, workers  # noqa: E402
+
+oscillator.BENCH = "counter"
+
+# Supply of the corner; main sets it from the run's set-up
+VDD = CORNERS["tt"][1]
 
 # Stimulus timing at the extractor's pins, in ns
 # SEL reaches the pin delayed like the mux-to-CK path, so a ring edge that beat
@@ -32,10 +31,6 @@ K = 7                 # FCW 8
 
 # Reference cycles a run; the first two settle the flops
 CYCLES = 6
-
-
-def log(text):
-    print(f"counter {CORNER}: {text}", flush=True)
 
 
 class SimulationError(Exception):
@@ -94,15 +89,12 @@ def pwl_text(points):
 
 # Deck
 
+WAVES = "v(ck) v(sel) v(step) v(e1) v(e2) v(fast) v(slow) i(vdut)"
+
+
 def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
     kbits = [(k >> i) & 1 for i in range(3)]
     lines = [
-        f"* edgex {name}",
-        f".include {HEADER}",
-        f".include {NETLIST}",
-        f".include {STDCELLS}",
-        f".include {ROOT}/spice/edgex.spice",
-        ".options method=trap klu",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vdut vdd_dut 0 {vdd}",
@@ -130,29 +122,24 @@ def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
         "xslow slow vss vss vdd vdd slow_out sky130_fd_sc_hd__buf_2",
         "cfast fast 0 10f",
         "cslow slow 0 10f",
+        f".save {WAVES}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         f"tran 1p {t_stop:.3f}n 0 {t_max * 1000:.2f}p",
-        f"wrdata {name}.dat v(ck) v(sel) v(step) v(e1) v(e2) v(fast) v(slow) i(vdut)",
+        f"wrdata {name}.dat {WAVES}",
         "quit",
         ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines)
 
 
-def simulate(name, text):
-    path = os.path.join(RUNDIR, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUNDIR,
-                            capture_output=True, text=True)
-    with open(os.path.join(RUNDIR, name + ".log"), "w") as f:
-        f.write(result.stdout + result.stderr)
-    data = os.path.join(RUNDIR, name + ".dat")
-    if result.returncode != 0 or not os.path.exists(data):
-        raise SimulationError(f"{name}: ngspice failed, see {name}.log")
+def simulate(setup, name, text):
+    data = setup.folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    setup.run(name, text)
+    if not data.exists():
+        raise SimulationError(f"{name}: no waveform written, see {name}.log")
     columns = {"time": [], "ck": [], "sel": [], "step": [], "e1": [], "e2": [],
                "fast": [], "slow": [], "idd": []}
     keys = list(columns)
@@ -286,13 +273,13 @@ def flags_after_track(waves, t_ref, cycles):
     return read
 
 
-def run_case(name, period, t_ref, check_pulses, k=K, enable=True):
+def run_case(setup, name, period, t_ref, check_pulses, k=K, enable=True):
     t_stop = T_FIRST + (CYCLES - 0.5) * t_ref + 0.3
     rises = [r for r in injected_clock(t_ref, period, CYCLES) if r < t_stop - 0.3]
     ck = clock_pwl(rises, period)
     text = deck(name, ck, select_pwl(t_ref, CYCLES), step_pwl(t_ref, CYCLES), k,
                 t_stop, period / 50, enable)
-    waves = simulate(name, text)
+    waves = simulate(setup, name, text)
     if not enable:
         highest = max(max(waves[n]) for n in ("e1", "e2", "fast", "slow"))
         power = supply_power(waves, T_FIRST + 2 * t_ref, T_FIRST + 4 * t_ref)
@@ -304,23 +291,23 @@ def run_case(name, period, t_ref, check_pulses, k=K, enable=True):
 
 # Highest counting frequency
 
-def works_at(f_ghz):
+def works_at(setup, f_ghz):
     period = 1.0 / f_ghz
     name = f"speed_{int(round(f_ghz * 1000))}"
-    problem, flags, _ = run_case(name, period, 8 * period, True)
+    problem, flags, _ = run_case(setup, name, period, 8 * period, True)
     if problem is None and any(fast or slow for fast, slow in flags):
         problem = f"flags set on frequency: {flags}"
-    log(f"{f_ghz * 1000:.0f} MHz " + ("counts right" if problem is None else f"fails, {problem}"))
+    say(f"{f_ghz * 1000:.0f} MHz " + ("counts right" if problem is None else f"fails, {problem}"))
     return problem is None
 
 
-def highest_frequency():
+def highest_frequency(setup):
     low, high = 0.8, None
-    if not works_at(low):
+    if not works_at(setup, low):
         raise SimulationError("the extractor fails at 800 MHz")
     f = 1.2
     while f <= 4.0:
-        if works_at(f):
+        if works_at(setup, f):
             low = f
             f *= 1.25
         else:
@@ -330,7 +317,7 @@ def highest_frequency():
         return low, False
     while high - low > 0.025:
         mid = (low + high) / 2
-        if works_at(mid):
+        if works_at(setup, mid):
             low = mid
         else:
             high = mid
@@ -339,12 +326,12 @@ def highest_frequency():
 
 # Ring a few percent off frequency
 
-def flag_case(case):
+def flag_case(setup, case):
     name, scale, want = case
     period = 1.0 / (0.8 * scale)
-    _, flags, power = run_case(name, period, T_REF, False)
+    _, flags, power = run_case(setup, name, period, T_REF, False)
     wrong = [f for f in flags if f != want]
-    log(f"{name}: FAST, SLOW after each TRACK slot {flags}, want {want}"
+    say(f"{name}: FAST, SLOW after each TRACK slot {flags}, want {want}"
         + (", wrong" if wrong else ""))
     return (1 if wrong else 0), power
 
@@ -355,55 +342,26 @@ FLAG_CASES += [("slow_10", 0.90, (False, True)), ("on_frequency", 1.0, (False, F
 
 # Standby with CK still running
 
-def standby_case():
-    highest, power = run_case("standby", 1.25, T_REF, False, enable=False)
-    log(f"standby: outputs reach {highest:.3f} V at most, supply {power * 1e3:.2f} uW")
+def standby_case(setup):
+    highest, power = run_case(setup, "standby", 1.25, T_REF, False, enable=False)
+    say(f"standby: outputs reach {highest:.3f} V at most, supply {power * 1e3:.2f} uW")
     return highest, power
 
 
 # Other FCW values on frequency
 
-def fcw_case(fcw):
+def fcw_case(setup, fcw):
     period = T_REF / fcw
-    problem, flags, _ = run_case(f"fcw_{fcw}", period, T_REF, True, k=fcw - 1)
+    problem, flags, _ = run_case(setup, f"fcw_{fcw}", period, T_REF, True, k=fcw - 1)
     if problem is None and any(fast or slow for fast, slow in flags):
         problem = f"flags set on frequency: {flags}"
-    log(f"FCW {fcw} at {1e3 / period:.0f} MHz " + ("right" if problem is None else f"fails, {problem}"))
+    say(f"FCW {fcw} at {1e3 / period:.0f} MHz " + ("right" if problem is None else f"fails, {problem}"))
     return 0 if problem is None else 1
 
 
 # Ring highest frequency: band 7, DAC full, free-running
 
-RING_DECK = """* ring at its highest frequency
-.include {header}
-.include {netlist}
-.include {stdcells}
-.include {root}/spice/dac.spice
-.include {root}/spice/ring.spice
-.options method=trap klu
-vdd vdd 0 {vdd}
-vhi hi_src 0 {vdd}
-xhi hi_src 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
-xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
-ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
-xen en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-xbias hi ibn vdd 0 bias
-xdac ibn hi hi hi hi hi hi hi hi hi hi hi idac vdd 0 dac
-xheader idac en vr vrd vrr vdd 0 header
-xring vr vrr ref lo hi hi hi hi p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
-cibn ibn 0 10f
-cidac idac 0 10f
-cvr vr 0 10f
-cvrd vrd 0 10f
-cp0 p0 0 25f
-cp1 p1 0 25f
-cp2 p2 0 25f
-cp3 p3 0 25f
-cp4 p4 0 25f
-cp5 p5 0 25f
-cp6 p6 0 25f
-cp7 p7 0 25f
+RING_CONTROL = """.save v(vr) v(p0)
 .control
 set num_threads=1
 tran 10p 80n 0 10p
@@ -415,52 +373,49 @@ if t_last > t_first
   let f_mhz = 10 / (t_last - t_first) / 1e6
   echo "ring_f_mhz = $&f_mhz"
 end
-.endc
-.end
-"""
+.endc"""
 
 
-def ring_fmax():
-    needed = ["spice/ring.spice", "spice/dac.spice"]
-    missing = [p for p in needed if not os.path.exists(os.path.join(ROOT, p))]
-    cells = open(NETLIST).read().lower()
-    missing += [c for c in ("bias", "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
-                            "dac_unit", "dac_switch", "dac_lsb") if f".subckt {c} " not in cells]
+def ring_fmax(setup):
+    cells = setup.cells.lower()
+    missing = [c for c in ("ring", "dac", "bias", "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
+                           "dac_unit", "dac_switch", "dac_lsb") if f".subckt {c} " not in cells]
     if missing:
-        log("ring path not available (" + ", ".join(missing) + "), no fmax")
+        say("ring path not available (" + ", ".join(missing) + "), no fmax")
         return None
-    text = RING_DECK.format(header=HEADER, netlist=NETLIST, stdcells=STDCELLS, root=ROOT, vdd=VDD)
-    path = os.path.join(RUNDIR, "ring_fmax.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    run = subprocess.run(["ngspice", "-b", "ring_fmax.sp"], cwd=RUNDIR, capture_output=True, text=True)
-    with open(os.path.join(RUNDIR, "ring_fmax.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    found = re.findall(r"^ring_f_mhz = ([-+0-9.eE]+)\s*$", run.stdout, re.M)
-    if run.returncode != 0 or not found:
+    output = setup.run("ring_fmax", "\n".join(driven_body(setup, 7, 31 * 32 + 63) + [RING_CONTROL]))
+    found = re.findall(r"^ring_f_mhz = ([-+0-9.eE]+)\s*$", output, re.M)
+    if not found:
         raise SimulationError("ring: no oscillation measured, see ring_fmax.log")
     f_ghz = float(found[-1]) / 1e3
-    log(f"ring band 7, DAC full: {f_ghz * 1e3:.0f} MHz")
+    say(f"ring band 7, DAC full: {f_ghz * 1e3:.0f} MHz")
     return f_ghz
 
 
 def main():
-    os.makedirs(RUNDIR, exist_ok=True)
+    global VDD
+    setup = block_setup("Edge extractor counter bench")
+    VDD = setup.vdd
+
+    # Run the serial speed search on one worker and every other deck on the rest
     try:
-        with ThreadPoolExecutor(2) as pool:
-            ring = pool.submit(ring_fmax)
-            f_top, bounded = highest_frequency()
-            flagged = dict(zip([c[0] for c in FLAG_CASES], pool.map(flag_case, FLAG_CASES)))
-            fcw_failed = sum(pool.map(fcw_case, (6, 7)))
-            standby = pool.submit(standby_case)
+        with ThreadPoolExecutor(workers()) as pool:
+            speed = pool.submit(highest_frequency, setup)
+            ring = pool.submit(ring_fmax, setup)
+            flags = [pool.submit(flag_case, setup, case) for case in FLAG_CASES]
+            fcws = [pool.submit(fcw_case, setup, fcw) for fcw in (6, 7)]
+            standby = pool.submit(standby_case, setup)
+            f_top, bounded = speed.result()
+            flagged = dict(zip([c[0] for c in FLAG_CASES], [case.result() for case in flags]))
+            fcw_failed = sum(case.result() for case in fcws)
             highest, standby_power = standby.result()
             f_ring = ring.result()
     except SimulationError as error:
-        log(str(error))
+        say(str(error))
         return 1
     print(f"f_count_max_mhz = {f_top * 1000:.0f}")
     if not bounded:
-        log("no failure up to the sweep's end, so this is a lower bound")
+        say("no failure up to the sweep's end, so this is a lower bound")
     print(f"fast_cases_missed = {sum(miss for miss, _ in flagged.values())}")
     print(f"power_800_mw = {flagged['on_frequency'][1]:.3f}")
     print(f"fcw_cases_failed = {fcw_failed}")
@@ -470,6 +425,7 @@ def main():
         return 1
     print(f"ring_fmax_mhz = {f_ring * 1000:.0f}")
     print(f"speed_ratio = {f_top / f_ring:.3f}")
+    setup.report_minutes()
     return 0
 
 

@@ -2,31 +2,24 @@
 # DCDL bench
 
 import math
-import os
 import re
-import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-ROOT = os.getcwd()
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-RUNDIR = os.environ["SIGNOFF_DIR"]
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-VDD = float(os.environ["SIGNOFF_VDD"])
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscillator  # noqa: E402
+from oscillator import REF_DRIVER, T_ENABLE, block_setup, driven_body, say  # noqa: E402
+
+oscillator.BENCH = "dcdl"
 
 BANDS = range(8)
 CODE_FULL = 32 * 31 + 63
 TARGETS_MHZ = (800.0, 600.0)
 TOLERANCE = 0.015
 SEARCH_STEPS = 3
-WORKERS = 2
 
 # Timing in ns: the header is enabled at T_EN; VR settles in T_RING, VRD in T_SETTLE, then the slots
-T_EN = 1.0
+T_EN = T_ENABLE
 T_RING = 70.0
 T_SETTLE = 80.0
 T_SLOTS = T_EN + T_SETTLE
@@ -45,49 +38,10 @@ TARGET_SLOTS = {800.0: [(0, 0)], 600.0: [(31, 31)]}
 FINE_SLOTS = [(0, f) for f in range(32)] + [(31, 31)]
 COARSE_SLOTS = [(c, 0) for c in range(32)]
 
-CHAIN = """DCDL bench, {title}
-.include {header}
-.include {netlist}
-.include {root}/spice/dac.spice
-.include {root}/spice/ring.spice
-.include {root}/spice/dcdl.spice
-.include {stdcells}
-
-vdd vdd 0 {vdd}
-
-* static inputs through kit buffers
-vhi hisrc 0 {vdd}
-xhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
-xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
-ven ensrc 0 pwl(0 0 {t_en}n 0 {t_en_end}n {vdd})
-xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-
-* bias, DAC at M={m} L={l}, header, free-running ring in band {band}
-xbias hi ibn vdd 0 bias
-xdac ibn {mbits} {lbits} idac vdd 0 dac
-xheader idac en vr vrd vrr vdd 0 header
-xring vr vrr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
-
-* wire between blocks and the phase buffer estimate on every tap
-cibn ibn 0 10f
-cidac idac 0 10f
-cvr vr 0 10f
-cvrd vrd 0 10f
-cp0 p0 0 25f
-cp1 p1 0 25f
-cp2 p2 0 25f
-cp3 p3 0 25f
-cp4 p4 0 25f
-cp5 p5 0 25f
-cp6 p6 0 25f
-cp7 p7 0 25f
-"""
-
 LINE = """
 * E1 pulses, one a reference cycle, through a kit clock buffer
 ve1 e1src 0 pwl({e1_pwl})
-xe1 e1src 0 0 vdd vdd e1 sky130_fd_sc_hd__clkbuf_2
+xe1 e1src 0 0 vdd vdd e1 {driver}
 
 * codes change at the reference falling edge, through kit buffers
 {code_sources}
@@ -100,7 +54,7 @@ cbbpd e1d 0 10f
 """
 
 CONTROL = """
-.options method=trap klu
+.save {saved}
 .control
 set num_threads=1
 tran {tstep}p {tstop}n 0 {tstep}p
@@ -116,13 +70,7 @@ if t_last > t_first
   echo "vrd_v = $&vrd_avg"
 end
 {edge_measures}
-.endc
-.end
-"""
-
-
-def log(text):
-    print(f"dcdl {CORNER}: {text}", flush=True)
+.endc"""
 
 
 class SimulationError(Exception):
@@ -137,24 +85,20 @@ def code_fields(code):
     return m, code - 32 * m
 
 
-def bits(value, width):
-    return " ".join("hi" if (value >> k) & 1 else "lo" for k in range(width))
-
-
 def pwl(points):
     return " ".join(f"{t:.3f}n {v:g}" for t, v in points)
 
 
-def line_text(slots):
+def line_text(slots, vdd):
     """E1 pulses and code waveforms for a list of (DC, DF) slots."""
     e1 = [(0.0, 0.0)]
     for n in range(len(slots)):
         start = T_SLOTS + n * SLOT + E1_AT
-        e1 += [(start, 0.0), (start + EDGE, VDD), (start + E1_WIDTH, VDD), (start + E1_WIDTH + EDGE, 0.0)]
+        e1 += [(start, 0.0), (start + EDGE, vdd), (start + E1_WIDTH, vdd), (start + E1_WIDTH + EDGE, 0.0)]
     sources = []
     for name, index in [(f"dc{k}", (0, k)) for k in range(5)] + [(f"df{k}", (1, k)) for k in range(5)]:
         field, k = index
-        level = [VDD if (slot[field] >> k) & 1 else 0.0 for slot in slots]
+        level = [vdd if (slot[field] >> k) & 1 else 0.0 for slot in slots]
         points = [(0.0, level[0])]
         for n in range(1, len(slots)):
             if level[n] != level[n - 1]:
@@ -162,16 +106,16 @@ def line_text(slots):
                 points += [(change, level[n - 1]), (change + EDGE, level[n])]
         sources.append(f"v{name} {name}src 0 pwl({pwl(points)})\n"
                        f"x{name} {name}src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    return LINE.format(e1_pwl=pwl(e1), code_sources="\n".join(sources))
+    return LINE.format(e1_pwl=pwl(e1), driver=REF_DRIVER, code_sources="\n".join(sources))
 
 
-def edge_measures(count):
+def edge_measures(count, vdd):
     """E1 rise and the next line-output rise in every slot, each searched from the slot's own pulse."""
     lines = []
     for n in range(count):
         start = T_SLOTS + n * SLOT
-        lines.append(f"meas tran tin{n} when v(e1)={VDD / 2} rise=1 from={start:.3f}n")
-        lines.append(f"meas tran tout{n} when v(e1d)={VDD / 2} rise=1 from={start + E1_AT:.3f}n")
+        lines.append(f"meas tran tin{n} when v(e1)={vdd / 2} rise=1 from={start:.3f}n")
+        lines.append(f"meas tran tout{n} when v(e1d)={vdd / 2} rise=1 from={start + E1_AT:.3f}n")
         lines.append(f"echo \"tin{n} = $&tin{n}\"")
         lines.append(f"echo \"tout{n} = $&tout{n}\"")
 
@@ -181,15 +125,14 @@ def edge_measures(count):
     return "\n".join(lines)
 
 
-def simulate(name, band, code, slots=None, periods=None):
-    """Run the chain at one band and DAC code; with slots, also the line, one pulse a slot."""
-    m, l = code_fields(code)
-    text = CHAIN.format(
-        title=name, header=HEADER, netlist=NETLIST, root=ROOT, stdcells=STDCELLS, vdd=VDD,
-        t_en=T_EN, t_en_end=T_EN + EDGE, m=m, l=l, band=band,
-        mbits=bits(m, 5), lbits=bits(l, 6), bbits=bits(band, 3))
+def deck(setup, name, band, code, slots=None, periods=None):
+    """The chain at one band and DAC code; with slots, also the line, one pulse a slot."""
+    code_fields(code)
+    body = "\n".join(driven_body(setup, band, code))
+    saved = "v(vr) v(vrd) v(p0)"
     if slots:
-        text += line_text(slots)
+        body += line_text(slots, setup.vdd)
+        saved += " v(e1) v(e1d)"
         t_from = T_SLOTS
         tstop = T_SLOTS + len(slots) * SLOT
         # Count periods at 400 MHz, so a 600 MHz ring that starts late in the
@@ -198,26 +141,28 @@ def simulate(name, band, code, slots=None, periods=None):
     else:
         t_from = T_EN + T_RING
         tstop = t_from + (periods + 1.5) * 1e3 / F_SLOWEST_MHZ
-    text += CONTROL.format(
-        tstep=round(1e6 / F_STEP_MHZ / STEPS_PER_CYCLE), tstop=round(tstop, 1), t_from=t_from,
-        last=periods + 1, periods=periods, edge_measures=edge_measures(len(slots)) if slots else "")
-    deck = os.path.join(RUNDIR, f"dcdl_{name}.sp")
-    with open(deck, "w") as f:
-        f.write(text)
-    started = time.time()
-    run = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
-    with open(os.path.join(RUNDIR, f"dcdl_{name}.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    found = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.M)}
-    if run.returncode != 0 or "f_mhz" not in found:
-        raise SimulationError(f"{name}: ring frequency not measured (see dcdl_{name}.log)")
-    result = {"f_mhz": found["f_mhz"], "vr_v": found["vr_v"], "vrd_v": found["vrd_v"], "band": band,
-              "code": code}
-    if slots:
-        result["delays"] = pair_edges(name, slots, found)
-    log(f"{name}: band {band} M={m} L={l}: {result['f_mhz']:.1f} MHz, VRD {result['vrd_v']:.3f} V "
-        f"({time.time() - started:.0f} s)")
-    return result
+    body += CONTROL.format(
+        saved=saved, tstep=round(1e6 / F_STEP_MHZ / STEPS_PER_CYCLE), tstop=round(tstop, 1), t_from=t_from,
+        last=periods + 1, periods=periods, edge_measures=edge_measures(len(slots), setup.vdd) if slots else "")
+    return f"dcdl_{name}", body
+
+
+def simulate(setup, jobs):
+    """Run (name, band, code, slots, periods) jobs side by side; return each ring's figures and line delays."""
+    outputs = setup.run_many([deck(setup, *job) for job in jobs])
+    results = []
+    for (name, band, code, slots, _), output in zip(jobs, outputs):
+        m, l = code_fields(code)
+        found = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.M)}
+        if "f_mhz" not in found:
+            raise SimulationError(f"{name}: ring frequency not measured (see dcdl_{name}.log)")
+        result = {"f_mhz": found["f_mhz"], "vr_v": found["vr_v"], "vrd_v": found["vrd_v"], "band": band,
+                  "code": code}
+        if slots:
+            result["delays"] = pair_edges(name, slots, found)
+        say(f"{name}: band {band} M={m} L={l}: {result['f_mhz']:.1f} MHz, VRD {result['vrd_v']:.3f} V")
+        results.append(result)
+    return results
 
 
 def pair_edges(name, slots, found):
@@ -237,33 +182,40 @@ def pair_edges(name, slots, found):
     return delays
 
 
-def run_all(jobs):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: simulate(*job), jobs))
+def search(setup, cases):
+    """Regula falsi on the DAC code of each (band, target) between its ends, every search a step at once.
 
-
-def search(band, target, lower, upper):
-    """Regula falsi on the DAC code between two bracketing results; each trial also drives the line.
-
-    The code is interpolated on the square of the frequency: VR rises with the current, so the
-    ring's frequency grows more slowly than its current, and this lands the first trial closer.
+    Each trial also drives the line. The code is interpolated on the square of
+    the frequency: VR rises with the current, so the ring's frequency grows
+    more slowly than its current, and this lands the first trial closer.
     """
-    best = None
+    brackets = {(band, target): (lower, upper) for band, target, lower, upper in cases}
+    best = dict.fromkeys(brackets)
+    active = list(brackets)
     for step in range(SEARCH_STEPS):
-        share = (target ** 2 - lower["f_mhz"] ** 2) / (upper["f_mhz"] ** 2 - lower["f_mhz"] ** 2)
-        code = lower["code"] + share * (upper["code"] - lower["code"])
-        code = min(upper["code"] - 1, max(lower["code"] + 1, round(code)))
-        trial = simulate(f"b{band}_{target:.0f}_s{step}", band, code, TARGET_SLOTS[target])
-        if best is None or abs(trial["f_mhz"] - target) < abs(best["f_mhz"] - target):
-            best = trial
-        if abs(trial["f_mhz"] - target) <= TOLERANCE * target or upper["code"] - lower["code"] <= 2:
+        if not active:
             break
-        if trial["f_mhz"] < target:
-            lower = trial
-        else:
-            upper = trial
-    if abs(best["f_mhz"] - target) > 2 * TOLERANCE * target:
-        raise SimulationError(f"band {band}: {target:.0f} MHz not found, closest {best['f_mhz']:.1f} MHz")
+        jobs = []
+        for band, target in active:
+            lower, upper = brackets[(band, target)]
+            share = (target ** 2 - lower["f_mhz"] ** 2) / (upper["f_mhz"] ** 2 - lower["f_mhz"] ** 2)
+            code = lower["code"] + share * (upper["code"] - lower["code"])
+            code = min(upper["code"] - 1, max(lower["code"] + 1, round(code)))
+            jobs.append((f"b{band}_{target:.0f}_s{step}", band, code, TARGET_SLOTS[target], None))
+        still = []
+        for case, trial in zip(active, simulate(setup, jobs)):
+            target = case[1]
+            lower, upper = brackets[case]
+            if best[case] is None or abs(trial["f_mhz"] - target) < abs(best[case]["f_mhz"] - target):
+                best[case] = trial
+            if abs(trial["f_mhz"] - target) <= TOLERANCE * target or upper["code"] - lower["code"] <= 2:
+                continue
+            brackets[case] = (trial, upper) if trial["f_mhz"] < target else (lower, trial)
+            still.append(case)
+        active = still
+    for (band, target), found in best.items():
+        if abs(found["f_mhz"] - target) > 2 * TOLERANCE * target:
+            raise SimulationError(f"band {band}: {target:.0f} MHz not found, closest {found['f_mhz']:.1f} MHz")
     return best
 
 
@@ -274,58 +226,59 @@ def differences(values):
 
 
 def main():
-    log(f"ring ends in {len(BANDS)} bands, VDD {VDD} V")
+    setup = block_setup("DCDL bench")
+    say(f"ring ends in {len(BANDS)} bands, VDD {setup.vdd} V")
     jobs = [(f"b{b}_c{c}", b, c, None, ENDS_PERIODS) for b in BANDS for c in (0, CODE_FULL)]
     try:
-        ends = dict(zip([(j[1], j[2]) for j in jobs], run_all(jobs)))
+        ends = dict(zip([(j[1], j[2]) for j in jobs], simulate(setup, jobs)))
     except SimulationError as error:
-        log(str(error))
+        say(str(error))
         return 1
 
-    # Search each band that reaches each target
-    points = {}
+    # Search each band that reaches each target, every search a step at a time
+    cases = []
     for target in TARGETS_MHZ:
         reach = [b for b in BANDS if ends[(b, 0)]["f_mhz"] < target < ends[(b, CODE_FULL)]["f_mhz"]]
         if not reach:
-            log(f"no band reaches {target:.0f} MHz")
+            say(f"no band reaches {target:.0f} MHz")
             return 1
-        log(f"{target:.0f} MHz reached in bands {' '.join(map(str, reach))}")
-        try:
-            with ThreadPoolExecutor(WORKERS) as pool:
-                found = pool.map(lambda b: search(b, target, ends[(b, 0)], ends[(b, CODE_FULL)]), reach)
-                points[target] = dict(zip(reach, found))
-        except SimulationError as error:
-            log(str(error))
-            return 1
+        say(f"{target:.0f} MHz reached in bands {' '.join(map(str, reach))}")
+        cases += [(b, target, ends[(b, 0)], ends[(b, CODE_FULL)]) for b in reach]
+    try:
+        found = search(setup, cases)
+    except SimulationError as error:
+        say(str(error))
+        return 1
+    points = {target: {b: found[(b, t)] for b, t, _, _ in cases if t == target} for target in TARGETS_MHZ}
 
     # Characterise the line fully where VRD is lowest, which gives its longest steps
     everything = [p for per_band in points.values() for p in per_band.values()]
     slowest = min(everything, key=lambda p: p["vrd_v"])
     band, code = slowest["band"], slowest["code"]
-    log(f"full scan at band {band} code {code}, VRD {slowest['vrd_v']:.3f} V")
+    say(f"full scan at band {band} code {code}, VRD {slowest['vrd_v']:.3f} V")
     try:
-        fine, coarse = run_all([(f"b{band}_fine", band, code, FINE_SLOTS),
-                                (f"b{band}_coarse", band, code, COARSE_SLOTS)])
+        fine, coarse = simulate(setup, [(f"b{band}_fine", band, code, FINE_SLOTS, None),
+                                        (f"b{band}_coarse", band, code, COARSE_SLOTS, None)])
     except SimulationError as error:
-        log(str(error))
+        say(str(error))
         return 1
 
     # Take the coarse steps up to the first code whose edge outlasts the reference cycle
     fine_delays = [fine["delays"][(0, f)] for f in range(32)]
     coarse_delays = [coarse["delays"][(c, 0)] for c in range(32)]
     if None in fine_delays or coarse_delays[0] is None:
-        log("fine sweep edges came after the code change")
+        say("fine sweep edges came after the code change")
         return 1
     reached = coarse_delays.index(None) if None in coarse_delays else 32
     if reached < 32:
-        log(f"coarse codes {reached} to 31 are longer than a reference cycle allows here, left out")
+        say(f"coarse codes {reached} to 31 are longer than a reference cycle allows here, left out")
     fine_steps = differences(fine_delays)
     coarse_steps = differences(coarse_delays[:reached])
     ranges = [fine_delays[31] - fine_delays[0]]
     if reached == 32:
         ranges.append(fine["delays"][(31, 31)] - coarse_delays[31])
     if min(fine_steps) <= 0 or min(coarse_steps) <= 0:
-        log("line delay is not monotonic in its code")
+        say("line delay is not monotonic in its code")
 
     tmin = max(p["delays"][(0, 0)] for p in points[800.0].values())
     tmax = min(p["delays"][(31, 31)] for p in points[600.0].values())
@@ -345,6 +298,7 @@ def main():
     print(f"tmax_ps = {tmax:.1f}")
     print(f"step_ps = {max(fine_steps):.2f}")
     print(f"fine_cover = {min(ranges) / max(coarse_steps):.3f}")
+    setup.report_minutes()
     return 0
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Botlock oscillator set-up shared by the benches"""
 
+import argparse
 import os
 import re
 import subprocess
@@ -48,6 +49,14 @@ BEHAVIOURAL_VIEWS = {
 # nodes after a code change; a little damping removes them.
 OPTIONS = ".options method=trap xmu=0.4 klu"
 
+# The block benches hold every code still and were measured with plain
+# trapezoidal integration; the damping above moves a free-running ring by 0.1 %.
+STATIC_OPTIONS = ".options method=trap klu"
+
+# Kit clock buffer that holds REF low in the block benches, and their enable time in ns
+REF_DRIVER = "sky130_fd_sc_hd__clkbuf_2"
+T_ENABLE = 1.0
+
 CODE_PORTS = (["B0", "B1", "B2"] + [f"M{i}" for i in range(5)] + [f"L{i}" for i in range(6)]
               + [f"DC{i}" for i in range(5)] + [f"DF{i}" for i in range(5)])
 
@@ -58,6 +67,11 @@ BENCH = "oscillator"
 
 def say(message):
     print(f"{BENCH}: {message}", file=sys.stderr, flush=True)
+
+
+def workers():
+    """ngspice runs at once, one thread each."""
+    return int(os.environ.get("BOTLOCK_JOBS", "2"))
 
 
 def bits(value, width):
@@ -105,7 +119,9 @@ def kit_cells(names):
 class Setup:
     """Corner, models, cells and views of one run."""
 
-    def __init__(self, args):
+    def __init__(self, args, kit=()):
+        self.began = time.time()
+        self.options = OPTIONS
         self.signoff = "SIGNOFF_DIR" in os.environ
         if self.signoff:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -123,6 +139,7 @@ class Setup:
             self.header = (f".lib {COMBINED} {process}\n.temp {temp}\n.param vdd={self.vdd}\n")
             cells = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.keep_signoff_start_up()
         self.behavioural = [name for name in (args.behavioural or "").split(",") if name]
         unknown = set(self.behavioural) - set(BEHAVIOURAL_VIEWS)
         if unknown:
@@ -134,18 +151,32 @@ class Setup:
                  if not any(name in BEHAVIOURAL_VIEWS[b][1] for b in self.behavioural)]
         views += [(ROOT / BEHAVIOURAL_VIEWS[name][0]).read_text() for name in self.behavioural]
         self.cells = "\n".join(kept + views + [kit_cells(["sky130_fd_sc_hd__clkbuf_4",
-                                                          "sky130_fd_sc_hd__buf_2"])])
+                                                          "sky130_fd_sc_hd__buf_2"] + list(kit))])
+
+    def keep_signoff_start_up(self):
+        """Leave signoff's ngspice start-up file in force, or take the kit's fast path by hand.
+
+        ngspice reads only the first .spiceinit it finds, and one in the run
+        folder would hide the file that signoff points SPICE_USERINIT_DIR at
+        (ngbehavior=hsa among its settings), so under signoff the folder has
+        none. By hand, skywaterpdk expands each kit transistor's parameters in
+        a third of the time, with equal results.
+        """
+        start_up = self.folder / ".spiceinit"
+        if "SPICE_USERINIT_DIR" in os.environ:
+            start_up.unlink(missing_ok=True)
+        else:
+            start_up.write_text("set skywaterpdk\n")
 
     def run_many(self, jobs):
         """Run several decks at once, one ngspice thread each."""
-        workers = int(os.environ.get("BOTLOCK_JOBS", "2"))
-        with ThreadPoolExecutor(max_workers=workers) as pool:
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
             return list(pool.map(lambda job: self.run(*job), jobs))
 
     def run(self, name, body, timeout=None):
         """Write a deck, run ngspice in the run folder, return its output."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* {name}\n{self.header}\n.include {name}.cells.spice\n{OPTIONS}\n{body}\n.end\n")
+        deck.write_text(f"* {name}\n{self.header}\n.include {name}.cells.spice\n{self.options}\n{body}\n.end\n")
         (self.folder / f"{name}.cells.spice").write_text(self.cells + "\n")
         say(f"running {name} at {self.corner}")
         start = time.time()
@@ -157,6 +188,21 @@ class Setup:
             raise SystemExit(f"{BENCH}: ngspice failed on {name}, see {self.folder / (name + '.log')}")
         say(f"{name} took {time.time() - start:.0f} s")
         return result.stdout
+
+    def report_minutes(self):
+        """Print the bench's run time so far as a figure on stderr, for the record only."""
+        print(f"minutes = {(time.time() - self.began) / 60:.1f}", file=sys.stderr, flush=True)
+
+
+def block_setup(description):
+    """Set-up of a block bench from its command line: the REF driver, plain trapezoidal and signoff's start-up."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
+    setup = Setup(parser.parse_args(), kit=[REF_DRIVER])
+    setup.options = STATIC_OPTIONS
+    setup.keep_signoff_start_up()
+    return setup
 
 
 def code_sources(codes, vdd, supply="vddi"):
@@ -200,6 +246,53 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
     for port in CODE_PORTS:
         body.append(f"v{port.lower()} {port} 0 {vdd if codes[port] else 0}")
     return body + list(extra)
+
+
+def driven_body(setup, band, word, load="caps", ring_supply="vdd", buffer_supply="vdd"):
+    """Free-running oscillator of the block benches, its static inputs, EN and REF through kit buffers.
+
+    Each tap carries 25 fF for its phase buffers (load "caps"), or 20 fF of wire
+    and the phase buffers themselves into 100 fF (load "buffers"). The header
+    and ring, and the phase buffers, can have their own supplies so their
+    current can be read.
+    """
+    vdd = setup.vdd
+    m, l = split_code(word)
+
+    def levels(value, width):
+        return " ".join("hi" if bit else "lo" for bit in bits(value, width))
+
+    # Give each own supply's source the net's name (vddr, vddb), so i(net) reads its current
+    body = [f"vdd vdd 0 {vdd}"]
+    for supply in dict.fromkeys([ring_supply, buffer_supply]):
+        if supply != "vdd":
+            body.append(f"{supply} {supply} 0 {vdd}")
+
+    # static inputs through kit buffers
+    body += [f"vhi hisrc 0 {vdd}",
+             "xhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2",
+             "xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2",
+             f"ven ensrc 0 pwl(0 0 {T_ENABLE}n 0 {T_ENABLE + 0.1}n {vdd})",
+             "xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+             f"xref 0 0 0 vdd vdd ref {REF_DRIVER}"]
+
+    # bias, DAC, header and ring with SEL low and SELB high, and wire on their nets
+    body += ["xbias hi ibn vdd 0 bias",
+             f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
+             f"xheader idac en vr vrd vrr {ring_supply} 0 header",
+             f"xring vr vrr ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx {ring_supply} 0 ring",
+             "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f"]
+
+    # tap loads
+    if load == "caps":
+        body += [f"cp{k} p{k} 0 25f" for k in range(8)]
+    elif load == "buffers":
+        body += [f"cw{k} p{k} 0 20f" for k in range(8)]
+        for k in range(8):
+            body += [f"xphbuf{k} p{k} p{(k + 4) % 8} out{k} {buffer_supply} 0 phbuf", f"cspine{k} out{k} 0 100f"]
+    else:
+        raise SystemExit(f"{BENCH}: no tap load {load!r}")
+    return body
 
 
 def free_running(setup, settings, name):

@@ -4,18 +4,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-ROOT = os.getcwd()
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-RUNDIR = os.environ["SIGNOFF_DIR"]
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-VDD = float(os.environ["SIGNOFF_VDD"])
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import oscillator  # noqa: E402
+from oscillator import T_ENABLE, block_setup, driven_body, say  # noqa: E402
+
+oscillator.BENCH = "tuning"
 
 BANDS = range(8)
 CODE_FULL = 32 * 31 + 63
@@ -28,57 +24,15 @@ KDAC_STEP = 32
 # Timing, in ns: the header is enabled at T_EN, periods are counted after T_SETTLE.
 # Start from standby because a ring whose header is on at the operating point can sit latched
 # in its common mode; a standby exit is also how the loop starts it.
-T_EN = 1.0
+T_EN = T_ENABLE
 T_SETTLE = 80.0
 PERIODS = 10
 F_GUESS = {0: 380.0, CODE_FULL: 650.0}
 STEPS_PER_CYCLE = 50
 F_FASTEST = 1400.0
 
-DECK = """Ring tuning, band {band} code {code}
-.include {header}
-.include {netlist}
-.include {root}/spice/dac.spice
-.include {root}/spice/ring.spice
-.include {stdcells}
-
-* supplies; the header and ring have their own so their current can be read
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-
-* static inputs through kit buffers
-vhi hisrc 0 {vdd}
-xhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
-xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
-ven ensrc 0 pwl(0 0 {t_en}n 0 {t_en_end}n {vdd})
-xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-
-* bias, DAC at M={m} L={l}, header
-xbias hi ibn vdd 0 bias
-xdac ibn {mbits} {lbits} idac vdd 0 dac
-xheader idac en vr vrd vrr vddr 0 header
-
-* ring free-running: SEL low, SELB high, REF held low
-xring vr vrr ref lo hi {bbits} p0 p1 p2 p3 p4 p5 p6 p7 rx vddr 0 ring
-
-* wire between blocks
-cibn ibn 0 10f
-cidac idac 0 10f
-cvr vr 0 10f
-cvrd vrd 0 10f
-
-* phase buffer estimate on every tap: 20 fF wire and 5 fF gate
-cp0 p0 0 25f
-cp1 p1 0 25f
-cp2 p2 0 25f
-cp3 p3 0 25f
-cp4 p4 0 25f
-cp5 p5 0 25f
-cp6 p6 0 25f
-cp7 p7 0 25f
-
-.options method=trap klu
+# The header and ring run from their own supply, VDDR, so their current can be read.
+CONTROL = """.save v(vr) v(p0) i(vddr)
 .control
 set num_threads=1
 tran {tstep}p {tstop}n 0 {tstep}p
@@ -99,13 +53,7 @@ if t_last > t_first
   echo "vr_v = $&vr_avg"
   echo "power_mw = $&power_mw"
 end
-.endc
-.end
-"""
-
-
-def log(text):
-    print(f"tuning {CORNER}: {text}", flush=True)
+.endc"""
 
 
 class SimulationError(Exception):
@@ -120,41 +68,45 @@ def code_fields(code):
     return m, code - 32 * m
 
 
-def bits(value, width, hi="hi", lo="lo"):
-    return " ".join(hi if (value >> k) & 1 else lo for k in range(width))
-
-
-def simulate(band, code, period=None):
-    m, l = code_fields(code)
-    name = f"b{band}_c{code}"
-    if period is None:
-        period = 1e3 / F_GUESS.get(code, 500.0)
+def deck(setup, band, code, period):
+    """Free-running ring at one band and code, run for PERIODS periods of the given length after settling."""
+    code_fields(code)
     tstop = T_EN + T_SETTLE + (PERIODS + 1.5) * period
-    text = DECK.format(
-        band=band, code=code, header=HEADER, netlist=NETLIST, root=ROOT, stdcells=STDCELLS, vdd=VDD,
-        t_en=T_EN, t_en_end=T_EN + 0.1, m=m, l=l, mbits=bits(m, 5), lbits=bits(l, 6), bbits=bits(band, 3),
+    control = CONTROL.format(
         tstep=round(1e6 / F_FASTEST / STEPS_PER_CYCLE), tstop=round(tstop, 1), t_settle=T_EN + T_SETTLE,
-        last=PERIODS + 1, periods=PERIODS)
-    deck = os.path.join(RUNDIR, f"tuning_{name}.sp")
-    with open(deck, "w") as f:
-        f.write(text)
-    run = subprocess.run(["ngspice", "-b", deck], cwd=RUNDIR, capture_output=True, text=True)
-    with open(os.path.join(RUNDIR, f"tuning_{name}.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    found = dict(re.findall(r"^(f_mhz|vr_v|power_mw|period_ns) = ([-+0-9.eE]+)\s*$", run.stdout, re.M))
-    if run.returncode != 0 or "period_ns" not in found:
-        raise SimulationError(f"band {band} code {code}: no oscillation measured (see tuning_{name}.log)")
+        last=PERIODS + 1, periods=PERIODS, vdd=setup.vdd)
+    return f"tuning_b{band}_c{code}", "\n".join(driven_body(setup, band, code, ring_supply="vddr") + [control])
 
-    # Run again for long enough when the ring is slower than the first guess
-    if "f_mhz" not in found:
-        longer = 1.2 * float(found["period_ns"])
-        if longer <= period:
-            raise SimulationError(f"band {band} code {code}: periods missing after settling")
-        log(f"band {band} M={m} L={l}: period {found['period_ns']} ns, running longer")
-        return simulate(band, code, longer)
-    result = {k: float(v) for k, v in found.items()}
-    log(f"band {band} M={m} L={l}: {result['f_mhz']:.1f} MHz, VR {result['vr_v']:.3f} V")
-    return result
+
+def simulate(setup, points):
+    """Frequency, VR and ring power at each (band, code), each run again for longer if the ring was slower."""
+    periods = {point: 1e3 / F_GUESS.get(point[1], 500.0) for point in points}
+    results = {}
+    pending = list(points)
+    while pending:
+        outputs = setup.run_many([deck(setup, band, code, periods[(band, code)]) for band, code in pending])
+        slower = []
+        for (band, code), output in zip(pending, outputs):
+            m, l = code_fields(code)
+            found = dict(re.findall(r"^(f_mhz|vr_v|power_mw|period_ns) = ([-+0-9.eE]+)\s*$", output, re.M))
+            if "period_ns" not in found:
+                raise SimulationError(f"band {band} code {code}: no oscillation measured "
+                                      f"(see tuning_b{band}_c{code}.log)")
+
+            # Run again for long enough when the ring is slower than the first guess
+            if "f_mhz" not in found:
+                longer = 1.2 * float(found["period_ns"])
+                if longer <= periods[(band, code)]:
+                    raise SimulationError(f"band {band} code {code}: periods missing after settling")
+                say(f"band {band} M={m} L={l}: period {found['period_ns']} ns, running longer")
+                periods[(band, code)] = longer
+                slower.append((band, code))
+                continue
+            result = {k: float(v) for k, v in found.items()}
+            say(f"band {band} M={m} L={l}: {result['f_mhz']:.1f} MHz, VR {result['vr_v']:.3f} V")
+            results[(band, code)] = result
+        pending = slower
+    return results
 
 
 def overlap_pct(low, high):
@@ -184,13 +136,12 @@ def kdac_band(low, high):
 
 
 def main():
-    log(f"{len(BANDS)} bands at {len(CODES)} DAC codes from zero to full, VDD {VDD} V")
-    jobs = [(b, c) for b in BANDS for c in CODES]
+    setup = block_setup("Ring tuning bench")
+    say(f"{len(BANDS)} bands at {len(CODES)} DAC codes from zero to full, VDD {setup.vdd} V")
     try:
-        with ThreadPoolExecutor(2) as pool:
-            results = dict(zip(jobs, pool.map(lambda job: simulate(*job), jobs)))
+        results = simulate(setup, [(b, c) for b in BANDS for c in CODES])
     except SimulationError as error:
-        log(str(error))
+        say(str(error))
         return 1
 
     low = [results[(b, 0)]["f_mhz"] for b in BANDS]
@@ -200,18 +151,18 @@ def main():
     chosen = kdac_band(low, high)
     kdac = None
     if chosen is None:
-        log(f"no band reaches {F_TARGET:.0f} MHz inside its code range, kdac_khz not measured")
+        say(f"no band reaches {F_TARGET:.0f} MHz inside its code range, kdac_khz not measured")
     else:
         band, code = chosen
         lower = max(0, code - KDAC_STEP // 2)
         upper = min(CODE_FULL, lower + KDAC_STEP)
-        log(f"DAC gain in band {band} between codes {lower} and {upper}")
+        say(f"DAC gain in band {band} between codes {lower} and {upper}")
         try:
-            with ThreadPoolExecutor(2) as pool:
-                below, above = pool.map(lambda c: simulate(band, c), (lower, upper))
+            gain = simulate(setup, [(band, lower), (band, upper)])
         except SimulationError as error:
-            log(str(error))
+            say(str(error))
             return 1
+        below, above = gain[(band, lower)], gain[(band, upper)]
         kdac = 1e3 * (above["f_mhz"] - below["f_mhz"]) / (upper - lower)
 
     print(f"fmin_mhz = {min(low):.1f}")
@@ -229,6 +180,7 @@ def main():
         print(f"f_kdac_mhz = {below['f_mhz']:.1f}")
         print(f"power_kdac_mw = {below['power_mw']:.3f}")
         print(f"vr_kdac_v = {below['vr_v']:.3f}")
+    setup.report_minutes()
     return 0
 
 

@@ -1,20 +1,11 @@
 """Counter bench measures against waveforms with known answers."""
 
 import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
-
-# Give the bench dummy signoff settings, read when it is imported
-os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
-os.environ.setdefault("SIGNOFF_NETLIST", "netlist.spice")
-os.environ.setdefault("SIGNOFF_DIR", tempfile.gettempdir())
-os.environ.setdefault("SIGNOFF_VDD", "1.8")
-os.environ.setdefault("SIGNOFF_CORNER", "tt")
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import counter  # noqa: E402
@@ -302,23 +293,23 @@ def test_flags_garbled(change):
 
 @pytest.mark.parametrize("limit", [1.0, 2.0, 3.3])
 def test_highest_frequency_brackets_the_limit(monkeypatch, limit):
-    monkeypatch.setattr(counter, "works_at", lambda f: f < limit)
-    found, bounded = counter.highest_frequency()
+    monkeypatch.setattr(counter, "works_at", lambda setup, f: f < limit)
+    found, bounded = counter.highest_frequency(None)
     assert bounded is True
     assert limit - 0.025 <= found < limit
 
 
 def test_highest_frequency_lower_bound(monkeypatch):
-    monkeypatch.setattr(counter, "works_at", lambda f: True)
-    found, bounded = counter.highest_frequency()
+    monkeypatch.setattr(counter, "works_at", lambda setup, f: True)
+    found, bounded = counter.highest_frequency(None)
     assert bounded is False
     assert 3.0 < found <= 4.0
 
 
 def test_highest_frequency_fails_at_800_mhz(monkeypatch):
-    monkeypatch.setattr(counter, "works_at", lambda f: f < 0.7)
+    monkeypatch.setattr(counter, "works_at", lambda setup, f: f < 0.7)
     with pytest.raises(counter.SimulationError):
-        counter.highest_frequency()
+        counter.highest_frequency(None)
 
 
 # Flag cases
@@ -331,10 +322,10 @@ def test_highest_frequency_fails_at_800_mhz(monkeypatch):
 def test_flag_case_counts_a_miss(monkeypatch, flags, missed):
     periods = []
 
-    def run_case(name, period, t_ref, check_pulses):
+    def run_case(setup, name, period, t_ref, check_pulses):
         periods.append(period)
         return None, flags, 0.25
 
     monkeypatch.setattr(counter, "run_case", run_case)
-    assert counter.flag_case(("fast_5", 1.05, (True, False))) == (missed, 0.25)
+    assert counter.flag_case(None, ("fast_5", 1.05, (True, False))) == (missed, 0.25)
     assert periods == pytest.approx([1.0 / 0.84])

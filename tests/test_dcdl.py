@@ -1,19 +1,11 @@
 """DCDL bench figures against tables with known answers."""
 
 import math
-import os
+import re
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
-
-# Give the bench dummy signoff settings, read when it is imported
-os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
-os.environ.setdefault("SIGNOFF_NETLIST", "netlist.spice")
-os.environ.setdefault("SIGNOFF_DIR", tempfile.gettempdir())
-os.environ.setdefault("SIGNOFF_VDD", "1.8")
-os.environ.setdefault("SIGNOFF_CORNER", "tt")
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dcdl  # noqa: E402
@@ -115,3 +107,55 @@ def test_pair_edges_garbled(change):
         found["delay0"] = 250.0
     with pytest.raises(dcdl.SimulationError):
         dcdl.pair_edges("test", SLOTS, found)
+
+
+# Code search, every band a step at once
+
+class FakeSetup:
+    """Stands in for oscillator.Setup: a ring whose frequency squared rises linearly with the DAC code."""
+
+    vdd = 1.8
+
+    def __init__(self, gain=600.0):
+        self.gain = gain
+        self.runs = []
+
+    def f_mhz(self, band, code):
+        return (400.0 ** 2 * (1 + 0.1 * band) + self.gain * code) ** 0.5
+
+    def run_many(self, jobs):
+        outputs = []
+        for name, body in jobs:
+            self.runs.append(name)
+            dac = re.search(r"^xdac ibn (.*) idac", body, re.M).group(1).split()
+            ring = re.search(r"^xring vr vrr ref lo hi (\S+) (\S+) (\S+) ", body, re.M).groups()
+            code = sum(1 << k for k, level in enumerate(dac[:5]) if level == "hi") * 32
+            code += sum(1 << k for k, level in enumerate(dac[5:]) if level == "hi")
+            band = sum(1 << k for k, level in enumerate(ring) if level == "hi")
+            tin = (dcdl.T_SLOTS + dcdl.E1_AT + 0.05) * 1e-9
+            outputs.append(f"f_mhz = {self.f_mhz(band, code)}\nvr_v = 1.2\nvrd_v = 1.2\n"
+                           f"tin0 = {tin}\ntout0 = {tin + 1e-9}\ndelay0 = 1e-09\n")
+        return outputs
+
+
+def end(setup, band, code):
+    return {"f_mhz": setup.f_mhz(band, code), "vr_v": 1.2, "vrd_v": 1.2, "band": band, "code": code}
+
+
+def test_search_finds_every_band_together():
+    setup = FakeSetup()
+    cases = [(band, 800.0, end(setup, band, 0), end(setup, band, dcdl.CODE_FULL)) for band in (6, 7)]
+    found = dcdl.search(setup, cases)
+    for band in (6, 7):
+        assert abs(found[(band, 800.0)]["f_mhz"] - 800.0) <= dcdl.TOLERANCE * 800.0
+        assert found[(band, 800.0)]["band"] == band
+    assert setup.runs == ["dcdl_b6_800_s0", "dcdl_b7_800_s0"]
+
+
+def test_search_fails_when_the_ring_does_not_tune():
+    setup = FakeSetup(gain=0.0)
+    low, high = end(setup, 0, 0), end(setup, 0, dcdl.CODE_FULL)
+    low["f_mhz"], high["f_mhz"] = 500.0, 700.0
+    with pytest.raises(dcdl.SimulationError):
+        dcdl.search(setup, [(0, 600.0, low, high)])
+    assert setup.runs == ["dcdl_b0_600_s0", "dcdl_b0_600_s1", "dcdl_b0_600_s2"]

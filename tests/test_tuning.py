@@ -1,19 +1,11 @@
 """Tuning bench figures against tables with known answers."""
 
 import math
-import os
+import re
 import sys
-import tempfile
 from pathlib import Path
 
 import pytest
-
-# Give the bench dummy signoff settings, read when it is imported
-os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
-os.environ.setdefault("SIGNOFF_NETLIST", "netlist.spice")
-os.environ.setdefault("SIGNOFF_DIR", tempfile.gettempdir())
-os.environ.setdefault("SIGNOFF_VDD", "1.8")
-os.environ.setdefault("SIGNOFF_CORNER", "tt")
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import tuning  # noqa: E402
@@ -130,3 +122,41 @@ def test_kdac_band_garbled(change):
         high = []
     with pytest.raises(tuning.SimulationError):
         tuning.kdac_band(low, high)
+
+
+# Runs again for a slow ring
+
+class FakeSetup:
+    """Stands in for oscillator.Setup: each deck's ring runs at the given frequency."""
+
+    vdd = 1.8
+
+    def __init__(self, f_mhz):
+        self.f_mhz = f_mhz
+        self.runs = []
+
+    def run_many(self, jobs):
+        outputs = []
+        for name, body in jobs:
+            self.runs.append(name)
+            stop = float(re.search(r"^tran \S+ (\S+)n", body, re.M).group(1))
+            period = 1e3 / self.f_mhz
+            lines = [f"period_ns = {period}"]
+            if tuning.T_EN + tuning.T_SETTLE + (tuning.PERIODS + 1) * period <= stop:
+                lines += [f"f_mhz = {self.f_mhz}", "vr_v = 1.2", "power_mw = 2.0"]
+            outputs.append("\n".join(lines) + "\n")
+        return outputs
+
+
+def test_simulate_runs_a_slow_ring_longer():
+    setup = FakeSetup(300.0)
+    results = tuning.simulate(setup, [(0, 0), (0, tuning.CODE_FULL)])
+    assert results[(0, 0)]["f_mhz"] == pytest.approx(300.0)
+    assert results[(0, tuning.CODE_FULL)]["f_mhz"] == pytest.approx(300.0)
+    assert setup.runs == ["tuning_b0_c0", "tuning_b0_c1055", "tuning_b0_c0", "tuning_b0_c1055"]
+
+
+def test_simulate_runs_a_fast_ring_once():
+    setup = FakeSetup(1000.0)
+    tuning.simulate(setup, [(3, 0)])
+    assert setup.runs == ["tuning_b3_c0"]
