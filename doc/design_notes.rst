@@ -106,6 +106,24 @@ False 3 uA tails after DAC code changes
    Trapezoidal integration showed slow tails on the steering nodes for 20 ns
    after a code change. Decks that hold the DAC run with ``xmu=0.4`` or gear.
 
+A code step held the DAC low for 150 ns
+   Each steering pair dumped its off current straight into VDD, so a switched
+   group's common node moved between IDAC's level and about a threshold below
+   VDD, and coupled through the sources' gate-drain capacitance into IBN. IBN
+   carries the gates of some 2000 long unit devices and recovers through the
+   bias diode with a time constant of about 150 ns. The loop bench starts
+   with every code at zero in the operating point, and the logic's reset
+   codes arrive just after it, so IBN began 1 mV low and was still 0.24 mV
+   low at 220 ns. VR sat 6 mV low and T1 - T0 about 110 ps below the
+   fixed-code top at the same word, which the loop took for a lock word 5 LSB
+   higher. A fixed-code deck whose codes stepped from zero at 1 ns repeated
+   the loop's trajectory, and band and STEP histories did not (scratch decks
+   at tt, word 548). The off current now goes into a diode at IDAC's level
+   (six of the header's sixteen W 4 L 1 devices), so the common node holds
+   still. In the same stepped deck IBN then stayed within 0.15 mV and T1 - T0
+   approached the fixed-code figure. The dac bench's figures at tt did not
+   move.
+
 Edge extractor
 --------------
 

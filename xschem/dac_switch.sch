@@ -12,8 +12,8 @@ C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=D}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {dumps to VDD so the sources stay biased} 240 -290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 220 -330 0 0 {name=l9 lab=VDD}
+T {dumps to DUMP at IDAC's level, so X holds still when steered} 240 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -330 0 0 {name=l9 lab=DUMP}
 C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=DB}
 C {lab_pin.sym} 220 -270 0 0 {name=l11 lab=X}
 C {lab_pin.sym} 220 -300 0 0 {name=l12 lab=VSS}
@@ -34,3 +34,4 @@ C {ipin.sym} -400 50 0 0 {name=p2 lab=D}
 C {iopin.sym} -400 100 0 0 {name=p3 lab=IDAC}
 C {iopin.sym} -400 150 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -400 250 0 0 {name=p6 lab=DUMP}
