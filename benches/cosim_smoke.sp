@@ -1,4 +1,4 @@
-Botlock logic in d_cosim, ten reference cycles
+Botlock logic in d_cosim, 24 reference cycles
 
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -15,9 +15,9 @@ vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 xrstbuf rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * Decisions and flags, levels moved 1 ns into a cycle
-vq q_src 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 71n 0 71.1n {vdd} 91n {vdd} 91.1n 0)
-vslow slow_src 0 pwl(0 0 61n 0 61.1n {vdd} 71n {vdd} 71.1n 0)
-vfast fast_src 0 pwl(0 0 81n 0 81.1n {vdd} 91n {vdd} 91.1n 0)
+vq q_src 0 pwl(0 0 151n 0 151.1n {vdd} 161n {vdd} 161.1n 0 191n 0 191.1n {vdd} 211n {vdd} 211.1n 0)
+vslow slow_src 0 pwl(0 0 181n 0 181.1n {vdd} 191n {vdd} 191.1n 0)
+vfast fast_src 0 pwl(0 0 201n 0 201.1n {vdd} 211n {vdd} 211.1n 0)
 xqbuf q_src 0 0 vdd vdd q sky130_fd_sc_hd__buf_2
 xslowbuf slow_src 0 0 vdd vdd slow sky130_fd_sc_hd__buf_2
 xfastbuf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
@@ -83,7 +83,7 @@ xen en_l en vdd drive
 
 .control
 set num_threads=1
-tran 10p 100n
+tran 10p 240n
 rusage time
 
 * Decode the codes on the analog nets
@@ -98,20 +98,23 @@ let dc_code = (v(dc0) gt half) + 2 * (v(dc1) gt half) + 4 * (v(dc2) gt half) + 8
 let df_code = (v(df0) gt half) + 2 * (v(df1) gt half) + 4 * (v(df2) gt half) + 8 * (v(df3) gt half) + 16 * (v(df4) gt half)
 
 * Expected codes 4 ns after each falling edge
-* Cycles 0 to 5 carry the preload writes and the start, cycle 1 holds a
-* decision that IDLE must ignore, then SLOW, CAL q=1, FAST over q=1, CAL q=0.
-compose expect_step values 0 0 0 0 0 1 0 1 0 1
-compose expect_band values 5 5 5 5 5 5 5 5 5 5
-compose expect_m values 20 20 20 20 20 20 21 21 21 21
-compose expect_l values 32 63 63 63 63 63 32 32 31 31
-compose expect_dc values 16 16 10 10 10 10 10 9 9 9
-compose expect_df values 16 16 16 0 0 0 0 15 15 16
+* Cycles 0 to 4 carry the preload writes with EN low. TRACK starts at cycle 5
+* and its first eight decisions are ignored while VR charges. Then TRACK
+* down, CAL q=1 across the DCDL seam, TRACK down, CAL up by a stride of four,
+* SLOW, CAL down by four, FAST over q=1, CAL up by one, TRACK down, CAL up.
+compose expect_step values 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose expect_en values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
+compose expect_band values 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
+compose expect_m values 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
+compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 62 61 61 62 62 61 61 60 60
+compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 9 9 9 9 9 9 9 9 9
+compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 15 15 19 19 15 15 16 16 17
 
 * Compare each cycle
 * Every value is reset first, so a measure that finds nothing cannot pass on a stale one.
 let failures = 0
 let cycle = 0
-dowhile cycle lt 10
+dowhile cycle lt 24
   let sample = cycle * 10n + 9n
   let got_step = -1
   let got_en = -1
@@ -133,7 +136,7 @@ dowhile cycle lt 10
   let wrong = (got_step ne expect_step[index]) + (got_band ne expect_band[index])
   let wrong = wrong + (got_m ne expect_m[index]) + (got_l ne expect_l[index])
   let wrong = wrong + (got_dc ne expect_dc[index]) + (got_df ne expect_df[index])
-  let wrong = wrong + (got_en ne 1) + (got_k ne 7)
+  let wrong = wrong + (got_en ne expect_en[index]) + (got_k ne 7)
   echo "cosim_smoke: cycle $&cycle step $&got_step band $&got_band M $&got_m L $&got_l DC $&got_dc DF $&got_df EN $&got_en K $&got_k mismatches $&wrong"
   let failures = failures + wrong
   let cycle = cycle + 1
