@@ -232,7 +232,10 @@ def run_loop(setup, band, word, dcdl, offset, cycles):
     if estimate > BUDGET_MINUTES:
         say(f"the whole run needs more than {BUDGET_MINUTES:.0f} minutes; the two-run fallback is not built")
 
-    setup.run("loop", loop_deck(setup, cycles))
+    output = setup.run("loop", loop_deck(setup, cycles))
+    # Void a run whose logic left TRACK: its edge count is tied to K
+    if "the logic left TRACK" in output:
+        raise SystemExit("loop: the logic left TRACK during the run, so the run is void")
     return analyse(setup) + (estimate,)
 
 
@@ -263,8 +266,14 @@ def main():
     parser.add_argument("--cycles", type=int, default=48)
     parser.add_argument("--offset", type=int, default=-2, help="tuning-code error at the start, in LSB")
     parser.add_argument("--codes", help="band,word to skip the free-running search (swap runs only)")
+    parser.add_argument("--model", action="store_true", help="run the model bench (bench model) and stop")
     args = parser.parse_args()
+    started = time.time()
     setup = Setup(args)
+    if args.model:
+        import model_bench
+        model_bench.main(setup)
+        return
 
     # find the codes near lock
     if args.codes:
@@ -303,6 +312,7 @@ def main():
     print(f"injection_ps = {np.mean(injected) * 1e12:.1f}")
     print(f"injection_spread_ps = {np.ptp(injected) * 1e12:.2f}")
     print(f"minutes_estimate = {estimate:.1f}")
+    print(f"minutes = {(time.time() - started) / 60:.1f}")
     np.savetxt(setup.folder / "t1t0.txt", table, header="ref_s t1_minus_t0_s t0_s injection_s")
 
 

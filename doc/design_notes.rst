@@ -446,3 +446,56 @@ Outputs stayed unknown under a reset held from power-up
    pin that starts low gives none. The test now drives the pin from unknown
    to low, as a real power-up does.
 
+
+Phase-domain model
+------------------
+
+The figures in these notes come from the model bench (``benches/loop.py
+--model``) run by ``signoff sim`` at tt unless a corner is named. Its decks
+are transistor decks of the schematic, and every figure it prints for a row
+is a model estimate built on them. ``python3 doc/plots.py --noise FOLDER``
+draws the phase noise by source from a run folder of the bench
+(``doc/phase_noise_tt.png``).
+
+The free-running count lost the slowest band
+   The first model run at tt stopped at band 0, word 0 (379.8 MHz), because
+   its decks counted eight periods within 22 ns, which a ring below about
+   400 MHz does not fill. The decks now count within 30 ns, which holds down
+   to 330 MHz.
+
+The kicks missed a fifth of the cycle
+   The ISF deck spaced its 32 charge kicks by 6 + 1/32 periods of the
+   800 MHz target, but the ring at its code ran at 1251.3 ps, so each kick
+   moved 0.025 of a cycle instead of 0.031 and the kicks left the phases
+   0.27 to 0.49 without a point (scratch deck at band 6, word 551). The kicks
+   are now spaced from the period measured at the lock code.
+
+The injected ring still drifted at 150 ns
+   In the injected deck at band 6, word 551 (scratch deck), T1 - T0 read
+   6.6, 9.1, 10.2 and 12.5 ps in the cycles from 130 to 160 ns, still rising
+   after the 80 ns that VR needs. The deck now settles for 200 ns before
+   its word step and reads its second window 155 ns after the step, five of
+   VR's time constants.
+
+Relock after standby takes 22 cycles (open)
+   EN low in standby cuts VR, so at the exit VR recharges from zero through
+   the header. Under injection VR follows the header with a lag of 30.9 ns
+   (fitted to the injected deck's response to a 4 LSB word step), and
+   T1 - T0 moves 18.6 ps a mV of VR. Extrapolated linearly, VR's start
+   from zero is worth about 22 ns of T1 - T0, which needs about 7.3 time
+   constants to decay within 15 ps. The model counts 22 reference cycles against the specification's
+   16, with the codes held and the FTL's first eight slots ignored, and 20
+   at ff_cold (25.3 ns, 30.4 ps a mV; run outside ``signoff sim`` with the
+   corner's header). Holding
+   VR, VRD and VRR near their running level through standby, with the ring
+   stopped by its inputs instead of its supply, would remove most of the
+   wait. No fix is taken yet.
+
+K_DAC-VCO leaves the DCDL's match at code 0 (open)
+   At ff_cold the model bench (run outside ``signoff sim`` with the same
+   corner header, 40 minutes) read a ratio of K_DAC-VCO to K_DCDL F^2/FCW of
+   2.56 at code 0 of band 4, the 800 MHz band, against 1.41 at the lock code
+   and 0.95 at full scale; row k_match allows 0.5 to 2. The DAC's fixed share
+   makes K_DAC-VCO rise at the bottom of a band, as review D6 found, while
+   the DCDL's fine step follows VRD only weakly. At tt the same ratio read
+   1.51 at code 0. No fix is taken yet.

@@ -74,18 +74,50 @@ def lock(folder, output, corner):
     print(f"plots: wrote {output}")
 
 
+def phase_noise(folder, output, corner):
+    """Phase noise of each source at the output, from the model bench's estimate."""
+    path = Path(folder) / "phase_noise.txt"
+    with open(path) as handle:
+        names = handle.readline().lstrip("# ").split()
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != len(names) or names[0] != "frequency_hz":
+        sys.exit(f"plots: {path} is not a phase-noise table")
+    labels = {"ring": "ring", "supply": "bias, DAC and header", "reference": "reference crystal",
+              "ftl": "FTL dither and BBPD noise"}
+    frequency = table[:, 0]
+    band = (frequency >= 1e4) & (frequency <= 4e7)
+    plt.figure(figsize=(5, 3.4), dpi=100)
+    for column, name in enumerate(names[1:], start=1):
+        source = name.removesuffix("_dbc_hz")
+        plt.semilogx(frequency[band], table[band, column], label=labels.get(source, source))
+    total = 10 * np.log10(np.sum(10 ** (table[band, 1:] / 10), axis=1))
+    plt.semilogx(frequency[band], total, color="k", linewidth=1.5, label="sum")
+    plt.ylim(-170, -80)
+    plt.xlabel("offset frequency (Hz)")
+    plt.ylabel("phase noise (dBc/Hz)")
+    plt.title(f"Phase noise at 800 MHz by source, {corner}, 10 kHz to 40 MHz, model estimate", fontsize=8)
+    plt.legend(fontsize=7)
+    plt.grid(True, which="major", color="0.85")
+    plt.tight_layout()
+    plt.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", help="tuning bench log at tt")
     parser.add_argument("--loop", help="loop bench run folder")
-    parser.add_argument("--corner", default="tt", help="corner of the loop run")
+    parser.add_argument("--corner", default="tt", help="corner of the loop or model run")
+    parser.add_argument("--noise", help="model bench run folder, for the phase noise by source")
     args = parser.parse_args()
-    if not args.tuning and not args.loop:
-        parser.error("give --tuning, --loop or both")
+    if not args.tuning and not args.loop and not args.noise:
+        parser.error("give --tuning, --loop, --noise or several")
     if args.tuning:
         tuning(args.tuning, ROOT / "doc/tuning_tt.png")
     if args.loop:
         lock(args.loop, ROOT / f"doc/lock_{args.corner}.png", args.corner)
+    if args.noise:
+        phase_noise(args.noise, ROOT / f"doc/phase_noise_{args.corner}.png", args.corner)
 
 
 if __name__ == "__main__":
