@@ -41,11 +41,15 @@ Every figure names the run that made it and whether it comes from the
 schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
-The figures below come from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 3bf0eee (20 December 2026, 53
-minutes on 8 cores, 311 CPU minutes), on the schematic (transistors with
-estimated wire loads and junction areas). Corners: tt (1.80 V, 27 C), ss_hot
-(1.71 V, 125 C), ff_cold (1.89 V, −40 C).
+The loop rows below come from the `signoff run signoff/botlock.toml` that
+`.ci/run` made on a clean clone of commit 4537a21 (21 December 2026, 69
+minutes on 8 cores), after the DAC's dump diode went in; the power figure is
+from `signoff sim` of the loop bench on the same netlists. The other rows
+come from the `.ci/run` of commit 3bf0eee (20 December 2026, 53 minutes), on
+the schematic (transistors with estimated wire loads and junction areas);
+the 4537a21 run printed only its open rows, so its other figures are not
+quoted here. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold
+(1.89 V, −40 C).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -60,9 +64,9 @@ estimated wire loads and junction areas). Corners: tt (1.80 V, 27 C), ss_hot
 | bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
 | counter_speed | ≥ 1 | 1.921 | 1.639 | 2.078 | counter |
 | bias_start (ns) | ≤ 1000 | 428.6 | 364.0 | 390.1 | bias |
-| lock_typical, locked at tt (1 = locked) | ≥ 1 | 0 (unmet) | | | loop |
-| lock, locked (1 = locked) | ≥ 1 | 0 (unmet) | 1 | 0 (unmet) | loop |
-| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 31.2 (unmet) | 14.05 | 74.1 (unmet) | loop |
+| lock_typical, locked at tt (1 = locked) | ≥ 1 | 1 | | | loop |
+| lock, locked (1 = locked) | ≥ 1 | 1 | 0 (unmet) | 0 (unmet) | loop |
+| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 4.79 | 17.54 (unmet) | 48.93 (unmet) | loop |
 | power_analog (mW) | ≤ 11 | 6.81 | | | loop |
 
 The project's own rows:
@@ -96,14 +100,17 @@ at each reversal of the BBPD decision and doubled after four decisions of
 one sign. EN stays low until TRACK, and the first eight slots are ignored
 while VR charges.
 
-In this run the transistor loop locked at ss_hot (held |T1 − T0| 14.05 ps,
-within 15 ps from cycle 33 of 48) but not yet at tt or ff_cold, where T1 − T0
-was still settling at the end of the 48 cycles (31.2 and 74.1 ps). At tt the
-loop's lock word sits about 5 LSB above the word at which the whole top at
-fixed codes has T1 = T0, so the preset starts about 80 ps away, and the
-ring's start from standby leaves a disturbance that lasts longer than the
-eight ignored slots. The band caps' floating bottom plates, which make the
-ring's frequency depend on its past swing, are one candidate (design notes).
+In the 4537a21 run the transistor loop locked at tt, within 15 ps from
+cycle 21 of the 40 after TRACK and held at 4.79 ps, but not at ss_hot
+(17.54 ps) or ff_cold (48.93 ps). Earlier runs had missed at tt because
+every DAC code step kicked the bias node IBN, whose gates recover over about
+150 ns, and the loop bench's operating point has every code at zero. VR then
+sat 6 mV low for hundreds of ns, which the loop read as a lock word 5 LSB
+higher. The DAC now dumps its off current into a diode at IDAC's level, so a
+switched group's common node holds still (design notes). At ff_cold
+T1 − T0 crosses zero and then drifts to −49 ps while the loop's own
+decisions balance, so there the BBPD's comparison and the ring's T1 − T0
+part by tens of ps (signoff/pending).
 
 The inject bench (REF, `selpulse` and the whole ring with the loop open)
 shows the select window open and closed with margins of at least 185 and
@@ -117,17 +124,25 @@ four cycles to settle at tt and ff_cold, and the schematic ring reaches
 The phase buffers' duty, measured by `benches/buffers.py` outside CI without
 mismatch before the injection repair, was 0.70, 0.97 and 1.16 % from 50 % at
 tt, ss_hot and ff_cold (schematic, ring at the lowest and highest VR of its
-800 MHz band). The model rows (spur, jitter, relock, FTL bandwidth, K match,
-model agreement), phase spacing, the logic's flow rows and standby are not
-built yet.
+800 MHz band). The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
+--model`) gave at tt, in `signoff sim`, a spur of −33.9 dBc, an estimated
+jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
+K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
+minutes, so it is not yet in sign-off. The logic's sequencer runs in the
+Verilator logic bench (24 of 25 cases pass). Phase spacing, the logic's flow
+rows and standby on transistors are not built yet.
+
+![Phase noise by source at tt, model](doc/phase_noise_tt.png)
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning plot shows the tuning bench at tt with five DAC codes a band
 (`make plots`), run before VR's decoupling grew from 2.7 to 16 pF; the band
-ends of the two runs agree within 0.2 MHz. The loop plots show the loop
-bench of the run above at ss_hot, where it locked, and at tt, where it did
-not; the ring's start from standby, hundreds of ps off, is clipped.
+ends of the two runs agree within 0.2 MHz. The tt loop plot shows
+the loop bench at tt from `signoff sim` of commit 3c46c05, whose loop deck
+equals that of the 4537a21 run, where it locked; the ss_hot plot is from the
+3bf0eee run, before the DAC change. The ring's start from standby, hundreds
+of ps off, is clipped.
 
 ![Loop transient at ss_hot](doc/lock_ss_hot.png)
 
