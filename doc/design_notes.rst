@@ -393,6 +393,15 @@ The behavioural views no longer fitted the ring
    ``selpulse`` swaps missed by a few ps and the tuning swap was not run to
    the end (``signoff/pending``, swap_runs).
 
+A run folder's .spiceinit hid signoff's start-up file
+   To shorten model loading by hand, the shared bench set-up wrote a
+   ``.spiceinit`` with ``set skywaterpdk`` into each run folder. ngspice reads
+   only the first start-up file it finds, so under signoff the decks lost
+   signoff's settings (``ngbehavior=hsa`` among them), and the dcdl bench at
+   tt moved three figures in their last digit (805.30 to 805.28 MHz, signoff
+   sim). Under signoff the run folder now has no start-up file of its own; by
+   hand it keeps ``set skywaterpdk``. No committed run used the bad file.
+
 T1 - T0 of the open-loop top depends on the time step
    The whole top at tt, word 553, fixed codes (uncommitted scratch decks), read T1 - T0 +40.8, +31.2,
    +5.1 and -44.4 ps after 150 ns with a largest time step of 5, 10, 20 and
@@ -439,6 +448,13 @@ The lock flag outlived TRACK by one edge
    the registered state, so the clear came one edge after the sequencer had
    left TRACK. It is now cleared from the sequencer's next state.
 
+The cosim smoke deck expected EN high from the first cycle
+   ``make cosim-smoke`` failed with 19 mismatches, because its expected codes
+   predated EN held low until TRACK and the eight ignored cycles. It now runs
+   24 cycles, expects EN low through the preload, and places its BBPD, SLOW
+   and FAST stimulus after the ignored cycles, where each decision is checked
+   (passes; a changed expectation fails it).
+
 Outputs stayed unknown under a reset held from power-up
    In the Icarus reset test, with the reset pin low from time zero, every
    register read as unknown until the first REF falling edge. The
@@ -453,7 +469,9 @@ Phase-domain model
 The figures in these notes come from the model bench (``benches/loop.py
 --model``) run by ``signoff sim`` at tt unless a corner is named. Its decks
 are transistor decks of the schematic, and every figure it prints for a row
-is a model estimate built on them. ``python3 doc/plots.py --noise FOLDER``
+is a model estimate built on them. These runs were made before or while
+the DAC's dump diode (commit 3c46c05) went in, and none is from ``.ci/run``.
+``python3 doc/plots.py --noise FOLDER``
 draws the phase noise by source from a run folder of the bench
 (``doc/phase_noise_tt.png``).
 

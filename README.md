@@ -121,10 +121,11 @@ operating point at tt, a 1 % step in the reference period takes more than
 four cycles to settle at tt and ff_cold, and the schematic ring reaches
 881.9 MHz at ss_hot against the 1000 MHz that the drawn ring will need.
 
-The phase buffers' duty, measured by `benches/buffers.py` outside CI without
-mismatch before the injection repair, was 0.70, 0.97 and 1.16 % from 50 % at
-tt, ss_hot and ff_cold (schematic, ring at the lowest and highest VR of its
-800 MHz band). The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
+The phase buffers' duty, measured by `benches/buffers.py` by hand without
+mismatch (schematic, ring at the lowest and highest VR of its 800 MHz band),
+was 0.955 % from 50 % at tt on commit 44becbe, before the DAC change; the
+0.97 and 1.16 % at ss_hot and ff_cold date from before the injection repair
+and were not run again. The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
 --model`) gave at tt, in `signoff sim`, a spur of −33.9 dBc, an estimated
 jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
 K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
