@@ -81,6 +81,7 @@ def simulate(setup, band, codes):
             wave = measure.read_wrdata(table)
             time = wave["time"]
             half = setup.vdd / 2
+            measure.check_swing(wave["v(out0)"].min(), wave["v(out0)"].max(), setup.vdd, "OUT0")
             f_mhz = measure.frequency(measure.crossings(time, wave["v(out0)"], half, "rise"), skip=0) / 1e6
             duties = [measure.duty(time, wave[f"v(out{k})"], half) for k in range(8)]
         except (measure.MeasureError, KeyError) as error:

@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import oscillator  # noqa: E402
 from oscillator import CORNERS, block_setup, driven_body, say, workers  # noqa: E402
 
@@ -372,21 +373,29 @@ meas tran t_last when v(p0)=half rise=11 from=61n
 if t_last > t_first
   let f_mhz = 10 / (t_last - t_first) / 1e6
   echo "ring_f_mhz = $&f_mhz"
+  echo "ring_vr_v = $&vr_avg"
 end
+{swings}
 .endc"""
 
 
 def ring_fmax(setup):
     cells = setup.cells.lower()
-    missing = [c for c in ("ring", "dac", "bias", "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
+    missing = [c for c in ("ring", "dac", "bias", "header", "ring_stage", "ring_start", "replica", "band_cap", "tap",
                            "dac_unit", "dac_switch", "dac_lsb") if f".subckt {c} " not in cells]
     if missing:
         say("ring path not available (" + ", ".join(missing) + "), no fmax")
         return None
-    output = setup.run("ring_fmax", "\n".join(driven_body(setup, 7, 31 * 32 + 63) + [RING_CONTROL]))
+    control = RING_CONTROL.replace("{swings}", "\n".join(oscillator.swing_measures(("p0",), 61, 80)))
+    output = setup.run("ring_fmax", "\n".join(driven_body(setup, 7, 31 * 32 + 63) + [control]))
     found = re.findall(r"^ring_f_mhz = ([-+0-9.eE]+)\s*$", output, re.M)
-    if not found:
+    supply = re.findall(r"^ring_vr_v = ([-+0-9.eE]+)\s*$", output, re.M)
+    if not found or not supply:
         raise SimulationError("ring: no oscillation measured, see ring_fmax.log")
+    try:
+        oscillator.check_swings(output, ("p0",), float(supply[-1]), "ring band 7, DAC full")
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
     f_ghz = float(found[-1]) / 1e3
     say(f"ring band 7, DAC full: {f_ghz * 1e3:.0f} MHz")
     return f_ghz

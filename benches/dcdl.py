@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import oscillator  # noqa: E402
 from oscillator import REF_DRIVER, T_ENABLE, block_setup, driven_body, say  # noqa: E402
 
@@ -70,6 +71,7 @@ if t_last > t_first
   echo "vrd_v = $&vrd_avg"
 end
 {edge_measures}
+{swing_measures}
 .endc"""
 
 
@@ -143,7 +145,8 @@ def deck(setup, name, band, code, slots=None, periods=None):
         tstop = t_from + (periods + 1.5) * 1e3 / F_SLOWEST_MHZ
     body += CONTROL.format(
         saved=saved, tstep=round(1e6 / F_STEP_MHZ / STEPS_PER_CYCLE), tstop=round(tstop, 1), t_from=t_from,
-        last=periods + 1, periods=periods, edge_measures=edge_measures(len(slots), setup.vdd) if slots else "")
+        last=periods + 1, periods=periods, edge_measures=edge_measures(len(slots), setup.vdd) if slots else "",
+        swing_measures="\n".join(oscillator.swing_measures(("p0",), t_from, round(tstop, 1))))
     return f"dcdl_{name}", body
 
 
@@ -156,6 +159,10 @@ def simulate(setup, jobs):
         found = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.M)}
         if "f_mhz" not in found:
             raise SimulationError(f"{name}: ring frequency not measured (see dcdl_{name}.log)")
+        try:
+            oscillator.check_swings(output, ("p0",), found["vr_v"], name)
+        except measure.MeasureError as error:
+            raise SimulationError(str(error)) from None
         result = {"f_mhz": found["f_mhz"], "vr_v": found["vr_v"], "vrd_v": found["vrd_v"], "band": band,
                   "code": code}
         if slots:

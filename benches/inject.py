@@ -53,13 +53,15 @@ E1_WIDTH = 0.6e-9
 START_CYCLES = 4
 KICK = "1u"
 
-# Highest setting, run only where its row is judged
+# Highest frequency at which the select window must still close before the ring's next transition
+F_WINDOW = 840e6
+
+# Highest tuning word
 FASTEST_WORD = 31 * 32 + 63
-FASTEST_CORNERS = ("ss_hot",)
 
 WAVES = ["v(p0)", "v(p4)", "v(ref)", "v(vr)", "v(vrr)", "v(vrd)", "v(sel)", "v(selb)", "v(e1)",
          "v(xring.ry)", "v(xring.ryb)", "v(xring.xrep.p)", "v(xring.xrep.pb)", "v(xring.y3)", "v(xring.yb3)",
-         "v(xring.a0)", "v(xring.ab0)"]
+         "v(xring.y2)", "v(xring.yb2)"]
 
 
 class Slots:
@@ -235,7 +237,8 @@ def settled(wave, vdd, fcw):
     selb_rise = measure.crossings(t, wave["v(selb)"], vdd / 2, "rise")
     selb_fall = measure.crossings(t, wave["v(selb)"], vdd / 2, "fall")
     mux = measure.crossings(t, wave["v(xring.ryb)"] - wave["v(xring.ry)"], 0.0, "rise")
-    loop_node = wave["v(xring.y3)"] - wave["v(xring.yb3)"]
+    # Stage 3 is the mux; its ring input is Y2, YB2
+    loop_node = wave["v(xring.y2)"] - wave["v(xring.yb2)"]
     own = np.sort(np.concatenate([measure.crossings(t, loop_node, 0.0, "rise"),
                                   measure.crossings(t, loop_node, 0.0, "fall")]))
     opens, closes, nexts = [], [], []
@@ -252,6 +255,9 @@ def settled(wave, vdd, fcw):
     figures["close_margin"] = min(closes)
     figures["next_margin"] = min(nexts)
 
+    # The same margin for a ring at its highest locked frequency, whose next transition comes sooner
+    figures["next_margin_fast"] = min(nexts) - (spacing / 2 - 1 / (2 * F_WINDOW))
+
     # complementary pairs
     start, stop = window[0], after[0]
     reach = 200e-12
@@ -263,8 +269,8 @@ def settled(wave, vdd, fcw):
     vr = measure.window_mean(t, wave["v(vr)"], start, stop)
     figures["ry_skew"] = measure.worst_abs(
         measure.pair_skews(t, wave["v(xring.ry)"], wave["v(xring.ryb)"], vrr / 2, start, stop, reach))
-    a0 = measure.pair_skews(t, wave["v(xring.a0)"], wave["v(xring.ab0)"], vr / 2, start, stop, 2 * reach)
-    figures["a0_skew"] = measure.worst_abs(a0)
+    injected = measure.pair_skews(t, wave["v(xring.yb3)"], wave["v(xring.y3)"], vr / 2, start, stop, 2 * reach)
+    figures["injected_skew"] = measure.worst_abs(injected)
     return figures
 
 
@@ -428,13 +434,6 @@ def ring_start(slots, band, word):
     return running, counts
 
 
-def fastest(slots):
-    frequency, vr = slots.free_running([(7, FASTEST_WORD)], "fastest")[0]
-    if not np.isfinite(frequency):
-        raise SystemExit("inject: the ring does not run at band 7, full code")
-    return frequency
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -447,12 +446,10 @@ def main():
     slots = Slots(setup)
     probe = Probe(slots)
 
-    # both FCWs and the fastest setting side by side
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        top = pool.submit(fastest, slots) if setup.corner in FASTEST_CORNERS else None
+    # both FCWs side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {fcw: pool.submit(lock_search, slots, probe, fcw) for fcw in FCWS}
         results = {fcw: job.result() for fcw, job in jobs.items()}
-        fmax = top.result() if top else None
     running, counts = ring_start(slots, results[8]["band"], results[8]["word"])
 
     # figures for each FCW
@@ -477,10 +474,11 @@ def main():
         print(f"fcw{fcw}_sel_open_margin_ps = {figures['open_margin'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_close_margin_ps = {figures['close_margin'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_next_margin_ps = {figures['next_margin'] * 1e12:.1f}")
+        print(f"fcw{fcw}_sel_next_840_margin_ps = {figures['next_margin_fast'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_skew_ps = {figures['sel_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_replica_skew_ps = {figures['replica_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_ry_skew_ps = {figures['ry_skew'] * 1e12:.2f}")
-        print(f"fcw{fcw}_a0_skew_ps = {figures['a0_skew'] * 1e12:.2f}")
+        print(f"fcw{fcw}_injected_skew_ps = {figures['injected_skew'] * 1e12:.2f}")
 
     # worst of both FCWs, for the rows
     every = list(results.values())
@@ -489,10 +487,9 @@ def main():
     print(f"vr_kick_mv = {max(max(f['kick_rise'], f['kick_fall']) for f in every) * 1e3:.3f}")
     print(f"sel_open_margin_ps = {min(f['open_margin'] for f in every) * 1e12:.1f}")
     print(f"sel_close_margin_ps = {min(f['close_margin'] for f in every) * 1e12:.1f}")
+    print(f"sel_next_margin_ps = {min(f['next_margin_fast'] for f in every) * 1e12:.1f}")
     print(f"pair_skew_ps = {max(max(f['sel_skew'], f['replica_skew']) for f in every) * 1e12:.2f}")
     print(f"ring_start = {1 if running else 0}")
-    if fmax is not None:
-        print(f"fmax_mhz = {fmax / 1e6:.1f}")
     print(f"minutes = {(time.time() - began) / 60:.1f}")
 
 

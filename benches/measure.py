@@ -67,6 +67,34 @@ def frequency(edges, skip=2):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def check_swing(low, high, supply, label, share=0.5):
+    """Fail when a counted node swings less than a share of its supply.
+
+    A ring latched in its common mode still crosses its complement on noise, so
+    a frequency counted from crossings means nothing without a full swing.
+    """
+    values = [float(low), float(high), float(supply)]
+    if not all(math.isfinite(value) for value in values) or supply <= 0:
+        raise MeasureError(f"{label}: swing {low} to {high} V against a supply of {supply} V is not a measurement")
+    if high - low < share * supply:
+        raise MeasureError(f"{label} swings {high - low:.3f} V, less than {share:.0%} of {supply:.3f} V: "
+                           "the ring is stopped or latched")
+    return high - low
+
+
+def ring_frequency(time, node, complement, supply, start, skip=2):
+    """Frequency of a complementary pair from its crossings after a start time, with both swings checked."""
+    time = np.asarray(time, dtype=float)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples after the start of the count")
+    for name, wave in (("node", node), ("complement", complement)):
+        part = np.asarray(wave, dtype=float)[inside]
+        check_swing(part.min(), part.max(), supply, name)
+    difference = np.asarray(node, dtype=float) - np.asarray(complement, dtype=float)
+    return frequency(crossings(time[inside], difference[inside], 0.0, "rise"), skip=skip)
+
+
 def injection_periods(ring_edges, ref_edges, fcw):
     """T1 - T0 of each reference cycle, in seconds.
 

@@ -20,7 +20,7 @@ import inject  # noqa: E402
 import mdll  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-from oscillator import ROOT, SETTLE, bits, say, search_codes, split_code  # noqa: E402
+from oscillator import ROOT, SETTLE, bits, check_swings, say, search_codes, split_code, swing_measures  # noqa: E402
 
 T_REF = mdll.T_REF
 FCW = mdll.FCW
@@ -129,10 +129,11 @@ def ring_body(setup, band, word):
             "xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
             "xbias hi ibn vdd 0 bias",
             f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
-            "xheader idac en vr vrd vrr vdd 0 header",
+            "xheader idac en vr vrd vrr vrt vdd 0 header",
             "vring vr vrx 0",
-            f"xring vrx vrr ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring",
-            "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f"]\
+            f"xring vrx vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring",
+            "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f",
+            "cvrt vrt 0 10f"]\
         + [f"cp{k} p{k} 0 25f" for k in range(8)]
 
 
@@ -168,7 +169,8 @@ def free_running_deck(setup, band, word, with_dcdl=False):
                f"meas tran tb when v(p0)=v(p4) rise=9 from={start}n",
                f"meas tran vrmean avg v(vr) from={start}n to={stop}n",
                f"meas tran iring avg i(vring) from={start}n to={stop}n",
-               "echo \"ring $&ta $&tb $&vrmean $&iring\""] + measures + [".endc"]
+               "echo \"ring $&ta $&tb $&vrmean $&iring\"",
+               *swing_measures(("p0", "p4"), start, stop)] + measures + [".endc"]
     return "\n".join(body + control)
 
 
@@ -200,6 +202,10 @@ def free_running(slots, band, word, with_dcdl=False, priority=2):
     ta, tb, vr, current = parse_fields(output, "ring", 4, job)
     if not tb > ta:
         raise SystemExit(f"model: {job}: the ring did not run eight periods")
+    try:
+        check_swings(output, ("p0", "p4"), vr, job)
+    except measure.MeasureError as error:
+        raise SystemExit(f"model: {error}") from None
     point = Point(band, word, 8.0 / (tb - ta), vr, current)
     if with_dcdl:
         sa, da, loa, hia, sb, db, lob, hib = parse_fields(output, "dcdl", 8, job)
@@ -237,7 +243,7 @@ def isf_deck(setup, band, word, period):
         points += [f"{(centre - KICK_WIDTH / 2) * 1e9:.5f}n 0", f"{centre * 1e9:.5f}n {peak:.6g}",
                    f"{(centre + KICK_WIDTH / 2) * 1e9:.5f}n 0"]
     body = ring_body(setup, band, word) + [f"ikick 0 {KICK_NODE} pwl(" + " ".join(points) + ")"]
-    waves = "v(p0) v(p4) v(xring.a0) v(xring.ab0) v(xring.y0) v(xring.yb0) v(vrx)"
+    waves = "v(p0) v(p4) v(xring.yb3) v(xring.y3) v(xring.y0) v(xring.yb0) v(vrx)"
     control = [f".save {waves}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran {ISF_STEP} {stop * 1e9:.4f}n {SETTLE - 2}n {ISF_STEP}", f"wrdata isf_waves.txt {waves}",
                ".endc"]
@@ -267,7 +273,7 @@ def bias_points(wave, edges, count):
     start, stop = edges[0], edges[1]
     phases = np.arange(count) / count
     times = start + phases * (stop - start)
-    names = ("v(xring.a0)", "v(xring.ab0)", "v(xring.y0)", "v(xring.yb0)", "v(vrx)")
+    names = ("v(xring.yb3)", "v(xring.y3)", "v(xring.y0)", "v(xring.yb0)", "v(vrx)")
     return phases, np.column_stack([np.interp(times, t, wave[name]) for name in names])
 
 
@@ -289,15 +295,16 @@ def read_noise(path):
 def ring_noise(slots, points):
     """Short-circuit noise current into stage 0's output at each bias point, A^2/Hz.
 
-    Only the stage's own devices are in the deck. The mux, tap and band-cap
-    switches on the node, and the REF path, are left out of the estimate.
+    Only the stage's own devices, its enable switches among them, are in the
+    deck. The tap and band-cap switches on the node, and the REF path, are left
+    out of the estimate.
     """
-    body, control = [], [".control", "set num_threads=1"]
+    body, control = [f"vdd vdd 0 {slots.setup.vdd}"], [".control", "set num_threads=1"]
     for index, (a, ab, y, yb, vr) in enumerate(points):
         body += [f"va{index} a{index} 0 dc {a:.6f} ac 1", f"vab{index} ab{index} 0 dc {ab:.6f}",
                  f"vy{index} y{index} 0 dc {y:.6f}", f"vyb{index} yb{index} 0 dc {yb:.6f}",
                  f"vvr{index} vr{index} 0 dc {vr:.6f}",
-                 f"xst{index} a{index} ab{index} y{index} yb{index} vr{index} 0 ring_stage",
+                 f"xst{index} a{index} ab{index} 0 0 vdd 0 0 vdd 0 y{index} yb{index} vr{index} 0 ring_stage",
                  f"bn{index} n{index} 0 v=i(vy{index})"]
         control += [f"noise v(n{index}) va{index} {noise_frequencies()}", f"setplot noise{2 * index + 1}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata ring_noise_{index}.txt onoise_spectrum"]
@@ -316,9 +323,9 @@ def supply_noise(slots, word, vr):
     body = [f"vdd vdd 0 {vdd}", f"vhi hi 0 {vdd}", "vlo lo 0 0", f"ven en 0 {vdd}",
             "xbias hi ibn vdd 0 bias",
             f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
-            "xheader idac en vr vrd vrr vdd 0 header",
-            f"vvr vr 0 dc {vr:.6f} ac 1", "cvrd vrd 0 10f", "cvrr vrr 0 10f", "cibn ibn 0 10f", "cidac idac 0 10f",
-            "bn n 0 v=i(vvr)"]
+            "xheader idac en vr vrd vrr vrt vdd 0 header",
+            f"vvr vr 0 dc {vr:.6f} ac 1", "cvrd vrd 0 10f", "cvrr vrr 0 10f", "cvrt vrt 0 10f", "cibn ibn 0 10f",
+            "cidac idac 0 10f", "bn n 0 v=i(vvr)"]
     control = [".control", "set num_threads=1", f"noise v(n) vvr {noise_frequencies()}", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata supply_noise.txt onoise_spectrum", ".endc"]
     slots.run("supply_noise", "\n".join(body + control), noise=True)

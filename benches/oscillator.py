@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,7 +38,7 @@ TRANSISTOR_VIEWS = {
 
 # Behavioural views, for the swap runs only; a signed-off run uses none.
 BEHAVIOURAL_VIEWS = {
-    "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap", "seldly"]),
+    "ring": ("spice/behav/ring.spice", ["ring", "ring_slice", "ring_stage", "ring_start", "replica", "band_cap", "tap", "seldly"]),
     "tuning": ("spice/behav/tuning.spice", ["bias", "dac", "header", "dac_unit", "dac_switch", "dac_lsb"]),
     "selpulse": ("spice/behav/selpulse.spice", ["selpulse"]),
     "edgex": ("spice/behav/edgex.spice", ["edgex", "tspc_dff", "edge_sel"]),
@@ -237,8 +239,8 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
         body += ["vref ref 0 0", "vsel sel 0 0", f"vselb selb 0 {vdd}"]
     body += ["xbias vdd ibn vdd 0 bias",
             "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
-            "xheader idac en vr vrd vrr vdd 0 header",
-            "xring vr vrr ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring"]
+            "xheader idac en vr vrd vrr vrt vdd 0 header",
+            "xring vr vrr vrt ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring"]
     for k in range(8):
         body.append(f"cp{k} p{k} 0 20f")
         body.append(f"xbuf{k} p{k} p{(k + 4) % 8} out{k} vdd 0 phbuf")
@@ -279,9 +281,9 @@ def driven_body(setup, band, word, load="caps", ring_supply="vdd", buffer_supply
     # bias, DAC, header and ring with SEL low and SELB high, and wire on their nets
     body += ["xbias hi ibn vdd 0 bias",
              f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
-             f"xheader idac en vr vrd vrr {ring_supply} 0 header",
-             f"xring vr vrr ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx {ring_supply} 0 ring",
-             "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f"]
+             f"xheader idac en vr vrd vrr vrt {ring_supply} 0 header",
+             f"xring vr vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx {ring_supply} 0 ring",
+             "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrt vrt 0 10f"]
 
     # tap loads
     if load == "caps":
@@ -305,6 +307,7 @@ def free_running(setup, settings, name):
                    f"meas tran ta when v(p0)=v(p4) rise=1 from={SETTLE}n",
                    f"meas tran tb when v(p0)=v(p4) rise=9 from={SETTLE}n",
                    f"meas tran vrmean avg v(vr) from={SETTLE}n to={SETTLE + 22}n",
+                   *swing_measures(("p0", "p4"), SETTLE, SETTLE + 22),
                    "echo \"setting $&ta $&tb $&vrmean\"", ".endc"]
         jobs.append((f"{name}_{index}", "\n".join(oscillator_body(setup, band, word) + control)))
     results = []
@@ -318,8 +321,37 @@ def free_running(setup, settings, name):
             results.append((float("nan"), float("nan")))
             continue
         ta, tb, vr = (float(value) for value in fields)
+        try:
+            check_swings(output, ("p0", "p4"), vr, job)
+        except measure.MeasureError as error:
+            say(f"{job} {setting}: {error}")
+            results.append((float("nan"), float("nan")))
+            continue
         results.append((8.0 / (tb - ta), vr))
     return results
+
+
+def swing_measures(nodes, start, stop):
+    """ngspice lines that print each node's lowest and highest level over a window, in ns."""
+    lines = []
+    for node in nodes:
+        lines += [f"meas tran {node}_low min v({node}) from={start}n to={stop}n",
+                  f"meas tran {node}_high max v({node}) from={start}n to={stop}n",
+                  f"echo \"swing {node} $&{node}_low $&{node}_high\""]
+    return lines
+
+
+def check_swings(output, nodes, supply, label):
+    """Fail unless every counted node swung over at least half of its supply."""
+    for node in nodes:
+        found = re.search(rf"^swing {node} (\S+) (\S+)\s*$", output, re.M)
+        if not found:
+            raise measure.MeasureError(f"{label}: no swing printed for {node}")
+        try:
+            low, high = float(found.group(1)), float(found.group(2))
+        except ValueError:
+            raise measure.MeasureError(f"{label}: the swing of {node} was not measured") from None
+        measure.check_swing(low, high, supply, f"{label}: {node}")
 
 
 def find_codes(setup, target):

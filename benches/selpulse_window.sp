@@ -28,11 +28,11 @@ xhi vdd 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 * bias, DAC, header
 xbias hi ibn vdd 0 bias
 xdac ibn code code code code code code code code code code code idac vdd 0 dac
-xheader idac en vr vrd vrr vdd 0 header
+xheader idac en vr vrd vrr vrt vdd 0 header
 
 * select pulse and ring
 xsel ref rx sel selb vdd 0 selpulse
-xring vr vrr ref sel selb band band band p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
+xring vr vrr vrt ref sel selb band band band p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
 
 * wire between blocks
 cibn ibn 0 10f

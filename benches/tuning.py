@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import oscillator  # noqa: E402
 from oscillator import T_ENABLE, block_setup, driven_body, say  # noqa: E402
 
@@ -75,6 +76,8 @@ def deck(setup, band, code, period):
     control = CONTROL.format(
         tstep=round(1e6 / F_FASTEST / STEPS_PER_CYCLE), tstop=round(tstop, 1), t_settle=T_EN + T_SETTLE,
         last=PERIODS + 1, periods=PERIODS, vdd=setup.vdd)
+    swings = "\n".join(oscillator.swing_measures(("p0",), T_EN + T_SETTLE, round(tstop, 1)))
+    control = control.replace(".endc", swings + "\n.endc")
     return f"tuning_b{band}_c{code}", "\n".join(driven_body(setup, band, code, ring_supply="vddr") + [control])
 
 
@@ -103,6 +106,10 @@ def simulate(setup, points):
                 slower.append((band, code))
                 continue
             result = {k: float(v) for k, v in found.items()}
+            try:
+                oscillator.check_swings(output, ("p0",), result["vr_v"], f"band {band} code {code}")
+            except measure.MeasureError as error:
+                raise SimulationError(str(error)) from None
             say(f"band {band} M={m} L={l}: {result['f_mhz']:.1f} MHz, VR {result['vr_v']:.3f} V")
             results[(band, code)] = result
         pending = slower

@@ -10,16 +10,17 @@
 * The bias stays on in standby, so the DAC is ready when the ring restarts.
 xbias VDD ibn VDD VSS bias
 xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac VDD VSS dac
-xheader idac EN vr vrd vrr VDD VSS header
+xheader idac EN vr vrd vrr vrt VDD VSS header
 cibn ibn VSS 10f
 cidac idac VSS 10f
 cvr vr VSS 10f
 cvrd vrd VSS 10f
 cvrr vrr VSS 10f
+cvrt vrt VSS 10f
 
 * oscillator
 xsel REF rx sel selb VDD VSS selpulse
-xring vr vrr REF sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx VDD VSS ring
+xring vr vrr vrt REF sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx VDD VSS ring
 xseldly vrr sel selb B0 B1 B2 seld VDD VSS seldly
 csel sel VSS 10f
 cselb selb VSS 10f

@@ -116,8 +116,9 @@ class FakeSetup:
 
     vdd = 1.8
 
-    def __init__(self, gain=600.0):
+    def __init__(self, gain=600.0, swing=(0.0, 1.2)):
         self.gain = gain
+        self.swing = swing
         self.runs = []
 
     def f_mhz(self, band, code):
@@ -128,13 +129,14 @@ class FakeSetup:
         for name, body in jobs:
             self.runs.append(name)
             dac = re.search(r"^xdac ibn (.*) idac", body, re.M).group(1).split()
-            ring = re.search(r"^xring vr vrr ref lo hi (\S+) (\S+) (\S+) ", body, re.M).groups()
+            ring = re.search(r"^xring vr vrr vrt ref lo hi (\S+) (\S+) (\S+) ", body, re.M).groups()
             code = sum(1 << k for k, level in enumerate(dac[:5]) if level == "hi") * 32
             code += sum(1 << k for k, level in enumerate(dac[5:]) if level == "hi")
             band = sum(1 << k for k, level in enumerate(ring) if level == "hi")
             tin = (dcdl.T_SLOTS + dcdl.E1_AT + 0.05) * 1e-9
             outputs.append(f"f_mhz = {self.f_mhz(band, code)}\nvr_v = 1.2\nvrd_v = 1.2\n"
-                           f"tin0 = {tin}\ntout0 = {tin + 1e-9}\ndelay0 = 1e-09\n")
+                           f"tin0 = {tin}\ntout0 = {tin + 1e-9}\ndelay0 = 1e-09\n"
+                           f"swing p0 {self.swing[0]} {self.swing[1]}\n")
         return outputs
 
 
@@ -159,3 +161,9 @@ def test_search_fails_when_the_ring_does_not_tune():
     with pytest.raises(dcdl.SimulationError):
         dcdl.search(setup, [(0, 600.0, low, high)])
     assert setup.runs == ["dcdl_b0_600_s0", "dcdl_b0_600_s1", "dcdl_b0_600_s2"]
+
+
+def test_search_fails_on_a_latched_ring():
+    setup = FakeSetup(swing=(0.58, 0.62))
+    with pytest.raises(dcdl.SimulationError, match="stopped or latched"):
+        dcdl.search(setup, [(6, 800.0, end(setup, 6, 0), end(setup, 6, dcdl.CODE_FULL))])

@@ -147,3 +147,48 @@ def test_read_wrdata_garbled(tmp_path, text):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(FileNotFoundError):
         measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def pair(frequency, swing, ripple=0.0, offset=0.6, samples=20000, stop=50e-9):
+    """A complementary pair at a frequency, or a latched pair when the swing is zero."""
+    time = np.linspace(0.0, stop, samples)
+    wave = swing / 2 * np.sin(2 * np.pi * frequency * time)
+    noise = ripple * np.sin(2 * np.pi * 8.471e9 * time)
+    return time, offset + wave + noise, offset - wave - noise
+
+
+def test_ring_frequency_of_a_running_pair():
+    time, node, complement = pair(800e6, 1.2)
+    assert measure.ring_frequency(time, node, complement, 1.2, 5e-9) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_ring_frequency_fails_on_a_latched_pair():
+    # Both nodes near VR/2 with a small ripple still cross each other
+    time, node, complement = pair(800e6, 0.0, ripple=0.003)
+    with pytest.raises(measure.MeasureError, match="stopped or latched"):
+        measure.ring_frequency(time, node, complement, 1.2, 5e-9)
+
+
+def test_ring_frequency_fails_on_a_short_swing_in_either_node():
+    time, node, complement = pair(800e6, 1.2)
+    for short in (node, complement):
+        flat = np.full_like(short, 0.6)
+        args = (flat, complement) if short is node else (node, flat)
+        with pytest.raises(measure.MeasureError, match="stopped or latched"):
+            measure.ring_frequency(time, *args, 1.2, 5e-9)
+
+
+@pytest.mark.parametrize("low,high,passes", [(0.0, 1.2, True), (0.0, 0.61, True), (0.0, 0.59, False),
+                                             (0.59, 0.0, False)])
+def test_check_swing_against_half_the_supply(low, high, passes):
+    if passes:
+        assert measure.check_swing(low, high, 1.2, "node") == pytest.approx(high - low)
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.check_swing(low, high, 1.2, "node")
+
+
+@pytest.mark.parametrize("low,high,supply", [(float("nan"), 1.2, 1.2), (0.0, 1.2, 0.0), (0.0, float("inf"), 1.2)])
+def test_check_swing_fails_on_garbled_figures(low, high, supply):
+    with pytest.raises(measure.MeasureError):
+        measure.check_swing(low, high, supply, "node")

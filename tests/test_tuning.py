@@ -131,8 +131,9 @@ class FakeSetup:
 
     vdd = 1.8
 
-    def __init__(self, f_mhz):
+    def __init__(self, f_mhz, swing="0.0 1.2"):
         self.f_mhz = f_mhz
+        self.swing = swing
         self.runs = []
 
     def run_many(self, jobs):
@@ -143,7 +144,7 @@ class FakeSetup:
             period = 1e3 / self.f_mhz
             lines = [f"period_ns = {period}"]
             if tuning.T_EN + tuning.T_SETTLE + (tuning.PERIODS + 1) * period <= stop:
-                lines += [f"f_mhz = {self.f_mhz}", "vr_v = 1.2", "power_mw = 2.0"]
+                lines += [f"f_mhz = {self.f_mhz}", "vr_v = 1.2", "power_mw = 2.0", f"swing p0 {self.swing}"]
             outputs.append("\n".join(lines) + "\n")
         return outputs
 
@@ -160,3 +161,28 @@ def test_simulate_runs_a_fast_ring_once():
     setup = FakeSetup(1000.0)
     tuning.simulate(setup, [(3, 0)])
     assert setup.runs == ["tuning_b3_c0"]
+
+
+def test_simulate_fails_on_a_latched_ring():
+    # P0 sits near VR/2 with a little ripple: crossings but no swing
+    setup = FakeSetup(8471.0, swing="0.595 0.605")
+    with pytest.raises(tuning.SimulationError, match="stopped or latched"):
+        tuning.simulate(setup, [(7, tuning.CODE_FULL)])
+
+
+def test_simulate_fails_when_the_swing_was_not_measured():
+    setup = FakeSetup(1000.0, swing="")
+    with pytest.raises(tuning.SimulationError, match="no swing"):
+        tuning.simulate(setup, [(7, tuning.CODE_FULL)])
+
+
+@pytest.mark.parametrize("output,match", [("swing p0 0.0 1.2\n", "no swing printed for p4"),
+                                          ("swing p0 0.0 1.2\nswing p4 x 1.2\n", "not measured"),
+                                          ("swing p0 0.0 1.2\nswing p4 0.6 0.61\n", "stopped or latched")])
+def test_check_swings_reads_every_node(output, match):
+    with pytest.raises(tuning.measure.MeasureError, match=match):
+        tuning.oscillator.check_swings(output, ("p0", "p4"), 1.2, "deck")
+
+
+def test_check_swings_passes_full_swings():
+    tuning.oscillator.check_swings("swing p0 0.0 1.2\nswing p4 0.01 1.19\n", ("p0", "p4"), 1.2, "deck")

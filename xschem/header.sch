@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1.0 W=4.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
-T {diode of the DAC current, long L for matching and low flicker} 50 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1.0 W=4.0 nf=1 mult=48 model=pfet_01v8 spiceprefix=X}
+T {diode of the DAC current, long L for matching and low flicker; three times the first cut, so the IDAC node sits higher at ss -40 C} 50 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IDAC}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=IDAC}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=88 model=pfet_01v8 spiceprefix=X}
-T {ring mirror, 5.5 times the diode; wide so it stays saturated with 0.3 V at ss_hot} 450 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=303 model=pfet_01v8 spiceprefix=X}
+T {ring mirror, 6.3 times the diode: at -40 C the bias gives two thirds of its 125 C current; wide, so band 7 still spans 1.45 at ss 125 C with VR at 1.55 V} 450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=IDAC}
 C {lab_pin.sym} 420 0 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 30 0 1 {name=l8 lab=VM}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2.52 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
-T {enable switch, 20 mV drop at full current} 850 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=2.52 nf=1 mult=96 model=pfet_01v8 spiceprefix=X}
+T {enable switch, three times the first cut: it took 61 mV at full code at ss -40 C} 850 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=ENB}
 C {lab_pin.sym} 820 0 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VM}
@@ -40,8 +40,8 @@ C {lab_pin.sym} 1180 220 0 0 {name=l21 lab=EN}
 C {lab_pin.sym} 1220 220 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1220 190 0 1 {name=l23 lab=ENB}
 C {lab_pin.sym} 1220 250 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=1.0 W=4.0 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-T {follower bias, IDAC/4} 1650 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=1.0 W=4.0 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+T {follower bias, IDAC/4, scaled with M1} 1650 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 0 0 0 {name=l25 lab=IDAC}
 C {lab_pin.sym} 1620 0 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1620 -30 0 1 {name=l27 lab=VDD}
@@ -166,10 +166,59 @@ C {lab_pin.sym} 6780 220 0 0 {name=l105 lab=VR}
 C {lab_pin.sym} 6820 220 0 1 {name=l106 lab=VSS}
 C {lab_pin.sym} 6820 190 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 6820 250 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 0 0 0 {name=M28 L=0.18 W=4.0 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+T {matches M12, so VRT follows VR; shares the level shift with VRD and VRR} 7250 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7180 0 0 0 {name=l201 lab=SHIFT}
+C {lab_pin.sym} 7220 0 0 1 {name=l202 lab=VRT}
+C {lab_pin.sym} 7220 -30 0 1 {name=l203 lab=VRT}
+C {lab_pin.sym} 7220 30 0 1 {name=l204 lab=XT}
+C {sky130_fd_pr/nfet_01v8.sym} 7600 220 0 0 {name=M29 L=0.5 W=4.4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {1.1 units: the small excess keeps the idle pass current near the bleed's} 7650 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7580 220 0 0 {name=l205 lab=NBIAS}
+C {lab_pin.sym} 7620 220 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 7620 190 0 1 {name=l207 lab=XT}
+C {lab_pin.sym} 7620 250 0 1 {name=l208 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 0 0 0 {name=M30 L=0.3 W=1.0 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+T {tap supply pass device, 32 times M31: the eight taps draw up to 0.6 mA at the top of band 7} 8050 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 7980 0 0 0 {name=l209 lab=XT}
+C {lab_pin.sym} 8020 0 0 1 {name=l210 lab=VDD}
+C {lab_pin.sym} 8020 -30 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 8020 30 0 1 {name=l212 lab=VRT}
+C {sky130_fd_pr/pfet_01v8.sym} 8400 0 0 0 {name=M31 L=0.3 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode load, as M15} 8450 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8380 0 0 0 {name=l213 lab=XT}
+C {lab_pin.sym} 8420 0 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 8420 -30 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 8420 30 0 1 {name=l216 lab=XT}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 0 0 0 {name=M32 L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {turns the VRT pass device off in standby} 8850 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 8780 0 0 0 {name=l217 lab=EN}
+C {lab_pin.sym} 8820 0 0 1 {name=l218 lab=VDD}
+C {lab_pin.sym} 8820 -30 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 8820 30 0 1 {name=l220 lab=XT}
+C {sky130_fd_pr/nfet_01v8.sym} 9200 220 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {holds VRT low in standby} 9250 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9180 220 0 0 {name=l221 lab=ENB}
+C {lab_pin.sym} 9220 220 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 9220 190 0 1 {name=l223 lab=VRT}
+C {lab_pin.sym} 9220 250 0 1 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 220 0 0 {name=M34 L=0.5 W=4.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {bleed, two bias units, as M11} 9650 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9580 220 0 0 {name=l225 lab=NBIAS}
+C {lab_pin.sym} 9620 220 0 1 {name=l226 lab=VSS}
+C {lab_pin.sym} 9620 190 0 1 {name=l227 lab=VRT}
+C {lab_pin.sym} 9620 250 0 1 {name=l228 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 220 0 0 {name=M35 L=4.0 W=10.0 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+T {VRT decoupling, about 4 pF: each tap edge takes about 40 fC} 10050 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 9980 220 0 0 {name=l229 lab=VRT}
+C {lab_pin.sym} 10020 220 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 10020 190 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 10020 250 0 1 {name=l232 lab=VSS}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=IDAC}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=EN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=VR}
 C {opin.sym} -400 120 0 0 {name=p4 lab=VRD}
 C {opin.sym} -400 140 0 0 {name=p7 lab=VRR}
+C {opin.sym} -400 150 0 0 {name=p8 lab=VRT}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}

@@ -2,7 +2,7 @@
 * Each node is an RC whose conductance grows with VR, so the stage delay falls
 * as the header current rises. The band code scales the conductance as the
 * switched capacitors would.
-.subckt ring VR VRR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
+.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
 .param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
 * The floor on VR keeps the operating point finite in standby, where VR is 0.
 .func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/max(v(VR), 0.1)))}
