@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BEHAVIOURAL := ring,tuning,selpulse,edgex,dcdl,bbpd,phbuf
 
-.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav plots signoff clean
+.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav plots layout layout-factor signoff clean
 
 all: netlist rtl
 
@@ -55,6 +55,19 @@ plots: all
 	BOTLOCK_TUNING_POINTS=5 signoff sim signoff/botlock.toml tuning --corner tt
 	python3 doc/plots.py --tuning build/signoff/botlock.sim.tuning/spec/tuning/tt/command.log \
 	  --loop build/signoff/botlock.sim.loop/spec/loop/tt
+
+# Draw the ring stage and extract its capacitance
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring_slice.spice
+
+build/layout/ring_slice.spice: layout/ring.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null > build/layout.log 2>&1 || \
+	  { cat build/layout.log; exit 1; }
+	@grep -q '^\.subckt ring_slice ' $@ || { echo "extraction of ring_slice has no subcircuit"; exit 1; }
+
+# Run the drawn stage's ring against the schematic's at ss, -40 and 125 C
+layout-factor: netlist layout
+	python3 layout/factor.py
 
 # Sign off every configuration
 signoff: all

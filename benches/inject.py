@@ -40,8 +40,9 @@ SETTLE_HOLD = 3
 BAND_TOLERANCE = 0.03
 NOMINAL_SLOPE = 0.4 / (31 * 32 + 63)
 
-# Second tuning word, from the free-running one, for the settled ring at T1 = T0
-LOCK_PROBE = -4
+# Second tuning word, from the free-running one, for the settled ring at T1 = T0; under
+# injection the ring draws a little more from VR, so T1 = T0 sits above the free-running word
+LOCK_PROBE = 8
 
 # DCDL codes near T0 at tt; the DCDL runs here only to load VRD as the loop does
 DCDL_CODES = {8: (4, 8), 6: (9, 16)}
@@ -373,20 +374,16 @@ def lock_search(slots, probe, fcw):
     band, word, slope = find_codes(probe, fcw / T_REF)
     say(f"FCW {fcw}: band {band}, free-running word {word}, {slope / 1e3:.0f} kHz/LSB")
 
-    # start cases at the free-running word, and a second word for T1 = T0
+    # settled ring at the free-running word and at a second word, for T1 = T0
     schedule, cases = start_schedule()
     stop = schedule[-1] + 3e-9
     settled_stop = SETTLED + SETTLED_CYCLES * T_REF + 3e-9
     settled_edges = [n * T_REF for n in range(int(settled_stop / T_REF) + 1)]
     other = word + LOCK_PROBE
     with ThreadPoolExecutor(max_workers=2) as pool:
-        start = pool.submit(run_injected, slots, band, word, fcw, schedule, stop, f"fcw{fcw}_start")
-        probe_wave = pool.submit(run_injected, slots, band, other, fcw, settled_edges, settled_stop,
-                                 f"fcw{fcw}_w{other}")
-        start, probe_wave = start.result(), probe_wave.result()
-    here = settled(start, setup.vdd, fcw)
-    there = settled(probe_wave, setup.vdd, fcw)
-    cases = start_cases(start, setup.vdd, fcw, schedule, cases)
+        waves = [pool.submit(run_injected, slots, band, w, fcw, settled_edges, settled_stop, f"fcw{fcw}_w{w}")
+                 for w in (word, other)]
+        here, there = (settled(wave.result(), setup.vdd, fcw) for wave in waves)
     for w, point in ((word, here), (other, there)):
         say(f"FCW {fcw} word {w}: T1-T0 {point['t1t0'] * 1e12:+.1f} ps, "
             f"F_REF component {abs(point['component']) * 1e12:.2f} ps")
@@ -397,13 +394,39 @@ def lock_search(slots, probe, fcw):
         raise SystemExit(f"inject: T1-T0 of the injected ring does not rise with the word at FCW {fcw}")
     share = -here["t1t0"] / (there["t1t0"] - here["t1t0"])
     say(f"FCW {fcw}: T1 = T0 at word {word + share * (other - word):.2f}, {gain * 1e12:.1f} ps a LSB")
+
+    # Under injection the lock word can sit several LSB from the free-running one: run the
+    # estimate and take it with the nearer of the first two words
+    if not -0.5 <= share <= 1.5:
+        estimate = int(round(word + share * (other - word)))
+        if not 0 <= estimate <= FASTEST_WORD:
+            raise SystemExit(f"inject: T1 = T0 lies outside the word range at FCW {fcw}")
+        third = settled(run_injected(slots, band, estimate, fcw, settled_edges, settled_stop,
+                                     f"fcw{fcw}_w{estimate}"), setup.vdd, fcw)
+        say(f"FCW {fcw} word {estimate}: T1-T0 {third['t1t0'] * 1e12:+.1f} ps, "
+            f"F_REF component {abs(third['component']) * 1e12:.2f} ps")
+        near, near_word = (there, other) if abs(here["t1t0"]) > abs(there["t1t0"]) else (here, word)
+        if estimate == near_word or (third["t1t0"] - near["t1t0"]) / (estimate - near_word) <= 0:
+            raise SystemExit(f"inject: T1-T0 of the injected ring does not rise with the word at FCW {fcw}")
+        lower, upper, lower_word, upper_word = near, third, near_word, estimate
+    else:
+        lower, upper, lower_word, upper_word = here, there, word, other
+    share = -lower["t1t0"] / (upper["t1t0"] - lower["t1t0"])
+    lock_word = lower_word + share * (upper_word - lower_word)
     if not -1 <= share <= 2:
-        raise SystemExit(f"inject: T1 = T0 lies too far beyond words {word} and {other} at FCW {fcw}")
-    figures = {name: interpolate(here[name], there[name], share) for name in here if name != "component"}
-    figures["fref"] = abs(interpolate(here["component"], there["component"], share))
-    figures["t1t0_start"] = here["t1t0"]
-    figures["cases"] = cases
-    figures["band"], figures["word"], figures["lock_word"] = band, word, word + share * (other - word)
+        raise SystemExit(f"inject: T1 = T0 lies too far beyond words {lower_word} and {upper_word} at FCW {fcw}")
+    say(f"FCW {fcw}: T1 = T0 at word {lock_word:.2f} from words {lower_word} and {upper_word}")
+    figures = {name: interpolate(lower[name], upper[name], share) for name in lower if name != "component"}
+    figures["fref"] = abs(interpolate(lower["component"], upper["component"], share))
+
+    # Start cases from the word nearest T1 = T0: under injection it can sit several LSB from the
+    # free-running word, and a start case run there would begin with that error on top of its step
+    start_word = int(round(lock_word))
+    start = run_injected(slots, band, start_word, fcw, schedule, stop, f"fcw{fcw}_start")
+    figures["t1t0_start"] = settled(start, setup.vdd, fcw)["t1t0"]
+    say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps")
+    figures["cases"] = start_cases(start, setup.vdd, fcw, schedule, cases)
+    figures["band"], figures["word"], figures["lock_word"] = band, word, lock_word
     return figures
 
 

@@ -304,7 +304,7 @@ def ring_noise(slots, points):
         body += [f"va{index} a{index} 0 dc {a:.6f} ac 1", f"vab{index} ab{index} 0 dc {ab:.6f}",
                  f"vy{index} y{index} 0 dc {y:.6f}", f"vyb{index} yb{index} 0 dc {yb:.6f}",
                  f"vvr{index} vr{index} 0 dc {vr:.6f}",
-                 f"xst{index} a{index} ab{index} 0 0 vdd 0 0 vdd 0 y{index} yb{index} vr{index} 0 ring_stage",
+                 f"xst{index} a{index} ab{index} 0 0 vdd 0 0 vdd 0 vdd y{index} yb{index} vr{index} 0 ring_stage",
                  f"bn{index} n{index} 0 v=i(vy{index})"]
         control += [f"noise v(n{index}) va{index} {noise_frequencies()}", f"setplot noise{2 * index + 1}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata ring_noise_{index}.txt onoise_spectrum"]

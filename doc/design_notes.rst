@@ -84,6 +84,73 @@ SEL closed before the injected edge in band 0
    The replica carried a band bank, so its edge took 0.4 ns in band 0. The
    replica has no bank, and stage 0 gives the injected edge the band's slope.
 
+The ring missed 800 MHz at ss and -40 C
+   Band 7 at full code reached 716.5 MHz at ss, 1.71 V, -40 C with high
+   resistors and capacitors, and 880.7 MHz at 125 C. The figures in this and
+   the next notes come from scratch decks of the free-running oscillator
+   (``benches/oscillator.py``'s deck, corner header as signoff writes it,
+   schematic) unless a note names a bench. Three loads set the speed. The
+   transmission-gate mux in every stage cost about 60 ps on a stage delay of
+   about 68 ps (ring at VR from the supply), and a balanced ring that kept
+   one mux in stage 0 would run every stage at stage 0's delay, so it gains
+   nothing. The taps drew about a third of the header's current from VR,
+   and at -40 C the beta multiplier gives two thirds of its 125 C current,
+   so the top of band 7 was current-limited when cold. The mux is now merged
+   into stage 3 as clocked inverters (review K1 to K4), the taps run from
+   their own follower VRT, and the header's mirror is 6.3 times its diode
+   and 1.5 times wider. Band 7 at full code reads 1200.1 and 1328.0 MHz at
+   ss, -40 and 125 C.
+
+Scratch decks without junction areas
+   A scratch generator of ring variants gave its devices ``ad`` and ``as``
+   with a micro suffix, and under the kit's scale of 1e-6 that made every
+   junction about 1e-12 of its size. Its variants read 1166 MHz where the
+   same stage from the xschem netlist read 896 MHz. Every comparison in the
+   notes above and below was run again with the xschem formula, and the
+   design review's candidate (which used the bad netlist) is marked so.
+
+The clocked stage's idle injection path loaded the ring node
+   With the injection enable at the rail, an idle stage's injection pull-up
+   was on (its input tied low) and hung the floating enable node, about
+   30 um of junction, on Y. In stage 3 the replica's levels chose which of Y3
+   and YB3 carried it, a spacing error of up to 7.6 ps, and each REF edge
+   kicked Y3 through it (review K1, K2). The injection enable now sits at the
+   output, so an idle path shows only its enable's drain: spacing within
+   0.2 ps and band 7 at 1268 instead of 1192 MHz at ss, -40 C.
+
+The symmetric ring latched when it left standby
+   With the injection path isolated, every ring node rose together from
+   standby and, at ss 125 C in band 3 at full code, the ring settled into
+   its common-mode latch (every Y equal to its YB) about 10 ns after EN rose.
+   The first cut had started only because its mux's off branches coupled the
+   replica's unequal levels into stage 0. A new cell, ``ring_start``, holds
+   KICK high while VR is below about 0.6 V, and KICK holds Y0 low through a
+   0.42 um device in stage 0 (every stage carries the same device, and a
+   matching one on YB). Each case that latched now starts, and the spacing
+   errors stay within 0.6 ps.
+
+The header ratio compressed the top of each band
+   A mirror 7.2 times its diode took band 7 to 1268 MHz at ss, -40 C, but at
+   ss 125 C VR reached 1.54 V at full code and the mirror left saturation:
+   band 3 spanned only 1.41 across the DAC. At 6.3 times, with mirror and
+   diode 1.5 times wider, band 7 spans 1.46 at ss 125 C.
+
+Band 0 rose above 600 MHz at ff_cold
+   The faster ring put band 0 at code 0 at 611 MHz at ff, 1.89 V, -40 C. The
+   band caps' unit grew from 1.6 to 1.8 um square, and band 0 reads 516 MHz.
+
+The drawn stage is a quarter slower than its schematic
+   ``layout/ring.tcl`` draws one ring stage with its band banks, taps and
+   wire stubs (18.6 by 26.2 um, DRC clean, LVS matched), and
+   ``layout/factor.py`` runs a four-stage ring of the extracted stage against
+   the schematic one at ss, 1.71 V, high R and C, VR and VRT from fixed
+   sources (``make layout-factor``). Each ring node carries about 19.5 fF of
+   wiring against the schematic's 2 fF estimate, although the drawn drains
+   share their diffusion and have about 40 % less junction area. The factor
+   is 0.748 to 0.774 in band 7 and 0.92 in band 0. So the schematic's band 7
+   must reach 840 / 0.748 = 1123 MHz at ss, -40 C and 840 / 0.772 = 1088 MHz
+   at 125 C for the drawn ring to reach 800 MHz with 5 % to spare.
+
 Bias and DAC
 ------------
 

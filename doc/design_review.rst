@@ -820,3 +820,78 @@ extractor gives 0 for a window without a clear (J3).
      - Lock is lost on a wild window, a code at an end, or a second count
        other than K and 0 within a window of decisions.
      - ``loss_of_lock``; ``botlock_ctrl_tb``
+
+Review of the faster ring
+-------------------------
+
+Band 7 at full code missed 800 MHz at ss, 1.71 V, -40 C (716.5 MHz) and
+ran 880.7 MHz at 125 C, against 1000 MHz that the drawn ring needs. The
+change merges the injection mux into stage 3 as clocked inverters, removes
+the transmission-gate muxes of every stage, feeds the taps from a new
+follower output VRT and widens the header. One reviewer, given the
+specification, its limits, the plan and the change with its first figures,
+worked cases through it with scratch decks of its own (schematic, signoff's
+corner headers, fixed seed). The candidate it read gave its stage devices
+junction areas with a micro suffix, so its junctions were nearly nil and its
+speeds were high by about a quarter (design notes); its findings do not
+depend on that. K1 to K4 below are its findings and what was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Stage 3 differs from stages 0 to 2. Its injection inputs sit at the
+       replica's two levels, while the others tie theirs low, so the idle
+       injection path hangs a different internal node on Y3 and on YB3. At
+       ss_hot, band 4, word 527, free-running, P3 sat 9.0 ps early and P7
+       4.3 ps late, 12.9 ps of spacing error against the 12 ps row.
+     - high
+     - The injection enables sit at the output and the injection signal
+       devices at the rail, so an idle path shows only its enable's drain.
+       In the oscillator deck at ss, -40 C, band 7 the phases then sat
+       within 0.2 ps of their places.
+     - row ``phase_spacing`` on the drawn ring (pending)
+   * - K2
+     - With SEL closed, RY and RYB swap at REF's falling edge and kick Y3
+       through the idle injection path: 33 ps peak to peak of period and a
+       3.78 ps F_REF component free-running with REF toggling at ss_hot,
+       3.9 ps injected, against the 1.25 ps row.
+     - high
+     - As K1.
+     - row ``inject_pattern``
+   * - K3
+     - The window closed too late for stage 3's ring input at ss_hot: from
+       the injected Y3 edge to SEL falling took 367 ps with the first
+       drivers, so SEL fell only 101 ps before Y2's next transition at
+       800 MHz (about 79 ps at 840 MHz).
+     - high
+     - RX is one stage copy with injection on, loaded as Y3, and
+       ``selpulse``'s drivers are three times (SEL) and twice (SELB) as
+       strong for the larger load. A new row holds the close before the
+       ring's next transition at stage 3's input, referred to 840 MHz.
+     - row ``inject_sel_next``
+   * - K4
+     - The inject bench read the window at the wrong nodes after the merge:
+       its next-transition margin came from Y3, which the injection drives.
+     - medium
+     - The margin is read at Y2 and YB2, stage 3's ring input, and the
+       REF edge at the mux stays the RY/RYB crossing, the injection
+       devices' input. The reviewer's other proposal, to measure the open
+       margin from the injected Y3 edge, was not taken: an early ring edge
+       reaches stage 3 at Y2 when RY does, so the margin that guards it is
+       counted from there.
+     - rows ``inject_sel_open``, ``inject_sel_close``, ``inject_sel_next``
+
+Checked and found sound by the same reviewer in its decks: the candidate's
+speed once its junctions are set aside, the VRT follower's ripple (under
+1 mV) and offset (19 to 64 mV below VR), the band plan's overlap at ss,
+-40 C, VR's kick under injection (0.04 to 0.40 mV), SEL and SELB's equal
+gate load, and the deck cost (about the same device count). Not checked by
+it: the DCDL at the new VRD, ``k_match``, standby and restart, FCW 6, the
+start cases and mismatch.

@@ -13,15 +13,15 @@ xlevel SELB R VR VSS tap
 xlevelb SEL RB VR VSS tap
 
 * stage 3's injection, then stage 0
-xinj VSS VSS R RB VSS VDD VDD VSS VSS X XB VR VSS ring_stage
+xinj VSS VSS R RB VSS VDD VDD VSS VSS VDD X XB VR VSS ring_stage
 xcapx X B0 B1 B2 VDD VSS band_cap
 xcapxb XB B0 B1 B2 VDD VSS band_cap
 xtapx X XT VR VSS tap
 xtapxb XB XTB VR VSS tap
-xstage XB X VSS VSS VDD VSS VSS VDD VSS Y YB VR VSS ring_stage
+xstage XB X VSS VSS VDD VSS VSS VDD VSS VDD Y YB VR VSS ring_stage
 xcap Y B0 B1 B2 VDD VSS band_cap
 xcapb YB B0 B1 B2 VDD VSS band_cap
-xnext Y YB VSS VSS VDD VSS VSS VDD VSS NA NAB VR VSS ring_stage
+xnext Y YB VSS VSS VDD VSS VSS VDD VSS VDD NA NAB VR VSS ring_stage
 
 * taps and phase buffer
 xtap Y T VR VSS tap

@@ -130,8 +130,8 @@ C {lab_pin.sym} 4780 0 0 0 {name=l81 lab=SHIFT}
 C {lab_pin.sym} 4820 0 0 1 {name=l82 lab=VRR}
 C {lab_pin.sym} 4820 -30 0 1 {name=l83 lab=VRR}
 C {lab_pin.sym} 4820 30 0 1 {name=l84 lab=XR}
-C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M22 L=0.3 W=1.0 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
-T {VRR pass device, as M14} 5250 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M22 L=0.3 W=1.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+T {VRR pass device, twice M14: the replica now drives stage 3's injection devices and their close copy} 5250 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5180 0 0 0 {name=l85 lab=XR}
 C {lab_pin.sym} 5220 0 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 5220 -30 0 1 {name=l87 lab=VDD}
@@ -154,8 +154,8 @@ C {lab_pin.sym} 5980 220 0 0 {name=l97 lab=ENB}
 C {lab_pin.sym} 6020 220 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 6020 190 0 1 {name=l99 lab=VRR}
 C {lab_pin.sym} 6020 250 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 220 0 0 {name=M26 L=4.0 W=10.0 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-T {VRR decoupling, about 2.7 pF: the replica takes about 0.2 pC an edge} 6450 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 220 0 0 {name=M26 L=4.0 W=10.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {VRR decoupling, about 5.4 pF: the replica takes about 0.3 pC an edge} 6450 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6380 220 0 0 {name=l101 lab=VRR}
 C {lab_pin.sym} 6420 220 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 6420 190 0 1 {name=l103 lab=VSS}
@@ -214,6 +214,12 @@ C {lab_pin.sym} 9980 220 0 0 {name=l229 lab=VRT}
 C {lab_pin.sym} 10020 220 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 10020 190 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 10020 250 0 1 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 10400 220 0 0 {name=M36 L=4.0 W=10.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {SHIFT decoupling, about 0.7 pF: VRR's dip at each REF edge reached VRD and VRT through the followers' gates} 10450 260 0 0 0.2 0.2 {}
+C {lab_pin.sym} 10380 220 0 0 {name=l301 lab=SHIFT}
+C {lab_pin.sym} 10420 220 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 10420 190 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 10420 250 0 1 {name=l304 lab=VSS}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=IDAC}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=EN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=VR}

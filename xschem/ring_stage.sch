@@ -52,14 +52,14 @@ C {lab_pin.sym} 1180 220 0 0 {name=l29 lab=AB}
 C {lab_pin.sym} 1220 220 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1220 190 0 1 {name=l31 lab=YB}
 C {lab_pin.sym} 1220 250 0 1 {name=l32 lab=NNB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M9 L=0.15 W=2.52 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
-T {injection pull-up at the rail, as the main one, so the replica sees a ring stage's input} 50 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M9 L=0.15 W=2.52 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+T {injection pull-up at the rail, twice the main signal device: in series with its enable it must still raise YB3 against the coupling pair as fast as Y3 falls} 50 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 440 0 0 {name=l33 lab=R}
 C {lab_pin.sym} 20 440 0 1 {name=l34 lab=VR}
 C {lab_pin.sym} 20 410 0 1 {name=l35 lab=VR}
 C {lab_pin.sym} 20 470 0 1 {name=l36 lab=NPR}
-C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=M10 L=0.15 W=2.52 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
-T {injection enable at the output: off, it isolates the idle injection path from the ring node; 3 units keep the drive above the coupling pair's} 450 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 440 0 0 {name=M10 L=0.15 W=2.52 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {injection enable at the output: off, it isolates the idle injection path from the ring node; 4 units, so the pull-up path drives like the main one} 450 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 440 0 0 {name=l37 lab=INJB}
 C {lab_pin.sym} 420 440 0 1 {name=l38 lab=VR}
 C {lab_pin.sym} 420 410 0 1 {name=l39 lab=NPR}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 1180 440 0 0 {name=l45 lab=INJ}
 C {lab_pin.sym} 1220 440 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 1220 410 0 1 {name=l47 lab=Y}
 C {lab_pin.sym} 1220 470 0 1 {name=l48 lab=NNR}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M13 L=0.15 W=2.52 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M13 L=0.15 W=2.52 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 T {injection pull-up, matches M9} 50 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 660 0 0 {name=l49 lab=RB}
 C {lab_pin.sym} 20 660 0 1 {name=l50 lab=VR}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VR}
 C {lab_pin.sym} 20 690 0 1 {name=l52 lab=NPRB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=M14 L=0.15 W=2.52 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=M14 L=0.15 W=2.52 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 T {injection enable, matches M10} 450 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 660 0 0 {name=l53 lab=INJB}
 C {lab_pin.sym} 420 660 0 1 {name=l54 lab=VR}
@@ -136,6 +136,12 @@ C {lab_pin.sym} 380 1200 0 0 {name=l905 lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l906 lab=VSS}
 C {lab_pin.sym} 420 1170 0 1 {name=l907 lab=YB}
 C {lab_pin.sym} 420 1230 0 1 {name=l908 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=M23 L=0.15 W=2.52 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+T {cancels the main pfet enables' gate charge on VR: equal gate area, driven the other way (SELB in stage 3, held on elsewhere)} 850 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 1200 0 0 {name=l951 lab=ENC}
+C {lab_pin.sym} 820 1200 0 1 {name=l952 lab=VR}
+C {lab_pin.sym} 820 1170 0 1 {name=l953 lab=VR}
+C {lab_pin.sym} 820 1230 0 1 {name=l954 lab=VR}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=A}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=AB}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=R}
@@ -145,6 +151,7 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=ENB}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=INJ}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=INJB}
 C {ipin.sym} -400 330 0 0 {name=p13 lab=KICK}
+C {ipin.sym} -400 335 0 0 {name=p14 lab=ENC}
 C {opin.sym} -400 340 0 0 {name=p9 lab=Y}
 C {opin.sym} -400 360 0 0 {name=p10 lab=YB}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VR}
