@@ -381,7 +381,7 @@ end
 
 def ring_fmax(setup):
     cells = setup.cells.lower()
-    missing = [c for c in ("ring", "dac", "bias", "header", "ring_stage", "ring_start", "replica", "band_cap", "tap",
+    missing = [c for c in ("ring", "dac", "bias", "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
                            "dac_unit", "dac_switch", "dac_lsb") if f".subckt {c} " not in cells]
     if missing:
         say("ring path not available (" + ", ".join(missing) + "), no fmax")

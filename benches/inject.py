@@ -62,7 +62,7 @@ FASTEST_WORD = 31 * 32 + 63
 
 WAVES = ["v(p0)", "v(p4)", "v(ref)", "v(vr)", "v(vrr)", "v(vrd)", "v(sel)", "v(selb)", "v(e1)",
          "v(xring.ry)", "v(xring.ryb)", "v(xring.xrep.p)", "v(xring.xrep.pb)", "v(xring.y3)", "v(xring.yb3)",
-         "v(xring.y2)", "v(xring.yb2)"]
+         "v(xring.xs0.m)", "v(xring.xs0.mb)"]
 
 
 class Slots:
@@ -238,8 +238,7 @@ def settled(wave, vdd, fcw):
     selb_rise = measure.crossings(t, wave["v(selb)"], vdd / 2, "rise")
     selb_fall = measure.crossings(t, wave["v(selb)"], vdd / 2, "fall")
     mux = measure.crossings(t, wave["v(xring.ryb)"] - wave["v(xring.ry)"], 0.0, "rise")
-    # Stage 3 is the mux; its ring input is Y2, YB2
-    loop_node = wave["v(xring.y2)"] - wave["v(xring.yb2)"]
+    loop_node = wave["v(xring.y3)"] - wave["v(xring.yb3)"]
     own = np.sort(np.concatenate([measure.crossings(t, loop_node, 0.0, "rise"),
                                   measure.crossings(t, loop_node, 0.0, "fall")]))
     opens, closes, nexts = [], [], []
@@ -270,8 +269,8 @@ def settled(wave, vdd, fcw):
     vr = measure.window_mean(t, wave["v(vr)"], start, stop)
     figures["ry_skew"] = measure.worst_abs(
         measure.pair_skews(t, wave["v(xring.ry)"], wave["v(xring.ryb)"], vrr / 2, start, stop, reach))
-    injected = measure.pair_skews(t, wave["v(xring.yb3)"], wave["v(xring.y3)"], vr / 2, start, stop, 2 * reach)
-    figures["injected_skew"] = measure.worst_abs(injected)
+    a0 = measure.pair_skews(t, wave["v(xring.xs0.m)"], wave["v(xring.xs0.mb)"], vr / 2, start, stop, 2 * reach)
+    figures["a0_skew"] = measure.worst_abs(a0)
     return figures
 
 
@@ -501,7 +500,7 @@ def main():
         print(f"fcw{fcw}_sel_skew_ps = {figures['sel_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_replica_skew_ps = {figures['replica_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_ry_skew_ps = {figures['ry_skew'] * 1e12:.2f}")
-        print(f"fcw{fcw}_injected_skew_ps = {figures['injected_skew'] * 1e12:.2f}")
+        print(f"fcw{fcw}_a0_skew_ps = {figures['a0_skew'] * 1e12:.2f}")
 
     # worst of both FCWs, for the rows
     every = list(results.values())

@@ -243,7 +243,7 @@ def isf_deck(setup, band, word, period):
         points += [f"{(centre - KICK_WIDTH / 2) * 1e9:.5f}n 0", f"{centre * 1e9:.5f}n {peak:.6g}",
                    f"{(centre + KICK_WIDTH / 2) * 1e9:.5f}n 0"]
     body = ring_body(setup, band, word) + [f"ikick 0 {KICK_NODE} pwl(" + " ".join(points) + ")"]
-    waves = "v(p0) v(p4) v(xring.yb3) v(xring.y3) v(xring.y0) v(xring.yb0) v(vrx)"
+    waves = "v(p0) v(p4) v(xring.xs0.m) v(xring.xs0.mb) v(xring.y0) v(xring.yb0) v(vrx)"
     control = [f".save {waves}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran {ISF_STEP} {stop * 1e9:.4f}n {SETTLE - 2}n {ISF_STEP}", f"wrdata isf_waves.txt {waves}",
                ".endc"]
@@ -273,7 +273,7 @@ def bias_points(wave, edges, count):
     start, stop = edges[0], edges[1]
     phases = np.arange(count) / count
     times = start + phases * (stop - start)
-    names = ("v(xring.yb3)", "v(xring.y3)", "v(xring.y0)", "v(xring.yb0)", "v(vrx)")
+    names = ("v(xring.xs0.m)", "v(xring.xs0.mb)", "v(xring.y0)", "v(xring.yb0)", "v(vrx)")
     return phases, np.column_stack([np.interp(times, t, wave[name]) for name in names])
 
 
@@ -295,16 +295,15 @@ def read_noise(path):
 def ring_noise(slots, points):
     """Short-circuit noise current into stage 0's output at each bias point, A^2/Hz.
 
-    Only the stage's own devices, its enable switches among them, are in the
-    deck. The tap and band-cap switches on the node, and the REF path, are left
-    out of the estimate.
+    Only the stage's own devices are in the deck. The mux, tap and band-cap
+    switches on the node, and the REF path, are left out of the estimate.
     """
-    body, control = [f"vdd vdd 0 {slots.setup.vdd}"], [".control", "set num_threads=1"]
+    body, control = [], [".control", "set num_threads=1"]
     for index, (a, ab, y, yb, vr) in enumerate(points):
         body += [f"va{index} a{index} 0 dc {a:.6f} ac 1", f"vab{index} ab{index} 0 dc {ab:.6f}",
                  f"vy{index} y{index} 0 dc {y:.6f}", f"vyb{index} yb{index} 0 dc {yb:.6f}",
                  f"vvr{index} vr{index} 0 dc {vr:.6f}",
-                 f"xst{index} a{index} ab{index} 0 0 vdd 0 0 vdd 0 vdd y{index} yb{index} vr{index} 0 ring_stage",
+                 f"xst{index} a{index} ab{index} y{index} yb{index} vr{index} 0 ring_stage",
                  f"bn{index} n{index} 0 v=i(vy{index})"]
         control += [f"noise v(n{index}) va{index} {noise_frequencies()}", f"setplot noise{2 * index + 1}",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata ring_noise_{index}.txt onoise_spectrum"]

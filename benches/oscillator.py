@@ -38,7 +38,7 @@ TRANSISTOR_VIEWS = {
 
 # Behavioural views, for the swap runs only; a signed-off run uses none.
 BEHAVIOURAL_VIEWS = {
-    "ring": ("spice/behav/ring.spice", ["ring", "ring_slice", "ring_stage", "ring_start", "replica", "band_cap", "tap", "seldly"]),
+    "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap", "seldly"]),
     "tuning": ("spice/behav/tuning.spice", ["bias", "dac", "header", "dac_unit", "dac_switch", "dac_lsb"]),
     "selpulse": ("spice/behav/selpulse.spice", ["selpulse"]),
     "edgex": ("spice/behav/edgex.spice", ["edgex", "tspc_dff", "edge_sel"]),

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
-T {1 x 7.5 fF; a unit moves the band by about 7 %, so band 0 still reaches below 600 MHz at ff_cold} 50 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+T {1 x 6 fF; a unit moves the band by about 6 %} 50 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=N}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=BOT0}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -26,8 +26,8 @@ C {lab_pin.sym} -20 660 0 0 {name=l11 lab=B0}
 C {lab_pin.sym} 20 660 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 20 630 0 1 {name=l13 lab=ON0}
 C {lab_pin.sym} 20 690 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.8 L=1.8 MF=2 spiceprefix=X}
-T {2 x 7.5 fF} 450 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=1.6 L=1.6 MF=2 spiceprefix=X}
+T {2 x 6 fF; a unit moves the band by about 6 %} 450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 1 {name=l15 lab=N}
 C {lab_pin.sym} 400 30 0 1 {name=l16 lab=BOT1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -48,8 +48,8 @@ C {lab_pin.sym} 380 660 0 0 {name=l25 lab=B1}
 C {lab_pin.sym} 420 660 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 420 630 0 1 {name=l27 lab=ON1}
 C {lab_pin.sym} 420 690 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=1.8 L=1.8 MF=4 spiceprefix=X}
-T {4 x 7.5 fF} 850 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C3 model=cap_mim_m3_1 W=1.6 L=1.6 MF=4 spiceprefix=X}
+T {4 x 6 fF; a unit moves the band by about 6 %} 850 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l29 lab=N}
 C {lab_pin.sym} 800 30 0 1 {name=l30 lab=BOT2}
 C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}

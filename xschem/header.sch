@@ -10,8 +10,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IDAC}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=IDAC}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=303 model=pfet_01v8 spiceprefix=X}
-T {ring mirror, 6.3 times the diode: at -40 C the bias gives two thirds of its 125 C current; wide, so band 7 still spans 1.45 at ss 125 C with VR at 1.55 V} 450 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=240 model=pfet_01v8 spiceprefix=X}
+T {ring mirror, 5 times the diode and 1.5 times the first cut's width: with the taps on VRT, 5.5 times compressed band 7 to a span of 1.36 at ss 125 C} 450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=IDAC}
 C {lab_pin.sym} 420 0 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 4820 0 0 1 {name=l82 lab=VRR}
 C {lab_pin.sym} 4820 -30 0 1 {name=l83 lab=VRR}
 C {lab_pin.sym} 4820 30 0 1 {name=l84 lab=XR}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 0 0 0 {name=M22 L=0.3 W=1.0 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
-T {VRR pass device, twice M14: the replica now drives stage 3's injection devices and their close copy} 5250 40 0 0 0.2 0.2 {}
+T {VRR pass device, twice M14, so the replica's edges move VRR less} 5250 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5180 0 0 0 {name=l85 lab=XR}
 C {lab_pin.sym} 5220 0 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 5220 -30 0 1 {name=l87 lab=VDD}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 6020 220 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 6020 190 0 1 {name=l99 lab=VRR}
 C {lab_pin.sym} 6020 250 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 220 0 0 {name=M26 L=4.0 W=10.0 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-T {VRR decoupling, about 5.4 pF: the replica takes about 0.3 pC an edge} 6450 260 0 0 0.2 0.2 {}
+T {VRR decoupling, about 5.4 pF: the replica takes about 0.2 pC an edge, and VRR sat 40 to 84 mV low with half of it} 6450 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6380 220 0 0 {name=l101 lab=VRR}
 C {lab_pin.sym} 6420 220 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 6420 190 0 1 {name=l103 lab=VSS}
