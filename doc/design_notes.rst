@@ -22,6 +22,15 @@ Behavioural views shorted their own ports
    ngspice names are not case sensitive, so each bridge drove its own input.
    The digital nodes now carry a ``d`` prefix.
 
+A latched ring reported a frequency
+   A ring latched in its common mode, with no swing, still gave 8471 MHz from
+   its P0 = P4 crossings in the review's ceiling study (review F31), because
+   the shared free-running measurement counted crossings alone. Every
+   frequency measurement now also measures the lowest and highest level of
+   each node it counts over the counting window and fails the run when a
+   node swings less than half of its supply (``measure.check_swing``,
+   ``oscillator.check_swings``).
+
 The behavioural loop ran at 24 s a reference cycle
    The transient's print step of 2 ps also set its largest time step. The
    loop decks now use a 10 ps step and a 10 ps ceiling, and the truncation
@@ -90,66 +99,63 @@ The ring missed 800 MHz at ss and -40 C
    the next notes come from scratch decks of the free-running oscillator
    (``benches/oscillator.py``'s deck, corner header as signoff writes it,
    schematic) unless a note names a bench. Three loads set the speed. The
-   transmission-gate mux in every stage cost about 60 ps on a stage delay of
-   about 68 ps (ring at VR from the supply), and a balanced ring that kept
-   one mux in stage 0 would run every stage at stage 0's delay, so it gains
-   nothing. The taps drew about a third of the header's current from VR,
-   and at -40 C the beta multiplier gives two thirds of its 125 C current,
-   so the top of band 7 was current-limited when cold. The mux is now merged
-   into stage 3 as clocked inverters (review K1 to K4), the taps run from
-   their own follower VRT, and the header's mirror is 6.3 times its diode
-   and 1.5 times wider. Band 7 at full code reads 1200.1 and 1328.0 MHz at
-   ss, -40 and 125 C.
+   taps drew about a third of the header's current from VR; at -40 C the
+   beta multiplier gives two thirds of its 125 C current, so the top of band
+   7 was current-limited when cold; and each transmission-gate mux cost about
+   60 ps on a stage delay of about 68 ps (ring at VR from the supply). A
+   balanced ring that kept one mux in stage 0 would run every stage at stage
+   0's delay, so removing the other muxes gains nothing. The taps now run
+   from their own follower VRT, and the header's mirror and diode are 1.5
+   times wider with the mirror at 5 times its diode. Band 7 at full code
+   reads 892.0 MHz at ss, -40 C and 990.4 MHz at 125 C, short of the 1000 MHz
+   that row ``ring_fmax`` asks (``signoff/pending``).
+
+A mirror at 5.5 times its diode compressed band 7 at ss 125 C
+   With the taps on VRT the ring draws less at a given VR, so at 5.5 times
+   VR reached 1.567 V at full code at ss 125 C, the mirror left saturation,
+   and band 7 spanned only 1.36 across the DAC (1002.5 against 737.7 MHz).
+   At 5 times it spans 1.42; at 6.3 times, 1.27.
+
+The clocked mux stage was fast but injected a period pattern
+   One trial merged the mux into stage 3 as clocked inverters: every stage
+   had rail-side enables on its main inverters and an injection inverter
+   whose enables sat at the output, stage 3's enables came from SEL, and the
+   replica drove its injection inputs (design review, K1 to K4 and L1 to L6).
+   With the taps on VRT and a mirror at 6.3 times, band 7 reached 1165 and
+   1292 MHz at ss, -40 and 125 C. The inject bench (``benches/inject.py`` at
+   tt and ff_cold by hand, ss_hot in ``signoff sim``) then gave an F_REF
+   component of 2.1 to 3.1 ps against row ``inject_pattern``'s 1.25 ps,
+   after three rounds of repairs. A split of stage 3's supply current in an
+   injected deck at ff_cold showed why: stage 3 drew 38 fC a cycle more than
+   stage 2, most of it from the floating source node of its disabled main
+   pull-up, which drained into Y3 when the injection pulled Y3 low and
+   refilled from VR when SEL fell. Doubling VR's decoupling cut the pattern
+   only from 2.44 to 2.01 ps. The injection pull-up also lagged the pull-down
+   by 50 to 100 ps, because its own internal node emptied into YB3 when SEL
+   opened, and SEL's fall came only 105 to 124 ps before stage 3's next ring
+   transition at ss_hot. The trial is not landed; row ``ring_fmax`` lists it.
+
+A ring left standby in its common-mode latch
+   In the clocked trial every ring node rose together from standby, and at
+   ss 125 C in band 3 at full code the ring settled into its common-mode
+   latch about 10 ns after EN rose. A start cell that held Y0 low while VR
+   was below about 0.6 V cured it. The start cell was not carried over to the
+   landed ring.
 
 Scratch decks without junction areas
    A scratch generator of ring variants gave its devices ``ad`` and ``as``
    with a micro suffix, and under the kit's scale of 1e-6 that made every
    junction about 1e-12 of its size. Its variants read 1166 MHz where the
-   same stage from the xschem netlist read 896 MHz. Every comparison in the
-   notes above and below was run again with the xschem formula, and the
-   design review's candidate (which used the bad netlist) is marked so.
+   same stage from the xschem netlist read 896 MHz. Every comparison in
+   these notes was run again with the xschem formula, and the design
+   review's first candidate, which used the bad netlist, is marked so.
 
-The clocked stage's idle injection path loaded the ring node
-   With the injection enable at the rail, an idle stage's injection pull-up
-   was on (its input tied low) and hung the floating enable node, about
-   30 um of junction, on Y. In stage 3 the replica's levels chose which of Y3
-   and YB3 carried it, a spacing error of up to 7.6 ps, and each REF edge
-   kicked Y3 through it (review K1, K2). The injection enable now sits at the
-   output, so an idle path shows only its enable's drain: spacing within
-   0.2 ps and band 7 at 1268 instead of 1192 MHz at ss, -40 C.
-
-The symmetric ring latched when it left standby
-   With the injection path isolated, every ring node rose together from
-   standby and, at ss 125 C in band 3 at full code, the ring settled into
-   its common-mode latch (every Y equal to its YB) about 10 ns after EN rose.
-   The first cut had started only because its mux's off branches coupled the
-   replica's unequal levels into stage 0. A new cell, ``ring_start``, holds
-   KICK high while VR is below about 0.6 V, and KICK holds Y0 low through a
-   0.42 um device in stage 0 (every stage carries the same device, and a
-   matching one on YB). Each case that latched now starts, and the spacing
-   errors stay within 0.6 ps.
-
-The header ratio compressed the top of each band
-   A mirror 7.2 times its diode took band 7 to 1268 MHz at ss, -40 C, but at
-   ss 125 C VR reached 1.54 V at full code and the mirror left saturation:
-   band 3 spanned only 1.41 across the DAC. At 6.3 times, with mirror and
-   diode 1.5 times wider, band 7 spans 1.46 at ss 125 C.
-
-Band 0 rose above 600 MHz at ff_cold
-   The faster ring put band 0 at code 0 at 611 MHz at ff, 1.89 V, -40 C. The
-   band caps' unit grew from 1.6 to 1.8 um square, and band 0 reads 516 MHz.
-
-The drawn stage is a quarter slower than its schematic
-   ``layout/ring.tcl`` draws one ring stage with its band banks, taps and
-   wire stubs (18.6 by 26.2 um, DRC clean, LVS matched), and
-   ``layout/factor.py`` runs a four-stage ring of the extracted stage against
-   the schematic one at ss, 1.71 V, high R and C, VR and VRT from fixed
-   sources (``make layout-factor``). Each ring node carries about 19.5 fF of
-   wiring against the schematic's 2 fF estimate, although the drawn drains
-   share their diffusion and have about 40 % less junction area. The factor
-   is 0.748 to 0.774 in band 7 and 0.92 in band 0. So the schematic's band 7
-   must reach 840 / 0.748 = 1123 MHz at ss, -40 C and 840 / 0.772 = 1088 MHz
-   at 125 C for the drawn ring to reach 800 MHz with 5 % to spare.
+VRR's dips reached VRD and VRT
+   VRR's follower shares its level shift, SHIFT, with VRD's and VRT's, and
+   in the clocked trial VRR fell 234 mV at each REF edge and moved SHIFT by
+   12 mV, VRD by 35 mV and VRT by 15 mV (design review L3). SHIFT now carries
+   about 0.7 pF of MOS decoupling, and VRR's pass device and decoupling are
+   twice as large.
 
 Bias and DAC
 ------------

@@ -826,15 +826,24 @@ Review of the faster ring
 
 Band 7 at full code missed 800 MHz at ss, 1.71 V, -40 C (716.5 MHz) and
 ran 880.7 MHz at 125 C, against 1000 MHz that the drawn ring needs. The
-change merges the injection mux into stage 3 as clocked inverters, removes
-the transmission-gate muxes of every stage, feeds the taps from a new
-follower output VRT and widens the header. One reviewer, given the
-specification, its limits, the plan and the change with its first figures,
-worked cases through it with scratch decks of its own (schematic, signoff's
-corner headers, fixed seed). The candidate it read gave its stage devices
-junction areas with a micro suffix, so its junctions were nearly nil and its
-speeds were high by about a quarter (design notes); its findings do not
-depend on that. K1 to K4 below are its findings and what was taken.
+change proposed to merge the injection mux into stage 3 as clocked
+inverters, to remove the transmission-gate muxes of every stage, to feed the
+taps from a new follower output VRT and to widen the header. One reviewer,
+given the specification, its limits, the plan and the change with its first
+figures, worked cases through it with scratch decks of its own (schematic,
+signoff's corner headers, fixed seed). The candidate it read gave its stage
+devices junction areas with a micro suffix, so its junctions were nearly nil
+and its speeds were high by about a quarter (design notes); its findings do
+not depend on that. K1 to K4 are its findings. A second reviewer read the
+clocked stage as built after K1 to K4 and found L1 to L6.
+
+The clocked stage reached 1165 and 1292 MHz at ss, -40 and 125 C but was not
+landed, because its settled injected ring kept an F_REF component of 2.1 to
+3.1 ps against the 1.25 ps row (design notes). The ring as landed keeps the
+transmission-gate muxes and the replica of the first loop, and takes from
+this change the taps on VRT, the wider header, the decoupled level shift and
+the larger VRR follower. The Fix column says what was tried on the clocked
+stage; the last column says where the landed ring stands.
 
 .. list-table::
    :header-rows: 1
@@ -852,11 +861,10 @@ depend on that. K1 to K4 below are its findings and what was taken.
        ss_hot, band 4, word 527, free-running, P3 sat 9.0 ps early and P7
        4.3 ps late, 12.9 ps of spacing error against the 12 ps row.
      - high
-     - The injection enables sit at the output and the injection signal
-       devices at the rail, so an idle path shows only its enable's drain.
-       In the oscillator deck at ss, -40 C, band 7 the phases then sat
-       within 0.2 ps of their places.
-     - row ``phase_spacing`` on the drawn ring (pending)
+     - The injection enables moved to the output; the phases then sat
+       within 0.2 ps of their places in the free-running deck.
+     - Not landed. The landed ring's stages 1 to 3 carry the same mux as
+       stage 0; row ``phase_spacing`` on the drawn ring is pending.
    * - K2
      - With SEL closed, RY and RYB swap at REF's falling edge and kick Y3
        through the idle injection path: 33 ps peak to peak of period and a
@@ -864,34 +872,110 @@ depend on that. K1 to K4 below are its findings and what was taken.
        3.9 ps injected, against the 1.25 ps row.
      - high
      - As K1.
-     - row ``inject_pattern``
+     - Not landed. Row ``inject_pattern`` on the landed ring.
    * - K3
      - The window closed too late for stage 3's ring input at ss_hot: from
        the injected Y3 edge to SEL falling took 367 ps with the first
        drivers, so SEL fell only 101 ps before Y2's next transition at
        800 MHz (about 79 ps at 840 MHz).
      - high
-     - RX is one stage copy with injection on, loaded as Y3, and
-       ``selpulse``'s drivers are three times (SEL) and twice (SELB) as
-       strong for the larger load. A new row holds the close before the
-       ring's next transition at stage 3's input, referred to 840 MHz.
-     - row ``inject_sel_next``
+     - RX from one stage copy and stronger ``selpulse`` drivers gave 105 to
+       124 ps at ss_hot, still short.
+     - Not landed. New row ``inject_sel_next`` holds the landed window's
+       close before the ring's next transition at the mux, referred to
+       840 MHz.
    * - K4
      - The inject bench read the window at the wrong nodes after the merge:
        its next-transition margin came from Y3, which the injection drives.
      - medium
-     - The margin is read at Y2 and YB2, stage 3's ring input, and the
-       REF edge at the mux stays the RY/RYB crossing, the injection
-       devices' input. The reviewer's other proposal, to measure the open
-       margin from the injected Y3 edge, was not taken: an early ring edge
-       reaches stage 3 at Y2 when RY does, so the margin that guards it is
-       counted from there.
-     - rows ``inject_sel_open``, ``inject_sel_close``, ``inject_sel_next``
+     - The margin was read at Y2 and YB2, stage 3's ring input.
+     - Not landed. On the landed ring the mux's ring input is Y3 and YB3
+       again, and the bench reads the margin there.
+   * - L1
+     - With the stronger drivers the window still closed late at ss_hot:
+       ``inject_sel_next`` read 102.9 ps at FCW 6 and 147.9 ps at FCW 8; VRR
+       had sagged 55 to 75 mV when RX fell, because ``seldly`` switches on
+       VRR at SEL's rise.
+     - high
+     - Not taken with the clocked stage.
+     - Row ``inject_sel_next`` at every corner.
+   * - L2
+     - The settled injected ring missed the pattern row at every corner:
+       2.31 ps at tt, 1.67 and 2.22 ps at ss_hot, 3.57 ps at ff_cold. VR
+       stepped +3 mV at SEL's rise and -5 mV at its fall through stage 3's
+       40 um of pfet enables.
+     - high
+     - A pfet of equal gate area driven by SELB cancelled most of the gate
+       charge, but the pattern stayed at 2.1 to 3.1 ps (design notes).
+     - The reason the clocked stage was not landed. Row ``inject_pattern``.
+   * - L3
+     - VRR fell 234 mV at each REF edge and, through the shared level shift
+       SHIFT, moved VRD by 35 mV and VRT by 15 mV; VRD differed by about
+       30 mV between the CAL and TRACK passes, worth about 34 ps of DCDL
+       delay.
+     - high
+     - SHIFT carries about 0.7 pF of MOS decoupling, and VRR's pass device
+       and decoupling are twice as large. Taken in the landed ring.
+     - ``signoff/pending`` row ``vrd_follower``; the inject bench's VRD
+       offsets at the two passes.
+   * - L4
+     - SEL fell 18.5 to 19.9 ps after SELB rose at ss_hot, against 10 ps.
+     - medium
+     - A wider pass gate ahead of the SEL driver. Not carried over: the
+       landed ring keeps the first loop's ``selpulse``.
+     - Row ``inject_pair_skew`` (pending).
+   * - L5
+     - The start cell could not start a ring already latched with VR up:
+       ``ring_start`` read 0 at ss_hot from the DC operating point.
+     - high
+     - None; the start cell went with the clocked stage.
+     - Row ``ring_start`` (pending).
+   * - L6
+     - A 1 % slow REF did not settle within four cycles at ss_hot.
+     - medium
+     - None with the clocked stage.
+     - Row ``inject_settle`` (pending).
 
-Checked and found sound by the same reviewer in its decks: the candidate's
-speed once its junctions are set aside, the VRT follower's ripple (under
-1 mV) and offset (19 to 64 mV below VR), the band plan's overlap at ss,
--40 C, VR's kick under injection (0.04 to 0.40 mV), SEL and SELB's equal
-gate load, and the deck cost (about the same device count). Not checked by
-it: the DCDL at the new VRD, ``k_match``, standby and restart, FCW 6, the
-start cases and mismatch.
+Checked and found sound by the reviewers in their decks: the VRT follower's
+ripple (under 1 mV) and offset (14 to 64 mV below VR), VR's kick under
+injection, the window's open and close margins after the first repairs, the
+start from an EN ramp, the band plan's overlap at ss, -40 C, and the deck
+cost. Not checked by them: standby and restart, ``k_match``, supply dips and
+mismatch.
+
+Review findings on the ring's speed
+-----------------------------------
+
+Three findings of the corner review (``F19``, ``F27``, ``F31``) concern the
+ring's speed and what measures it. Each is listed with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - F19
+     - Row ``range_high`` holds at -40 and 125 C at every corner; the taps
+       run from VRT and the header is wider, so band 7 reaches 892.0 and
+       990.4 MHz at ss, -40 and 125 C on the schematic. One drawn ring stage
+       (``layout/ring.tcl``) measures the extraction factor, which sets the
+       schematic's target for the drawn ring (design notes).
+     - Rows ``range_high`` (tuning bench, both temperatures, every corner)
+       and ``ring_fmax`` (ss_hot, both temperatures, pending: 892.0 MHz at
+       -40 C against 1000); ``make layout-factor``; ``range_margin`` and
+       ``ring_layout`` in ``signoff/pending``. seldly's ring copies are not
+       yet in the ring block.
+   * - F27
+     - The DCDL runs from VRD = VR at the lock code; with the taps on VRT
+       and the header wider, the dcdl rows were run again at the three
+       corners.
+     - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``
+       (dcdl bench, every corner).
+   * - F31
+     - Every frequency measurement checks the swing of each node it counts
+       and fails when it is short.
+     - ``tests/test_measure.py`` (a latched pair with a small ripple must
+       fail), ``tests/test_tuning.py`` and ``tests/test_dcdl.py`` (a latched
+       ring fails the bench).

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,7 +47,8 @@ def schematic_cells():
     """The schematic ring_slice over its leaf netlists, and the ring's wire estimate on its ring nodes."""
     ring = (ROOT / "spice/ring.spice").read_text()
     slice_text = re.search(r"^\.subckt ring_slice .*?^\.ends ring_slice", ring, re.M | re.S).group(0)
-    leaves = [(ROOT / f"build/xschem/{cell}.spice").read_text() for cell in ("ring_stage", "band_cap", "tap")]
+    leaves = [(ROOT / f"build/xschem/{cell}.spice").read_text()
+              for cell in ("inj_mux", "ring_stage", "band_cap", "tap")]
     wires = {node.lower(): value for node, value in
              re.findall(r"^cw\d+\s+(Y\d|YB\d)\s+VSS\s+(\S+)", ring, re.M)}
     if sorted(wires) != sorted(NODES):
@@ -77,10 +77,10 @@ def deck(name, cells, wires, temp, vr, band):
     bits = " ".join("vdd" if band >> k & 1 else "0" for k in range(3))
     stages = []
 
-    # Hold KICK at VSS and ENC at VDD in both views, as stages 0 to 2 of the ring do
+    # Hold every mux on the ring path in both views, as stages 1 to 3 of the ring do
     for k in range(4):
         a, ab = (f"y{k - 1}", f"yb{k - 1}") if k else ("yb3", "y3")
-        stages.append(f"xs{k} {a} {ab} 0 0 vdd 0 0 vdd 0 vdd y{k} yb{k} p{k} p{k + 4} {bits} vr vrt vdd 0 ring_slice")
+        stages.append(f"xs{k} {a} {ab} 0 0 0 vdd y{k} yb{k} p{k} p{k + 4} {bits} vr vrt vdd 0 ring_slice")
 
     # Start from a state stage 0 disagrees with, so the ring never sits at its balance point
     start = " ".join(f"v({node})={vr if node in ('y0', 'yb1', 'y2', 'yb3') else 0}" for node in NODES)
@@ -147,8 +147,9 @@ def main():
         for view, (cells, estimate) in views.items():
             name = f"{view}_t{temp}_vr{vr}_b{band}"
             jobs.append((name, deck(name, cells, estimate, temp, vr, band), vr))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rates = dict(zip([job[0] for job in jobs], pool.map(simulate, jobs)))
+
+    # Run one ngspice at a time
+    rates = {job[0]: simulate(job) for job in jobs}
 
     print(f"{'temp':>5} {'VR':>5} {'band':>4} {'f_ext MHz':>10} {'f_sch MHz':>10} {'factor':>7}")
     for temp, vr, band in cases:

@@ -5,38 +5,43 @@ set lg 0.15
 set wp 2.52
 set wn 1.68
 set wx 0.84
+set wtp 2.2
+set wtn 1.5
 set wsw 0.42
 set wbp 0.84
-set cap 1.8
+set cap 1.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out $root/build/layout
 file mkdir $out
 set pitch [expr {$lg + 0.33}]
-set stacks {P Q}
-set fingers 16
 
-# Frame the slice, stage columns meet in the middle
+# Frame the slice, the two stage columns meet in the middle
 set width 18.6
 set mid [expr {$width / 2.0}]
-set half [expr {0.29 + 10 * $pitch + 0.27 + 0.29 + $pitch + 0.61}]
+set half 3.78
 set xl [expr {$mid - $half}]
 set xr [expr {$mid + $half}]
 
-# Stack the rows: canceller, stage core from VR up to VSS, band and taps above
-set yenc 0.9
-set yvr [expr {$yenc + $wp + 0.5}]
-set yinj [expr {$yvr + 1.0}]
-set ymain [expr {$yinj + $wp + 1.88}]
-set yn [expr {$ymain + $wp + 1.72}]
-set yss [expr {$yn + $wn + 1.5}]
+# Stack the rows: VR tap, pFETs, gate bars and tracks, nFETs, VSS tap, band and taps above
+# yp is the top of the pFET row and yn the bottom of the nFET row, so both rows align on the gap.
+set yvr 0.6
+set yda [expr {$yvr + 0.55}]
+set yp [expr {$yvr + 1.0 + $wp}]
+set yn [expr {$yp + 2.8}]
+set yss [expr {$yn + $wn + 0.6}]
 set yb [expr {$yss + 0.5}]
 set yvdd [expr {$yb + $wsw + 0.8 + $wbp + 1.0}]
 set yvrt [expr {$yvdd + 0.42}]
 set yland [expr {$yvrt + 0.42}]
 set ycap [expr {$yland + 0.25}]
-set track1 [expr {$ymain + $wp + 0.56}]
-set track2 [expr {$yn + 0.7}]
+
+# Share the gap between pFETs and nFETs: gate bars at its edges, tracks and crossings between
+set track1 [expr {$yp + 0.4}]
+set track2 [expr {$yp + 2.4}]
+set ym [expr {$yp + 0.95}]
+set ymb [expr {$yp + 1.45}]
+set ycross [expr {$yp + 1.95}]
 
 # Draw in local x, mirrored by the current placement
 set ox 0.0
@@ -89,9 +94,8 @@ proc via {x y from to} {
 
 # Draw a transistor strip, regions and gates alternating along x
 # A gate is {net side level}: side t or b joins it to a poly bar above or below, n leaves it bare.
-# Stack nodes keep their contacts in li only, so the output stripes beside them see no metal1.
 proc strip {name device x0 y0 w regions gates} {
-    global lg pitch reg bar stacks
+    global lg pitch reg bar
     set diff [expr {$device eq "pmos" ? "pdiff" : "ndiff"}]
     set cont [expr {$device eq "pmos" ? "pdc" : "ndc"}]
     set n [llength $gates]
@@ -103,10 +107,8 @@ proc strip {name device x0 y0 w regions gates} {
         set cx [expr {$x0 + 0.145 + $pitch * $k}]
         rect $cont [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
         rect li [expr {$cx - 0.085}] [expr {$y0 - 0.02}] [expr {$cx + 0.085}] [expr {$y1 + 0.02}]
-        if {$net ni $stacks} {
-            rect mcon [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
-            rect m1 [expr {$cx - 0.13}] $y0 [expr {$cx + 0.13}] $y1
-        }
+        rect mcon [expr {$cx - 0.085}] [expr {$y0 + 0.06}] [expr {$cx + 0.085}] [expr {$y1 - 0.06}]
+        rect m1 [expr {$cx - 0.13}] $y0 [expr {$cx + 0.13}] $y1
         lappend reg($name) [list $net $cx]
         incr k
     }
@@ -182,87 +184,46 @@ proc taprow {kind x1 x2 y {metal 1}} {
     }
 }
 
-# Draw one stage column from the slice edge towards the middle
-proc column {s} {
-    global lg wp wn wx wsw pitch half yvr yinj ymain yn yss yb bar reg
-    set length [expr {0.29 + 10 * $pitch}]
 
-    # Place injection pFETs with the cross-coupled one, main pFETs, stage nFETs
-    # Keep the injection drains at the inner end next to the trunk, and the cross-coupled gate on the
-    # outer side of the trunk, so its crossing to the other trunk does not run over the other column's gate.
-    strip inj$s pmos 0 $yinj $wp {VR P VR P VR P VR P Y P VR Y P Y} \
-        {{R t} {R t} {R t} {R t} {R t} {R t} {R t} {I b} {I b} {R t} {X t} {I b} {I b}}
-    strip main$s pmos 0 $ymain $wp {VR P VR P Y P VR P VR P Y P VR} \
-        {{E b} {E b} {E b} {A t} {A t} {E b} {E b} {E b} {E b} {A t} {A t} {E b}}
-    strip n$s nmoslvt 0 $yn $wn {S Q Y Q S P S P Y P S} \
-        {{R b} {J t 2} {J t 2} {R b} {N t} {N t} {N t} {A b} {A b} {N t}}
-    strip x$s nmoslvt [expr {$length + 0.27}] [expr {$yn + $wn - $wx}] $wx {Y S} {{X b}}
-    set trunk [lindex [regions x$s Y] 0]
+# Draw one stage column from its outer end towards the middle
+# The pFET and nFET input bars meet in an li strap, and so do the cross-coupled bars.
+proc stage {s} {
+    global wp wn wx yvr yp yn yss yb bar
+    strip p$s pmos 0 [expr {$yp - $wp}] $wp {VR Y VR Y VR Y} {{A t} {A t} {A t} {A t} {X t}}
+    strip n$s nmoslvt 0.5 $yn $wn {VSS Y VSS} {{A b} {A b}}
+    strip x$s nmoslvt 2.02 $yn $wx {VSS Y} {{X b}}
+    set trunk [lindex [regions p$s Y] end]
 
-    # Place the kick nFET outside the stage, centred on the output bus
-    set ytop [expr {$yn + $wn}]
-    strip k$s nmos [expr {-0.83 - 0.29 - $pitch}] [expr {$ytop - 0.68 - $wsw / 2}] $wsw {S Y} {{K b}}
-    set kick [lindex [regions k$s Y] 0]
+    # Tie the drains to the trunk
+    set yup [expr {$yp - $wp / 2}]
+    set ydown [expr {$yn + $wx / 2}]
+    bus p$s Y $yup
+    bus n$s Y $ydown "" [expr {$trunk + 0.2}]
+    bus x$s Y $ydown
+    via $trunk $yup m2 m3
+    via $trunk $ydown m2 m3
+    wire m3 0.38 $trunk $yup $trunk [expr {$yb + $wx + 0.475}]
 
-    # Tie the strip regions with buses
-    foreach name [list inj$s main$s] y0 [list $yinj $ymain] {
-        bus $name VR [expr {$y0 + 0.16}] -0.53
-        bus $name P [expr {$y0 + $wp / 2 - 0.26}]
-        set drain [lindex [lsort -real [regions $name Y]] end]
-        bus $name Y [expr {$y0 + $wp - 0.68}] "" [expr {max($trunk + 0.2, $drain + 0.16)}]
+    # Drop the sources to the rails
+    foreach x [regions p$s VR] {
+        rect m1 [expr {$x - 0.13}] $yvr [expr {$x + 0.13}] [expr {$yp - $wp}]
     }
-    bus n$s Q [expr {$yn + 0.16}]
-    bus n$s P [expr {$ytop - 1.1}]
-    bus n$s Y [expr {$ytop - 0.68}] [expr {$kick - 0.16}] [expr {$trunk + 0.2}]
-    bus k$s Y [expr {$ytop - 0.68}]
-    bus x$s Y [expr {$ytop - 0.68}]
-    bus n$s S [expr {$ytop - 0.26}] -0.53
-    bus x$s S [expr {$ytop - 0.26}] [expr {$length - 0.2}]
+    foreach name [list n$s x$s] w [list $wn $wx] {
+        foreach x [regions $name VSS] {
+            rect m1 [expr {$x - 0.13}] [expr {$yn + $w}] [expr {$x + 0.13}] $yss
+        }
+    }
 
-    # Drop the sources to the rails at the outer edge
-    wire m1 0.26 -0.4 $yvr -0.4 [expr {$ymain + 0.16}]
-    wire m1 0.26 -0.4 [expr {$ytop - 0.26}] -0.4 $yss
-    foreach y [list [expr {$yinj + 0.16}] [expr {$ymain + 0.16}] [expr {$ytop - 0.26}]] { via -0.4 $y m1 m2 }
-    set source [lindex [regions k$s S] 0]
-    rect li [expr {$source - 0.085}] [expr {$ytop - 0.47}] [expr {$source + 0.085}] $yss
-
-    # Join the output buses in one trunk
-    wire m3 0.38 $trunk [expr {$yinj + $wp - 0.68}] $trunk [expr {$yb + $wx + 0.475}]
-    foreach y [list [expr {$yinj + $wp - 0.68}] [expr {$ymain + $wp - 0.68}] [expr {$ytop - 0.68}]] { via $trunk $y m2 m3 }
-
-    # Strap the input gates in li
-    lassign $bar(n$s,A) left right ya
+    # Strap the input and cross-coupled gates in li
+    set ytop [expr {[lindex $bar(p$s,A) 2] - 0.085}]
+    set ybottom [expr {[lindex $bar(n$s,A) 2] + 0.085}]
+    lassign $bar(n$s,A) left right
     set input [expr {($left + $right) / 2.0}]
-    rect li [expr {$input - 0.2}] [expr {[lindex $bar(main$s,A) 2] - 0.085}] [expr {$input + 0.2}] [expr {$ya + 0.085}]
-
-    # Drop the injection gates to the pFET bar
-    lassign $bar(n$s,R) left right yr
-    set inject [expr {($left + $right) / 2.0}]
-    set yri [lindex $bar(inj$s,R) 2]
-    via $inject $yr li m3
-    via $inject $yri li m3
-    wire m3 0.38 $inject $yri $inject $yr
-
-    # Run the enable straps to the middle
-    foreach key [list n$s,N n$s,J main$s,E inj$s,I] {
-        lassign $bar($key) left right y
-        rect li $right [expr {$y - 0.085}] $half [expr {$y + 0.085}]
-    }
-    return [list $input $inject $trunk]
-}
-
-# Contact the kick gate of one column, or tie it to its source
-proc kick {s {tie 0}} {
-    global bar reg
-    lassign $bar(k$s,K) left right y
-    if {$tie} {
-        set source [lindex [regions k$s S] 0]
-        rect li [expr {$source - 0.085}] [expr {$y - 0.085}] $left [expr {$y + 0.085}]
-        rect li [expr {$source - 0.085}] [expr {$y - 0.085}] [expr {$source + 0.085}] [expr {$y + 0.5}]
-    } else {
-        via [expr {($left + $right) / 2.0}] $y li m1
-    }
-    return [list [expr {($left + $right) / 2.0}] $y]
+    rect li [expr {$input - 0.2}] $ytop [expr {$input + 0.2}] $ybottom
+    set left [expr {max([lindex $bar(p$s,X) 0], [lindex $bar(x$s,X) 0])}]
+    set right [expr {min([lindex $bar(p$s,X) 1], [lindex $bar(x$s,X) 1])}]
+    rect li $left $ytop $right $ybottom
+    return [list $input [expr {($left + $right) / 2.0}] $trunk]
 }
 
 # Draw the band switches and drivers of one node from the slice edge
@@ -384,14 +345,15 @@ proc capbank {landing trunk} {
     return $strap
 }
 
+
 # Open the cell
 cellname rename (UNNAMED) ring_slice
 load ring_slice
 drc off
 box 0 0 0 0
 
-# Draw the core rails and VR well
-rect nwell 0 [expr {$yenc - 0.7}] $width [expr {$ymain + $wp + 0.5}]
+# Draw the rails and the VR well
+rect nwell 0 [expr {$yvr - 0.5}] $width [expr {$yp + 0.5}]
 taprow n 0.18 [expr {$width - 0.18}] $yvr
 rect m1 0 [expr {$yvr - 0.2}] $width [expr {$yvr + 0.2}]
 taprow p 0 $width $yss
@@ -400,80 +362,102 @@ taprow p 0 $width $yss
 # The tap row stops its li 0.04 short of the edge, which leaves 0.08 between abutted slices.
 rect li 0 [expr {$yss - 0.085}] $width [expr {$yss + 0.085}]
 
-# Draw the VR canceller below the VR tap, away from every ring node
-set xenc [expr {$mid - (0.29 + $pitch * $fingers) / 2.0}]
-strip enc pmos $xenc $yenc $wp [lrepeat [expr {$fingers + 1}] VR] [lrepeat $fingers {ENC b}]
-
-# Strap its regions up to the VR rail
-foreach x [regions enc VR] {
-    rect m1 [expr {$x - 0.13}] [expr {$yenc + $wp}] [expr {$x + 0.13}] $yvr
-}
-set yenc_gate [lindex $bar(enc,ENC) 2]
-via $mid $yenc_gate li m1
-
 # Draw the stage columns, YB mirrored onto the right half
 place $xl 1
-lassign [column Y] input inject trunk
-lassign [kick Y] x yk
-set kick_y [list [ax $x] $yk]
-set input_a [ax $input]
-set gate_r [ax $inject]
+lassign [stage Y] x cross trunk
+set input_y [ax $x]
+set cross_y [ax $cross]
 set trunk_y [ax $trunk]
 place $xr -1
-column YB
-kick YB 1
-set input_ab [ax $input]
-set gate_rb [ax $inject]
+lassign [stage YB] x cross trunk
+set input_yb [ax $x]
+set cross_yb [ax $cross]
 set trunk_yb [ax $trunk]
 place 0 1
 
-# Cross the latch gates to the other trunk, the YB side jogging to a free track
-# The jog is a full 0.84 so the two crossings, which swing in opposition, do not run side by side at minimum space.
-foreach {name jog} {inj 0.84 x -0.84} {
-    lassign $bar(${name}Y,X) left right y
-    set x [expr {$xl + ($left + $right) / 2.0}]
+# Cross each latch gate to the other trunk
+# The Y column's crossing shares the M row, which ends before the crossing starts.
+foreach x [list $cross_y $cross_yb] to [list $trunk_yb $trunk_y] y [list $ym $ycross] {
     via $x $y li m2
-    wire m2 0.28 $x $y $trunk_yb $y
-    via $trunk_yb $y m2 m3
-    set x [expr {2 * $mid - $x}]
-    via $x $y li m1
-    wire m1 0.32 $x $y $x [expr {$y + $jog}]
-    set y [expr {$y + $jog}]
-    via $x $y m1 m2
-    wire m2 0.28 $x $y $trunk_y $y
-    via $trunk_y $y m2 m3
+    wire m2 0.28 $x $y $to $y
+    via $to $y m2 m3
 }
 
-# Contact the A inputs from track 1
-via $input_a $track1 li m4
+# Draw the muxes, the A path with its dummy beside the AB path, and the clear device
+# The ring and REF gates of both muxes share li lines at the bar edges, two levels on each side.
+strip clear nmos 0.3 $yn $wx {VSS DA} {{SELB b}}
+strip muxpa pmos 1.35 [expr {$yp - $wtp}] $wtp {DA A M R} {{SELB t 2} {SEL t} {SELB t 2}}
+strip muxna nmoslvt 1.35 $yn $wtn {DA A M R} {{SEL b 2} {SELB b} {SEL b 2}}
+strip muxpb pmos 3.45 [expr {$yp - $wtp}] $wtp {AB MB RB} {{SEL t} {SELB t 2}}
+strip muxnb nmoslvt 3.45 $yn $wtn {AB MB RB} {{SELB b} {SEL b 2}}
 
-# Pad the lone metal3 of the A contact stack, it has no wire to reach the minimum area
-rect m3 [expr {$input_a - 0.25}] [expr {$track1 - 0.25}] [expr {$input_a + 0.25}] [expr {$track1 + 0.25}]
+# Join each mux node across the gap
+foreach {name net} {muxpa DA muxpa A muxpa M muxpa R muxpb AB muxpb MB muxpb RB} {
+    set node($net) [lindex [regions $name $net] 0]
+    rect m1 [expr {$node($net) - 0.13}] $yp [expr {$node($net) + 0.13}] $yn
+}
 
-# Run A in from the left edge and Y out to the right edge on track 1
-rect m4 0 [expr {$track1 - 0.15}] $input_a [expr {$track1 + 0.15}]
-via $trunk_y $track1 m3 m4
-rect m4 $trunk_y [expr {$track1 - 0.15}] $width [expr {$track1 + 0.15}]
+# Tie the clear device to the dummy path and to VSS
+set x [lindex [regions clear DA] 0]
+rect m1 [expr {$x - 0.13}] [expr {$yn + 0.29}] [expr {$node(DA) + 0.13}] [expr {$yn + 0.55}]
+set x [lindex [regions clear VSS] 0]
+rect m1 [expr {$x - 0.13}] [expr {$yn + $wx}] [expr {$x + 0.13}] $yss
 
-# Run AB in on track 2, dropping to metal2 where YB's trunk needs the track
-via $input_ab $track1 li m2
-wire m2 0.28 $input_ab $track1 $mid $track1
-via $mid $track1 m2 m3
-wire m3 0.38 $mid $track1 $mid $track2
-via $mid $track2 m3 m4
-rect m4 0 [expr {$track2 - 0.15}] $mid [expr {$track2 + 0.15}]
-via $trunk_yb $track2 m3 m4
-rect m4 $trunk_yb [expr {$track2 - 0.15}] $width [expr {$track2 + 0.15}]
+# Run SEL and SELB in li along the bars, then up and down in metal1
+set xsel 5.0
+set xselb 5.5
+foreach {key x} [list muxpa,SEL $xsel muxpa,SELB $xselb clear,SELB $xselb muxna,SEL $xsel] {
+    lassign $bar($key) left right y
+    rect li $left [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    via $x $y li m1
+}
+wire m1 0.26 $xsel [lindex $bar(muxpa,SEL) 2] $xsel [lindex $bar(muxna,SEL) 2]
+wire m1 0.26 $xselb [lindex $bar(muxpa,SELB) 2] $xselb [lindex $bar(clear,SELB) 2]
 
-# Contact the enable straps
-set yen [lindex $bar(nY,N) 2]
-set yinjn [lindex $bar(nY,J) 2]
-set yenb [lindex $bar(mainY,E) 2]
-set yinjb [lindex $bar(injY,I) 2]
-via [expr {$mid - 0.4}] $yen li m1
-via [expr {$mid + 0.4}] $yinjn li m1
-via $mid $yenb li m1
-via $mid $yinjb li m1
+# Run M and MB to the stage inputs
+foreach net {M MB} y [list $ym $ymb] to [list $input_y $input_yb] {
+    via $node($net) $y m1 m2
+    wire m2 0.28 $node($net) $y $to $y
+    via $to $y li m2
+}
+
+# Draw the dummy stage-input load beyond the YB column
+strip dummyp pmos 13.75 [expr {$yp - $wp}] $wp {VR VR VR VR VR} {{DA t} {DA t} {DA t} {DA t}}
+strip dummyn nmoslvt 14.25 $yn $wn {VSS VSS VSS} {{DA b} {DA b}}
+foreach x [regions dummyp VR] {
+    rect m1 [expr {$x - 0.13}] $yvr [expr {$x + 0.13}] [expr {$yp - $wp}]
+}
+foreach x [regions dummyn VSS] {
+    rect m1 [expr {$x - 0.13}] [expr {$yn + $wn}] [expr {$x + 0.13}] $yss
+}
+lassign $bar(dummyn,DA) left right ydummy
+set x [expr {($left + $right) / 2.0}]
+rect li [expr {$x - 0.2}] [expr {[lindex $bar(dummyp,DA) 2] - 0.085}] [expr {$x + 0.2}] [expr {$ydummy + 0.085}]
+
+# Run DA under the pFETs, clear of the ring nodes, and climb to the dummy's bar
+set climb 13.42
+lassign $bar(dummyp,DA) left right ydummy
+rect m1 [expr {$node(DA) - 0.13}] $yda [expr {$node(DA) + 0.13}] [expr {$yp - $wtp}]
+via $node(DA) $yda m1 m2
+wire m2 0.28 $node(DA) $yda $climb $yda
+via $climb $yda m1 m2
+wire m1 0.26 $climb $yda $climb $ydummy
+via $climb $ydummy li m1
+rect li [expr {$climb - 0.165}] [expr {$ydummy - 0.085}] $left [expr {$ydummy + 0.085}]
+
+# Run A and AB in from the left edge to their mux nodes
+# Each contact stack pads its lone metal3 to the minimum area.
+foreach net {A AB} y [list $track1 $track2] {
+    via $node($net) $y m1 m4
+    rect m3 [expr {$node($net) - 0.25}] [expr {$y - 0.25}] [expr {$node($net) + 0.25}] [expr {$y + 0.25}]
+    rect m4 0 [expr {$y - 0.15}] $node($net) [expr {$y + 0.15}]
+}
+
+# Run Y and YB out from their trunks to the right edge on the same tracks
+foreach trunk [list $trunk_y $trunk_yb] y [list $track1 $track2] {
+    via $trunk $y m3 m4
+    rect m4 $trunk [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+}
 
 # Draw the phase taps in one VRT well between the trunks
 set tx [expr {$mid - 0.625}]
@@ -517,10 +501,11 @@ foreach y [list [expr {$yb + 0.05}] [expr {$yb + 0.47}] [expr {$yb + 0.89}] $yvd
 }
 
 # Label the ports in subcircuit order
+# Label the ports in subcircuit order
+set ylabel [expr {$yp + 1.2}]
 set pins [list \
-    A m4 0.25 $track1 AB m4 0.25 $track2 R m3 $gate_r [expr {$ymain + $wp / 2}] RB m3 $gate_rb [expr {$ymain + $wp / 2}] \
-    EN m1 [expr {$mid - 0.4}] $yen ENB m1 $mid $yenb INJ m1 [expr {$mid + 0.4}] $yinjn INJB m1 $mid $yinjb KICK m1 {*}$kick_y \
-    ENC m1 $mid $yenc_gate \
+    A m4 0.25 $track1 AB m4 0.25 $track2 R m1 $node(R) $ylabel RB m1 $node(RB) $ylabel \
+    SEL m1 $xsel $ylabel SELB m1 $xselb [expr {$ylabel + 0.5}] \
     Y m4 [expr {$width - 0.25}] $track1 YB m4 [expr {$width - 0.25}] $track2 \
     PY m1 [lindex [regions tapn PY] 0] $yb PYB m1 [lindex [regions tapn PYB] 0] $yb \
     B0 m2 0.25 [expr {$yb + 0.05}] B1 m2 0.25 [expr {$yb + 0.47}] B2 m2 0.25 [expr {$yb + 0.89}] \
@@ -531,6 +516,13 @@ foreach {name layer x y} $pins {
     label $name c $layer
     port make $index
     incr index
+}
+
+# Name the mux outputs and the dummy node, so the extracted netlist reads by net
+foreach {name x y} [list M [expr {($node(M) + $input_y) / 2}] $ym MB [expr {($node(MB) + $input_yb) / 2}] $ymb \
+    DA [expr {($node(DA) + $climb) / 2}] $yda] {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name c m2
 }
 
 # Write the views

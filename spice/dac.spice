@@ -35,11 +35,11 @@ xl5 IBN L5 IDAC VDD VSS DUMP dac_lsb m=32
 * Dump load, a copy of the header's diode
 * The steered-off current goes into a diode at IDAC's level instead of VDD, so a
 * switched group's X node holds still and no code step kicks IBN; each kick had
-* held the DAC low by 0.5 % for 150 ns. Eighteen of the header's 48 W 4 L 1
+* held the DAC low by 0.5 % for 150 ns. Thirty-six of the header's 96 W 4 L 1
 * devices match the dump current at the FCW 8 lock code.
 xdump DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8 L=1.0 W=4.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=18 m=18
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=36 m=36
 
 * Wire load on the code inputs, IBN and IDAC carry theirs in the top
 cm0 M0 VSS 10f

@@ -17,8 +17,8 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=IBN}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=NR}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R1 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
-T {sets 5 uA from the 4:1 density step of M1 and M2} 240 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 200 200 0 0 {name=R1 W=0.5 L=52 model=res_generic_nd spiceprefix=X mult=1}
+T {sets 5 uA from the 4:1 density step of M1 and M2; n+ diffusion, whose rising resistance with temperature flattens the current: with high-resistance poly the DAC gave two thirds of its 125 C current at -40 C} 240 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 170 0 0 {name=l9 lab=NR}
 C {lab_pin.sym} 200 230 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} 180 200 0 0 {name=l11 lab=VSS}

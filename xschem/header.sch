@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1.0 W=4.0 nf=1 mult=48 model=pfet_01v8 spiceprefix=X}
-T {diode of the DAC current, long L for matching and low flicker; three times the first cut, so the IDAC node sits higher at ss -40 C} 50 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1.0 W=4.0 nf=1 mult=96 model=pfet_01v8 spiceprefix=X}
+T {diode of the DAC current, long L for matching and low flicker; six times the first cut, so the IDAC node sits higher at ss -40 C} 50 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IDAC}
 C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=IDAC}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=240 model=pfet_01v8 spiceprefix=X}
-T {ring mirror, 5 times the diode and 1.5 times the first cut's width: with the taps on VRT, 5.5 times compressed band 7 to a span of 1.36 at ss 125 C} 450 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2 L=1.0 W=4.0 nf=1 mult=480 model=pfet_01v8 spiceprefix=X}
+T {ring mirror, 5 times the diode and three times the first cut's width, so it leaves saturation late at the top of band 7: with the taps on VRT, 5.5 times compressed band 7 to a span of 1.36 at ss 125 C} 450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=IDAC}
 C {lab_pin.sym} 420 0 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1180 220 0 0 {name=l21 lab=EN}
 C {lab_pin.sym} 1220 220 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 1220 190 0 1 {name=l23 lab=ENB}
 C {lab_pin.sym} 1220 250 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=1.0 W=4.0 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=1.0 W=4.0 nf=1 mult=24 model=pfet_01v8 spiceprefix=X}
 T {follower bias, IDAC/4, scaled with M1} 1650 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 0 0 0 {name=l25 lab=IDAC}
 C {lab_pin.sym} 1620 0 0 1 {name=l26 lab=VDD}
