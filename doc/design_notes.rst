@@ -100,21 +100,32 @@ The ring missed 800 MHz at ss and -40 C
    (``benches/oscillator.py``'s deck, corner header as signoff writes it,
    schematic) unless a note names a bench. Three loads set the speed. The
    taps drew about a third of the header's current from VR; at -40 C the
-   beta multiplier gives two thirds of its 125 C current, so the top of band
+   beta multiplier gave two thirds of its 125 C current, so the top of band
    7 was current-limited when cold; and each transmission-gate mux cost about
    60 ps on a stage delay of about 68 ps (ring at VR from the supply). A
    balanced ring that kept one mux in stage 0 would run every stage at stage
    0's delay, so removing the other muxes gains nothing. The taps now run
-   from their own follower VRT, and the header's mirror and diode are 1.5
-   times wider with the mirror at 5 times its diode. Band 7 at full code
-   reads 892.0 MHz at ss, -40 C and 990.4 MHz at 125 C, short of the 1000 MHz
-   that row ``ring_fmax`` asks (``signoff/pending``).
+   from their own follower VRT, the bias resistor is n+ diffusion (next
+   note), and the header's mirror and diode are three times wider with the
+   mirror at 5 times its diode. Band 7 at full code reads 993.2 MHz at ss,
+   -40 C and 1008.4 MHz at 125 C, with VR at 1.570 and 1.577 V, where the
+   header runs out of headroom; row ``ring_fmax`` asks for 1000 MHz at both.
+
+The bias current fell by a third when cold
+   The beta multiplier's current follows 1/(mobility R squared), and with a
+   high-resistance poly resistor (temperature coefficient about +0.5e-3/K)
+   the DAC gave about two thirds of its 125 C current at -40 C. An n+
+   diffusion resistor (about +1.4e-3/K), W 0.5 L 52, sized for the same
+   current at tt, raised band 7 at ss, -40 C from 897 to 993 MHz at the same
+   header. The bias bench's start-up rows and the dac bench's rows still
+   hold at the three corners (``signoff sim``).
 
 A mirror at 5.5 times its diode compressed band 7 at ss 125 C
    With the taps on VRT the ring draws less at a given VR, so at 5.5 times
    VR reached 1.567 V at full code at ss 125 C, the mirror left saturation,
    and band 7 spanned only 1.36 across the DAC (1002.5 against 737.7 MHz).
-   At 5 times it spans 1.42; at 6.3 times, 1.27.
+   At 5 times with the mirror three times the first cut's width it spans
+   1.414 (1008.4 against 713.0 MHz), close to the 1.4 row.
 
 The clocked mux stage was fast but injected a period pattern
    One trial merged the mux into stage 3 as clocked inverters: every stage
@@ -156,6 +167,22 @@ VRR's dips reached VRD and VRT
    12 mV, VRD by 35 mV and VRT by 15 mV (design review L3). SHIFT now carries
    about 0.7 pF of MOS decoupling, and VRR's pass device and decoupling are
    twice as large.
+
+The drawn stage is slower than its schematic
+   ``layout/ring.tcl`` draws one ring stage with its mux, band banks, taps
+   and wire stubs (18.6 by 21.3 um), and ``layout/factor.py`` runs a
+   four-stage ring of the extracted stage against the schematic one at ss,
+   1.71 V, high R and C, VR and VRT from fixed sources (``make
+   layout-factor``). Each ring node carries about 13.4 fF of wiring against
+   the schematic's 2 fF estimate, although the drawn drains share their
+   diffusion. The factor is 0.869 to 0.875 in band 7 at -40 C and 0.891 to
+   0.893 at 125 C, and 0.96 in band 0. So the schematic's band 7 must reach
+   840 / 0.869 = 967 MHz at ss, -40 C and 840 / 0.891 = 943 MHz at 125 C for
+   the drawn ring to reach 800 MHz with 5 % to spare. The first drawing, of
+   the clocked trial's stage, carried 19.5 fF a node and gave 0.75. The
+   slice was checked with Magic's full rule deck and matched against its
+   schematic with netgen while it was drawn; it is not yet in a sign-off
+   configuration.
 
 Bias and DAC
 ------------
