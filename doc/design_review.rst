@@ -835,7 +835,10 @@ signoff's corner headers, fixed seed). The candidate it read gave its stage
 devices junction areas with a micro suffix, so its junctions were nearly nil
 and its speeds were high by about a quarter (design notes); its findings do
 not depend on that. K1 to K4 are its findings. A second reviewer read the
-clocked stage as built after K1 to K4 and found L1 to L6.
+clocked stage as built after K1 to K4 and found L1 to L6. A third reviewer
+read the ring as landed (transmission-gate muxes, taps on VRT, n+ diffusion
+bias resistor, header mirror three times the first cut's width at 5 times
+its diode) in its own decks and found M1 and M2.
 
 The clocked stage reached 1165 and 1292 MHz at ss, -40 and 125 C but was not
 landed, because its settled injected ring kept an F_REF component of 2.1 to
@@ -935,6 +938,26 @@ stage; the last column says where the landed ring stands.
      - medium
      - None with the clocked stage.
      - Row ``inject_settle`` (pending).
+   * - M1
+     - Band 7 spans 1.264 across the DAC at ss, 1.71 V, 125 C with low
+       resistors and capacitors, a crossing outside the three sign-off
+       corners, against the 1.4 row; at ss_hot it spans 1.411. Near full
+       code VR comes within about 0.13 V of the supply, the header's mirror
+       leaves saturation and the top of the band compresses.
+     - high
+     - None yet. A mirror at a lower ratio widens the span but lowers
+       ``ring_fmax`` (design notes: 6.3 times gave 1.27, 5.5 times 1.36).
+     - Row ``band_span`` at every corner (1.408 at ss_hot, 125 C, in
+       ``signoff sim`` of the tuning bench); ``crossings`` in
+       ``signoff/pending``.
+   * - M2
+     - At ss_hot, band 7, full code, VRT sits 92 mV below VR, because its
+       follower runs out of headroom with VR near the supply, so the taps
+       run from a lower supply than the ring there.
+     - medium
+     - None yet; the taps restore full swing after their own stage.
+     - The swing checks of every counted tap node (F31); row
+       ``phase_spacing`` on the drawn ring (pending).
 
 Checked and found sound by the reviewers in their decks: the VRT follower's
 ripple (under 1 mV) and offset (14 to 64 mV below VR), VR's kick under
@@ -958,14 +981,16 @@ ring's speed and what measures it. Each is listed with what covers it.
      - Covered by
    * - F19
      - Row ``range_high`` holds at -40 and 125 C at every corner; the taps
-       run from VRT and the header is wider, so band 7 reaches 892.0 and
-       990.4 MHz at ss, -40 and 125 C on the schematic. One drawn ring stage
-       (``layout/ring.tcl``) measures the extraction factor, which sets the
-       schematic's target for the drawn ring (design notes).
+       run from VRT, the bias resistor is n+ diffusion and the header is
+       wider, so band 7 reaches 993.4 and 1007.7 MHz at ss, -40 and 125 C on
+       the schematic (``signoff sim`` of the tuning bench at ss_hot). One drawn
+       ring stage (``layout/ring.tcl``) measures the extraction factor,
+       0.869 at -40 C and 0.891 at 125 C in band 7, which asks for 967 and
+       943 MHz on the schematic (design notes).
      - Rows ``range_high`` (tuning bench, both temperatures, every corner)
-       and ``ring_fmax`` (ss_hot, both temperatures, pending: 892.0 MHz at
-       -40 C against 1000); ``make layout-factor``; ``range_margin`` and
-       ``ring_layout`` in ``signoff/pending``. seldly's ring copies are not
+       and ``ring_fmax`` (ss_hot, both temperatures, pending: 993.4 MHz at
+       -40 C against 1000); ``make layout-factor``; ``ring_layout`` in
+       ``signoff/pending``. seldly's ring copies are not
        yet in the ring block.
    * - F27
      - The DCDL runs from VRD = VR at the lock code; with the taps on VRT

@@ -9,7 +9,6 @@ C {ipin.sym} -800 100 0 0 {name=p2 lab=DC1}
 C {ipin.sym} -800 200 0 0 {name=p3 lab=DC2}
 C {ipin.sym} -800 300 0 0 {name=p4 lab=DC3}
 C {ipin.sym} -800 400 0 0 {name=p5 lab=DC4}
-C {ipin.sym} -800 500 0 0 {name=p6 lab=DONE}
 C {iopin.sym} -800 600 0 0 {name=p7 lab=VRD}
 C {opin.sym} -800 700 0 0 {name=p8 lab=OUT}
 C {iopin.sym} -800 800 0 0 {name=p9 lab=VDD}
@@ -39,9 +38,9 @@ C {lab_pin.sym} -20 0 0 0 {name=l14 lab=Q}
 C {lab_pin.sym} 20 30 0 0 {name=l15 lab=T0}
 C {lab_pin.sym} 20 0 0 0 {name=l16 lab=VRD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {clear pull-down, minimum} 440 170 0 0 0.2 0.2 {}
+T {clear pull-down, minimum, from H1: the pulse ends three inverters in, so the line is idle before the codes change} 440 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 130 0 0 {name=l17 lab=Q}
-C {lab_pin.sym} 380 160 0 0 {name=l18 lab=DONE}
+C {lab_pin.sym} 380 160 0 0 {name=l18 lab=H1}
 C {lab_pin.sym} 420 190 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 160 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -51,9 +50,9 @@ C {lab_pin.sym} 580 160 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} 620 190 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 160 0 0 {name=l24 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {nor pmos stack, minimum pair} 440 -90 0 0 0.2 0.2 {}
+T {nor pmos stack, minimum pair; with M5 the only load on H1} 440 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l25 lab=VRD}
-C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=DONE}
+C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=H1}
 C {lab_pin.sym} 420 -70 0 0 {name=l27 lab=QS}
 C {lab_pin.sym} 420 -100 0 0 {name=l28 lab=VRD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
