@@ -263,6 +263,23 @@ A code change can give one extra OUT edge
    still in the chain, one extra edge can leave the line. It comes after the
    logic has sampled the BBPD, and the next real clock rewrites the latch.
 
+The longest codes carried one pulse into the next
+   With the faster ring the dcdl bench's full scan moved to band 4 at
+   600 MHz, VRD 1.155 V at tt, where all codes at maximum give 4.23 ns. The
+   entry latch was cleared from the line's output, so each pulse lasted as
+   long as the delay and its trailing edge was still in the chain when the
+   codes changed 4.5 ns after E1. That edge left the next pulse up to 24 ps
+   late: in a deck with the coarse code held at 31, fine steps above DF 16
+   alternated by about 110 ps, and the bench read a fine range of 121.1 ps
+   at coarse code 31 against a 130.1 ps coarse step (``dcdl_gapless`` 0.931,
+   ``signoff sim`` on commit fcca787, against 1.187 on the first ring).
+   The latch is now cleared from H1, three inverters in, so the pulse in the
+   chain is as wide as E1 and the line is idle before the codes change. In
+   the same decks the fine range read 156 ps at coarse code 0 and 168 ps at
+   31, against a largest coarse step of 129 ps. The latch's gates on H1
+   lengthen the T1 to T2 pair by about 50 ps, so the step from coarse code 3
+   to 4 grew from 74 to 127 ps; H2 instead gave 134 ps at code 5 to 6.
+
 BBPD and phase buffers
 ----------------------
 
