@@ -49,8 +49,8 @@ C {lab_pin.sym} 620 130 0 0 {name=l21 lab=Q}
 C {lab_pin.sym} 580 160 0 0 {name=l22 lab=T0}
 C {lab_pin.sym} 620 190 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 620 160 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {nor pmos stack, minimum pair; with M5 the only load on H1} 440 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {nor pmos stack, minimum width: with M5 the only load on H1, whose extra delay lengthens the T1 to T2 pair} 440 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l25 lab=VRD}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=H1}
 C {lab_pin.sym} 420 -70 0 0 {name=l27 lab=QS}

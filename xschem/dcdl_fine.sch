@@ -57,8 +57,8 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l25 lab=N}
 C {lab_pin.sym} 1980 0 0 0 {name=l26 lab=DF4}
 C {lab_pin.sym} 2020 30 0 0 {name=l27 lab=C4}
 C {lab_pin.sym} 2020 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
-T {half coarse step: unit loads worth half a tap pair, so it tracks the pairs over corners} 2440 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=26 model=nfet_01v8 spiceprefix=X}
+T {half coarse step: 26 unit loads, half a tap pair at ss_hot, where a unit is lightest against an inverter, and under the fine range at tt and ff_cold} 2440 10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -30 0 0 {name=l29 lab=N}
 C {lab_pin.sym} 2380 0 0 0 {name=l30 lab=HALF}
 C {lab_pin.sym} 2420 30 0 0 {name=l31 lab=CH}
