@@ -278,7 +278,20 @@ The longest codes carried one pulse into the next
    the same decks the fine range read 156 ps at coarse code 0 and 168 ps at
    31, against a largest coarse step of 129 ps. The latch's gates on H1
    lengthen the T1 to T2 pair by about 50 ps, so the step from coarse code 3
-   to 4 grew from 74 to 127 ps; H2 instead gave 134 ps at code 5 to 6.
+   to 4 grew from 74 to 127 ps; H2 instead gave 134 ps at code 5 to 6. The
+   bench then read 1.208 at tt and 1.183 at ff_cold but 0.745 at ss_hot,
+   where a fine unit is worth 4.0 ps against 5.0 at tt and the 22-unit half
+   step (78 to 92 ps) fell well short of half a tap pair (about 115 ps), so
+   the step from code 1 to 2 reached 154 ps. Scratch decks of that scan at
+   ss_hot tried a shorter set pull-down on T0 (166 ps), a latch pfet of
+   0.42 um on H1 (148 ps), a wider H1 driver (176 ps) and both of the first
+   two (162 ps). The line now takes the 0.42 um pfet and a 26-unit half
+   step: ``dcdl_gapless`` reads 1.121, 0.842 and 1.142 at tt, ss_hot and
+   ff_cold (fine range 154.6, 113.6 and 147.2 ps against coarse steps of
+   137.9, 134.9 and 128.9 ps), with fine steps of 5.80, 4.60 and 5.95 ps
+   (``signoff sim`` of the dcdl bench on commit 986d0c2). At ss_hot the
+   half step and the tap pairs still part, because the switched junction
+   loads and the chain's inverters scale differently there.
 
 BBPD and phase buffers
 ----------------------

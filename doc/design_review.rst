@@ -995,7 +995,12 @@ ring's speed and what measures it. Each is listed with what covers it.
    * - F27
      - The DCDL runs from VRD = VR at the lock code; with the taps on VRT
        and the header wider, the dcdl rows were run again at the three
-       corners.
+       corners. The faster ring put the bench's full scan at a lower VRD,
+       where a pulse outlasted the code change; the entry latch now clears
+       from H1 and the half coarse step is 26 fine units (design notes).
+       ``dcdl_step`` reads 5.80, 4.60 and 5.95 ps at tt, ss_hot and ff_cold,
+       and ``dcdl_gapless`` 1.121, 0.842 (pending, 0.815 on the first ring)
+       and 1.142.
      - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``
        (dcdl bench, every corner).
    * - F31
