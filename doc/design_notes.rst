@@ -488,6 +488,25 @@ The band caps remember the ring's past swing (open)
    The FTL now doubles its step after four decisions of one sign, so it can
    follow the drift, and the loop bench runs 56 cycles.
 
+The loop held a limit cycle of +-24 ps at tt on the faster ring
+   With the taps on VRT the ring draws about half its former current from
+   VR, so VR's 16 pF follows the word more slowly under injection. In
+   ``signoff sim`` of the loop bench at tt on commit 4832489 (schematic)
+   T1 - T0 crossed zero at 200 ns, the TRACK decisions turned two slots
+   later, and T1 - T0 went on rising for about 60 ns more, to +24 ps; it
+   then swung to -23.6 ps and back with a period of about 32 reference
+   cycles, in runs of 7 and 8 TRACK decisions of one sign, while the CAL
+   decisions alternated and DF stayed at 4 and 5. Each run of four doubled
+   the step, so the gear never left whole and half LSBs (L moved 51 to 57),
+   and the bench read 23.61 ps over its last eight cycles against 15. In
+   the model with VR's lag at 55 ns and the decision two cycles late, the
+   run-out after four decisions kept a 17.5 ps cycle from a start 2 LSB
+   low; after sixteen decisions, with half an LSB a decision after a
+   preload, the last eight of 48 cycles stayed within 6.4 ps and the cycle
+   died away to 2 to 5 ps at VR lags of 30 to 80 ns. The logic now starts
+   TRACK after a preload at half an LSB a decision and doubles the step
+   after sixteen decisions of one sign.
+
 The loop ran the ring on the logic's reset codes
    With the dithered word and the gears, the loop at tt (``signoff sim``, 56
    cycles) rose one LSB a TRACK slot from its preset 548 to 559, turned,

@@ -27,6 +27,8 @@ SETTLE_SLOTS = 8
 FRACTION_STEPS = 8
 DEFAULT_GAIN = 3
 DCDL_ACQUIRE_STRIDE = 4
+START_GEAR = 1          # half an LSB a decision after a preload
+RUN_OUT = 16            # decisions of one sign that double the step
 
 
 class ModelError(Exception):
@@ -371,7 +373,7 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
 def track_decision(loop, state, up):
     """Gear and fractional integrator of one TRACK decision; returns the word's whole-LSB change."""
     reversal = state.have_last and up != state.last_up
-    run_out = state.have_last and not reversal and state.same_sign == 3
+    run_out = state.have_last and not reversal and state.same_sign == RUN_OUT - 1
     acquiring = state.cal_reversals < 2
     gear = state.gear
     if reversal and not acquiring and gear < loop.gain:
@@ -408,14 +410,14 @@ def effective_sigma(loop, cycles=4000, seed=1):
     return float(np.std(state.track_inputs))
 
 
-def frequency_step(loop, word, dcdl_error=0.0, cycles=48, offset=0.0, vr_word=None, gear=0, seed=1):
+def frequency_step(loop, word, dcdl_error=0.0, cycles=48, offset=0.0, vr_word=None, gear=START_GEAR, seed=1):
     """T1 - T0 of each reference cycle after a start from given codes.
 
     word: tuning word less the injected lock word, in LSB, which may be
     fractional; dcdl_error: DCDL
     delay less T0 at the start; offset: a step of T1 - T0 from the ring's
     frequency, in seconds. VR starts settled at vr_word (default: word). The
-    logic starts as after a preload: gear 0 and its ignored slots.
+    logic starts as after a preload: START_GEAR and its ignored slots.
     """
     # The lock word is fractional; carry the part below the code as a static offset
     whole = math.floor(word)

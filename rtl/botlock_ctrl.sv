@@ -88,7 +88,7 @@ module botlock_ctrl (
   logic [1:0] decision_gear;
   logic       reversal;
   logic       run_out;
-  logic [2:0] same_sign;
+  logic [3:0] same_sign;
   logic       flagged;
   logic [3:0] settling;
   logic       have_last;
@@ -154,16 +154,19 @@ module botlock_ctrl (
   assign track_up = !fast && (slow || bbpd_q);
 
   // Shift gears on reversals
-  // Each entry into TRACK from a preload, and a second FAST or SLOW slot in
-  // a row, starts at one LSB a decision. Each reversal of the BBPD decision
-  // halves the step down to the programmed gain, and four decisions of one
-  // sign double it again, so the loop keeps up with a ring that is still
-  // drifting after its start. Reversals are not counted while the DCDL is still
+  // Each entry into TRACK from a preload starts at half an LSB a decision,
+  // and a second FAST or SLOW slot in a row at one LSB. Each reversal of the
+  // BBPD decision halves the step down to the programmed gain, and sixteen
+  // decisions of one sign double it again, so the loop keeps up with a ring
+  // that is still drifting after its start. VR lags the word by about five
+  // reference cycles under injection, so a limit cycle holds runs of about
+  // eight decisions of one sign; a shorter run-out kept doubling the step
+  // inside that cycle. Reversals are not counted while the DCDL is still
   // taking its four-step strides, because its decisions are not yet
   // trustworthy. Standby exit resumes at the programmed gain, because the
   // held codes are already close.
   assign reversal = have_last && bbpd_q != last_up;
-  assign run_out = have_last && !reversal && same_sign == 3'd3;
+  assign run_out = have_last && !reversal && same_sign == 4'd15;
 
   always_comb begin
     if (reversal && !cal_acquiring && gear < gain) decision_gear = gear + 2'd1;
@@ -180,7 +183,7 @@ module botlock_ctrl (
       same_sign <= '0;
       flagged <= 1'b0;
     end else if (fresh) begin
-      gear <= '0;
+      gear <= 2'd1;
       have_last <= 1'b0;
       same_sign <= '0;
       flagged <= 1'b0;
@@ -198,7 +201,7 @@ module botlock_ctrl (
       gear <= decision_gear;
       have_last <= 1'b1;
       last_up <= bbpd_q;
-      same_sign <= reversal || run_out ? 3'd0 : same_sign + 3'd1;
+      same_sign <= reversal || run_out ? 4'd0 : same_sign + 4'd1;
       flagged <= 1'b0;
     end
   end

@@ -383,19 +383,19 @@ module botlock_ctrl_tb;
     preload(4, 16, 32, 16, 16);
     origin = eighths();
     track_pair(1'b1, 1'b0, 1'b0);
-    check(eighths() == origin + 8, "gear 0: an up moves one LSB");
+    check(eighths() == origin + 4, "gear 1 after a preload: an up moves half an LSB");
     track_pair(1'b0, 1'b0, 1'b0);
-    check(eighths() == origin, "a reversal while the DCDL acquires keeps gear 0");
+    check(eighths() == origin, "a reversal while the DCDL acquires keeps gear 1");
     track_pair(1'b0, 1'b0, 1'b0);
-    check(eighths() == origin - 8, "gear 0 holds while the sign holds");
+    check(eighths() == origin - 4, "gear 1 holds while the sign holds");
     track_pair(1'b1, 1'b0, 1'b0);
-    check(eighths() == origin - 4, "first reversal halves the step");
+    check(eighths() == origin - 2, "first reversal halves the step");
     track_pair(1'b0, 1'b0, 1'b0);
-    check(eighths() == origin - 6, "second reversal halves it again");
+    check(eighths() == origin - 3, "second reversal reaches an eighth");
     track_pair(1'b1, 1'b0, 1'b0);
-    check(eighths() == origin - 5, "third reversal reaches an eighth");
+    check(eighths() == origin - 2, "gain 3 stays at an eighth");
     track_pair(1'b1, 1'b0, 1'b0);
-    check(eighths() == origin - 4, "gain 3 stays at an eighth");
+    check(eighths() == origin - 1, "an eighth holds while the sign holds");
 
     // Integrate decisions at every gain
     for (int gain = 0; gain < 4; gain++) begin
@@ -403,12 +403,12 @@ module botlock_ctrl_tb;
       preload(4, 16, 32, 16, 16);
       acquire();
       origin = eighths();
-      repeat (3) track_pair(1'b1, 1'b0, 1'b0);
-      expected = 3 * (8 >> gain);
-      check(eighths() == origin + expected, $sformatf("gain %0d: 3 ups give %0d eighths", gain, expected));
+      repeat (15) track_pair(1'b1, 1'b0, 1'b0);
+      expected = 15 * (8 >> gain);
+      check(eighths() == origin + expected, $sformatf("gain %0d: 15 ups give %0d eighths", gain, expected));
       track_pair(1'b1, 1'b0, 1'b0);
       expected += 8 >> (gain == 0 ? 0 : gain - 1);
-      check(eighths() == origin + expected, $sformatf("gain %0d: the fourth up in a row doubles the step", gain));
+      check(eighths() == origin + expected, $sformatf("gain %0d: the sixteenth up in a row doubles the step", gain));
 
       // Alternate decisions once settled
       acquire();
@@ -498,9 +498,10 @@ module botlock_ctrl_tb;
     origin = eighths();
     track_pair(1'b1, 1'b0, 1'b0);
     check(eighths() == origin + (8 >> 3), "standby exit resumes at the programmed gain");
-    origin = current();
+    // Compare the word itself: the DAC codes carry the fraction's dither
+    origin = eighths();
     track_pair(1'b0, 1'b0, 1'b1);
-    check(current() == origin + 1, "tracking resumes after standby");
+    check(eighths() == origin + 8, "tracking resumes after standby");
 
     // Restart the band search at mid-code
     write(COMMAND, 8'h02);

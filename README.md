@@ -96,9 +96,9 @@ one DAC LSB moves T1 − T0 by 11.7, 5.7 and 14.1 ps at tt, ss_hot and
 ff_cold (open-loop runs of the whole top in the loop bench), several times
 the static budget. The logic therefore dithers the DAC with the FTL
 integrator's fraction at every REF falling edge, so VR's 16 pF averages it
-to 1/8 LSB, and steps with a gear: one LSB a decision after a start, halved
-at each reversal of the BBPD decision and doubled after four decisions of
-one sign. EN stays low until TRACK, and the first eight slots are ignored
+to 1/8 LSB, and steps with a gear: half an LSB a decision after a start,
+halved at each reversal of the BBPD decision and doubled after sixteen
+decisions of one sign. EN stays low until TRACK, and the first eight slots are ignored
 while VR charges.
 
 In the 4537a21 run the transistor loop locked at tt, within 15 ps from
