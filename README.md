@@ -139,8 +139,8 @@ rows and standby on transistors are not built yet.
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning plot shows the tuning bench at tt with five DAC codes a band
-(`make plots`), run before VR's decoupling grew from 2.7 to 16 pF; the band
-ends of the two runs agree within 0.2 MHz. The tt loop plot shows
+(`make plots`: `signoff sim` on commit 986d0c2, schematic), on the ring with
+its taps on VRT. The tt loop plot shows
 the loop bench at tt from `signoff sim` of commit 3c46c05, whose loop deck
 equals that of the 4537a21 run, where it locked; the ss_hot plot is from the
 3bf0eee run, before the DAC change. The ring's start from standby, hundreds
