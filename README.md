@@ -42,33 +42,32 @@ Every figure names the run that made it and whether it comes from the
 schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
-The loop rows below come from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 4537a21 (21 December 2026, 69
-minutes on 8 cores), after the DAC's dump diode went in; the power figure is
-from `signoff sim` of the loop bench on the same netlists. The other rows
-come from the `.ci/run` of commit 3bf0eee (20 December 2026, 53 minutes), on
-the schematic (transistors with estimated wire loads and junction areas);
-the 4537a21 run printed only its open rows, so its other figures are not
-quoted here. Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold
-(1.89 V, −40 C).
+Every row below comes from the `signoff run signoff/botlock.toml` that
+`.ci/run` made on a clean clone of commit 9ada03c (21 December 2026, 68.5
+minutes and 457.5 CPU-minutes on 8 cores, SIGNOFF OPEN with 20 of 43
+specification items met), on the schematic (transistors with estimated wire
+loads and junction areas). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V,
+125 C), ff_cold (1.89 V, −40 C); the tuning bench also runs each corner's
+process and supply at −40 and 125 C, and `range_high` gives the lower of the
+two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (MHz) | ≤ 600 | 379.8 | 351.8 | 425.1 | tuning |
-| range_high, highest frequency (MHz) | ≥ 800 | 1037.0 | 880.3 | 1206.8 | tuning |
-| band_overlap (%) | ≥ 10 | 81.9 | 77.7 | 84.1 | tuning |
-| band_span | ≥ 1.4 | 1.694 | 1.505 | 1.807 | tuning |
-| dcdl_low, tmin (ps) | ≤ 1200 | 958.2 | 1060.0 | 882.1 | dcdl |
-| dcdl_high, tmax (ps) | ≥ 1720 | 3206.8 | 3449.4 | 3363.4 | dcdl |
-| dcdl_step, fine step (ps) | ≤ 8 | 6.94 | 6.80 | 5.91 | dcdl |
-| dcdl_gapless, fine cover | ≥ 1 | 1.187 | 0.815 (unmet) | 0.924 (unmet) | dcdl |
+| range_low, lowest frequency (MHz) | ≤ 600 | 431.5 | 394.1 | 467.5 | tuning |
+| range_high, highest frequency at −40 and 125 C (MHz) | ≥ 800 | 1184.8 | 993.4 | 1397.5 | tuning |
+| band_overlap (%) | ≥ 10 | 77.8 | 75.0 | 81.5 | tuning |
+| band_span | ≥ 1.4 | 1.595 | 1.408 | 1.766 | tuning |
+| dcdl_low, tmin (ps) | ≤ 1200 | 958.5 | 1072.0 | 878.6 | dcdl |
+| dcdl_high, tmax (ps) | ≥ 1720 | 3282.8 | 3085.6 | 3447.7 | dcdl |
+| dcdl_step, fine step (ps) | ≤ 8 | 5.80 | 4.60 | 5.95 | dcdl |
+| dcdl_gapless, fine cover | ≥ 1 | 1.121 | 0.842 (unmet) | 1.142 | dcdl |
 | bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
-| counter_speed | ≥ 1 | 1.921 | 1.639 | 2.078 | counter |
-| bias_start (ns) | ≤ 1000 | 428.6 | 364.0 | 390.1 | bias |
+| counter_speed | ≥ 1 | 1.629 | 1.432 | 1.794 | counter |
+| bias_start (ns) | ≤ 1000 | 426.4 | 335.9 | 410.1 | bias |
 | lock_typical, locked at tt (1 = locked) | ≥ 1 | 1 | | | loop |
 | lock, locked (1 = locked) | ≥ 1 | 1 | 0 (unmet) | 0 (unmet) | loop |
-| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 4.79 | 17.54 (unmet) | 48.93 (unmet) | loop |
-| power_analog (mW) | ≤ 11 | 6.81 | | | loop |
+| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 13.67 | 16.08 (unmet) | 20.09 (unmet) | loop |
+| power_analog (mW) | ≤ 11 | 7.30 | | | loop |
 
 The project's own rows:
 
@@ -77,50 +76,61 @@ The project's own rows:
 | counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) | 2 (unmet) | counter |
 | counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 | 0 | counter |
 | counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 | 0.001 | counter |
-| dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.741 | 0.952 | dac |
-| dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.259 | 0.048 | dac |
-| inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 5 (unmet) | 2 | 5 (unmet) | inject |
-| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.263 | 1.237 | 0.440 | inject |
-| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.098 | 0.213 | 0.409 | inject |
-| inject_sel_open, SEL lead (ps) | ≥ 150 | 236.3 | 298.9 | 185.6 | inject |
-| inject_sel_close, SEL close (ps) | ≥ 150 | 368.4 | 437.9 | 306.0 | inject |
-| inject_pair_skew (ps) | ≤ 10 | 24.9 (unmet) | 25.3 (unmet) | 24.0 (unmet) | inject |
-| ring_start, start from the operating point | ≥ 1 | 0 (unmet) | 1 | 1 | inject |
-| ring_fmax, highest frequency (MHz) | ≥ 1000 | | 881.9 (unmet) | | inject |
+| dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.742 | 0.953 | dac |
+| dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.258 | 0.047 | dac |
+| inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 2 | 2 | 5 (unmet) | inject |
+| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.761 | 0.416 | 1.237 | inject |
+| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.174 | 0.213 | 0.180 | inject |
+| inject_sel_open, SEL lead (ps) | ≥ 150 | 237.4 | 299.8 | 187.3 | inject |
+| inject_sel_close, SEL close (ps) | ≥ 150 | 353.9 | 425.7 | 285.5 | inject |
+| inject_sel_next, SEL closed before the next ring transition at 840 MHz (ps) | ≥ 150 | 185.7 | 121.9 (unmet) | 245.7 | inject |
+| inject_pair_skew (ps) | ≤ 10 | 28.31 (unmet) | 26.69 (unmet) | 25.79 (unmet) | inject |
+| ring_start, start from the operating point | ≥ 1 | 1 | 0 (unmet) | 1 | inject |
+| ring_fmax, highest frequency at −40 and 125 C (MHz) | ≥ 1000 | | 993.4 (unmet), 1007.7 | | tuning |
+
+The ring's taps run from their own follower VRT, the bias resistor is n+
+diffusion, so the DAC's current no longer falls by a third when cold, and the
+header's mirror is three times its first width at 5 times its diode. Band 7
+at full code then reaches 993.4 MHz at ss, −40 C and 1007.7 MHz at 125 C. One
+ring stage is drawn in Magic (`layout/ring.tcl`, `make layout-factor`): its
+extracted wiring slows the stage to 0.869 of the schematic in band 7 at
+−40 C and 0.891 at 125 C, so the schematic needs 967 and 943 MHz for the
+drawn ring to reach 800 MHz with 5 % to spare, which it has; the row
+`ring_fmax` asks 1000 MHz and is still listed. The DCDL's entry latch now
+clears from its third inverter, so a pulse has left the line before the codes
+change, and its half coarse step is 26 fine units (design notes).
 
 The injection holds at every corner, with eight ring edges in every
-reference cycle, the injected edge 787, 899 and 692 ps after REF and steady
-within 0.9 ps. Under injection the current-fed VR settles where the ring's
+reference cycle and the injected edge 748, 859 and 663 ps after REF in the
+loop runs. Under injection the current-fed VR settles where the ring's
 charge for eight periods meets the header's charge for a reference cycle, so
-one DAC LSB moves T1 − T0 by 11.7, 5.7 and 14.1 ps at tt, ss_hot and
+one DAC LSB moves T1 − T0 by 10.1, 5.2 and 13.5 ps at tt, ss_hot and
 ff_cold (open-loop runs of the whole top in the loop bench), several times
 the static budget. The logic therefore dithers the DAC with the FTL
 integrator's fraction at every REF falling edge, so VR's 16 pF averages it
 to 1/8 LSB, and steps with a gear: half an LSB a decision after a start,
 halved at each reversal of the BBPD decision and doubled after sixteen
-decisions of one sign. EN stays low until TRACK, and the first eight slots are ignored
-while VR charges.
+decisions of one sign. EN stays low until TRACK, and the first eight slots
+are ignored while VR charges.
 
-In the 4537a21 run the transistor loop locked at tt, within 15 ps from
-cycle 21 of the 40 after TRACK and held at 4.79 ps, but not at ss_hot
-(17.54 ps) or ff_cold (48.93 ps). Earlier runs had missed at tt because
-every DAC code step kicked the bias node IBN, whose gates recover over about
-150 ns, and the loop bench's operating point has every code at zero. VR then
-sat 6 mV low for hundreds of ns, which the loop read as a lock word 5 LSB
-higher. The DAC now dumps its off current into a diode at IDAC's level, so a
-switched group's common node holds still (design notes). At ff_cold
-T1 − T0 crosses zero and then drifts to −49 ps while the loop's own
-decisions balance, so there the BBPD's comparison and the ring's T1 − T0
-part by tens of ps (signoff/pending).
+In the 9ada03c run the transistor loop locked at tt from cycle 12 and held
+within 13.67 ps over the last eight of 48 cycles, but drifted from +6.9 to
+−13.7 ps over its last 20 cycles while the word held; it missed at ss_hot
+(16.08 ps, rising at the end) and ff_cold (20.09 ps). With the taps on VRT
+the ring draws about half its former current from VR, so VR follows the word
+more slowly, and the gear's earlier run-out of four decisions held a limit
+cycle of ±24 ps at tt (design notes). VRD still moves 17 to 29 mV between
+the CAL and TRACK passes, which offsets the BBPD's comparison from T1 − T0
+(signoff/pending).
 
 The inject bench (REF, `selpulse` and the whole ring with the loop open)
-shows the select window open and closed with margins of at least 185 and
-306 ps, a VR kick of at most 0.41 mV and an F_REF component of the settled
-period pattern of at most 1.24 ps. The replica's complementary inputs are
-still about 25 ps apart, the ring does not start by itself from its
-operating point at tt, a 1 % step in the reference period takes more than
-four cycles to settle at tt and ff_cold, and the schematic ring reaches
-881.9 MHz at ss_hot against the 1000 MHz that the drawn ring will need.
+shows the select window open and closed with margins of at least 187 and
+285 ps, a VR kick of at most 0.21 mV and an F_REF component of the settled
+period pattern of at most 1.24 ps. SEL closes only 121.9 ps before the
+ring's next transition at ss_hot, FCW 6, referred to 840 MHz; the replica's
+complementary inputs are still about 26 ps apart, the ring does not start by
+itself from its operating point at ss_hot, and a 1 % step in the reference
+period takes more than four cycles to settle at ff_cold.
 
 The phase buffers' duty, measured by `benches/buffers.py` by hand without
 mismatch (schematic, ring at the lowest and highest VR of its 800 MHz band),
@@ -140,11 +150,9 @@ rows and standby on transistors are not built yet.
 
 The tuning plot shows the tuning bench at tt with five DAC codes a band
 (`make plots`: `signoff sim` on commit 986d0c2, schematic), on the ring with
-its taps on VRT. The tt loop plot shows
-the loop bench at tt from `signoff sim` of commit 3c46c05, whose loop deck
-equals that of the 4537a21 run, where it locked; the ss_hot plot is from the
-3bf0eee run, before the DAC change. The ring's start from standby, hundreds
-of ps off, is clipped.
+its taps on VRT. The loop plots show the loop bench at tt and ss_hot from
+the `.ci/run` of commit 9ada03c (schematic). The ring's start from standby,
+hundreds of ps off, is clipped.
 
 ![Loop transient at ss_hot](doc/lock_ss_hot.png)
 
@@ -159,7 +167,7 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 `$PDK_ROOT`. Two commands cover a fresh machine:
 
 ```
-make loop      # run the transistor loop at tt (signoff sim, about 40 minutes)
+make loop      # run the transistor loop at tt (signoff sim, about 45 minutes)
 make test      # measurement and logic tests
 make logic     # the logic bench in Verilator (about 15 s)
 ```
