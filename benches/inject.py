@@ -40,8 +40,9 @@ SETTLE_HOLD = 3
 BAND_TOLERANCE = 0.03
 NOMINAL_SLOPE = 0.4 / (31 * 32 + 63)
 
-# Second tuning word, from the free-running one, for the settled ring at T1 = T0
-LOCK_PROBE = -4
+# Second tuning word, from the free-running one, for the settled ring at T1 = T0; under
+# injection the ring draws a little more from VR, so T1 = T0 sits above the free-running word
+LOCK_PROBE = 8
 
 # DCDL codes near T0 at tt; the DCDL runs here only to load VRD as the loop does
 DCDL_CODES = {8: (4, 8), 6: (9, 16)}
@@ -53,13 +54,15 @@ E1_WIDTH = 0.6e-9
 START_CYCLES = 4
 KICK = "1u"
 
-# Highest setting, run only where its row is judged
+# Highest frequency at which the select window must still close before the ring's next transition
+F_WINDOW = 840e6
+
+# Highest tuning word
 FASTEST_WORD = 31 * 32 + 63
-FASTEST_CORNERS = ("ss_hot",)
 
 WAVES = ["v(p0)", "v(p4)", "v(ref)", "v(vr)", "v(vrr)", "v(vrd)", "v(sel)", "v(selb)", "v(e1)",
          "v(xring.ry)", "v(xring.ryb)", "v(xring.xrep.p)", "v(xring.xrep.pb)", "v(xring.y3)", "v(xring.yb3)",
-         "v(xring.a0)", "v(xring.ab0)"]
+         "v(xring.xs0.m)", "v(xring.xs0.mb)"]
 
 
 class Slots:
@@ -252,6 +255,9 @@ def settled(wave, vdd, fcw):
     figures["close_margin"] = min(closes)
     figures["next_margin"] = min(nexts)
 
+    # The same margin for a ring at its highest locked frequency, whose next transition comes sooner
+    figures["next_margin_fast"] = min(nexts) - (spacing / 2 - 1 / (2 * F_WINDOW))
+
     # complementary pairs
     start, stop = window[0], after[0]
     reach = 200e-12
@@ -263,7 +269,7 @@ def settled(wave, vdd, fcw):
     vr = measure.window_mean(t, wave["v(vr)"], start, stop)
     figures["ry_skew"] = measure.worst_abs(
         measure.pair_skews(t, wave["v(xring.ry)"], wave["v(xring.ryb)"], vrr / 2, start, stop, reach))
-    a0 = measure.pair_skews(t, wave["v(xring.a0)"], wave["v(xring.ab0)"], vr / 2, start, stop, 2 * reach)
+    a0 = measure.pair_skews(t, wave["v(xring.xs0.m)"], wave["v(xring.xs0.mb)"], vr / 2, start, stop, 2 * reach)
     figures["a0_skew"] = measure.worst_abs(a0)
     return figures
 
@@ -367,20 +373,16 @@ def lock_search(slots, probe, fcw):
     band, word, slope = find_codes(probe, fcw / T_REF)
     say(f"FCW {fcw}: band {band}, free-running word {word}, {slope / 1e3:.0f} kHz/LSB")
 
-    # start cases at the free-running word, and a second word for T1 = T0
+    # settled ring at the free-running word and at a second word, for T1 = T0
     schedule, cases = start_schedule()
     stop = schedule[-1] + 3e-9
     settled_stop = SETTLED + SETTLED_CYCLES * T_REF + 3e-9
     settled_edges = [n * T_REF for n in range(int(settled_stop / T_REF) + 1)]
     other = word + LOCK_PROBE
     with ThreadPoolExecutor(max_workers=2) as pool:
-        start = pool.submit(run_injected, slots, band, word, fcw, schedule, stop, f"fcw{fcw}_start")
-        probe_wave = pool.submit(run_injected, slots, band, other, fcw, settled_edges, settled_stop,
-                                 f"fcw{fcw}_w{other}")
-        start, probe_wave = start.result(), probe_wave.result()
-    here = settled(start, setup.vdd, fcw)
-    there = settled(probe_wave, setup.vdd, fcw)
-    cases = start_cases(start, setup.vdd, fcw, schedule, cases)
+        waves = [pool.submit(run_injected, slots, band, w, fcw, settled_edges, settled_stop, f"fcw{fcw}_w{w}")
+                 for w in (word, other)]
+        here, there = (settled(wave.result(), setup.vdd, fcw) for wave in waves)
     for w, point in ((word, here), (other, there)):
         say(f"FCW {fcw} word {w}: T1-T0 {point['t1t0'] * 1e12:+.1f} ps, "
             f"F_REF component {abs(point['component']) * 1e12:.2f} ps")
@@ -391,13 +393,39 @@ def lock_search(slots, probe, fcw):
         raise SystemExit(f"inject: T1-T0 of the injected ring does not rise with the word at FCW {fcw}")
     share = -here["t1t0"] / (there["t1t0"] - here["t1t0"])
     say(f"FCW {fcw}: T1 = T0 at word {word + share * (other - word):.2f}, {gain * 1e12:.1f} ps a LSB")
+
+    # Under injection the lock word can sit several LSB from the free-running one: run the
+    # estimate and take it with the nearer of the first two words
+    if not -0.5 <= share <= 1.5:
+        estimate = int(round(word + share * (other - word)))
+        if not 0 <= estimate <= FASTEST_WORD:
+            raise SystemExit(f"inject: T1 = T0 lies outside the word range at FCW {fcw}")
+        third = settled(run_injected(slots, band, estimate, fcw, settled_edges, settled_stop,
+                                     f"fcw{fcw}_w{estimate}"), setup.vdd, fcw)
+        say(f"FCW {fcw} word {estimate}: T1-T0 {third['t1t0'] * 1e12:+.1f} ps, "
+            f"F_REF component {abs(third['component']) * 1e12:.2f} ps")
+        near, near_word = (there, other) if abs(here["t1t0"]) > abs(there["t1t0"]) else (here, word)
+        if estimate == near_word or (third["t1t0"] - near["t1t0"]) / (estimate - near_word) <= 0:
+            raise SystemExit(f"inject: T1-T0 of the injected ring does not rise with the word at FCW {fcw}")
+        lower, upper, lower_word, upper_word = near, third, near_word, estimate
+    else:
+        lower, upper, lower_word, upper_word = here, there, word, other
+    share = -lower["t1t0"] / (upper["t1t0"] - lower["t1t0"])
+    lock_word = lower_word + share * (upper_word - lower_word)
     if not -1 <= share <= 2:
-        raise SystemExit(f"inject: T1 = T0 lies too far beyond words {word} and {other} at FCW {fcw}")
-    figures = {name: interpolate(here[name], there[name], share) for name in here if name != "component"}
-    figures["fref"] = abs(interpolate(here["component"], there["component"], share))
-    figures["t1t0_start"] = here["t1t0"]
-    figures["cases"] = cases
-    figures["band"], figures["word"], figures["lock_word"] = band, word, word + share * (other - word)
+        raise SystemExit(f"inject: T1 = T0 lies too far beyond words {lower_word} and {upper_word} at FCW {fcw}")
+    say(f"FCW {fcw}: T1 = T0 at word {lock_word:.2f} from words {lower_word} and {upper_word}")
+    figures = {name: interpolate(lower[name], upper[name], share) for name in lower if name != "component"}
+    figures["fref"] = abs(interpolate(lower["component"], upper["component"], share))
+
+    # Start cases from the word nearest T1 = T0: under injection it can sit several LSB from the
+    # free-running word, and a start case run there would begin with that error on top of its step
+    start_word = int(round(lock_word))
+    start = run_injected(slots, band, start_word, fcw, schedule, stop, f"fcw{fcw}_start")
+    figures["t1t0_start"] = settled(start, setup.vdd, fcw)["t1t0"]
+    say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps")
+    figures["cases"] = start_cases(start, setup.vdd, fcw, schedule, cases)
+    figures["band"], figures["word"], figures["lock_word"] = band, word, lock_word
     return figures
 
 
@@ -428,13 +456,6 @@ def ring_start(slots, band, word):
     return running, counts
 
 
-def fastest(slots):
-    frequency, vr = slots.free_running([(7, FASTEST_WORD)], "fastest")[0]
-    if not np.isfinite(frequency):
-        raise SystemExit("inject: the ring does not run at band 7, full code")
-    return frequency
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
@@ -447,12 +468,10 @@ def main():
     slots = Slots(setup)
     probe = Probe(slots)
 
-    # both FCWs and the fastest setting side by side
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        top = pool.submit(fastest, slots) if setup.corner in FASTEST_CORNERS else None
+    # both FCWs side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {fcw: pool.submit(lock_search, slots, probe, fcw) for fcw in FCWS}
         results = {fcw: job.result() for fcw, job in jobs.items()}
-        fmax = top.result() if top else None
     running, counts = ring_start(slots, results[8]["band"], results[8]["word"])
 
     # figures for each FCW
@@ -477,6 +496,7 @@ def main():
         print(f"fcw{fcw}_sel_open_margin_ps = {figures['open_margin'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_close_margin_ps = {figures['close_margin'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_next_margin_ps = {figures['next_margin'] * 1e12:.1f}")
+        print(f"fcw{fcw}_sel_next_840_margin_ps = {figures['next_margin_fast'] * 1e12:.1f}")
         print(f"fcw{fcw}_sel_skew_ps = {figures['sel_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_replica_skew_ps = {figures['replica_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_ry_skew_ps = {figures['ry_skew'] * 1e12:.2f}")
@@ -489,10 +509,9 @@ def main():
     print(f"vr_kick_mv = {max(max(f['kick_rise'], f['kick_fall']) for f in every) * 1e3:.3f}")
     print(f"sel_open_margin_ps = {min(f['open_margin'] for f in every) * 1e12:.1f}")
     print(f"sel_close_margin_ps = {min(f['close_margin'] for f in every) * 1e12:.1f}")
+    print(f"sel_next_margin_ps = {min(f['next_margin_fast'] for f in every) * 1e12:.1f}")
     print(f"pair_skew_ps = {max(max(f['sel_skew'], f['replica_skew']) for f in every) * 1e12:.2f}")
     print(f"ring_start = {1 if running else 0}")
-    if fmax is not None:
-        print(f"fmax_mhz = {fmax / 1e6:.1f}")
     print(f"minutes = {(time.time() - began) / 60:.1f}")
 
 

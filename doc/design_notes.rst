@@ -22,6 +22,15 @@ Behavioural views shorted their own ports
    ngspice names are not case sensitive, so each bridge drove its own input.
    The digital nodes now carry a ``d`` prefix.
 
+A latched ring reported a frequency
+   A ring latched in its common mode, with no swing, still gave 8471 MHz from
+   its P0 = P4 crossings in the review's ceiling study (review F31), because
+   the shared free-running measurement counted crossings alone. Every
+   frequency measurement now also measures the lowest and highest level of
+   each node it counts over the counting window and fails the run when a
+   node swings less than half of its supply (``measure.check_swing``,
+   ``oscillator.check_swings``).
+
 The behavioural loop ran at 24 s a reference cycle
    The transient's print step of 2 ps also set its largest time step. The
    loop decks now use a 10 ps step and a 10 ps ceiling, and the truncation
@@ -83,6 +92,97 @@ VRD sat 150 to 500 mV above VR
 SEL closed before the injected edge in band 0
    The replica carried a band bank, so its edge took 0.4 ns in band 0. The
    replica has no bank, and stage 0 gives the injected edge the band's slope.
+
+The ring missed 800 MHz at ss and -40 C
+   Band 7 at full code reached 716.5 MHz at ss, 1.71 V, -40 C with high
+   resistors and capacitors, and 880.7 MHz at 125 C. The figures in this and
+   the next notes come from scratch decks of the free-running oscillator
+   (``benches/oscillator.py``'s deck, corner header as signoff writes it,
+   schematic) unless a note names a bench. Three loads set the speed. The
+   taps drew about a third of the header's current from VR; at -40 C the
+   beta multiplier gave two thirds of its 125 C current, so the top of band
+   7 was current-limited when cold; and each transmission-gate mux cost about
+   60 ps on a stage delay of about 68 ps (ring at VR from the supply). A
+   balanced ring that kept one mux in stage 0 would run every stage at stage
+   0's delay, so removing the other muxes gains nothing. The taps now run
+   from their own follower VRT, the bias resistor is n+ diffusion (next
+   note), and the header's mirror and diode are three times wider with the
+   mirror at 5 times its diode. Band 7 at full code reads 993.2 MHz at ss,
+   -40 C and 1008.4 MHz at 125 C, with VR at 1.570 and 1.577 V, where the
+   header runs out of headroom; row ``ring_fmax`` asks for 1000 MHz at both.
+
+The bias current fell by a third when cold
+   The beta multiplier's current follows 1/(mobility R squared), and with a
+   high-resistance poly resistor (temperature coefficient about +0.5e-3/K)
+   the DAC gave about two thirds of its 125 C current at -40 C. An n+
+   diffusion resistor (about +1.4e-3/K), W 0.5 L 52, sized for the same
+   current at tt, raised band 7 at ss, -40 C from 897 to 993 MHz at the same
+   header. The bias bench's start-up rows and the dac bench's rows still
+   hold at the three corners (``signoff sim``).
+
+A mirror at 5.5 times its diode compressed band 7 at ss 125 C
+   With the taps on VRT the ring draws less at a given VR, so at 5.5 times
+   VR reached 1.567 V at full code at ss 125 C, the mirror left saturation,
+   and band 7 spanned only 1.36 across the DAC (1002.5 against 737.7 MHz).
+   At 5 times with the mirror three times the first cut's width it spans
+   1.414 (1008.4 against 713.0 MHz), close to the 1.4 row.
+
+The clocked mux stage was fast but injected a period pattern
+   One trial merged the mux into stage 3 as clocked inverters: every stage
+   had rail-side enables on its main inverters and an injection inverter
+   whose enables sat at the output, stage 3's enables came from SEL, and the
+   replica drove its injection inputs (design review, K1 to K4 and L1 to L6).
+   With the taps on VRT and a mirror at 6.3 times, band 7 reached 1165 and
+   1292 MHz at ss, -40 and 125 C. The inject bench (``benches/inject.py`` at
+   tt and ff_cold by hand, ss_hot in ``signoff sim``) then gave an F_REF
+   component of 2.1 to 3.1 ps against row ``inject_pattern``'s 1.25 ps,
+   after three rounds of repairs. A split of stage 3's supply current in an
+   injected deck at ff_cold showed why: stage 3 drew 38 fC a cycle more than
+   stage 2, most of it from the floating source node of its disabled main
+   pull-up, which drained into Y3 when the injection pulled Y3 low and
+   refilled from VR when SEL fell. Doubling VR's decoupling cut the pattern
+   only from 2.44 to 2.01 ps. The injection pull-up also lagged the pull-down
+   by 50 to 100 ps, because its own internal node emptied into YB3 when SEL
+   opened, and SEL's fall came only 105 to 124 ps before stage 3's next ring
+   transition at ss_hot. The trial is not landed; row ``ring_fmax`` lists it.
+
+A ring left standby in its common-mode latch
+   In the clocked trial every ring node rose together from standby, and at
+   ss 125 C in band 3 at full code the ring settled into its common-mode
+   latch about 10 ns after EN rose. A start cell that held Y0 low while VR
+   was below about 0.6 V cured it. The start cell was not carried over to the
+   landed ring.
+
+Scratch decks without junction areas
+   A scratch generator of ring variants gave its devices ``ad`` and ``as``
+   with a micro suffix, and under the kit's scale of 1e-6 that made every
+   junction about 1e-12 of its size. Its variants read 1166 MHz where the
+   same stage from the xschem netlist read 896 MHz. Every comparison in
+   these notes was run again with the xschem formula, and the design
+   review's first candidate, which used the bad netlist, is marked so.
+
+VRR's dips reached VRD and VRT
+   VRR's follower shares its level shift, SHIFT, with VRD's and VRT's, and
+   in the clocked trial VRR fell 234 mV at each REF edge and moved SHIFT by
+   12 mV, VRD by 35 mV and VRT by 15 mV (design review L3). SHIFT now carries
+   about 0.7 pF of MOS decoupling, and VRR's pass device and decoupling are
+   twice as large.
+
+The drawn stage is slower than its schematic
+   ``layout/ring.tcl`` draws one ring stage with its mux, band banks, taps
+   and wire stubs (18.6 by 21.3 um), and ``layout/factor.py`` runs a
+   four-stage ring of the extracted stage against the schematic one at ss,
+   1.71 V, high R and C, VR and VRT from fixed sources (``make
+   layout-factor``). Each ring node carries about 13.4 fF of wiring against
+   the schematic's 2 fF estimate, although the drawn drains share their
+   diffusion. The factor is 0.869 to 0.875 in band 7 at -40 C and 0.891 to
+   0.893 at 125 C, and 0.96 in band 0. So the schematic's band 7 must reach
+   840 / 0.869 = 967 MHz at ss, -40 C and 840 / 0.891 = 943 MHz at 125 C for
+   the drawn ring to reach 800 MHz with 5 % to spare. The first drawing, of
+   the clocked trial's stage, carried 19.5 fF a node and gave 0.75. The
+   slice was checked with Magic's full rule deck and matched against its
+   schematic with netgen while it was drawn; it is not yet in a sign-off
+   configuration.
 
 Bias and DAC
 ------------
@@ -162,6 +262,36 @@ A code change can give one extra OUT edge
    When the code changes at 5 ns while the trailing edge of a CAL pulse is
    still in the chain, one extra edge can leave the line. It comes after the
    logic has sampled the BBPD, and the next real clock rewrites the latch.
+
+The longest codes carried one pulse into the next
+   With the faster ring the dcdl bench's full scan moved to band 4 at
+   600 MHz, VRD 1.155 V at tt, where all codes at maximum give 4.23 ns. The
+   entry latch was cleared from the line's output, so each pulse lasted as
+   long as the delay and its trailing edge was still in the chain when the
+   codes changed 4.5 ns after E1. That edge left the next pulse up to 24 ps
+   late: in a deck with the coarse code held at 31, fine steps above DF 16
+   alternated by about 110 ps, and the bench read a fine range of 121.1 ps
+   at coarse code 31 against a 130.1 ps coarse step (``dcdl_gapless`` 0.931,
+   ``signoff sim`` on commit fcca787, against 1.187 on the first ring).
+   The latch is now cleared from H1, three inverters in, so the pulse in the
+   chain is as wide as E1 and the line is idle before the codes change. In
+   the same decks the fine range read 156 ps at coarse code 0 and 168 ps at
+   31, against a largest coarse step of 129 ps. The latch's gates on H1
+   lengthen the T1 to T2 pair by about 50 ps, so the step from coarse code 3
+   to 4 grew from 74 to 127 ps; H2 instead gave 134 ps at code 5 to 6. The
+   bench then read 1.208 at tt and 1.183 at ff_cold but 0.745 at ss_hot,
+   where a fine unit is worth 4.0 ps against 5.0 at tt and the 22-unit half
+   step (78 to 92 ps) fell well short of half a tap pair (about 115 ps), so
+   the step from code 1 to 2 reached 154 ps. Scratch decks of that scan at
+   ss_hot tried a shorter set pull-down on T0 (166 ps), a latch pfet of
+   0.42 um on H1 (148 ps), a wider H1 driver (176 ps) and both of the first
+   two (162 ps). The line now takes the 0.42 um pfet and a 26-unit half
+   step: ``dcdl_gapless`` reads 1.121, 0.842 and 1.142 at tt, ss_hot and
+   ff_cold (fine range 154.6, 113.6 and 147.2 ps against coarse steps of
+   137.9, 134.9 and 128.9 ps), with fine steps of 5.80, 4.60 and 5.95 ps
+   (``signoff sim`` of the dcdl bench on commit 986d0c2). At ss_hot the
+   half step and the tap pairs still part, because the switched junction
+   loads and the chain's inverters scale differently there.
 
 BBPD and phase buffers
 ----------------------
@@ -357,6 +487,25 @@ The band caps remember the ring's past swing (open)
    again.
    The FTL now doubles its step after four decisions of one sign, so it can
    follow the drift, and the loop bench runs 56 cycles.
+
+The loop held a limit cycle of +-24 ps at tt on the faster ring
+   With the taps on VRT the ring draws about half its former current from
+   VR, so VR's 16 pF follows the word more slowly under injection. In
+   ``signoff sim`` of the loop bench at tt on commit 4832489 (schematic)
+   T1 - T0 crossed zero at 200 ns, the TRACK decisions turned two slots
+   later, and T1 - T0 went on rising for about 60 ns more, to +24 ps; it
+   then swung to -23.6 ps and back with a period of about 32 reference
+   cycles, in runs of 7 and 8 TRACK decisions of one sign, while the CAL
+   decisions alternated and DF stayed at 4 and 5. Each run of four doubled
+   the step, so the gear never left whole and half LSBs (L moved 51 to 57),
+   and the bench read 23.61 ps over its last eight cycles against 15. In
+   the model with VR's lag at 55 ns and the decision two cycles late, the
+   run-out after four decisions kept a 17.5 ps cycle from a start 2 LSB
+   low; after sixteen decisions, with half an LSB a decision after a
+   preload, the last eight of 48 cycles stayed within 6.4 ps and the cycle
+   died away to 2 to 5 ps at VR lags of 30 to 80 ns. The logic now starts
+   TRACK after a preload at half an LSB a decision and doubles the step
+   after sixteen decisions of one sign.
 
 The loop ran the ring on the logic's reset codes
    With the dithered word and the gears, the loop at tt (``signoff sim``, 56

@@ -1,6 +1,21 @@
 * Ring oscillator core
 
-.subckt ring VR VRR REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
+* One mux and ring stage with their band banks and taps, as they are drawn
+* The taps run from VRT, so their current, about a third of the ring's, is not taken from VR.
+.subckt ring_slice A AB R RB SEL SELB Y YB PY PYB B0 B1 B2 VR VRT VDD VSS
+xmux A AB R RB SEL SELB M MB VR VSS inj_mux
+xstage M MB Y YB VR VSS ring_stage
+xcapy Y B0 B1 B2 VDD VSS band_cap
+xcapyb YB B0 B1 B2 VDD VSS band_cap
+xtapy Y PY VRT VSS tap
+xtapyb YB PYB VRT VSS tap
+
+* Wire estimate on the mux outputs
+cwm M VSS 2f
+cwmb MB VSS 2f
+.ends ring_slice
+
+.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
 
 * Reference path
 * The replica runs from VRR, so the REF path takes no charge from the ring's supply. It
@@ -20,36 +35,12 @@ xrxnext RX XB VSS VSS VSS VDD NX NXB VRR VSS inj_mux
 xrxtapb XB XT VRR VSS tap
 
 * Stage 0 takes the replica edge during SEL
-xmux0 YB3 Y3 RYB RY SEL SELB A0 AB0 VR VSS inj_mux
-xst0 A0 AB0 Y0 YB0 VR VSS ring_stage
+xs0 YB3 Y3 RYB RY SEL SELB Y0 YB0 P0 P4 B0 B1 B2 VR VRT VDD VSS ring_slice
 
 * Stages 1 to 3 keep their mux on the ring path for equal loading
-xmux1 Y0 YB0 VSS VSS VSS VDD A1 AB1 VR VSS inj_mux
-xst1 A1 AB1 Y1 YB1 VR VSS ring_stage
-xmux2 Y1 YB1 VSS VSS VSS VDD A2 AB2 VR VSS inj_mux
-xst2 A2 AB2 Y2 YB2 VR VSS ring_stage
-xmux3 Y2 YB2 VSS VSS VSS VDD A3 AB3 VR VSS inj_mux
-xst3 A3 AB3 Y3 YB3 VR VSS ring_stage
-
-* Band banks
-xcap0 Y0 B0 B1 B2 VDD VSS band_cap
-xcap1 YB1 B0 B1 B2 VDD VSS band_cap
-xcap2 Y2 B0 B1 B2 VDD VSS band_cap
-xcap3 YB3 B0 B1 B2 VDD VSS band_cap
-xcap4 YB0 B0 B1 B2 VDD VSS band_cap
-xcap5 Y1 B0 B1 B2 VDD VSS band_cap
-xcap6 YB2 B0 B1 B2 VDD VSS band_cap
-xcap7 Y3 B0 B1 B2 VDD VSS band_cap
-
-* Phase taps, inverting: P_k rises when its node falls
-xtap0 Y0 P0 VR VSS tap
-xtap1 YB1 P1 VR VSS tap
-xtap2 Y2 P2 VR VSS tap
-xtap3 YB3 P3 VR VSS tap
-xtap4 YB0 P4 VR VSS tap
-xtap5 Y1 P5 VR VSS tap
-xtap6 YB2 P6 VR VSS tap
-xtap7 Y3 P7 VR VSS tap
+xs1 Y0 YB0 VSS VSS VSS VDD Y1 YB1 P5 P1 B0 B1 B2 VR VRT VDD VSS ring_slice
+xs2 Y1 YB1 VSS VSS VSS VDD Y2 YB2 P2 P6 B0 B1 B2 VR VRT VDD VSS ring_slice
+xs3 Y2 YB2 VSS VSS VSS VDD Y3 YB3 P7 P3 B0 B1 B2 VR VRT VDD VSS ring_slice
 
 * Wire estimate, local nets
 cw0 Y0 VSS 2f
@@ -60,14 +51,6 @@ cw4 YB0 VSS 2f
 cw5 Y1 VSS 2f
 cw6 YB2 VSS 2f
 cw7 Y3 VSS 2f
-cwa0 A0 VSS 2f
-cwa1 A1 VSS 2f
-cwa2 A2 VSS 2f
-cwa3 A3 VSS 2f
-cwb0 AB0 VSS 2f
-cwb1 AB1 VSS 2f
-cwb2 AB2 VSS 2f
-cwb3 AB3 VSS 2f
 cwr RY VSS 2f
 cwrb RYB VSS 2f
 cwt RT VSS 2f
