@@ -108,8 +108,11 @@ The ring missed 800 MHz at ss and -40 C
    from their own follower VRT, the bias resistor is n+ diffusion (next
    note), and the header's mirror and diode are three times wider with the
    mirror at 5 times its diode. Band 7 at full code reads 993.2 MHz at ss,
-   -40 C and 1008.4 MHz at 125 C, with VR at 1.570 and 1.577 V, where the
-   header runs out of headroom; row ``ring_fmax`` asks for 1000 MHz at both.
+   -40 C and 1008.4 MHz at 125 C, with VR at 1.570 and 1.577 V (scratch
+   oscillator decks on commit 783b86d, schematic), where the header runs out
+   of headroom; row ``ring_fmax`` asks for 1000 MHz at both, and the
+   ``.ci/run`` of commit 9ada03c read 993.4 and 1007.7 MHz in the tuning
+   bench.
 
 The bias current fell by a third when cold
    The beta multiplier's current follows 1/(mobility R squared), and with a
@@ -117,15 +120,19 @@ The bias current fell by a third when cold
    the DAC gave about two thirds of its 125 C current at -40 C. An n+
    diffusion resistor (about +1.4e-3/K), W 0.5 L 52, sized for the same
    current at tt, raised band 7 at ss, -40 C from 897 to 993 MHz at the same
-   header. The bias bench's start-up rows and the dac bench's rows still
-   hold at the three corners (``signoff sim``).
+   header (scratch oscillator decks, schematic). The bias bench's start-up
+   rows and the dac bench's rows still hold at the three corners
+   (``signoff sim`` on commit 783b86d, and the ``.ci/run`` of commit 9ada03c,
+   schematic).
 
 A mirror at 5.5 times its diode compressed band 7 at ss 125 C
    With the taps on VRT the ring draws less at a given VR, so at 5.5 times
    VR reached 1.567 V at full code at ss 125 C, the mirror left saturation,
    and band 7 spanned only 1.36 across the DAC (1002.5 against 737.7 MHz).
    At 5 times with the mirror three times the first cut's width it spans
-   1.414 (1008.4 against 713.0 MHz), close to the 1.4 row.
+   1.414 (1008.4 against 713.0 MHz), close to the 1.4 row (scratch
+   oscillator decks, schematic); the tuning bench in the ``.ci/run`` of
+   commit 9ada03c read 1.408 for ss_hot's smallest band.
 
 The clocked mux stage was fast but injected a period pattern
    One trial merged the mux into stage 3 as clocked inverters: every stage
@@ -133,8 +140,9 @@ The clocked mux stage was fast but injected a period pattern
    whose enables sat at the output, stage 3's enables came from SEL, and the
    replica drove its injection inputs (design review, K1 to K4 and L1 to L6).
    With the taps on VRT and a mirror at 6.3 times, band 7 reached 1165 and
-   1292 MHz at ss, -40 and 125 C. The inject bench (``benches/inject.py`` at
-   tt and ff_cold by hand, ss_hot in ``signoff sim``) then gave an F_REF
+   1292 MHz at ss, -40 and 125 C (scratch oscillator decks, schematic). The
+   inject bench on commit 0fa2de7 (``benches/inject.py`` at tt and ff_cold
+   by hand, ss_hot in ``signoff sim``, schematic) then gave an F_REF
    component of 2.1 to 3.1 ps against row ``inject_pattern``'s 1.25 ps,
    after three rounds of repairs. A split of stage 3's supply current in an
    injected deck at ff_cold showed why: stage 3 drew 38 fC a cycle more than
@@ -149,9 +157,18 @@ The clocked mux stage was fast but injected a period pattern
 A ring left standby in its common-mode latch
    In the clocked trial every ring node rose together from standby, and at
    ss 125 C in band 3 at full code the ring settled into its common-mode
-   latch about 10 ns after EN rose. A start cell that held Y0 low while VR
-   was below about 0.6 V cured it. The start cell was not carried over to the
-   landed ring.
+   latch about 10 ns after EN rose (scratch decks of commit 0fa2de7,
+   schematic). A start cell that held Y0 low while VR was below about 0.6 V
+   cured it. The start cell was not carried over to the landed ring.
+
+The landed ring latches from its operating point at ss_hot (open)
+   In the inject bench's start case (EN high from the DC operating point, a
+   0.1 fC nudge on Y0) the landed ring runs at tt and ff_cold but rests at
+   ss_hot with P0 = P4 = 1.181 V and VR at 1.163 V, every ring node low;
+   the first ring did the opposite, latching at tt and running at ss_hot
+   (``.ci/run`` of commit 9ada03c, schematic). Which corner latches follows
+   the DC solution, and the transmission-gate ring has no start cell, so
+   row ``ring_start`` stays in ``signoff/pending`` until one is built.
 
 Scratch decks without junction areas
    A scratch generator of ring variants gave its devices ``ad`` and ``as``
@@ -164,7 +181,8 @@ Scratch decks without junction areas
 VRR's dips reached VRD and VRT
    VRR's follower shares its level shift, SHIFT, with VRD's and VRT's, and
    in the clocked trial VRR fell 234 mV at each REF edge and moved SHIFT by
-   12 mV, VRD by 35 mV and VRT by 15 mV (design review L3). SHIFT now carries
+   12 mV, VRD by 35 mV and VRT by 15 mV (design review L3, the reviewer's
+   decks, schematic). SHIFT now carries
    about 0.7 pF of MOS decoupling, and VRR's pass device and decoupling are
    twice as large.
 
@@ -173,7 +191,7 @@ The drawn stage is slower than its schematic
    and wire stubs (18.6 by 21.3 um), and ``layout/factor.py`` runs a
    four-stage ring of the extracted stage against the schematic one at ss,
    1.71 V, high R and C, VR and VRT from fixed sources (``make
-   layout-factor``). Each ring node carries about 13.4 fF of wiring against
+   layout-factor`` on commit 783b86d: extracted layout against schematic). Each ring node carries about 13.4 fF of wiring against
    the schematic's 2 fF estimate, although the drawn drains share their
    diffusion. The factor is 0.869 to 0.875 in band 7 at -40 C and 0.891 to
    0.893 at 125 C, and 0.96 in band 0. So the schematic's band 7 must reach
@@ -499,13 +517,18 @@ The loop held a limit cycle of +-24 ps at tt on the faster ring
    decisions alternated and DF stayed at 4 and 5. Each run of four doubled
    the step, so the gear never left whole and half LSBs (L moved 51 to 57),
    and the bench read 23.61 ps over its last eight cycles against 15. In
-   the model with VR's lag at 55 ns and the decision two cycles late, the
-   run-out after four decisions kept a 17.5 ps cycle from a start 2 LSB
-   low; after sixteen decisions, with half an LSB a decision after a
-   preload, the last eight of 48 cycles stayed within 6.4 ps and the cycle
-   died away to 2 to 5 ps at VR lags of 30 to 80 ns. The logic now starts
-   TRACK after a preload at half an LSB a decision and doubles the step
-   after sixteen decisions of one sign.
+   scratch runs of the model's loop (``model/mdll.py``, K 10.1 ps a LSB,
+   VR's lag 55 ns, the decision two cycles late), the run-out after four
+   decisions kept a 17.5 ps cycle from a start 2 LSB low; after sixteen
+   decisions, with half an LSB a decision after a preload, the last eight
+   of 48 cycles stayed within 6.4 ps and the cycle died away to 2 to 5 ps at
+   VR lags of 30 to 80 ns. The logic now starts TRACK after a preload at
+   half an LSB a decision and doubles the step after sixteen decisions of
+   one sign. In the ``.ci/run`` of commit 9ada03c (schematic) the loop at tt
+   locked from cycle 12 with 13.67 ps over its last eight cycles, but
+   drifted from +6.9 to -13.7 ps while the word held, which the VRD split
+   between the CAL and TRACK passes would explain (``vrd_follower`` in
+   ``signoff/pending``).
 
 The loop ran the ring on the logic's reset codes
    With the dithered word and the gears, the loop at tt (``signoff sim``, 56

@@ -838,7 +838,8 @@ not depend on that. K1 to K4 are its findings. A second reviewer read the
 clocked stage as built after K1 to K4 and found L1 to L6. A third reviewer
 read the ring as landed (transmission-gate muxes, taps on VRT, n+ diffusion
 bias resistor, header mirror three times the first cut's width at 5 times
-its diode) in its own decks and found M1 and M2.
+its diode) in its own decks (schematic, signoff's corner headers) and found
+M1 and M2.
 
 The clocked stage reached 1165 and 1292 MHz at ss, -40 and 125 C but was not
 landed, because its settled injected ring kept an F_REF component of 2.1 to
@@ -947,8 +948,8 @@ stage; the last column says where the landed ring stands.
      - high
      - None yet. A mirror at a lower ratio widens the span but lowers
        ``ring_fmax`` (design notes: 6.3 times gave 1.27, 5.5 times 1.36).
-     - Row ``band_span`` at every corner (1.408 at ss_hot, 125 C, in
-       ``signoff sim`` of the tuning bench); ``crossings`` in
+     - Row ``band_span`` at every corner (1.408 at ss_hot, 125 C, in the
+       ``.ci/run`` of commit 9ada03c, schematic); ``crossings`` in
        ``signoff/pending``.
    * - M2
      - At ss_hot, band 7, full code, VRT sits 92 mV below VR, because its
@@ -983,10 +984,11 @@ ring's speed and what measures it. Each is listed with what covers it.
      - Row ``range_high`` holds at -40 and 125 C at every corner; the taps
        run from VRT, the bias resistor is n+ diffusion and the header is
        wider, so band 7 reaches 993.4 and 1007.7 MHz at ss, -40 and 125 C on
-       the schematic (``signoff sim`` of the tuning bench at ss_hot). One drawn
-       ring stage (``layout/ring.tcl``) measures the extraction factor,
-       0.869 at -40 C and 0.891 at 125 C in band 7, which asks for 967 and
-       943 MHz on the schematic (design notes).
+       the schematic (tuning bench in the ``.ci/run`` of commit 9ada03c). One
+       drawn ring stage (``layout/ring.tcl``) measures the extraction factor,
+       0.869 at -40 C and 0.891 at 125 C in band 7 (extracted layout against
+       schematic, ``make layout-factor`` on commit 783b86d), which asks for
+       967 and 943 MHz on the schematic (design notes).
      - Rows ``range_high`` (tuning bench, both temperatures, every corner)
        and ``ring_fmax`` (ss_hot, both temperatures, pending: 993.4 MHz at
        -40 C against 1000); ``make layout-factor``; ``ring_layout`` in
@@ -1000,7 +1002,7 @@ ring's speed and what measures it. Each is listed with what covers it.
        from H1 and the half coarse step is 26 fine units (design notes).
        ``dcdl_step`` reads 5.80, 4.60 and 5.95 ps at tt, ss_hot and ff_cold,
        and ``dcdl_gapless`` 1.121, 0.842 (pending, 0.815 on the first ring)
-       and 1.142.
+       and 1.142 (``.ci/run`` of commit 9ada03c, schematic).
      - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``
        (dcdl bench, every corner).
    * - F31

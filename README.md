@@ -92,9 +92,10 @@ The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
 header's mirror is three times its first width at 5 times its diode. Band 7
 at full code then reaches 993.4 MHz at ss, −40 C and 1007.7 MHz at 125 C. One
-ring stage is drawn in Magic (`layout/ring.tcl`, `make layout-factor`): its
-extracted wiring slows the stage to 0.869 of the schematic in band 7 at
-−40 C and 0.891 at 125 C, so the schematic needs 967 and 943 MHz for the
+ring stage is drawn in Magic (`layout/ring.tcl`, `make layout-factor` on
+commit 783b86d, extracted layout against schematic): its extracted wiring
+slows the stage to 0.869 of the schematic in band 7 at −40 C and 0.891 at
+125 C, so the schematic needs 967 and 943 MHz for the
 drawn ring to reach 800 MHz with 5 % to spare, which it has; the row
 `ring_fmax` asks 1000 MHz and is still listed. The DCDL's entry latch now
 clears from its third inverter, so a pulse has left the line before the codes
