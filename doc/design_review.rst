@@ -1011,3 +1011,113 @@ ring's speed and what measures it. Each is listed with what covers it.
      - ``tests/test_measure.py`` (a latched pair with a small ripple must
        fail), ``tests/test_tuning.py`` and ``tests/test_dcdl.py`` (a latched
        ring fails the bench).
+
+Review of the FTL's edges, strobe and seams
+-------------------------------------------
+
+The corner review found that the extractor's clear could miss the injected
+edge (F16), that the DCDL's seam rule assumed 16 fine steps a coarse step
+(F17, F26), and that FCW 6 sampled its CAL decision before it existed (F18,
+F24). The change proposed to clock the logic from a strobe STB of the
+extractor (CK edge floor(FCW/2) + 1 after the clear) while injection is on,
+to search DF again at a seam, and to move seldly's ring copies into the ring
+block with lvt left only in the ring and the counter. One reviewer, given
+the specification, its limits, the plan and the change, worked cases through
+it by reading, with the kit's Liberty tables for the logic's delays and one
+DC deck a corner for the drive of regular against lvt nfets. No transient
+was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Taken
+   * - N1
+     - The TRACK window is decoded on CK edge K - 1 from STEP. At FCW 6 that
+       is the strobe's own edge, and at FCW 7 and 8 STEP has one ring period
+       against a routed path of 1.3 to 1.6 ns at tt and 2.0 to 2.6 ns at
+       ss. The window opens a cycle late and every TRACK sample reads the
+       last CAL decision.
+     - high
+     - Alternate the slots inside the extractor on CK edge 3 after the clear
+       and capture the slot with Q at the strobe.
+     - Taken in the second form below.
+   * - N2
+     - At FCW 6, ss_hot, DC and DF settle at the DCDL 9.5 to 10.1 ns after
+       REF while E1 of edge K enters it at 9.86 ns.
+     - medium
+     - State the margins at the block pins and change DC and DF at the
+       sample that reads the TRACK decision, one cycle later.
+     - Taken in the second form below.
+   * - N3
+     - A stopped ring, or one slower than about N times F_REF, gives no
+       strobe, so the logic has no clock and the restart of F14 never
+       counts; the logic bench's ring at half speed deadlocks.
+     - high
+     - Keep REF falling as the logic's only clock and let the strobe clock
+       a capture register read at the next REF falling edge.
+     - Taken in the second form below.
+   * - N4
+     - The clock select gives a 0.8 ns cycle at ff_cold, FCW 7, 55 % duty,
+       when INJ rises, and a short cycle when it falls with a fast ring.
+     - medium
+     - Remove the clock select.
+     - Taken: there is no clock select.
+   * - N5
+     - With the ring kept injected in standby (F25) the strobe stops, so
+       the write that ends standby is never clocked.
+     - medium
+     - As N3.
+     - Taken with N3.
+   * - N6
+     - With the fine range short of a coarse step (ss_hot, 113.6 against
+       134.9 ps) a T0 in the gap starts a seam search every six CAL
+       decisions, and TRACK balances up to 10.7 ps from T0.
+     - medium
+     - A row for fine range minus coarse step of at least 3 fine steps; a
+       stride-4 step stops at the end and only a stride-1 step starts a
+       search; FAST and SLOW keep acting during a search.
+     - Taken in the logic; the overlap is judged with ``dcdl_gapless`` and
+       ``dcdl_seam_jump`` (dcdl bench).
+   * - N7
+     - DCAL searched DC with DF at 16, so T0 lay beyond D(DC, 31) for 43 to
+       58 % of T0 values, and most acquisitions began with a seam search.
+     - low
+     - Search DC with DF at 0.
+     - Taken in the logic.
+   * - N8
+     - A standby exit cleared the CAL reversals, so the DCDL stepped 4 fine
+       steps and a held DF near an end crossed a seam after about 10 cycles,
+       against 16 cycles for relock.
+     - low
+     - Keep the 1-step stride after a standby exit.
+     - Taken in the logic.
+   * - N9
+     - Copies on VRT run slower than stage 0 on VR, costing an estimated 10
+       to 30 ps of SELD's lead, and their switching lands on the taps'
+       supply as the injected edge passes tap 0.
+     - medium
+     - Give the copies their own followers at VR's and VRT's level and run
+       ``seld_lead`` and ``inject_pattern`` at ff_cold before landing.
+     - See row ``seld_lead`` and the ring block's notes.
+   * - N10
+     - Moving all of edge_sel to regular devices also takes lvt from the
+       counter's next-state gates, which the specification allows in the
+       counter.
+     - low
+     - Keep the next-state gates lvt in the counter cell and run
+       ``counter_speed`` once at ss, 1.71 V, -40 C.
+     - See row ``counter_speed``.
+
+Checked and found sound by the same reviewer: the strobe's margin after the
+CAL decision (2.46, 1.99 and 2.88 ns at FCW 6, 7 and 8 at ss_hot), the
+inputs' stability at the strobe, one strobe a cycle during capture (F29),
+the seam search's landing with an ideal comparator, and the drive of regular
+devices in the clear sampler and window flops (0.87 to 0.88 of lvt). Not
+checked: any transient, the logic's routed delays, SELD's present lead and
+the copies' kick on VRT, the clock select's pulse widths, BBPD noise in the
+search, FCW 7 in the loop, and standby power.
