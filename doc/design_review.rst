@@ -1121,3 +1121,76 @@ devices in the clear sampler and window flops (0.87 to 0.88 of lvt). Not
 checked: any transient, the logic's routed delays, SELD's present lead and
 the copies' kick on VRT, the clock select's pulse widths, BBPD noise in the
 search, FCW 7 in the loop, and standby power.
+
+The change was then recast as the reviewer proposed: the logic keeps REF
+falling as its only clock, the extractor alternates the slots itself with a
+slot flop T toggled on CK edge 3 after the clear, and a strobe flop set on
+edge floor(FCW/2) + 1 clocks a capture register that holds Q and T for the
+logic's next REF falling edge. DC and DF change one cycle after their CAL
+decision, while the line is idle. A second reviewer, given the same papers
+and the recast change, found P1 to P7. It ran one deck, a ``tspc_dff`` held
+without a clock at ss_hot, for P6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+   * - P1
+     - A stride-4 CAL step clipped at a fine end never reverses, so the
+       stride stays at 4, DC never moves and the DCDL-at-end bit holds the
+       lock flag low. At ss_hot, FCW 8, a preload with DF 29 and T0 three
+       fine steps above D(DC, 31) leaves T1 - T0 near 20 ps.
+     - high
+     - A clipped stride-4 step ends the acquisition, so the next decision
+       past the end moves DC and starts the DF search; logic bench cases
+       with a preload near each fine end.
+   * - P2
+     - A capture that is stale cannot be told from a fresh one. A ring that
+       stops after a CAL cycle's strobe leaves T at its CAL value, and the
+       logic steps DC and DF on the frozen decision every cycle; SLOW is
+       loaded on edge 1 and never set by a stopped ring.
+     - medium
+     - Accept a capture only when T differs from the last read, and count a
+       repeated T as a slot without edge K.
+   * - P3
+     - With the ring 1.41 times fast at FCW 6, ss_hot, the strobe comes
+       less than 1 ns after the CAL decision, and at 1.97 times before it.
+     - low
+     - Leave DC and DF unchanged in a slot whose FAST or SLOW flag is set.
+   * - P4
+     - At FCW 6 the TRACK enable from the logic can arrive at CK edge 3,
+       where T toggles (tt, 45 % duty: 5.8 against 5.85 ns).
+     - low
+     - Register the enable on edge 1 and toggle T from that copy.
+   * - P5
+     - Reading the live latch Q at REF falling meets the CAL decision
+       switching at 4.7 to 5.2 ns in every CAL cycle.
+     - low
+     - Capture Q again at the strobe of the cycle without windows, where
+       the TRACK decision has been stable since about 1.9 ns, and read only
+       captured values.
+   * - P6
+     - A capture flop built like ``tspc_dff`` loses a stored 1 within about
+       0.5 to 1 us at ss_hot without a clock.
+     - low
+     - Build the capture register and T from static flops.
+   * - P7
+     - The loop deck's logic has a fixed 300 ps output delay, against a
+       routed 0.9 to 2.6 ns, so printed margins are optimistic.
+     - low
+     - Add the routed path's range at the corner to every printed margin.
+
+Checked and found sound by the second reviewer: T against the TRACK decode
+(1.47 ns at FCW 6, ss_hot) and the CAL decode, no stray window in the cycle
+after TRACK, the strobe after the CAL decision (2.0 ns at FCW 7, ss_hot, the
+least), the captured values at REF falling (hold margin 0.9 ns before clock
+insertion at FCW 7, ff_cold, 55 % duty), code changes against the DCDL's
+passes (3.3 ns clear), FAST and SLOW, K changes, capture from any phase,
+and the seam's hysteresis with 3 fine steps of overlap. Not checked: the
+capture flop's load on the BBPD latch, the extra flops on CKI, TRACK
+decisions during DCAL and a search, standby, metastability rates, the
+OpenROAD constraints, FCW 7 in the loop, and any extracted netlist.
