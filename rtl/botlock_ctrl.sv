@@ -27,8 +27,6 @@ module botlock_ctrl (
 
   localparam int M_MID = 16;
   localparam int L_MID = 32;
-  localparam int DC_MID = 16;
-  localparam int DF_MID = 16;
   localparam logic [3:0] SETTLE_SLOTS = 4'd8;
   localparam logic [2:0] BAND_MID = 3'd4;
 
@@ -81,6 +79,8 @@ module botlock_ctrl (
   logic       dcdl_top;
   logic       dcdl_bottom;
   logic       dcdl_end;
+  logic       seam_search;
+  logic       dcdl_clamped;
   logic       dac_end;
   logic       no_band;
   logic       lost;
@@ -197,7 +197,7 @@ module botlock_ctrl (
       have_last <= 1'b0;
       same_sign <= '0;
       flagged <= 1'b1;
-    end else if (track_slot) begin
+    end else if (track_slot && !seam_search) begin
       gear <= decision_gear;
       have_last <= 1'b1;
       last_up <= bbpd_q;
@@ -210,8 +210,8 @@ module botlock_ctrl (
     .ref_clk, .rst_n,
     .gear(decision_gear),
     .clear(fresh),
-    .up(track_slot && !direct && bbpd_q),
-    .down(track_slot && !direct && !bbpd_q),
+    .up(track_slot && !direct && !seam_search && bbpd_q),
+    .down(track_slot && !direct && !seam_search && !bbpd_q),
     .carry, .borrow, .fraction
   );
 
@@ -221,6 +221,9 @@ module botlock_ctrl (
   // Calibrate the DCDL four fine steps a decision until its decisions have
   // changed sign twice, so a preset that is tens of picoseconds off is
   // pulled in within a few CAL slots.
+  // Only a start or an acquisition takes the wide stride. Codes held through
+  // standby are already close, and a wide step that stops at an end of DF
+  // ends the stride, so that the next decision past the end moves DC.
   assign cal_acquiring = cal_reversals != 2'd2;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -228,9 +231,11 @@ module botlock_ctrl (
       cal_reversals <= '0;
       cal_have_last <= 1'b0;
       cal_last <= 1'b0;
-    end else if (enter_track || restart) begin
+    end else if (start || acquired || restart) begin
       cal_reversals <= '0;
       cal_have_last <= 1'b0;
+    end else if (resume || (cal_slot && dcdl_clamped)) begin
+      cal_reversals <= 2'd2;
     end else if (cal_slot && cal_acquiring) begin
       cal_have_last <= 1'b1;
       cal_last <= bbpd_q;
@@ -262,18 +267,21 @@ module botlock_ctrl (
   );
 
   // DCDL code
-  botlock_seamless #(
-    .COARSE_WIDTH(5), .FINE_WIDTH(5), .COARSE_RESET(DC_MID), .FINE_RESET(DF_MID)
-  ) delay_line (
+  // While DF is searched after a seam, the BBPD's TRACK decisions are
+  // ignored, because the line they compare T1 with is not yet calibrated.
+  // FAST and SLOW still act.
+  botlock_delay_code delay_line (
     .ref_clk, .rst_n,
     .load_coarse(write_dc || load_delay),
     .load_fine(write_df || load_delay),
     .coarse_value(load_delay ? dc_value : wdata[4:0]),
     .fine_value(load_delay ? df_value : wdata[4:0]),
+    .cancel(fresh),
     .stride(cal_acquiring ? 5'd4 : 5'd1),
     .up(cal_slot && !bbpd_q), .down(cal_slot && bbpd_q),
     .coarse(dc), .fine(df),
-    .at_top(dcdl_top), .at_bottom(dcdl_bottom)
+    .at_top(dcdl_top), .at_bottom(dcdl_bottom),
+    .searching(seam_search), .clamped(dcdl_clamped)
   );
 
   // Band
@@ -290,7 +298,8 @@ module botlock_ctrl (
   end
 
   // Flag codes at their ends
-  assign dcdl_end = dcdl_top || dcdl_bottom;
+  // A trial code of a seam search is not an end.
+  assign dcdl_end = (dcdl_top || dcdl_bottom) && !seam_search;
   assign dac_end = tune_top || tune_bottom;
 
   // Re-acquire on a lost lock
@@ -303,7 +312,7 @@ module botlock_ctrl (
   botlock_lock_detect lock_detect (
     .ref_clk, .rst_n,
     .clear(searching || start),
-    .decision(track_slot),
+    .decision(track_slot && !seam_search),
     .up(track_up),
     .at_end(dcdl_end || dac_end),
     .slip(running && count != '0 && count != {1'b0, k}),

@@ -368,7 +368,9 @@ module botlock_sequencer (
           // and its decision is ready before the sample. The decisions of
           // the first eight slots are dropped while VR settles under
           // injection. Each CAL slot runs with the code loaded at the edge
-          // before it.
+          // before it. DC is searched with DF at 0, so T0 ends between
+          // D(DC, 0) and D(DC + 1, 0), which DF covers whatever the ratio of
+          // the coarse step to the fine step.
           if (waiting) begin
             next_slot = slot + 6'd1;
           end else if (!fine) begin
@@ -377,6 +379,7 @@ module botlock_sequencer (
             if (bit_index == 3'd0) begin
               next_fine = 1'b1;
               next_bit = 3'd4;
+              df_value = 5'd16;
             end else begin
               dc_value[bit_index - 3'd1] = 1'b1;
               next_bit = bit_index - 3'd1;
@@ -496,7 +499,7 @@ module botlock_sequencer (
       next_fine = 1'b0;
       load_delay = 1'b1;
       dc_value = 5'd16;
-      df_value = 5'd16;
+      df_value = 5'd0;
     end
   end
 

@@ -355,15 +355,64 @@ module botlock_ctrl_tb;
     check(dc === 5'd5 && df === 5'd31, "q 0 in CAL raises DF");
     track(1'b0, 1'b0, 1'b0);
     cal(1'b0);
-    check(dc === 5'd6 && df === 5'd16 && delay_code() == 16 * 5 + 32, "up from DF 31 gives DC+1, DF 16");
+    check(dc === 5'd6 && df === 5'd16 && dut.seam_search === 1'b1, "up from DF 31 gives DC+1 and searches DF from 16");
+
+    // Search DF after the seam
+    // Each CAL decision sets one bit of DF from the top. The BBPD's TRACK
+    // decisions are ignored meanwhile, and FAST and SLOW still act.
+    origin = eighths();
+    track(1'b1, 1'b0, 1'b0);
+    check(eighths() == origin, "a BBPD decision during the search leaves the word");
+    cal(1'b1);
+    check(dc === 5'd6 && df === 5'd8, "q 1 clears bit 4 and tries bit 3");
+    track(1'b0, 1'b0, 1'b1);
+    check(eighths() == origin + 8, "SLOW raises the word during the search");
+    cal(1'b0);
+    check(df === 5'd12, "q 0 keeps bit 3 and tries bit 2");
+    track(1'b1, 1'b1, 1'b0);
+    check(eighths() == origin, "FAST lowers the word during the search");
+    cal(1'b1);
+    check(df === 5'd10, "q 1 clears bit 2 and tries bit 1");
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b0);
+    check(df === 5'd11 && dut.seam_search === 1'b1, "q 0 keeps bit 1 and tries bit 0");
     track(1'b0, 1'b0, 1'b0);
     cal(1'b1);
-    check(dc === 5'd6 && df === 5'd15, "q 1 in CAL lowers DF");
+    check(dc === 5'd6 && df === 5'd10 && dut.seam_search === 1'b0, "the fifth decision ends the search at DF 10");
+    check(eighths() == origin, "the word held through the search");
+    track(1'b1, 1'b0, 1'b0);
+    check(eighths() != origin, "BBPD decisions act again after the search");
+    cal(1'b0);
+    check(dc === 5'd6 && df === 5'd11, "one fine step a decision after the search");
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b1);
+    check(dc === 5'd6 && df === 5'd10, "q 1 in CAL lowers DF");
     preload(4, 16, 32, 6, 4);
     cal_gear(1'b1);
     track(1'b0, 1'b0, 1'b0);
     cal(1'b1);
-    check(dc === 5'd5 && df === 5'd15, "down from DF 0 gives DC-1, DF 15");
+    check(dc === 5'd5 && df === 5'd16 && dut.seam_search === 1'b1, "down from DF 0 gives DC-1 and searches DF from 16");
+    repeat (5) begin
+      track(1'b0, 1'b0, 1'b0);
+      cal(1'b0);
+    end
+    check(dc === 5'd5 && df === 5'd31 && dut.seam_search === 1'b0, "five q 0 decisions find DF 31");
+
+    // Stop a wide step at an end of DF
+    preload(4, 16, 32, 6, 2);
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b1);
+    check(dc === 5'd6 && df === 5'd0 && dut.seam_search === 1'b0, "a four-step stride stops at DF 0");
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b1);
+    check(dc === 5'd5 && df === 5'd16 && dut.seam_search === 1'b1, "the next decision past DF 0 searches at DC-1");
+    preload(4, 16, 32, 6, 29);
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b0);
+    check(dc === 5'd6 && df === 5'd31 && dut.seam_search === 1'b0, "a four-step stride stops at DF 31");
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b0);
+    check(dc === 5'd7 && df === 5'd16 && dut.seam_search === 1'b1, "the next decision past DF 31 searches at DC+1");
     preload(4, 16, 32, 31, 27);
     cal_gear(1'b0);
     read(STATUS, value);   check(value[4] === 1'b1, "DCDL-at-end set at DC 31, DF 31");
@@ -502,6 +551,10 @@ module botlock_ctrl_tb;
     origin = eighths();
     track_pair(1'b0, 1'b0, 1'b1);
     check(eighths() == origin + 8, "tracking resumes after standby");
+    expected = delay_code();
+    track(1'b0, 1'b0, 1'b0);
+    cal(1'b0);
+    check(delay_code() == expected + 1, "standby exit keeps the one-step DCDL stride");
 
     // Restart the band search at mid-code
     write(COMMAND, 8'h02);
@@ -560,11 +613,15 @@ module botlock_ctrl_tb;
     search(-3);
     read(COMMAND, value);
     check(value === 8'h06 && inject === 1'b1 && en === 1'b1, "a verify at 32 K - 3 turns injection on in DCAL");
-    check(dc === 5'd16 && df === 5'd16, "DCAL starts at mid-code");
+    check(dc === 5'd16 && df === 5'd0, "DCAL starts at DC 16 with DF at 0");
     repeat (8) cycle(1'b1, 1'b0, 1'b0);
     read(COMMAND, value);
-    check(value === 8'h06 && dc === 5'd16 && df === 5'd16, "DCAL ignores eight slots while VR settles");
-    repeat (10) cycle(1'b0, 1'b0, 1'b0);
+    check(value === 8'h06 && dc === 5'd16 && df === 5'd0, "DCAL ignores eight slots while VR settles");
+    repeat (4) cycle(1'b0, 1'b0, 1'b0);
+    check(dc === 5'd31 && df === 5'd0, "DC searched with DF at 0");
+    cycle(1'b0, 1'b0, 1'b0);
+    check(dc === 5'd31 && df === 5'd16, "DF searched from 16 once DC is found");
+    repeat (5) cycle(1'b0, 1'b0, 1'b0);
     read(COMMAND, value);
     check(value === 8'h01 && dc === 5'd31 && df === 5'd31 && inject === 1'b1, "ten CAL decisions, then TRACK");
     write(CTRL, 8'h36);
@@ -598,6 +655,28 @@ module botlock_ctrl_tb;
     check(locked === 1'b0 && value[1] === 1'b1, "24 net ups in a window drop lock and set loss-of-lock");
     write(STATUS, 8'h02);
     read(STATUS, value);   check(value[1] === 1'b0, "loss-of-lock cleared by writing one");
+
+    // Keep lock through a seam search
+    // The search's TRACK slots, all ups here, must not reach the detector.
+    preload(4, 16, 32, 16, 29);
+    cal_gear(1'b1);
+    for (int i = 0; i < 64; i++) track_pair(1'(i % 2), 1'b0, 1'b0);
+    check(locked === 1'b1, "lock before the seam");
+    while (dut.seam_search !== 1'b1 && dc === 5'd16) begin
+      track(1'b0, 1'b0, 1'b0);
+      cal(1'b0);
+    end
+    check(dc === 5'd17 && dut.seam_search === 1'b1, "the seam search starts while locked");
+    expected = int'(dut.lock_detect.count);
+    origin = eighths();
+    repeat (5) begin
+      track(1'b1, 1'b0, 1'b0);
+      cal(1'b1);
+    end
+    check(dut.seam_search === 1'b0 && df === 5'd0, "five q 1 decisions find DF 0");
+    check(locked === 1'b1, "lock kept through the seam search");
+    check(int'(dut.lock_detect.count) == expected && eighths() == origin,
+          "decisions of the search reach neither the detector nor the word");
 
     // Lose lock on a second count other than K within a window
     preload(4, 16, 32, 16, 16);
