@@ -105,6 +105,7 @@ module botlock_ctrl (
   botlock_regs regs (
     .ref_clk, .rst_n, .addr, .wdata(wdata[6:0]), .we, .rdata,
     .state, .locked, .lost, .no_band, .dcdl_end, .dac_end, .ring_restart, .acquire_failed, .ring_dead,
+    .dcdl_search(seam_search),
     .band, .m(word_m), .l(word_l), .dc, .df,
     .fcw, .gain, .standby, .override_enable, .override_band,
     .start_track, .restart, .fcw_change,

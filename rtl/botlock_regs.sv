@@ -16,6 +16,7 @@ module botlock_regs (
   input  logic       ring_restart,
   input  logic       acquire_failed,
   input  logic       ring_dead,
+  input  logic       dcdl_search,
   input  logic [2:0] band,
   input  logic [4:0] m,
   input  logic [5:0] l,
@@ -126,7 +127,7 @@ module botlock_regs (
   always_comb begin
     case (addr)
       ADDR_CTRL: rdata = {1'b0, standby, gain, fcw};
-      ADDR_COMMAND: rdata = {3'd0, ring_dead, acquire_failed, state};
+      ADDR_COMMAND: rdata = {2'd0, dcdl_search, ring_dead, acquire_failed, state};
       ADDR_BAND: rdata = {4'd0, override_enable, override_band};
       ADDR_STATUS: rdata = {restarts, dac_end, dcdl_end, bad_fcw_sticky, no_band_sticky, loss_sticky, locked};
       ADDR_BAND_M: rdata = {band, m};

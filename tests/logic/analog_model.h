@@ -2,6 +2,7 @@
 
 #pragma once
 
+#include <array>
 #include <cmath>
 #include <cstdint>
 #include <random>
@@ -24,6 +25,25 @@ struct Inputs {
   int slow;
   int count;
 };
+
+// DCDL at one corner
+// One coarse step is not a fixed number of fine steps. The review measured
+// 20, 26 and 19 fine steps for the coarse step at the FCW 8 preset (DC 1 to
+// 2 here) at tt, ss_hot and ff_cold, and 12 to 35 across DC 0 to 8; the
+// other entries spread over that range with the DC0 half step alternating
+// against the rest of a tap pair. Codes above DC 8 repeat the last two
+// steps. The fine step and the delay at code 0 are the dcdl bench's rows
+// dcdl_step and dcdl_low.
+struct DcdlCorner {
+  const char *name;
+  double step_ps;
+  double offset_ps;
+  std::array<double, 9> coarse_steps;
+};
+
+constexpr DcdlCorner DCDL_TT{"tt", 5.80, 958.5, {24, 20, 12, 30, 22, 35, 16, 27, 21}};
+constexpr DcdlCorner DCDL_SS_HOT{"ss_hot", 4.60, 1072.0, {13, 26, 28, 17, 31, 14, 29, 22, 25}};
+constexpr DcdlCorner DCDL_FF_COLD{"ff_cold", 5.95, 878.6, {30, 19, 25, 14, 33, 18, 24, 12, 28}};
 
 class AnalogModel {
  public:
@@ -65,8 +85,9 @@ class AnalogModel {
   static constexpr double VR_EMPTY = 0.05;
 
   double scale = 1.0;
-  double dcdl_offset = 1195.0;
-  double dcdl_step = 1.0;
+  double dcdl_offset = DCDL_TT.offset_ps;
+  double dcdl_step = DCDL_TT.step_ps;
+  std::array<double, 32> dcdl_position = positions(DCDL_TT);
   double noise_ps = 2.0;
   bool stopped = false;
   int fcw = 8;
@@ -99,7 +120,25 @@ class AnalogModel {
     return 1.0e6 / (frequency_mhz(out.band, supply_word) * vr);
   }
 
-  double delay(const Outputs &out) const { return dcdl_offset + dcdl_step * (16 * out.dc + out.df); }
+  // Place each coarse code in fine steps from code 0
+  static std::array<double, 32> positions(const DcdlCorner &corner) {
+    std::array<double, 32> place{};
+    for (int dc = 1; dc < 32; dc++) {
+      int index = dc - 1 < 9 ? dc - 1 : 7 + (dc - 1 - 7) % 2;
+      place[dc] = place[dc - 1] + corner.coarse_steps[index];
+    }
+    return place;
+  }
+
+  void use_dcdl(const DcdlCorner &corner) {
+    dcdl_offset = corner.offset_ps;
+    dcdl_step = corner.step_ps;
+    dcdl_position = positions(corner);
+  }
+
+  double delay(int dc, int df) const { return dcdl_offset + dcdl_step * (dcdl_position[dc] + df); }
+  double delay(const Outputs &out) const { return delay(out.dc, out.df); }
+  double dcdl_span() const { return delay(31, 31) - dcdl_offset; }
 
   bool running() const { return vr > VR_RUN && !stopped && en_cycles >= start_delay; }
 

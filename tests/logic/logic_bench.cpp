@@ -24,6 +24,9 @@ constexpr int SETTLED_CYCLES = 64;
 constexpr double T1_LIMIT = 15.0;
 constexpr int SEARCH_CYCLES = 480;
 constexpr double DCAL_LIMIT = 8.0;
+constexpr double SEAM_LIMIT = 2.0;
+constexpr int LANDING_CYCLES = 10;
+constexpr int DRIFT_CYCLES_PER_STEP = 40;
 
 // Lock range of the injection and the count's acceptance window at FCW 6
 constexpr double RANGE_FAST = 0.008;
@@ -252,7 +255,7 @@ std::string cold(Bench &bench, int fcw) {
 
 std::string calibration_fails(Bench &bench) {
   // Top DCDL code 30 ps short of T0 at 800 MHz
-  bench.model.dcdl_offset = 1250.0 - 527.0 * bench.model.dcdl_step - 30.0;
+  bench.model.dcdl_offset = 1250.0 - bench.model.dcdl_span() - 30.0;
   double worst;
   bench.reset();
   long at = bench.lock(LOCK_LIMIT, worst);
@@ -712,6 +715,197 @@ std::string restart_in_standby(Bench &bench) {
   return figures(at, worst) + ", " + bench.path();
 }
 
+// Watch the DCDL code across its seams in TRACK
+// Each change of DC is a seam crossing, and the delay asked for is one fine
+// step beyond the code before it. The code must land within two fine steps
+// of that delay once COMMAND bit 5 shows that DF is no longer searched, at
+// most ten cycles (five CAL decisions) later. Outside a search no CAL
+// decision may move the line by more than two fine steps. Places are in
+// fine steps from code 0.
+struct SeamWatch {
+  long from = 0;
+  int last_dc = -1;
+  double last_place = 0.0;
+  bool was_searching = false;
+  bool pending = false;
+  long crossed_at = -1;
+  double asked = 0.0;
+  int carries = 0;
+  int borrows = 0;
+  int long_searches = 0;
+  double worst_landing = 0.0;
+  double worst_move = 0.0;
+  double worst_line = 0.0;
+  double worst_t1 = 0.0;
+  bool lock_dropped = false;
+
+  void watch(Bench &bench) {
+    Outputs out = bench.outputs();
+    const AnalogModel &model = bench.model;
+    double place = model.dcdl_position[out.dc] + out.df;
+    bool searching = (bench.read(COMMAND) & 0x20) != 0;
+    bool crossing = last_dc >= 0 && out.dc != last_dc;
+
+    // Judge the landing of the last crossing
+    if (pending && !crossing && !searching) {
+      worst_landing = std::fmax(worst_landing, std::fabs(place - asked));
+      pending = false;
+    } else if (pending && bench.cycle > crossed_at + LANDING_CYCLES) {
+      long_searches++;
+      pending = false;
+    }
+    if (crossing) {
+      if (pending) worst_landing = std::fmax(worst_landing, std::fabs(last_place - asked));
+      bool up = out.dc > last_dc;
+      (up ? carries : borrows)++;
+      asked = last_place + (up ? 1.0 : -1.0);
+      crossed_at = bench.cycle;
+      pending = true;
+      if (!searching) {
+        worst_landing = std::fmax(worst_landing, std::fabs(place - asked));
+        pending = false;
+      }
+    }
+
+    // Judge every other step of the line
+    if (last_dc >= 0 && !crossing && !searching && !was_searching && bench.cycle >= from)
+      worst_move = std::fmax(worst_move, std::fabs(place - last_place));
+    last_dc = out.dc;
+    last_place = place;
+    was_searching = searching;
+    if (bench.cycle < from) return;
+    if (!searching) worst_line = std::fmax(worst_line, std::fabs(model.delay(out) - model.period(out)) / model.dcdl_step);
+    worst_t1 = std::fmax(worst_t1, std::fabs(model.t1_minus_t0(out)));
+    if (!bench.locked()) lock_dropped = true;
+  }
+
+  // Check the crossings against the two-step rule
+  void judge(Bench &bench) const {
+    bench.check(worst_landing <= SEAM_LIMIT, "each crossing lands within two fine steps of the asked delay");
+    bench.check(long_searches == 0, "each search ends within five CAL decisions");
+    bench.check(worst_move <= SEAM_LIMIT, "no other CAL decision moves the line by more than two fine steps");
+  }
+
+  std::string summary() const {
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "%d borrows, %d carries, landing within %.0f steps, largest other move %.0f steps, "
+                  "line within %.1f steps of T0, worst |T1-T0| %.1f ps",
+                  borrows, carries, worst_landing, worst_move, worst_line, worst_t1);
+    return text;
+  }
+};
+
+// Lengthen or shorten the line by a drift of VRD, one fine step every 40 cycles
+void drift_line(Bench &bench, double steps, SeamWatch &seam) {
+  double start = bench.model.dcdl_offset;
+  int cycles = static_cast<int>(std::fabs(steps) * DRIFT_CYCLES_PER_STEP);
+  for (int i = 1; i <= cycles; i++) {
+    bench.model.dcdl_offset = start + bench.model.dcdl_step * steps * i / cycles;
+    bench.run_cycle();
+    seam.watch(bench);
+  }
+}
+
+void hold_line(Bench &bench, int cycles, SeamWatch &seam) {
+  for (int i = 0; i < cycles; i++) {
+    bench.run_cycle();
+    seam.watch(bench);
+  }
+}
+
+// Place T0 at FCW 8 a given number of fine steps above code (DC, 0)
+void place_t0(Bench &bench, int dc, double steps) {
+  bench.model.dcdl_offset = 1250.0 - bench.model.dcdl_step * (bench.model.dcdl_position[dc] + steps);
+}
+
+// Cross the seam below DC in TRACK at a corner's ratios
+// T0 sits 3.5 fine steps above code (DC, 0). After lock the line grows by
+// eight fine steps, so CAL borrows across the seam, and then shrinks until
+// T0 lies three steps past the top of DC - 1, so CAL carries back.
+std::string seam_track(Bench &bench, const DcdlCorner &corner, int dc) {
+  bench.model.use_dcdl(corner);
+  place_t0(bench, dc, 3.5);
+  double worst;
+  long at = cold_start(bench, 8, worst);
+  Outputs locked_at = bench.outputs();
+  bench.check(locked_at.dc == dc, "DCAL ends at DC " + std::to_string(dc));
+  double ratio = corner.coarse_steps[dc - 1];
+
+  SeamWatch seam;
+  seam.from = bench.cycle;
+  drift_line(bench, 8.0, seam);
+  hold_line(bench, 100, seam);
+  drift_line(bench, ratio - 38.5 - 8.0, seam);
+  hold_line(bench, 200, seam);
+
+  bench.check(seam.borrows >= 1 && seam.carries >= 1, "the code borrows and carries across the seam");
+  seam.judge(bench);
+  bench.check(seam.worst_t1 <= T1_LIMIT, "|T1-T0| within 15 ps");
+  bench.check(!seam.lock_dropped && (bench.status() & 0x02) == 0, "lock kept");
+  char text[96];
+  std::snprintf(text, sizeof text, "%s, %.0f fine steps from DC %d to %d, lock at cycle %ld, ", corner.name, ratio, dc - 1,
+                dc, at);
+  return text + seam.summary();
+}
+
+// Swing the line across the seam three times while locked
+// Every crossing searches DF with the BBPD's TRACK decisions ignored, and
+// the lock flag must stay up through all of them.
+std::string seam_search_locked(Bench &bench) {
+  const int dc = 2;
+  place_t0(bench, dc, 3.5);
+  double worst;
+  cold_start(bench, 8, worst);
+  double ratio = DCDL_TT.coarse_steps[dc - 1];
+  SeamWatch seam;
+  seam.from = bench.cycle;
+  bench.check(bench.locked(), "locked before the swings");
+  for (int swing = 0; swing < 3; swing++) {
+    drift_line(bench, 8.0, seam);
+    drift_line(bench, ratio - 38.5 - 8.0, seam);
+    drift_line(bench, 38.5 - ratio, seam);
+  }
+  hold_line(bench, 400, seam);
+  bench.check(seam.borrows + seam.carries >= 6, "six seam crossings or more");
+  bench.check(!seam.lock_dropped, "lock flag up through every search");
+  bench.check((bench.status() & 0x02) == 0, "loss-of-lock bit clear");
+  seam.judge(bench);
+  bench.check(seam.worst_t1 <= T1_LIMIT, "|T1-T0| within 15 ps");
+  return seam.summary();
+}
+
+// Leave standby with DF at 30
+// At ss_hot's ratios T0 starts at DF 10.5 of DC 1, whose coarse step is 26
+// fine steps, and the line then shrinks by 20 fine steps, so DF tracks up
+// to 30 and 31. Standby is entered with DF at 30. After the exit the first
+// CAL decisions must not throw the code across the seam.
+std::string standby_exit_df30(Bench &bench) {
+  const int dc = 1;
+  bench.model.use_dcdl(DCDL_SS_HOT);
+  place_t0(bench, dc, 10.5);
+  double worst;
+  cold_start(bench, 8, worst);
+  SeamWatch seam;
+  drift_line(bench, -20.0, seam);
+  for (int i = 0; i < 200 && !(bench.outputs().df == 30 && bench.outputs().step); i++) bench.run_cycle();
+  bench.check(bench.locked(), "locked before standby");
+  bench.command(0x78);
+  Outputs held = bench.outputs();
+  bench.check(held.dc == dc && held.df == 30, "DF held at 30 in standby");
+  bench.run(10000);
+  bench.command(0x38);
+  bench.check(bench.state() == TRACK, "the exit resumes TRACK");
+
+  SeamWatch exit;
+  exit.from = bench.cycle + 16;
+  hold_line(bench, 600, exit);
+  exit.judge(bench);
+  bench.check(exit.worst_t1 <= T1_LIMIT, "|T1-T0| within 15 ps from 16 cycles after exit");
+  bench.check(!exit.lock_dropped, "lock kept after the exit");
+  return "held DC " + std::to_string(held.dc) + " DF " + std::to_string(held.df) + ", after exit " + exit.summary();
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -747,6 +941,12 @@ int main(int argc, char **argv) {
       {"ring_starts_late", ring_starts_late},
       {"ring_never_starts", ring_never_starts},
       {"restart_in_standby", restart_in_standby},
+      {"seam_track_tt", [](Bench &b) { return seam_track(b, DCDL_TT, 2); }},
+      {"seam_track_ss_hot", [](Bench &b) { return seam_track(b, DCDL_SS_HOT, 2); }},
+      {"seam_track_ff_cold", [](Bench &b) { return seam_track(b, DCDL_FF_COLD, 2); }},
+      {"seam_track_widest_step", [](Bench &b) { return seam_track(b, DCDL_TT, 4); }},
+      {"seam_search_locked", seam_search_locked},
+      {"standby_exit_df30", standby_exit_df30},
   };
 
   std::printf("logic: %zu cases\n", cases.size());

@@ -356,6 +356,7 @@ module botlock_ctrl_tb;
     track(1'b0, 1'b0, 1'b0);
     cal(1'b0);
     check(dc === 5'd6 && df === 5'd16 && dut.seam_search === 1'b1, "up from DF 31 gives DC+1 and searches DF from 16");
+    read(COMMAND, value);  check(value === 8'h21, "COMMAND bit 5 shows the search in TRACK");
 
     // Search DF after the seam
     // Each CAL decision sets one bit of DF from the top. The BBPD's TRACK
@@ -379,6 +380,7 @@ module botlock_ctrl_tb;
     track(1'b0, 1'b0, 1'b0);
     cal(1'b1);
     check(dc === 5'd6 && df === 5'd10 && dut.seam_search === 1'b0, "the fifth decision ends the search at DF 10");
+    read(COMMAND, value);  check(value === 8'h01, "COMMAND bit 5 clear after the search");
     check(eighths() == origin, "the word held through the search");
     track(1'b1, 1'b0, 1'b0);
     check(eighths() != origin, "BBPD decisions act again after the search");
