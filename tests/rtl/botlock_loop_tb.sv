@@ -41,11 +41,12 @@ module botlock_loop_tb;
   int  passed = 0;
   int  failed = 0;
   int  lock_word = 528;
-  real dcdl_offset = T_LOCK - K_DCDL * 272;
+  real dcdl_offset;
   real noise_rms = 0.0;
   int  seed = 1;
   real worst;
   int  lock_cycle;
+  int  lock_delay;
 
   botlock_ctrl dut (.*);
 
@@ -55,8 +56,39 @@ module botlock_loop_tb;
   // Under injection one LSB of the DAC moves T0 by K_DAC of its value, about
   // 2.6 ps at 800 MHz, and VR follows the DAC with a lag of about 26 ns, so
   // it closes a third of the gap each reference cycle. One fine DCDL step
-  // is 3 ps.
+  // is 3 ps, and one coarse step is 12 to 35 fine steps, as the logic
+  // bench's tt line, with codes above DC 8 repeating its last two steps.
   real supply = 0.0;
+
+  // Give one coarse step in fine steps
+  // Icarus takes no unpacked array parameter, so the table is a case.
+  function automatic int coarse_step(input int code);
+    case (code < 9 ? code : 7 + (code - 7) % 2)
+      0: return 24;
+      1: return 20;
+      2: return 12;
+      3: return 30;
+      4: return 22;
+      5: return 35;
+      6: return 16;
+      7: return 27;
+      default: return 21;
+    endcase
+  endfunction
+
+  // Place a coarse code in fine steps from code 0
+  function automatic int place(input int dc_value);
+    int total = 0;
+    for (int code = 0; code < dc_value; code++) total += coarse_step(code);
+    return total;
+  endfunction
+
+  // Split a delay in fine steps into the highest DC below it and DF
+  function automatic int coarse_below(input int steps);
+    int code = 0;
+    while (code < 31 && place(code + 1) <= steps) code++;
+    return code;
+  endfunction
 
   function automatic int word();
     return 32 * int'(m) + int'(l);
@@ -71,7 +103,7 @@ module botlock_loop_tb;
   endfunction
 
   function automatic real delay();
-    return dcdl_offset + K_DCDL * (16 * int'(dc) + int'(df));
+    return dcdl_offset + K_DCDL * (place(int'(dc)) + int'(df));
   endfunction
 
   function automatic real magnitude(input real value);
@@ -122,8 +154,9 @@ module botlock_loop_tb;
   endtask
 
   // Preload the codes and track
-  // A word is split so that L sits in its upper half, and a DCDL code so
-  // that DF sits in its upper half, as the seamless decoders leave them.
+  // A word is split so that L sits in its upper half, as the seamless
+  // decoder leaves it, and a DCDL delay in fine steps into the highest DC
+  // below it and DF.
   task automatic run(input string name, input int start_word, input int delay_code, input int cycles);
     int   m_value;
     int   dc_value;
@@ -131,12 +164,12 @@ module botlock_loop_tb;
     logic was_locked;
 
     m_value = start_word < 32 ? 0 : (start_word - 32) / 32;
-    dc_value = delay_code < 16 ? 0 : (delay_code - 16) / 16;
-    $display("loop: %0s, word %0d against %0d at lock, DCDL code %0d", name, start_word, lock_word, delay_code);
+    dc_value = coarse_below(delay_code);
+    $display("loop: %0s, word %0d against %0d at lock, DCDL at %0d fine steps (DC %0d)", name, start_word, lock_word, delay_code, dc_value);
     write(3'd4, 8'(4 * 32 + m_value));
     write(3'd5, 8'(start_word - 32 * m_value));
     write(3'd6, 8'(dc_value));
-    write(3'd7, 8'(delay_code - 16 * dc_value));
+    write(3'd7, 8'(delay_code - place(dc_value)));
     write(3'd1, 8'h01);
 
     worst = 0.0;
@@ -162,36 +195,38 @@ module botlock_loop_tb;
   initial begin
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
+    lock_delay = place(16) + 16;
+    dcdl_offset = T_LOCK - K_DCDL * lock_delay;
 
     // Lock from a frequency and a delay offset
     supply = lock_word + 6;
-    run("offset start", lock_word + 6, 272 - 28, 1200);
+    run("offset start", lock_word + 6, lock_delay - 28, 1200);
     check(worst <= T1_LIMIT, "offset start settles within 15 ps");
     check(locked === 1'b1 && lock_cycle >= 0, "offset start locks");
-    run("offset start below", lock_word - 6, 272 + 28, 1200);
+    run("offset start below", lock_word - 6, lock_delay + 28, 1200);
     check(worst <= T1_LIMIT, "offset start below settles within 15 ps");
     check(locked === 1'b1, "offset start below locks");
 
     // Lock with 3 ps rms of BBPD noise
     noise_rms = 3.0;
-    run("offset start with 3 ps noise", lock_word + 6, 272 - 28, 1200);
+    run("offset start with 3 ps noise", lock_word + 6, lock_delay - 28, 1200);
     check(worst <= T1_LIMIT, "noisy start settles within 15 ps");
     check(locked === 1'b1, "noisy start locks");
     noise_rms = 0.0;
 
     // Pull a ring 15 % fast through FAST
-    run("ring 15 % fast", lock_word + 70, 272, 5000);
+    run("ring 15 % fast", lock_word + 70, lock_delay, 5000);
     check(worst <= T1_LIMIT, "fast ring settles within 15 ps");
     check(locked === 1'b1, "fast ring locks");
 
     // Pull a ring 14 % slow through SLOW
-    run("ring 14 % slow", lock_word - 67, 272, 5000);
+    run("ring 14 % slow", lock_word - 67, lock_delay, 5000);
     check(worst <= T1_LIMIT, "slow ring settles within 15 ps");
     check(locked === 1'b1, "slow ring locks");
 
     // Fail to calibrate a DCDL that cannot reach T0
-    dcdl_offset = T_LOCK - K_DCDL * 527 - 30.0;
-    run("DCDL short by 30 ps", lock_word, 500, 1200);
+    dcdl_offset = T_LOCK - K_DCDL * (place(31) + 31) - 30.0;
+    run("DCDL short by 30 ps", lock_word, place(30) + 16, 1200);
     addr = 3'd3;
     #1 status = rdata;
     check(dc === 5'd31 && df === 5'd31, "short DCDL ends at its top code");
