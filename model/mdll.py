@@ -326,7 +326,9 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
     T1 - T0 added by VR's own recovery, a function of the cycle's index. The
     BBPD decides on T1 - T_DCDL (TRACK) and T_DCDL - T0 (CAL) with Gaussian
     noise of sigma_bbpd from a fixed seed. Even cycles end a CAL slot and odd
-    cycles a TRACK slot, as STEP alternates at each falling edge.
+    cycles a TRACK slot, as STEP alternates at each falling edge. The DCDL
+    is a line of fine steps without seams, so the logic's search of DF after
+    a seam, which holds the word for five CAL decisions, is not modelled.
     """
     state = LoopState() if state is None else replace(state, track_inputs=[])
     random = np.random.default_rng(seed)
@@ -434,7 +436,8 @@ def relock_cycles(loop, vr_sensitivity, vr_level, standby=STANDBY, limit=LOCK_LI
     The codes, fraction and DCDL are held through standby, VR falls to zero
     and recharges from the header with its lag, so T1 - T0 starts at
     vr_sensitivity (s/V) times -vr_level and decays with tau_vr. The logic
-    ignores its first slots and resumes at its programmed gain. The standby
+    ignores its first slots and resumes at its programmed gain, with the
+    DCDL at one fine step a decision, as before standby. The standby
     length does not enter at a constant corner; it is kept in the signature
     so that drift can be added.
     """
@@ -442,7 +445,6 @@ def relock_cycles(loop, vr_sensitivity, vr_level, standby=STANDBY, limit=LOCK_LI
         raise ModelError("standby must last some time")
     state = settled_state(loop, seed=seed)
     state.gear, state.have_last, state.same_sign, state.settling = loop.gain, False, 0, SETTLE_SLOTS
-    state.cal_reversals, state.cal_have_last = 0, False
     start = -vr_sensitivity * vr_level
 
     def recovery(n):
