@@ -634,6 +634,31 @@ Outputs stayed unknown under a reset held from power-up
    pin that starts low gives none. The test now drives the pin from unknown
    to low, as a real power-up does.
 
+The DCDL seams jumped 80 ps
+   The DCDL code borrowed the tuning word's seamless rule, so a carry or a
+   borrow re-entered DF at mid-code. That is right only when one coarse step
+   is 16 fine steps, and the line's coarse step is 20, 26 and 19 fine steps
+   at the FCW 8 presets at tt, ss_hot and ff_cold and 12 to 35 across DC 0
+   to 8. In the transistor loop at ss_hot a borrow moved the line by
+   -80.7 ps and a carry by +83.3 ps, and T1 - T0 swung from +13 to -27 ps
+   (review F17). The four-step stride after each entry into TRACK made the
+   jump larger (review F26). A single CAL step past an end of DF now moves
+   DC one step and finds DF again by a binary search on the next five CAL
+   decisions. TRACK ignores the BBPD during the search, and FAST and SLOW
+   still act. A four-step stride stops at the end of DF and ends there.
+   DCAL searches DC with DF at 0, so T0 lies in the fine range of the DC it
+   finds whenever that range covers a coarse step, and a standby exit keeps
+   the single step. The logic bench's DCDL now takes per-code coarse steps
+   of 12 to 35 fine steps. Its seam cases fail with the old rule. Run once
+   against the logic before the change (commit 5bbb993, ``python3
+   benches/logic.py`` on a copy), the crossings landed 3 to 14 fine steps
+   from the asked delay, the standby exit with DF at 30 landed 11 steps off
+   and then took four-step strides, and ``dcal_late_phase`` ended DCAL
+   41.8 ps from T0 at FCW 6, where a 35-step coarse step left T0 outside
+   the fine range. The bench's loop kept lock through those jumps (T1 - T0
+   within 7.1 ps), so the cases judge where the line lands rather than
+   T1 - T0. With the new rule every crossing lands within two fine steps.
+
 
 Phase-domain model
 ------------------

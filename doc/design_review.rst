@@ -730,8 +730,8 @@ Logic coverage
 The logic bench (``benches/logic.py``, row ``logic_bench``) runs the
 controller in Verilator around a behavioural model of the ring, DAC, DCDL,
 BBPD and extractor, and closes every loop of the sequencer. It covers R1,
-R9, C4, C5, D11, D12, E1, the plan's F14 and the logic's share of J1 to J13,
-with the cases below. D4 is not covered: the later sample that it needs
+R9, C4, C5, D11, D12, E1, the plan's F14, the logic's share of J1 to J13
+and of F17 and F26, with the cases below. D4 is not covered: the later sample that it needs
 comes from a delayed clock outside the logic, and FCW 6 is not run in the
 transistor loop.
 
@@ -820,6 +820,14 @@ extractor gives 0 for a window without a clear (J3).
      - Lock is lost on a wild window, a code at an end, or a second count
        other than K and 0 within a window of decisions.
      - ``loss_of_lock``; ``botlock_ctrl_tb``
+   * - F17, F26
+     - A single CAL step past an end of DF moves DC and searches DF on the
+       next five CAL decisions (COMMAND bit 5), with TRACK's BBPD decisions
+       ignored and lock kept. DCAL searches DC with DF at 0. The bench's
+       coarse steps are 12 to 35 fine steps.
+     - ``seam_track_tt``, ``seam_track_ss_hot``, ``seam_track_ff_cold``,
+       ``seam_track_widest_step``, ``seam_search_locked``,
+       ``standby_exit_df30``; ``botlock_ctrl_tb``
 
 Review of the faster ring
 -------------------------
