@@ -100,15 +100,16 @@ let df_code = (v(df0) gt half) + 2 * (v(df1) gt half) + 4 * (v(df2) gt half) + 8
 * Expected codes 4 ns after each falling edge
 * Cycles 0 to 4 carry the preload writes with EN low. TRACK starts at cycle 5
 * and its first eight decisions are ignored while VR charges. Then TRACK
-* down, CAL q=1 across the DCDL seam, TRACK down, CAL up by a stride of four,
-* SLOW, CAL down by four, FAST over q=1, CAL up by one, TRACK down, CAL up.
+* down by half an LSB, which the dither spreads over L, CAL q=1 at DF 0,
+* where the four-step stride stops and ends, TRACK down, CAL up by one,
+* SLOW, CAL down by one, FAST over q=1, CAL up by one, TRACK down, CAL up.
 compose expect_step values 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose expect_en values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose expect_band values 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
 compose expect_m values 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
-compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 62 61 61 62 62 61 61 60 60
-compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 9 9 9 9 9 9 9 9 9
-compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 15 15 19 19 15 15 16 16 17
+compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 63 62 62 63 63 62 62 61 61
+compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10
+compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 1 1 2
 
 * Compare each cycle
 * Every value is reset first, so a measure that finds nothing cannot pass on a stale one.

@@ -627,6 +627,14 @@ The cosim smoke deck expected EN high from the first cycle
    and FAST stimulus after the ignored cycles, where each decision is checked
    (passes; a changed expectation fails it).
 
+The cosim smoke deck expected a whole-LSB start and the mid-code seam
+   ``make cosim-smoke`` failed with 9 mismatches on commit 5bbb993, all in L
+   from cycle 15, because its codes predated the half-LSB start gear of
+   commit 9ada03c, whose dither spreads the first TRACK step over L. The
+   DCDL seam rule changed its DC and DF codes as well (27 mismatches). The
+   deck now expects the dithered L and a CAL decision at DF 0 that stops
+   the four-step stride at the end (passes).
+
 Outputs stayed unknown under a reset held from power-up
    In the Icarus reset test, with the reset pin low from time zero, every
    register read as unknown until the first REF falling edge. The
