@@ -221,10 +221,10 @@ module botlock_ctrl (
 
   // Calibrate the DCDL four fine steps a decision until its decisions have
   // changed sign twice, so a preset that is tens of picoseconds off is
-  // pulled in within a few CAL slots.
-  // Only a start or an acquisition takes the wide stride. Codes held through
-  // standby are already close, and a wide step that stops at an end of DF
-  // ends the stride, so that the next decision past the end moves DC.
+  // pulled in within a few CAL slots. Only a start or an acquisition takes
+  // the wide stride, because codes held through standby are already close.
+  // A wide step that stops at an end of DF ends the stride, so that the
+  // next decision past the end moves DC.
   assign cal_acquiring = cal_reversals != 2'd2;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin

@@ -369,8 +369,9 @@ module botlock_sequencer (
           // the first eight slots are dropped while VR settles under
           // injection. Each CAL slot runs with the code loaded at the edge
           // before it. DC is searched with DF at 0, so T0 ends between
-          // D(DC, 0) and D(DC + 1, 0), which DF covers whatever the ratio of
-          // the coarse step to the fine step.
+          // D(DC, 0) and D(DC + 1, 0), which DF covers wherever the fine
+          // range spans a coarse step. A search from mid-code missed T0
+          // wherever a coarse step was not 16 fine steps.
           if (waiting) begin
             next_slot = slot + 6'd1;
           end else if (!fine) begin
