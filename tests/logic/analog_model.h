@@ -29,11 +29,11 @@ struct Inputs {
 // DCDL at one corner
 // One coarse step is not a fixed number of fine steps. The review measured
 // 20, 26 and 19 fine steps for the coarse step at the FCW 8 preset (DC 1 to
-// 2 here) at tt, ss_hot and ff_cold, and 12 to 35 across DC 0 to 8; the
-// other entries spread over that range with the DC0 half step alternating
-// against the rest of a tap pair. Codes above DC 8 repeat the last two
-// steps. The fine step and the delay at code 0 are the dcdl bench's rows
-// dcdl_step and dcdl_low.
+// 2 here) at tt, ss_hot and ff_cold, and 12 to 35 across DC 0 to 8. It
+// gave no other step of a single code, so the other entries are set within
+// 12 to 35, with both extremes in the tt line. Codes above DC 8 repeat the
+// last two steps. The fine step and the delay at code 0 are the dcdl
+// bench's rows dcdl_step and dcdl_low.
 struct DcdlCorner {
   const char *name;
   double step_ps;
