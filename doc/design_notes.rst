@@ -667,6 +667,20 @@ The DCDL seams jumped 80 ps
    within 7.1 ps), so the cases judge where the line lands rather than
    T1 - T0. With the new rule every crossing lands within two fine steps.
 
+The DF search went back and forth across a gap at ss_hot
+   In the transistor loop at ss_hot with the search rule (``signoff sim`` of
+   the loop bench on commit 1d258d1), the preset DC 4 DF 11 was long, so
+   CAL stepped DF down to 0 and searched DF at DC 3. That search ended at
+   DF 31 and the next one, at DC 4, at DF 0, because T0 lies between
+   D(3, 31) and D(4, 0), where the fine range falls short of the coarse
+   step (``dcdl_gapless`` 0.842 at ss_hot). Three searches held the word
+   for about 220 of the last 260 ns, T1 - T0 sat at +13 to +15.5 ps with
+   the word held, and the run read locked with 14.19 ps over its last eight
+   cycles, 0.8 ps inside the row. The rule can only land within two fine
+   steps where the fine range covers the coarse step, so it waits for row
+   ``dcdl_gapless`` at every corner. Across a gap the line can only
+   alternate between the codes on either side of it.
+
 
 Phase-domain model
 ------------------
