@@ -627,12 +627,59 @@ The cosim smoke deck expected EN high from the first cycle
    and FAST stimulus after the ignored cycles, where each decision is checked
    (passes; a changed expectation fails it).
 
+The cosim smoke deck expected a whole-LSB start and the mid-code seam
+   ``make cosim-smoke`` failed with 9 mismatches on commit 5bbb993, all in L
+   from cycle 15, because its codes predated the half-LSB start gear of
+   commit 9ada03c, whose dither spreads the first TRACK step over L. The
+   DCDL seam rule changed its DC and DF codes as well (27 mismatches). The
+   deck now expects the dithered L and a CAL decision at DF 0 that stops
+   the four-step stride at the end (passes).
+
 Outputs stayed unknown under a reset held from power-up
    In the Icarus reset test, with the reset pin low from time zero, every
    register read as unknown until the first REF falling edge. The
    flip-flops' asynchronous reset is written as a falling-edge event, and a
    pin that starts low gives none. The test now drives the pin from unknown
    to low, as a real power-up does.
+
+The DCDL seams jumped 80 ps
+   The DCDL code borrowed the tuning word's seamless rule, so a carry or a
+   borrow re-entered DF at mid-code. That is right only when one coarse step
+   is 16 fine steps, and the line's coarse step is 20, 26 and 19 fine steps
+   at the FCW 8 presets at tt, ss_hot and ff_cold and 12 to 35 across DC 0
+   to 8. In the transistor loop at ss_hot a borrow moved the line by
+   -80.7 ps and a carry by +83.3 ps, and T1 - T0 swung from +13 to -27 ps
+   (review F17). The four-step stride after each entry into TRACK made the
+   jump larger (review F26). A single CAL step past an end of DF now moves
+   DC one step and finds DF again by a binary search on the next five CAL
+   decisions. TRACK ignores the BBPD during the search, and FAST and SLOW
+   still act. A four-step stride stops at the end of DF and ends there.
+   DCAL searches DC with DF at 0, so T0 lies in the fine range of the DC it
+   finds whenever that range covers a coarse step, and a standby exit keeps
+   the single step. The logic bench's DCDL now takes per-code coarse steps
+   of 12 to 35 fine steps. Its seam cases fail with the old rule. Run once
+   against the logic before the change (commit 5bbb993, ``python3
+   benches/logic.py`` on a copy), the crossings landed 3 to 14 fine steps
+   from the asked delay, the standby exit with DF at 30 landed 11 steps off
+   and then took four-step strides, and ``dcal_late_phase`` ended DCAL
+   41.8 ps from T0 at FCW 6, where a 35-step coarse step left T0 outside
+   the fine range. The bench's loop kept lock through those jumps (T1 - T0
+   within 7.1 ps), so the cases judge where the line lands rather than
+   T1 - T0. With the new rule every crossing lands within two fine steps.
+
+The DF search went back and forth across a gap at ss_hot
+   In the transistor loop at ss_hot with the search rule (``signoff sim`` of
+   the loop bench on commit 1d258d1), the preset DC 4 DF 11 was long, so
+   CAL stepped DF down to 0 and searched DF at DC 3. That search ended at
+   DF 31 and the next one, at DC 4, at DF 0, because T0 lies between
+   D(3, 31) and D(4, 0), where the fine range falls short of the coarse
+   step (``dcdl_gapless`` 0.842 at ss_hot). Three searches held the word
+   for about 220 of the last 260 ns, T1 - T0 sat at +13 to +15.5 ps with
+   the word held, and the run read locked with 14.19 ps over its last eight
+   cycles, 0.8 ps inside the row. The rule can only land within two fine
+   steps where the fine range covers the coarse step, so it waits for row
+   ``dcdl_gapless`` at every corner. Across a gap the line can only
+   alternate between the codes on either side of it.
 
 
 Phase-domain model
