@@ -17,10 +17,15 @@ def ring(band, word):
     return 560e6 * 1.08 ** band + 0.3e6 * word
 
 
+def many(function):
+    """A probe that takes a list of settings, as the bench's side-by-side runs do."""
+    return lambda settings, name: [function(band, word) for band, word in settings]
+
+
 @pytest.mark.parametrize("offset", [0.0, 40e6, -40e6])
 def test_search_finds_band_and_word(offset):
-    probe = lambda band, word, name: ring(band, word) + offset
-    band, word, slope = loop.search_codes(probe, TARGET)
+    probe = many(lambda band, word: ring(band, word) + offset)
+    band, word, slope = loop.search_parallel(probe, TARGET)
     assert abs(ring(band, word) + offset - TARGET) <= 0.3e6
     assert slope == pytest.approx(0.3e6)
     mids = {b: ring(b, 544) + offset for b in range(8)}
@@ -28,21 +33,18 @@ def test_search_finds_band_and_word(offset):
 
 
 def test_search_fails_when_ring_stops():
-    probe = lambda band, word, name: float("nan")
     with pytest.raises(SystemExit):
-        loop.search_codes(probe, TARGET)
+        loop.search_parallel(many(lambda band, word: float("nan")), TARGET)
 
 
 def test_search_fails_when_tuning_is_reversed():
-    probe = lambda band, word, name: 560e6 * 1.08 ** band - 0.3e6 * (word - 544)
     with pytest.raises(SystemExit):
-        loop.search_codes(probe, TARGET)
+        loop.search_parallel(many(lambda band, word: 560e6 * 1.08 ** band - 0.3e6 * (word - 544)), TARGET)
 
 
 def test_search_fails_out_of_reach():
-    probe = lambda band, word, name: 300e6 + 1e3 * word
     with pytest.raises(SystemExit):
-        loop.search_codes(probe, TARGET)
+        loop.search_parallel(many(lambda band, word: 300e6 + 1e3 * word), TARGET)
 
 
 @pytest.mark.parametrize("word,expected", [(0, (0, 0)), (544, (16, 32)), (63, (0, 63)), (64, (1, 32)),
@@ -73,17 +75,62 @@ def test_read_codes_garbled(tmp_path, text):
         loop.read_codes(path)
 
 
+def ladder_rows(step=0.06, fine=0.0032):
+    """DCDL delays in ring periods: coarse codes at mid fine code, and the fine ends at the fine code."""
+    rows = [(dc, loop.LADDER_DF, 0.65 + step * dc) for dc in range(18)]
+    centre = 0.65 + step * loop.FINE_DC
+    return rows + [(loop.FINE_DC, 0, centre - 16 * fine), (loop.FINE_DC, 31, centre + 15 * fine)]
+
+
 @pytest.mark.parametrize("lock,slope", [(550.4, 11.7e-12), (557.0, 22e-12), (548.2, 5e-12)])
 def test_injected_code_interpolates(monkeypatch, lock, slope):
-    errors = lambda setup, band, words, dcdl: [slope * (word - lock) for word in words]
-    monkeypatch.setattr(loop, "injected_errors", errors)
-    word, found = loop.find_injected_code(None, 6, 551, (4, 8))
+    runs = lambda setup, fcw, band, words: [(slope * (word - lock), ladder_rows()) for word in words]
+    monkeypatch.setattr(loop, "injected_runs", runs)
+    word, found, _ = loop.find_injected_code(None, 8, 6, 551)
     assert word == round(lock)
     assert found == pytest.approx(slope)
 
 
 @pytest.mark.parametrize("slope", [-11.7e-12, 0.0])
 def test_injected_code_fails_on_a_reversed_top(monkeypatch, slope):
-    monkeypatch.setattr(loop, "injected_errors", lambda setup, band, words, dcdl: [slope * word for word in words])
+    monkeypatch.setattr(loop, "injected_runs",
+                        lambda setup, fcw, band, words: [(slope * word, ladder_rows()) for word in words])
     with pytest.raises(SystemExit):
-        loop.find_injected_code(None, 6, 551, (4, 8))
+        loop.find_injected_code(None, 8, 6, 551)
+
+
+def test_dcdl_preset_meets_the_period():
+    # DC 6 at mid code is 1.01 periods, so DF moves 0.01 / 0.0032 = 3 steps down
+    assert loop.dcdl_preset(ladder_rows()) == (6, 13)
+
+
+@pytest.mark.parametrize("rows", [ladder_rows(step=0.01), ladder_rows(fine=-0.003), ladder_rows()[:1]])
+def test_dcdl_preset_fails_outside_its_reach(rows):
+    with pytest.raises(SystemExit):
+        loop.dcdl_preset(rows)
+
+
+def test_edges_are_numbered_from_the_injected_edge():
+    clock = np.arange(20) * 1.25e-9
+    assert loop.edge_number(clock, 3, clock[4] + 0.2e-9) == 1
+    assert loop.edge_number(clock, 3, clock[10] + 0.5e-9) == 7
+    with pytest.raises(loop.measure.MeasureError):
+        loop.edge_number(clock, 3, -1e-9)
+
+
+def test_edge_check_counts_wrong_slots():
+    rows = [{"ref": 0.0, "cal": (1, 2, 1.2e-9, 2e-9), "track": (7, 8, 1.2e-9, 9e-9)},
+            {"ref": 2e-8, "cal": (0, 1, 1.2e-9, 2e-8), "track": (1, 2, None, None)}]
+    assert loop.edge_check(rows, 8) == 2
+    assert loop.edge_check(rows[:1], 8) == 0
+    assert loop.edge_check(rows[:1], 6) == 1
+
+
+def test_pass_split_pairs_only_equal_codes():
+    codes = [[0, 4, 15, 57, 6, 12, 1e-9], [1, 4, 15, 57, 6, 12, 15e-9], [0, 4, 15, 57, 6, 13, 25e-9],
+             [1, 4, 15, 57, 6, 13, 35e-9]]
+    rows = [{"ref": 0.0, "cal": (1, 2, 1.250e-9, 2e-9), "track": (7, 8, 1.247e-9, 9e-9)},
+            {"ref": 2e-8, "cal": (1, 2, 1.252e-9, 22e-9), "track": (7, 8, 1.244e-9, 29e-9)}]
+    splits = loop.pass_split(rows, codes)
+    # 2 ns and 9 ns share DF 12; 9 ns and 22 ns share DF 12 too; 22 and 29 ns do not
+    assert splits * 1e12 == pytest.approx([-3.0, -5.0])
