@@ -134,3 +134,11 @@ def test_pass_split_pairs_only_equal_codes():
     splits = loop.pass_split(rows, codes)
     # 2 ns and 9 ns share DF 12; 9 ns and 22 ns share DF 12 too; 22 and 29 ns do not
     assert splits * 1e12 == pytest.approx([-3.0, -5.0])
+
+
+def test_a_run_that_left_track_is_void():
+    wrapper = (Path(__file__).resolve().parents[1] / "cosim/loop_cosim.sv").read_text()
+    assert "the logic left TRACK at" in wrapper
+    loop.left_track("loop_cosim: TRACK from 55.2 ns\n")
+    with pytest.raises(SystemExit):
+        loop.left_track("loop_cosim: the logic left TRACK at 215.2 ns, the count is tied to K and the run is void\n")
