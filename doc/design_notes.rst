@@ -592,6 +592,37 @@ T1 - T0 of the open-loop top depends on the time step
    edge anyway, so the ceiling stays at 10 ps. The damping stays until the
    false tails that it was added for are shown gone without it.
 
+The loop bench outgrew its 30 minutes
+   In the clean-clone ``.ci/run`` of commit 9ada03c (schematic) the loop
+   bench took 50.6, 46.5 and 53.8 minutes at tt, ss_hot and ff_cold. Its
+   searches ran one deck after another (three band probes and two word
+   probes in turn, then five free-running decks of the whole oscillator for
+   the DCDL preset), a two-cycle timed run estimated 21 s a reference cycle
+   where the loop deck then took about 34 s, and the loop deck always ran 48
+   cycles. The searches now run side by side in two rounds (three bands at
+   mid-code, then two words in the chosen band). The DCDL preset is read
+   from the two open-loop runs of the whole top, whose DCDL code steps
+   through a ladder of one code a pass, each delay divided by the ring
+   period of its own cycle. The timed run is gone, and the loop deck runs in
+   ngspice's pipe mode, paused every two cycles and stopped once the lock
+   measure has held for 12 cycles, or at 48. In ``signoff sim`` of the loop
+   bench at tt on commit dafad2e (schematic) the searches took 10.2 minutes,
+   the loop deck stopped after 32 cycles at 33 s a cycle, and the bench took
+   27.9 minutes and 32.7 CPU-minutes on a machine loaded to 11 to 13. The
+   open-loop runs read the same T1 - T0 as with a fixed DCDL code (+36.1
+   and +117.1 ps at words 539 and 547), so the ladder does not reach the
+   ring, and the preset was DC 6 DF 9 against DC 6 DF 12 from the
+   free-running oscillator. A paused and resumed transient gave the same
+   edge times to seven digits as an uninterrupted one (scratch deck of kit
+   inverters).
+
+   A run that stops after 12 held cycles cannot show a drift that comes
+   later. The 48-cycle run of 9ada03c at tt locked from cycle 12 and then
+   drifted from +6.9 to -13.7 ps while the word held, and the run above
+   ended with T1 - T0 moving from +1.1 to -3.9 ps over its last four cycles.
+   The two open-loop runs of the whole top, eight minutes side by side, are
+   now most of the searches.
+
 Logic
 -----
 

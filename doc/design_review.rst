@@ -72,7 +72,8 @@ First review of the plan
        about 530 reference cycles from reset.
      - high
      - Code registers can be written as a preload that starts the logic in
-       TRACK. The loop bench times a short run before the whole run.
+       TRACK. The loop bench runs its loop deck until the lock measure has
+       held for 12 reference cycles, or for 48 cycles at most.
      - row ``lock_typical`` (loop bench), unmet and listed: the injected ring
        is disturbed (see the design notes).
    * - R8
@@ -647,8 +648,10 @@ which must meet the port table after this one.
      - Drive the count from ``edgex`` after J1 and J2. Until then fail the
        loop run if the logic leaves TRACK.
      - Partly taken: ``cosim/loop_cosim.sv`` prints that the logic left
-       TRACK and that the run is void. ``benches/loop.py`` does not fail on
-       it yet. The count from ``edgex`` is open.
+       TRACK and that the run is void, and ``benches/loop.py`` then stops
+       the run and exits with an error, so no figure is printed (test
+       ``test_a_run_that_left_track_is_void``). The count from ``edgex`` is
+       open.
    * - J13
      - A restart written in standby entered BAND for one cycle, so EN rose
        for 10 ns with standby set.
