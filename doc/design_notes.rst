@@ -623,6 +623,15 @@ The loop bench outgrew its 30 minutes
    The two open-loop runs of the whole top, eight minutes side by side, are
    now most of the searches.
 
+   The DCDL bracket now follows T0 = T_REF/FCW through the ladder, which
+   reaches DC 17, where the fixed bracket of DC 0 to 8 missed 1667 ps at
+   FCW 6. In ``signoff sim`` of bench ``loop_fcw6`` at tt on commit 7dfc90e
+   (schematic) the preset was DC 10 DF 26 in band 0, and the loop locked
+   from cycle 20 with 4.45 ps over its last eight of 40 cycles, but the
+   logic's sample at REF falling came only 0.127 ns after the CAL decision
+   was valid at the BBPD latch, against 1.029 ns at FCW 8. The bench took
+   32.8 minutes and 34.2 CPU-minutes there, on a machine loaded to 12 to 13.
+
 Logic
 -----
 
