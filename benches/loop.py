@@ -34,6 +34,9 @@ FIRST_CHECK = 200e-9
 # Slots that the logic ignores after a preload while VR charges
 SETTLE_SLOTS = 8
 
+# Held cycles also need the DCDL calibrated: one coarse code and a fine code within this span
+DCDL_SPAN = 2
+
 # Free-running search: three bands at mid-code side by side, then two words in the chosen band
 SEARCH_BANDS = (1, 4, 7)
 MID_WORD = 16 * 32 + 32
@@ -440,17 +443,28 @@ def cycle_table(setup, fcw, wave, start):
 
 def held_cycles(setup, fcw, wave):
     """Trailing cycles within the lock measure, counted after the logic's settling slots."""
-    start, _ = track_start(setup)
+    start, codes = track_start(setup)
     if start is None:
         return 0
     try:
         table, counts, _ = cycle_table(setup, fcw, wave, start + SETTLE_SLOTS * T_REF)
     except measure.MeasureError:
         return 0
+    return trailing_held(table, counts, codes, fcw)
+
+
+def dcdl_steady(codes, times):
+    """Whether the DCDL code stayed at one coarse code and within DCDL_SPAN fine codes over these times."""
+    settings = np.array([code_at(codes, when) for when in times])
+    return np.ptp(settings[:, 0]) == 0 and np.ptp(settings[:, 1]) <= DCDL_SPAN
+
+
+def trailing_held(table, counts, codes, fcw):
+    """Trailing cycles with |T1 - T0| and the injected edge's spread within the limit, FCW edges and a steady DCDL."""
     inside = (np.abs(table[:, 1]) <= LIMIT) & (counts == fcw)
     held = 0
     for index in range(len(inside) - 1, -1, -1):
-        if not inside[index] or np.ptp(table[index:, 3]) > LIMIT:
+        if not inside[index] or np.ptp(table[index:, 3]) > LIMIT or not dcdl_steady(codes, table[index:, 0]):
             break
         held += 1
     return held
@@ -576,9 +590,13 @@ def pass_split(rows, codes):
     return np.array(splits)
 
 
-def sample_margins(rows, fcw):
-    """Sample after the CAL decision at Q, and edge K at the extractor after the sample, worst of the cycles."""
-    latch = [row["toggled"][0] - row["fired"][0] for row in rows
+def sample_margins(rows, every):
+    """Sample after the CAL decision at Q, and edge K at the extractor after the sample, worst of the cycles.
+
+    The latch's delay is taken from every CAL pass of the run that toggled Q,
+    because the held cycles may repeat one decision throughout.
+    """
+    latch = [row["toggled"][0] - row["fired"][0] for row in every
              if row.get("fired") is not None and row["fired"].size and row["toggled"].size]
     # Q holds its level when a decision repeats, so such a decision counts as
     # valid at the sense amplifier's output plus the slowest latch delay seen.
@@ -603,8 +621,9 @@ def analyse(setup, fcw, window):
     table, counts, _ = cycle_table(setup, fcw, wave, start)
     last = table[-1, 0]
     power = measure.mean_power(wave["time"], -wave["i(vdd)"], setup.vdd, last - HOLD_CYCLES * T_REF, last)
-    held = slots(setup, fcw, wave, table[-window:])
-    return table, counts, power, codes, start, held
+    every = slots(setup, fcw, wave, table)
+    held = [row for row in every if row["ref"] >= table[-window, 0]]
+    return table, counts, power, codes, start, held, every
 
 
 def main():
@@ -645,7 +664,7 @@ def main():
     say(f"start {args.offset:+d} LSB from the injected lock word, T0 {period * 1e12:.1f} ps")
     end, held_at_end, seconds = run_loop(setup, fcw, args.held, args.cycles)
     window = max(HOLD_CYCLES, held_at_end)
-    table, counts, power, codes, start, rows = analyse(setup, fcw, window)
+    table, counts, power, codes, start, rows, every = analyse(setup, fcw, window)
     say(f"TRACK from {start * 1e9:.1f} ns; the run stopped at {end * 1e9:.0f} ns with {held_at_end} held cycles")
     errors = table[:, 1]
     for (ref, error, t0, delay), count in zip(table, counts):
@@ -663,7 +682,12 @@ def main():
     held = counts[-HOLD_CYCLES:]
     injected = table[-HOLD_CYCLES:, 3]
     steady = float(np.ptp(injected)) <= LIMIT
-    locked = lock is not None and bool(np.all(held == fcw)) and steady and wrong == 0 and slots_seen > 0
+    calibrated = dcdl_steady(codes, table[-HOLD_CYCLES:, 0])
+    settings = sorted({code_at(codes, when) for when in table[-HOLD_CYCLES:, 0]})
+    say(f"DCDL codes over the last {HOLD_CYCLES} cycles: {', '.join(f'DC {dc} DF {df}' for dc, df in settings)}"
+        f"{'' if calibrated else ', still calibrating'}")
+    locked = (lock is not None and bool(np.all(held == fcw)) and steady and calibrated and wrong == 0
+              and slots_seen > 0)
     print(f"locked = {1 if locked else 0}")
     print(f"t1t0_ps = {measure.worst_abs(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -693,8 +717,11 @@ def main():
         say("no CAL pass and TRACK pass next to it ran at the same DC and DF, so the split is not measured")
 
     # margins of the logic's sample
-    decision, edge, slowest, toggles = sample_margins(rows, fcw)
-    say(f"sample margins over {decision.size} CAL cycles (latch delay {slowest * 1e12:.0f} ps from {toggles} toggles)")
+    decision, edge, slowest, toggles = sample_margins(rows, every)
+    say(f"sample margins over {decision.size} CAL cycles (latch delay {slowest * 1e12:.0f} ps, slowest of "
+        f"{toggles} toggles of Q in the run)")
+    if toggles == 0:
+        say("Q never toggled after a CAL pass, so each decision counts as valid when the sense amplifier fired")
     if decision.size:
         print(f"sample_after_decision_ns = {np.min(decision) * 1e9:.3f}")
     if edge.size:

@@ -142,3 +142,15 @@ def test_a_run_that_left_track_is_void():
     loop.left_track("loop_cosim: TRACK from 55.2 ns\n")
     with pytest.raises(SystemExit):
         loop.left_track("loop_cosim: the logic left TRACK at 215.2 ns, the count is tied to K and the run is void\n")
+
+
+def test_held_cycles_need_a_steady_dcdl():
+    times = np.arange(1, 13) * 1e-8
+    table = np.column_stack([times, np.full(12, 2e-12), np.full(12, 1.25e-9), np.full(12, 0.75e-9)])
+    counts = np.full(12, 8)
+    steady = [[0, 4, 15, 57, 6, 5 + (n % 2), n * 1e-8 + 5e-9] for n in range(13)]
+    assert loop.trailing_held(table, counts, steady, 8) == 12
+    climbing = [[0, 4, 15, 57, 4, 16 - n, n * 1e-8 + 5e-9] for n in range(13)]
+    assert loop.trailing_held(table, counts, climbing, 8) == 3
+    table[-5, 1] = 16e-12
+    assert loop.trailing_held(table, counts, steady, 8) == 4
