@@ -632,6 +632,24 @@ The loop bench outgrew its 30 minutes
    was valid at the BBPD latch, against 1.029 ns at FCW 8. The bench took
    32.8 minutes and 34.2 CPU-minutes there, on a machine loaded to 12 to 13.
 
+The loop counted held cycles while the DCDL was still calibrating
+   In ``signoff sim`` of the loop bench at ss_hot on commit 7a206bb
+   (schematic) the ladder's fine step read 2.0 ps (1.59 thousandths of a
+   ring period) and the preset was DC 4 DF 3. The first CAL decisions
+   borrowed to DC 3 DF 15, climbed four fine codes a decision to DF 31,
+   carried to DC 4 DF 16 and were still stepping down (DF 12, 11, 10) when
+   T1 - T0 had stayed within 4.38 ps for 12 cycles, so the run stopped and
+   read locked with the DCDL, and so the TRACK comparison, still moving.
+   A held cycle now also needs the DCDL at one coarse code and within two
+   fine codes over the held cycles, and the lock figure needs the same over
+   the last eight.
+   Run again on commit c90ce18, the DCDL stepped down one fine code a
+   decision from DC 4 DF 16 to DF 3 and turned only at 460 ns, T1 - T0
+   followed it to +16.05 ps, and the run ended unlocked at its 48 cycles in
+   19.0 minutes. The preset was right, since the line came back to it, but
+   decisions made while VR still settled carried it across the seam
+   (review F17, F26). Open.
+
 Logic
 -----
 
