@@ -121,7 +121,7 @@ def find_codes(setup, target):
     return search_parallel(probe, target)
 
 
-def ladder(fcw, deck, cycles):
+def ladder(deck, cycles):
     """DCDL codes that each injected deck steps through, one a reference cycle from LADDER_FROM.
 
     The first deck climbs the coarse codes at mid fine code, the second goes on
@@ -164,7 +164,7 @@ def injected_runs(setup, fcw, band, words, name="inject"):
     stop = cycles * T_REF
     jobs = []
     for index, word in enumerate(words):
-        codes = ladder(fcw, index, cycles)
+        codes = ladder(index, cycles)
         jobs.append((f"{name}_{index}", top_deck(setup, fcw, stop, (band, word, codes), f"{name}_{index}"), codes))
     results = []
     for (job, _, codes), _output, word in zip(jobs, setup.run_many([job[:2] for job in jobs]), words):
