@@ -62,7 +62,7 @@ FASTEST_WORD = 31 * 32 + 63
 
 WAVES = ["v(p0)", "v(p4)", "v(ref)", "v(vr)", "v(vrr)", "v(vrd)", "v(sel)", "v(selb)", "v(e1)",
          "v(xring.ry)", "v(xring.ryb)", "v(xring.xrep.p)", "v(xring.xrep.pb)", "v(xring.y3)", "v(xring.yb3)",
-         "v(xring.xs0.m)", "v(xring.xs0.mb)"]
+         "v(xring.xs0.m)", "v(xring.xs0.mb)", "v(out0)", "v(seld)"]
 
 
 class Slots:
@@ -143,8 +143,7 @@ def inject_body(setup, band, word, fcw, edges, stop, enable_at_start=False):
     """REF, select pulse, whole ring with taps, buffers and select strobe, and the DCDL on VRD."""
     vdd = setup.vdd
     dc, df = DCDL_CODES[fcw]
-    extra = ["xseldly vrr sel selb B0 B1 B2 seld vdd 0 seldly",
-             "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f",
+    extra = ["cvr vr 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f",
              "csel sel 0 10f", "cselb selb 0 10f", "cseld seld 0 10f",
              e1_source(fcw, stop, vdd),
              "xe1buf e1src 0 0 vddi vddi e1 sky130_fd_sc_hd__buf_2",
@@ -271,7 +270,24 @@ def settled(wave, vdd, fcw):
         measure.pair_skews(t, wave["v(xring.ry)"], wave["v(xring.ryb)"], vrr / 2, start, stop, reach))
     a0 = measure.pair_skews(t, wave["v(xring.xs0.m)"], wave["v(xring.xs0.mb)"], vr / 2, start, stop, 2 * reach)
     figures["a0_skew"] = measure.worst_abs(a0)
+    figures["seld_lead"] = seld_lead(wave, vdd, window)
     return figures
+
+
+def seld_lead(wave, vdd, window):
+    """Least lead of SELD's rise over the injected edge at OUT0, over the settled cycles."""
+    t = wave["time"]
+    ring = ring_edges(wave)
+    out0 = measure.crossings(t, wave["v(out0)"], vdd / 2, "rise")
+    seld = measure.crossings(t, wave["v(seld)"], vdd / 2, "rise")
+    leads = []
+    for rise in window:
+        injected = first_after(out0, first_after(ring, rise, "injected edge"), "injected edge at OUT0")
+        strobe = first_after(seld, rise, "SELD rise")
+        if strobe > rise + T_REF / 2:
+            raise measure.MeasureError(f"no SELD rise within half a cycle of REF at {rise * 1e9:.2f} ns")
+        leads.append(injected - strobe)
+    return min(leads)
 
 
 def start_schedule():
@@ -501,6 +517,7 @@ def main():
         print(f"fcw{fcw}_replica_skew_ps = {figures['replica_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_ry_skew_ps = {figures['ry_skew'] * 1e12:.2f}")
         print(f"fcw{fcw}_a0_skew_ps = {figures['a0_skew'] * 1e12:.2f}")
+        print(f"fcw{fcw}_seld_lead_ps = {figures['seld_lead'] * 1e12:.1f}")
 
     # worst of both FCWs, for the rows
     every = list(results.values())
@@ -512,6 +529,7 @@ def main():
     print(f"sel_next_margin_ps = {min(f['next_margin_fast'] for f in every) * 1e12:.1f}")
     print(f"pair_skew_ps = {max(max(f['sel_skew'], f['replica_skew']) for f in every) * 1e12:.2f}")
     print(f"ring_start = {1 if running else 0}")
+    print(f"seld_lead_ps = {min(f['seld_lead'] for f in every) * 1e12:.1f}")
     print(f"minutes = {(time.time() - began) / 60:.1f}")
 
 

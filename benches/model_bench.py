@@ -131,7 +131,7 @@ def ring_body(setup, band, word):
             f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
             "vring vr vrx 0",
-            f"xring vrx vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring",
+            f"xring vrx vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx seld vdd 0 ring",
             "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f",
             "cvrt vrt 0 10f"]\
         + [f"cp{k} p{k} 0 25f" for k in range(8)]

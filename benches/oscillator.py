@@ -33,15 +33,14 @@ TRANSISTOR_VIEWS = {
     "edgex": "spice/edgex.spice",
     "dcdl": "spice/dcdl.spice",
     "bbpd": "spice/bbpd.spice",
-    "seldly": "spice/seldly.spice",
 }
 
 # Behavioural views, for the swap runs only; a signed-off run uses none.
 BEHAVIOURAL_VIEWS = {
-    "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap", "seldly"]),
+    "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap"]),
     "tuning": ("spice/behav/tuning.spice", ["bias", "dac", "header", "dac_unit", "dac_switch", "dac_lsb"]),
     "selpulse": ("spice/behav/selpulse.spice", ["selpulse"]),
-    "edgex": ("spice/behav/edgex.spice", ["edgex", "tspc_dff", "edge_sel"]),
+    "edgex": ("spice/behav/edgex.spice", ["edgex", "tspc_dff", "tspc_dff_lvt", "edge_sel"]),
     "dcdl": ("spice/behav/dcdl.spice", ["dcdl", "dcdl_coarse", "dcdl_fine"]),
     "bbpd": ("spice/behav/bbpd.spice", ["bbpd", "sa_ff", "sr_latch"]),
     "phbuf": ("spice/behav/phbuf.spice", ["phbuf"]),
@@ -240,7 +239,7 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
     body += ["xbias vdd ibn vdd 0 bias",
             "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
-            "xring vr vrr vrt ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring"]
+            "xring vr vrr vrt ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx seld vdd 0 ring"]
     for k in range(8):
         body.append(f"cp{k} p{k} 0 20f")
         body.append(f"xbuf{k} p{k} p{(k + 4) % 8} out{k} vdd 0 phbuf")
@@ -282,7 +281,7 @@ def driven_body(setup, band, word, load="caps", ring_supply="vdd", buffer_supply
     body += ["xbias hi ibn vdd 0 bias",
              f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
              f"xheader idac en vr vrd vrr vrt {ring_supply} 0 header",
-             f"xring vr vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx {ring_supply} 0 ring",
+             f"xring vr vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx seld {ring_supply} 0 ring",
              "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrt vrt 0 10f"]
 
     # tap loads

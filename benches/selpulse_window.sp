@@ -32,7 +32,7 @@ xheader idac en vr vrd vrr vrt vdd 0 header
 
 * select pulse and ring
 xsel ref rx sel selb vdd 0 selpulse
-xring vr vrr vrt ref sel selb band band band p0 p1 p2 p3 p4 p5 p6 p7 rx vdd 0 ring
+xring vr vrr vrt ref sel selb band band band p0 p1 p2 p3 p4 p5 p6 p7 rx seld vdd 0 ring
 
 * wire between blocks
 cibn ibn 0 10f

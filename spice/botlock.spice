@@ -20,8 +20,7 @@ cvrt vrt VSS 10f
 
 * oscillator
 xsel REF rx sel selb VDD VSS selpulse
-xring vr vrr vrt REF sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx VDD VSS ring
-xseldly vrr sel selb B0 B1 B2 seld VDD VSS seldly
+xring vr vrr vrt REF sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx seld VDD VSS ring
 csel sel VSS 10f
 cselb selb VSS 10f
 cseld seld VSS 10f

@@ -7,10 +7,11 @@ xsel CK SEL STEP K0 K1 K2 EN Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 NS S SPB FQ FQB SQ SQB 
 + CKI CKB CLRB D0 D1 D2 D3 W1N FD SD E1 E2 FAST SLOW VDD VSS edge_sel
 
 * count, preset to 9-K on the edge after the clear
-xbit0 D0 CKI Q0 QB0 VDD VSS tspc_dff
-xbit1 D1 CKI Q1 QB1 VDD VSS tspc_dff
-xbit2 D2 CKI Q2 QB2 VDD VSS tspc_dff
-xbit3 D3 CKI Q3 QB3 VDD VSS tspc_dff
+* Only the count bits keep lvt nmos: they must toggle at the ring's highest rate.
+xbit0 D0 CKI Q0 QB0 VDD VSS tspc_dff_lvt
+xbit1 D1 CKI Q1 QB1 VDD VSS tspc_dff_lvt
+xbit2 D2 CKI Q2 QB2 VDD VSS tspc_dff_lvt
+xbit3 D3 CKI Q3 QB3 VDD VSS tspc_dff_lvt
 
 * clear sampler and its one-edge delay
 * CLRB is asynchronous to CK. The count and the flags take it only through this

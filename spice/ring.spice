@@ -15,7 +15,7 @@ cwm M VSS 2f
 cwmb MB VSS 2f
 .ends ring_slice
 
-.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
+.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX SELD VDD VSS
 
 * Reference path
 * The replica runs from VRR, so the REF path takes no charge from the ring's supply. It
@@ -33,6 +33,22 @@ xrxcap RX B0 B1 B2 VDD VSS band_cap
 xrxcapb XB B0 B1 B2 VDD VSS band_cap
 xrxnext RX XB VSS VSS VSS VDD NX NXB VRR VSS inj_mux
 xrxtapb XB XT VRR VSS tap
+
+* Select strobe, copies of the injected edge's path on VRR
+* SELD follows SEL through the replica's output stage, mux 0, stage 0 with its band
+* bank and next mux, the taps and a phase buffer into a spine-sized load, so it leads
+* the injected edge at OUT0 by about SEL's lead at the mux, at every band and corner.
+* The copies run from VRR, beside the replica: VRR stands 10 to 30 mV above VRT, which
+* gives SELD more lead, and the strobe's charge once a cycle stays off the ring's taps.
+xsdlevel SELB SEL SR SRB VRR VSS ring_stage
+xsdmux VSS VSS SR SRB VDD VSS SA SAB VRR VSS inj_mux
+xsdstage SA SAB SY SYB VRR VSS ring_stage
+xsdcap SY B0 B1 B2 VDD VSS band_cap
+xsdcapb SYB B0 B1 B2 VDD VSS band_cap
+xsdnext SY SYB VSS VSS VSS VDD SN SNB VRR VSS inj_mux
+xsdtap SY ST VRR VSS tap
+xsdtapb SYB STB VRR VSS tap
+xsdbuf ST STB SELD VDD VSS phbuf
 
 * Stage 0 takes the replica edge during SEL
 xs0 YB3 Y3 RYB RY SEL SELB Y0 YB0 P0 P4 B0 B1 B2 VR VRT VDD VSS ring_slice
@@ -58,6 +74,19 @@ cwtb RTB VSS 2f
 cwax AX VSS 2f
 cwaxb AXB VSS 2f
 cwxb XB VSS 2f
+cwsr SR VSS 2f
+cwsrb SRB VSS 2f
+cwsa SA VSS 2f
+cwsab SAB VSS 2f
+cwsy SY VSS 2f
+cwsyb SYB VSS 2f
+cwsn SN VSS 2f
+cwsnb SNB VSS 2f
+
+* Tap and spine loads of the strobe, as on P0 and OUT0
+cwst ST VSS 20f
+cwstb STB VSS 20f
+cwseld SELD VSS 100f
 
 * Wire estimate, nets from other blocks
 cwref REF VSS 10f

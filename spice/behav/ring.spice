@@ -2,7 +2,7 @@
 * Each node is an RC whose conductance grows with VR, so the stage delay falls
 * as the header current rises. The band code scales the conductance as the
 * switched capacitors would.
-.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX VDD VSS
+.subckt ring VR VRR VRT REF SEL SELB B0 B1 B2 P0 P1 P2 P3 P4 P5 P6 P7 RX SELD VDD VSS
 .param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
 * The floor on VR keeps the operating point finite in standby, where VR is 0.
 .func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/max(v(VR), 0.1)))}
@@ -68,25 +68,20 @@ E4 P4 VSS n4 VSS 1
 E5 P5 VSS n5 VSS 1
 E6 P6 VSS n6 VSS 1
 E7 P7 VSS n7 VSS 1
-.ends ring
 
-* Select strobe replica, behavioural view
+* select strobe
 * SEL at the VR level through a copy of stage 0, taps and the phase buffer in
 * whichever view the run uses. A stage copy keeps the width of SEL, where an
 * RC of a stage swallowed the short pulse.
-.subckt seldly VR SEL SELB B0 B1 B2 SELD VDD VSS
-.param cnode=40f gstage=0.475m vt=0.45 coupling=0.4
-.func inv(x) {v(VR)*(0.5 - 0.5*tanh(8*(x - v(VR)/2)/max(v(VR), 0.1)))}
-Bg g VSS V = max(v(VR) - vt, 0.01)**1.5 / (1 + 0.09*(7 - (v(B0)>0.9 ? 1 : 0) - 2*(v(B1)>0.9 ? 1 : 0) - 4*(v(B2)>0.9 ? 1 : 0)))
-Bl l VSS V = v(VR)*min(max(v(SEL)/v(VDD), 0), 1)
-Bya VSS ya I = gstage*v(g)*(inv(v(VR) - v(l)) - v(ya) + coupling*(inv(v(yb)) - v(ya)))
-Byb VSS yb I = gstage*v(g)*(inv(v(l)) - v(yb) + coupling*(inv(v(ya)) - v(yb)))
-Cya ya VSS {cnode}
-Cyb yb VSS {cnode}
-Eta ta VSS ya VSS 1
-Etb tb VSS yb VSS 1
-Cta ta VSS 20f
-Ctb tb VSS 20f
-xbuf ta tb SELD VDD VSS phbuf
+Bsl sl VSS V = v(VR)*min(max(v(SEL)/v(VDD), 0), 1)
+Bsa VSS sa I = gstage*v(g)*(inv(v(VR) - v(sl)) - v(sa) + coupling*(inv(v(sb)) - v(sa)))
+Bsb VSS sb I = gstage*v(g)*(inv(v(sl)) - v(sb) + coupling*(inv(v(sa)) - v(sb)))
+Csa sa VSS {cnode}
+Csb sb VSS {cnode}
+Est st VSS sa VSS 1
+Estb stb VSS sb VSS 1
+Cst st VSS 20f
+Cstb stb VSS 20f
+xsdbuf st stb SELD VDD VSS phbuf
 Cseld SELD VSS 100f
-.ends seldly
+.ends ring
