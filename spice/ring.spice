@@ -38,8 +38,8 @@ xrxtapb XB XT VRR VSS tap
 * SELD follows SEL through the replica's output stage, mux 0, stage 0 with its band
 * bank and next mux, the taps and a phase buffer into a spine-sized load, so it leads
 * the injected edge at OUT0 by about SEL's lead at the mux, at every band and corner.
-* The copies run from VRR, beside the replica: VRR stands 10 to 30 mV above VRT, which
-* gives SELD more lead, and the strobe's charge once a cycle stays off the ring's taps.
+* The copies run from VRR beside the replica, so the strobe's charge once a cycle stays
+* off VRT and the ring's taps; strobe taps on VRT moved SELD by only 8 ps at ff_cold.
 xsdlevel SELB SEL SR SRB VRR VSS ring_stage
 xsdmux VSS VSS SR SRB VDD VSS SA SAB VRR VSS inj_mux
 xsdstage SA SAB SY SYB VRR VSS ring_stage
