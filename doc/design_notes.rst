@@ -261,6 +261,37 @@ A short CK low before the injected edge was lost
    The count never restarted and the flags went stale. The clock buffers are
    stronger, and the clear is held until a CK edge samples it.
 
+SELD led the injected edge by 41 ps at ff_cold
+   On the ring with its taps on VRT, SELD rose 129.9 and 108.6 ps ahead of
+   the injected edge at OUT0 at tt (FCW 8 and 6) and 58.7 and 41.3 ps ahead
+   at ff_cold, against the 100 ps that the clear needs. These figures come
+   from scratch decks of the inject bench's settled ring at the free-running
+   word, run outside ``signoff sim`` (schematic, the corner's process, supply
+   and temperature without its resistor and capacitor settings), with
+   seldly's copies moved into the ring block as they were. The stage-by-stage
+   times at ff_cold, FCW 8, showed where the lead went. The tap that shifted
+   SEL to the VRR level took 85 ps, and its weak pull-down (0.84 um) gave the
+   copy of stage 0 so slow an input that the copy took 203 ps against 129 ps
+   for stage 0 itself. SEL's own lead at the mux was 190 ps. The level shift
+   is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
+   which turns SEL round in 44 ps with the edge rate that RY has at mux 0.
+   SELD then led by 178.3 and 180.7 ps at ff_cold in the same decks, and the
+   full inject bench gives the figures of row ``seld_lead``. With the
+   strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6, was 188.6
+   ps, only 8 ps more, so the copies stay on VRR beside the replica and the
+   strobe's charge once a cycle stays off the ring's taps.
+
+lvt nMOS outside the ring and the count bits
+   The selector's gates (91 devices) and the seven flops that are not count
+   bits used ``nfet_01v8_lvt``, which the specification keeps to the ring
+   and the counter. They are regular ``nfet_01v8`` now. Only the four count
+   bits keep lvt nMOS, in their own leaf ``tspc_dff_lvt``, and
+   ``tests/test_lvt.py`` checks that no other cell has any. No device
+   needed a new size. At ss_hot the extractor still counted right to
+   1294 MHz against the ring's 1008 MHz (counter bench, ``signoff sim``,
+   commit 6427183, schematic), where the next-count gates with lvt nMOS had
+   been needed for the 2 GHz of the note above.
+
 DCDL
 ----
 

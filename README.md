@@ -18,12 +18,12 @@ paper 7.1), moved from varactor tuning to a current-tuned ring and to SKY130.
 
 ```
  REF ─┬─► selpulse ──SEL/SELB──┬──────────────────┐
-      │      ▲ RX              └─► seldly ─SELD─┐ │          B<2:0>
+      │      ▲ RX              └─► strobe ─SELD─┐ │          B<2:0>
       └─► replica ──► inj_mux ◄─────────────────┼─┘     ┌──────┴──────┐
           (on VRR) └─► close copies ─RX         │       │             │
  bias ─► dac ─IDAC─► header ─VR─► ring: 4 pseudo-differential stages, 8 taps
              ▲ M, L    │ ├─VRT─► the 8 taps
-             │         │ └─VRR─► replica, close copies, seldly
+             │         │ └─VRR─► replica, close copies, strobe
              │         └─VRD─┐        │ P0..P7
              │               │        ▼
              │               │     phbuf ×8 ──► OUT0..OUT7 (100 fF spine each)
