@@ -272,14 +272,21 @@ SELD led the injected edge by 41 ps at ff_cold
    times at ff_cold, FCW 8, showed where the lead went. The tap that shifted
    SEL to the VRR level took 85 ps, and its weak pull-down (0.84 um) gave the
    copy of stage 0 so slow an input that the copy took 203 ps against 129 ps
-   for stage 0 itself. SEL's own lead at the mux was 190 ps. The level shift
+   for stage 0 itself. SEL's own lead at the mux was 191 ps. The level shift
    is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
-   which turns SEL round in 44 ps with the edge rate that RY has at mux 0.
-   SELD then led by 178.3 and 180.7 ps at ff_cold in the same decks, and the
-   full inject bench gives the figures of row ``seld_lead``. With the
-   strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6, was 188.6
-   ps, only 8 ps more, so the copies stay on VRR beside the replica and the
-   strobe's charge once a cycle stays off the ring's taps.
+   which turns SEL round in 44 ps with the edge rate that RY has at mux 0. In
+   the same decks SELD then led by 178.3 and 180.7 ps at ff_cold and by 208.9
+   and 209.2 ps at tt. In the inject bench's own settled decks at T1 = T0
+   (``signoff sim`` at one ngspice job, commit 30b8a4a, schematic) the lead
+   was 174.2 and 182.4 ps at ff_cold and 259.4 and 263.9 ps at ss_hot (FCW 8
+   and 6). Those two runs were stopped by their 40 minute time-out in the
+   start cases, so the figures were read from their waveforms. The stage
+   copy's gates load SEL and SELB more than the tap did, so SEL opens 14 to
+   17 ps later. Its lead at the mux (row ``inject_sel_open``) read 174.5 ps
+   at ff_cold in the bench's decks and 221.6 ps at tt in the scratch decks.
+   With the strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6,
+   was 188.6 ps, only 8 ps more, so the copies stay on VRR beside the replica
+   and the strobe's charge once a cycle stays off the ring's taps.
 
 lvt nMOS outside the ring and the count bits
    The selector's gates (91 devices) and the seven flops that are not count
@@ -287,10 +294,11 @@ lvt nMOS outside the ring and the count bits
    and the counter. They are regular ``nfet_01v8`` now. Only the four count
    bits keep lvt nMOS, in their own leaf ``tspc_dff_lvt``, and
    ``tests/test_lvt.py`` checks that no other cell has any. No device
-   needed a new size. At ss_hot the extractor still counted right to
-   1294 MHz against the ring's 1008 MHz (counter bench, ``signoff sim``,
-   commit 6427183, schematic), where the next-count gates with lvt nMOS had
-   been needed for the 2 GHz of the note above.
+   needed a new size. The extractor still counts right to 1711, 1294 and
+   2168 MHz at tt, ss_hot and ff_cold against the ring's 1223, 1008 and
+   1398 MHz (counter bench, ``signoff sim``, commits 6427183 and 454141e,
+   schematic), against 1992, 1444 and 2509 MHz in the counter runs recorded
+   for the landed ring with lvt nMOS throughout.
 
 DCDL
 ----
