@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import inject  # noqa: E402
 import measure  # noqa: E402
 
 T_REF = 10e-9
@@ -172,3 +173,31 @@ def test_pair_refuses_a_missing_complement_edge():
         measure.pair_skews(time, true, inverse, 0.9, 0.0, 9e-9, 200e-12)
     with pytest.raises(measure.MeasureError):
         measure.pair_skews(time, true, true, 0.9, 8.5e-9, 9e-9, 200e-12)
+
+
+# SELD lead at the extractor
+
+def strobe_waves(seld_at, stop=20e-9):
+    """Ring at FCW 8 injected 0.75 ns after each REF edge, OUT0 0.3 ns later, SELD pulses at the given times."""
+    rises = 0.75e-9 + np.arange(16) * T_REF / 8
+    ring = np.sort(np.concatenate([rises, rises + T_REF / 16]))
+    time, p0 = square(ring, stop)
+    _, out0 = square(ring + 0.3e-9, stop)
+    _, seld = square(np.sort(np.concatenate([seld_at, np.asarray(seld_at) + 0.5e-9])), stop)
+    return {"time": time, "v(p0)": p0, "v(p4)": np.full_like(time, 0.9), "v(out0)": out0, "v(seld)": seld}
+
+
+def test_seld_lead_per_cycle():
+    wave = strobe_waves([0.85e-9, 10.80e-9])
+    assert inject.seld_lead(wave, 1.8, np.array([0.0, T_REF])) == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_seld_lead_late_strobe_is_negative():
+    wave = strobe_waves([0.85e-9, 11.2e-9])
+    assert inject.seld_lead(wave, 1.8, np.array([0.0, T_REF])) == pytest.approx(-0.15e-9, abs=1e-12)
+
+
+def test_seld_lead_fails_without_a_strobe():
+    wave = strobe_waves([0.85e-9])
+    with pytest.raises(measure.MeasureError):
+        inject.seld_lead(wave, 1.8, np.array([0.0, T_REF]))
