@@ -276,17 +276,24 @@ SELD led the injected edge by 41 ps at ff_cold
    is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
    which turns SEL round in 44 ps with the edge rate that RY has at mux 0. In
    the same decks SELD then led by 178.3 and 180.7 ps at ff_cold and by 208.9
-   and 209.2 ps at tt. In the inject bench's own settled decks at T1 = T0
-   (``signoff sim`` at one ngspice job, commit 30b8a4a, schematic) the lead
-   was 174.2 and 182.4 ps at ff_cold and 259.4 and 263.9 ps at ss_hot (FCW 8
-   and 6). Those two runs were stopped by their 40 minute time-out in the
-   start cases, so the figures were read from their waveforms. The stage
-   copy's gates load SEL and SELB more than the tap did, so SEL opens 14 to
-   17 ps later. Its lead at the mux (row ``inject_sel_open``) read 174.5 ps
-   at ff_cold in the bench's decks and 221.6 ps at tt in the scratch decks.
-   With the strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6,
-   was 188.6 ps, only 8 ps more, so the copies stay on VRR beside the replica
-   and the strobe's charge once a cycle stays off the ring's taps.
+   and 209.2 ps at tt. The inject bench (``signoff sim``, schematic) read
+   209.0 ps at tt (commit 454141e). In its own settled decks at T1 = T0
+   (``signoff sim`` at one ngspice job, commit 30b8a4a) the lead was 174.2
+   and 182.4 ps at ff_cold and 259.4 and 263.9 ps at ss_hot (FCW 8 and 6).
+   Those two runs were stopped by their 40 minute time-out in the start
+   cases, so the figures were read from their waveforms. The stage copy's
+   pull-down is twice the tap's, and its gate charge on SEL's rising edge
+   (and SELB's at the close) opens SEL 14 to 17 ps later and moves SEL and
+   SELB 6.6 ps further apart: 12.1 ps at tt and 16.3 ps at ff_cold against
+   5.5 and 10.2 ps with the tap (scratch decks), above the 10 ps of row
+   ``inject_pair_skew``, which the replica's 28.3 ps already misses. A small
+   VDD inverter pair ahead of the level stage would take that load off SEL
+   and SELB for about one inverter delay of lead; it is not tried yet. SEL's
+   lead at the mux (row ``inject_sel_open``) read 221.5 ps at tt in that run
+   and 174.5 ps at ff_cold in the timed-out run's decks. With the strobe's
+   taps on VRT instead of VRR, the lead at ff_cold, FCW 6, was 188.6 ps, only
+   8 ps more, so the copies stay on VRR beside the replica and the strobe's
+   charge once a cycle stays off the ring's taps.
 
 lvt nMOS outside the ring and the count bits
    The selector's gates (91 devices) and the seven flops that are not count
