@@ -286,14 +286,17 @@ SELD led the injected edge by 41 ps at ff_cold
    (and SELB's at the close) opens SEL 14 to 17 ps later and moves SEL and
    SELB 6.6 ps further apart: 12.1 ps at tt and 16.3 ps at ff_cold against
    5.5 and 10.2 ps with the tap (scratch decks), above the 10 ps of row
-   ``inject_pair_skew``, which the replica's 28.3 ps already misses. A small
-   VDD inverter pair ahead of the level stage would take that load off SEL
-   and SELB for about one inverter delay of lead; it is not tried yet. SEL's
-   lead at the mux (row ``inject_sel_open``) read 221.5 ps at tt in that run
-   and 174.5 ps at ff_cold in the timed-out run's decks. With the strobe's
-   taps on VRT instead of VRR, the lead at ff_cold, FCW 6, was 188.6 ps, only
-   8 ps more, so the copies stay on VRR beside the replica and the strobe's
-   charge once a cycle stays off the ring's taps.
+   ``inject_pair_skew``, which the replica's 28.3 ps already misses. The
+   injected ring's F_REF pattern at ff_cold, FCW 6, also read 1.368 ps
+   against the 1.25 ps of row ``inject_pattern`` (``signoff sim``, commit
+   454141e), where the landed ring's own run had read 1.237 ps, so the row is
+   pending. A small VDD inverter pair ahead of the level stage would take
+   that load off SEL and SELB for about one inverter delay of lead; it is not
+   tried yet. SEL's lead at the mux (row ``inject_sel_open``) read 221.5 ps
+   at tt in that run and 174.5 ps at ff_cold in the timed-out run's decks.
+   With the strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6,
+   was 188.6 ps, only 8 ps more, so the copies stay on VRR beside the replica
+   and the strobe's charge once a cycle stays off the ring's taps.
 
 lvt nMOS outside the ring and the count bits
    The selector's gates (91 devices) and the seven flops that are not count
