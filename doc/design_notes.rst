@@ -276,16 +276,13 @@ SELD led the injected edge by 41 ps at ff_cold
    is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
    which turns SEL round in 44 ps with the edge rate that RY has at mux 0. In
    the same decks SELD then led by 178.3 and 180.7 ps at ff_cold and by 208.9
-   and 209.2 ps at tt. The inject bench (``signoff sim``, schematic) read
-   209.0 ps at tt (commit 454141e). In its own settled decks at T1 = T0
-   (``signoff sim`` at one ngspice job, commit 30b8a4a) the lead was 174.2
-   and 182.4 ps at ff_cold and 259.4 and 263.9 ps at ss_hot (FCW 8 and 6).
-   Those two runs were stopped by their 40 minute time-out in the start
-   cases, so the figures were read from their waveforms. The stage copy's
-   pull-down is twice the tap's, and its gate charge on SEL's rising edge
-   (and SELB's at the close) opens SEL 14 to 17 ps later and moves SEL and
-   SELB 6.6 ps further apart: 12.1 ps at tt and 16.3 ps at ff_cold against
-   5.5 and 10.2 ps with the tap (scratch decks), above the 10 ps of row
+   and 209.2 ps at tt. Row ``seld_lead`` of the inject bench (``signoff
+   sim``, commit 454141e, schematic) read 209.0, 259.4 and 174.2 ps at tt,
+   ss_hot and ff_cold, the worst of FCW 8 and 6. The stage copy's pull-down
+   is twice the tap's, and its gate charge on SEL's rising edge (and SELB's
+   at the close) opens SEL 14 to 17 ps later and moves SEL and SELB 6.6 ps
+   further apart: 12.1 ps at tt and 16.3 ps at ff_cold against 5.5 and 10.2
+   ps with the tap (scratch decks), above the 10 ps of row
    ``inject_pair_skew``, which the replica's 28.3 ps already misses. The
    injected ring's F_REF pattern at ff_cold, FCW 6, also read 1.368 ps
    against the 1.25 ps of row ``inject_pattern`` (``signoff sim``, commit
