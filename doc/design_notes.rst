@@ -289,11 +289,13 @@ SELD led the injected edge by 41 ps at ff_cold
    454141e), where the landed ring's own run had read 1.237 ps, so the row is
    pending. A small VDD inverter pair ahead of the level stage would take
    that load off SEL and SELB for about one inverter delay of lead; it is not
-   tried yet. SEL's lead at the mux (row ``inject_sel_open``) read 221.5 ps
-   at tt in that run and 174.5 ps at ff_cold in the timed-out run's decks.
-   With the strobe's taps on VRT instead of VRR, the lead at ff_cold, FCW 6,
-   was 188.6 ps, only 8 ps more, so the copies stay on VRR beside the replica
-   and the strobe's charge once a cycle stays off the ring's taps.
+   tried yet. In the same runs SEL's lead at the mux (row
+   ``inject_sel_open``) read 221.5, 282.5 and 174.5 ps, and the select
+   window's margin to the ring's next transition (row ``inject_sel_next``)
+   fell to 102.1 ps at ss_hot, pending already. With the strobe's taps on VRT
+   instead of VRR, the lead at ff_cold, FCW 6, was 188.6 ps, only 8 ps more,
+   so the copies stay on VRR beside the replica and the strobe's charge once
+   a cycle stays off the ring's taps.
 
 lvt nMOS outside the ring and the count bits
    The selector's gates (91 devices) and the seven flops that are not count
