@@ -261,6 +261,54 @@ A short CK low before the injected edge was lost
    The count never restarted and the flags went stale. The clock buffers are
    stronger, and the clear is held until a CK edge samples it.
 
+SELD led the injected edge by 41 ps at ff_cold
+   On the ring with its taps on VRT, SELD rose 129.9 and 108.6 ps ahead of
+   the injected edge at OUT0 at tt (FCW 8 and 6) and 58.7 and 41.3 ps ahead
+   at ff_cold, against the 100 ps that the clear needs. These figures come
+   from scratch decks of the inject bench's settled ring at the free-running
+   word, run outside ``signoff sim`` (schematic, the corner's process, supply
+   and temperature without its resistor and capacitor settings), with
+   seldly's copies moved into the ring block as they were. The stage-by-stage
+   times at ff_cold, FCW 8, showed where the lead went. The tap that shifted
+   SEL to the VRR level took 85 ps, and its weak pull-down (0.84 um) gave the
+   copy of stage 0 so slow an input that the copy took 203 ps against 129 ps
+   for stage 0 itself. SEL's own lead at the mux was 191 ps. The level shift
+   is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
+   which turns SEL round in 44 ps with the edge rate that RY has at mux 0. In
+   the same decks SELD then led by 178.3 and 180.7 ps at ff_cold and by 208.9
+   and 209.2 ps at tt. Row ``seld_lead`` of the inject bench (``signoff
+   sim``, commit 454141e, schematic) read 209.0, 259.4 and 174.2 ps at tt,
+   ss_hot and ff_cold, the worst of FCW 8 and 6. The stage copy's pull-down
+   is twice the tap's, and its gate charge on SEL's rising edge (and SELB's
+   at the close) opens SEL 14 to 17 ps later and moves SEL and SELB 6.6 ps
+   further apart: 12.1 ps at tt and 16.3 ps at ff_cold against 5.5 and 10.2
+   ps with the tap (scratch decks), above the 10 ps of row
+   ``inject_pair_skew``, which the replica's 28.3 ps already misses. The
+   injected ring's F_REF pattern at ff_cold, FCW 6, also read 1.368 ps
+   against the 1.25 ps of row ``inject_pattern`` (``signoff sim``, commit
+   454141e), where the landed ring's own run had read 1.237 ps, so the row is
+   pending. A small VDD inverter pair ahead of the level stage would take
+   that load off SEL and SELB for about one inverter delay of lead; it is not
+   tried yet. In the same runs SEL's lead at the mux (row
+   ``inject_sel_open``) read 221.5, 282.5 and 174.5 ps, and the select
+   window's margin to the ring's next transition (row ``inject_sel_next``)
+   fell to 102.1 ps at ss_hot, pending already. With the strobe's taps on VRT
+   instead of VRR, the lead at ff_cold, FCW 6, was 188.6 ps, only 8 ps more,
+   so the copies stay on VRR beside the replica and the strobe's charge once
+   a cycle stays off the ring's taps.
+
+lvt nMOS outside the ring and the count bits
+   The selector's gates (91 devices) and the seven flops that are not count
+   bits used ``nfet_01v8_lvt``, which the specification keeps to the ring
+   and the counter. They are regular ``nfet_01v8`` now. Only the four count
+   bits keep lvt nMOS, in their own leaf ``tspc_dff_lvt``, and
+   ``tests/test_lvt.py`` checks that no other cell has any. No device
+   needed a new size. The extractor still counts right to 1711, 1294 and
+   2168 MHz at tt, ss_hot and ff_cold against the ring's 1223, 1008 and
+   1398 MHz (counter bench, ``signoff sim``, commits 6427183 and 454141e,
+   schematic), against 1992, 1444 and 2509 MHz in the counter runs recorded
+   for the landed ring with lvt nMOS throughout.
+
 DCDL
 ----
 
