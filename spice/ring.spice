@@ -40,7 +40,10 @@ xrxtapb XB XT VRR VSS tap
 * the injected edge at OUT0 by about SEL's lead at the mux, at every band and corner.
 * The copies run from VRR beside the replica, so the strobe's charge once a cycle stays
 * off VRT and the ring's taps; strobe taps on VRT moved SELD by only 8 ps at ff_cold.
-xsdlevel SELB SEL SR SRB VRR VSS ring_stage
+* Buffer SEL and SELB for the level stage, so its gates do not slow the select window
+xsdbuf SEL SELN VDD VSS tap
+xsdbufb SELB SELBN VDD VSS tap
+xsdlevel SELN SELBN SR SRB VRR VSS ring_stage
 xsdmux VSS VSS SR SRB VDD VSS SA SAB VRR VSS inj_mux
 xsdstage SA SAB SY SYB VRR VSS ring_stage
 xsdcap SY B0 B1 B2 VDD VSS band_cap
@@ -74,6 +77,8 @@ cwtb RTB VSS 2f
 cwax AX VSS 2f
 cwaxb AXB VSS 2f
 cwxb XB VSS 2f
+cwseln SELN VSS 2f
+cwselbn SELBN VSS 2f
 cwsr SR VSS 2f
 cwsrb SRB VSS 2f
 cwsa SA VSS 2f
