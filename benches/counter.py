@@ -72,13 +72,23 @@ def select_pwl(t_ref, cycles):
     return points
 
 
-def step_pwl(t_ref, cycles):
-    """STEP rises at the middle of even cycles and falls at the middle of odd ones."""
+def step_pwl(t_ref):
+    """The TRACK enable rises at the REF falling edge of cycle 1, so cycle 2 is the first with both windows."""
+    t = T_FIRST + 1.5 * t_ref
+    return [(0.0, 0.0), (t, 0.0), (t + EDGE, VDD)]
+
+
+def decision_pwl(t_ref, cycles, clears, period):
+    """BBPD latch output: a CAL decision between edges 2 and 3 of even cycles, a TRACK one after edge 1 of odd ones.
+
+    The decision of cycle c is c % 2, so each capture differs from the one
+    before it and from its own slot bit.
+    """
     points = [(0.0, 0.0)]
     level = 0.0
-    for c in range(cycles + 1):
-        t = T_FIRST + c * t_ref + t_ref / 2
-        new = VDD if c % 2 == 0 else 0.0
+    for c in range(cycles):
+        t = clears[c] + (2.5 if c % 2 == 0 else 1.5) * period
+        new = VDD if c % 2 else 0.0
         points += [(t, level), (t + EDGE, new)]
         level = new
     return points
@@ -90,10 +100,12 @@ def pwl_text(points):
 
 # Deck
 
-WAVES = "v(ck) v(sel) v(step) v(e1) v(e2) v(fast) v(slow) i(vdut)"
+WAVES = ("v(ck) v(sel) v(step) v(e1) v(e2) v(fast) v(slow) i(vdut) v(q) v(qc) v(tc) v(xdut.s) v(xdut.t) "
+         "v(xdut.stb)")
+COLUMNS = ["time", "ck", "sel", "step", "e1", "e2", "fast", "slow", "idd", "q", "qc", "tc", "s", "t", "stb"]
 
 
-def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
+def deck(name, ck, sel, step, q, k, t_stop, t_max, enable=True):
     kbits = [(k >> i) & 1 for i in range(3)]
     lines = [
         "vdd vdd 0 {vdd}",
@@ -102,18 +114,20 @@ def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
         f"vck ck_src 0 pwl({pwl_text(ck)})",
         f"vsel sel_src 0 pwl({pwl_text(sel)})",
         f"vstep step_src 0 pwl({pwl_text(step)})",
+        f"vq q_src 0 pwl({pwl_text(q)})",
         "ven en_src 0 " + ("{vdd}" if enable else "0"),
         "xck ck_src vss vss vdd vdd ck sky130_fd_sc_hd__clkbuf_4",
         "xsel sel_src vss vss vdd vdd sel sky130_fd_sc_hd__clkbuf_4",
         "xstep step_src vss vss vdd vdd step sky130_fd_sc_hd__buf_2",
         "xen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2",
+        "xq q_src vss vss vdd vdd q sky130_fd_sc_hd__buf_2",
     ]
     for i, b in enumerate(kbits):
         level = "{vdd}" if b else "0"
         lines += [f"vk{i} k{i}_src 0 {level}",
                   f"xk{i} k{i}_src vss vss vdd vdd k{i} sky130_fd_sc_hd__buf_2"]
     lines += [
-        "xdut ck sel step k0 k1 k2 en e1 e2 fast slow vdd_dut vss edgex",
+        "xdut ck sel step k0 k1 k2 en q e1 e2 fast slow qc tc vdd_dut vss edgex",
         "* wires between blocks and the next stages",
         "cck ck 0 10f",
         "csel sel 0 10f",
@@ -123,6 +137,10 @@ def deck(name, ck, sel, step, k, t_stop, t_max, enable=True):
         "xslow slow vss vss vdd vdd slow_out sky130_fd_sc_hd__buf_2",
         "cfast fast 0 10f",
         "cslow slow 0 10f",
+        "xqc qc vss vss vdd vdd qc_out sky130_fd_sc_hd__buf_2",
+        "xtc tc vss vss vdd vdd tc_out sky130_fd_sc_hd__buf_2",
+        "cqc qc 0 10f",
+        "ctc tc 0 10f",
         f".save {WAVES}",
         ".control",
         "set num_threads=1",
@@ -141,8 +159,7 @@ def simulate(setup, name, text):
     setup.run(name, text)
     if not data.exists():
         raise SimulationError(f"{name}: no waveform written, see {name}.log")
-    columns = {"time": [], "ck": [], "sel": [], "step": [], "e1": [], "e2": [],
-               "fast": [], "slow": [], "idd": []}
+    columns = {key: [] for key in COLUMNS}
     keys = list(columns)
     with open(data) as f:
         for line in f:
@@ -274,12 +291,32 @@ def flags_after_track(waves, t_ref, cycles):
     return read
 
 
+def free_clock(t_ref, period, cycles, phase):
+    """Rising edges of CK for a ring that runs on its own, injection off."""
+    rises, r = [], T_FIRST + phase
+    while r < T_FIRST + cycles * t_ref:
+        rises.append(r)
+        r += period
+    return rises
+
+
+def clear_edges(rises, t_ref, cycles):
+    """The first CK rise at the source after each SEL, which takes the clear."""
+    clears = []
+    for c in range(cycles):
+        after = [r for r in rises if r >= T_FIRST + c * t_ref + 0.1]
+        if not after:
+            raise SimulationError(f"no CK edge after SEL in cycle {c}")
+        clears.append(after[0])
+    return clears
+
+
 def run_case(setup, name, period, t_ref, check_pulses, k=K, enable=True):
     t_stop = T_FIRST + (CYCLES - 0.5) * t_ref + 0.3
     rises = [r for r in injected_clock(t_ref, period, CYCLES) if r < t_stop - 0.3]
     ck = clock_pwl(rises, period)
-    text = deck(name, ck, select_pwl(t_ref, CYCLES), step_pwl(t_ref, CYCLES), k,
-                t_stop, period / 50, enable)
+    q = decision_pwl(t_ref, CYCLES, clear_edges(rises, t_ref, CYCLES), period)
+    text = deck(name, ck, select_pwl(t_ref, CYCLES), step_pwl(t_ref), q, k, t_stop, period / 50, enable)
     waves = simulate(setup, name, text)
     if not enable:
         highest = max(max(waves[n]) for n in ("e1", "e2", "fast", "slow"))
@@ -288,6 +325,104 @@ def run_case(setup, name, period, t_ref, check_pulses, k=K, enable=True):
     problem = check_edges(waves, rises, t_ref, CYCLES, k) if check_pulses else None
     power = supply_power(waves, T_FIRST + 2 * t_ref, T_FIRST + 4 * t_ref)
     return problem, flags_after_track(waves, t_ref, CYCLES), power
+
+
+# Strobe, slot and capture
+
+STROBE_CYCLES = 8
+
+
+def strobe_edge(fcw):
+    return fcw // 2 + 1
+
+
+def check_strobe(waves, t_ref, cycles, fcw):
+    """Problems with the strobe, the slot flop and the capture, from cycle 2 on.
+
+    Each clear must be followed by exactly one strobe, on CK edge
+    floor(FCW/2) + 1 after the clearing edge; the slot flop must toggle on
+    edge 3 and alternate; and the capture read at each REF falling edge
+    must hold the slot bit and the decision of the cycle before.
+    """
+    t, half = waves["time"], VDD / 2
+    ck = rising(t, waves["ck"], half)
+    clears = [before(edge, ck) for edge in rising(t, waves["s"], half)]
+    strobes = rising(t, waves["stb"], half)
+    slot_rises = rising(t, waves["t"], half)
+    slot_falls = rising(t, [VDD - v for v in waves["t"]], half)
+    problems = []
+    start = T_FIRST + 2 * t_ref
+    clears = [c for c in clears if c >= start - 0.5]
+    if len(clears) != cycles - 2:
+        return [f"{len(clears)} clears seen from cycle 2 on, {cycles - 2} expected"]
+    edge_n = strobe_edge(fcw)
+
+    # judge each whole cycle
+    for clear, end in zip(clears, clears[1:]):
+        own = [r for r in ck if clear <= r < end]
+        if len(own) <= edge_n:
+            problems.append(f"cycle from {clear:.2f} ns has no edge {edge_n}")
+            continue
+        mine = [s for s in strobes if own[1] <= s < end]
+        if len(mine) != 1:
+            problems.append(f"{len(mine)} strobes in the cycle from {clear:.2f} ns")
+        elif before(mine[0], ck) != own[edge_n]:
+            problems.append(f"strobe at {mine[0]:.2f} ns is not on edge {edge_n} ({own[edge_n]:.2f} ns)")
+        toggles = [x for x in slot_rises + slot_falls if clear <= x < end]
+        if len(toggles) != 1:
+            problems.append(f"slot flop moved {len(toggles)} times in the cycle from {clear:.2f} ns")
+        elif before(toggles[0], ck) != own[3]:
+            problems.append(f"slot flop moved at {toggles[0]:.2f} ns, not on edge 3 ({own[3]:.2f} ns)")
+
+    # read the capture at each REF falling edge
+    for c in range(3, cycles):
+        read = T_FIRST + c * t_ref + t_ref / 2
+        slot = level_at(t, waves["tc"], read)
+        decision = level_at(t, waves["qc"], read)
+        want_slot = (c - 1) % 2 == 0
+        want_decision = (c - 1) % 2 == 1
+        if slot != want_slot or decision != want_decision:
+            problems.append(f"capture read at {read:.1f} ns is QC {int(decision)} TC {int(slot)}, "
+                            f"want QC {int(want_decision)} TC {int(want_slot)}")
+    return problems
+
+
+def before(edge, ck_rises):
+    """The last CK rise before an output edge, whatever the flop's delay."""
+    earlier = [r for r in ck_rises if r <= edge]
+    if not earlier:
+        raise SimulationError(f"no CK edge before {edge:.3f} ns")
+    return earlier[-1]
+
+
+def strobe_case(setup, case):
+    fcw, locked = case
+    t_ref = T_REF
+    name = f"strobe_fcw{fcw}_{'locked' if locked else 'free'}"
+    if locked:
+        period = t_ref / fcw
+        rises = injected_clock(t_ref, period, STROBE_CYCLES)
+        waves = strobe_run(setup, name, rises, period, t_ref, fcw)
+    else:
+        # A ring 1 % slow drifts about a tenth of a period a cycle against SEL
+        period = 1.01 * t_ref / fcw
+        rises = free_clock(t_ref, period, STROBE_CYCLES, 0.45 * period)
+        waves = strobe_run(setup, name, rises, period, t_ref, fcw)
+    problems = check_strobe(waves, t_ref, STROBE_CYCLES, fcw)
+    say(f"{name}: " + ("strobe, slot and capture right" if not problems else "; ".join(problems)))
+    return 1 if problems else 0
+
+
+def strobe_run(setup, name, rises, period, t_ref, fcw):
+    t_stop = T_FIRST + (STROBE_CYCLES - 0.5) * t_ref + 0.3
+    rises = [r for r in rises if r < t_stop - 0.3]
+    q = decision_pwl(t_ref, STROBE_CYCLES, clear_edges(rises, t_ref, STROBE_CYCLES), period)
+    text = deck(name, clock_pwl(rises, period), select_pwl(t_ref, STROBE_CYCLES), step_pwl(t_ref), q, fcw - 1,
+                t_stop, period / 50)
+    return simulate(setup, name, text)
+
+
+STROBE_CASES = [(fcw, locked) for fcw in (6, 8) for locked in (True, False)]
 
 
 # Highest counting frequency
@@ -413,10 +548,12 @@ def main():
             ring = pool.submit(ring_fmax, setup)
             flags = [pool.submit(flag_case, setup, case) for case in FLAG_CASES]
             fcws = [pool.submit(fcw_case, setup, fcw) for fcw in (6, 7)]
+            strobes = [pool.submit(strobe_case, setup, case) for case in STROBE_CASES]
             standby = pool.submit(standby_case, setup)
             f_top, bounded = speed.result()
             flagged = dict(zip([c[0] for c in FLAG_CASES], [case.result() for case in flags]))
             fcw_failed = sum(case.result() for case in fcws)
+            strobe_failed = sum(case.result() for case in strobes)
             highest, standby_power = standby.result()
             f_ring = ring.result()
     except SimulationError as error:
@@ -428,6 +565,7 @@ def main():
     print(f"fast_cases_missed = {sum(miss for miss, _ in flagged.values())}")
     print(f"power_800_mw = {flagged['on_frequency'][1]:.3f}")
     print(f"fcw_cases_failed = {fcw_failed}")
+    print(f"strobe_cases_failed = {strobe_failed}")
     print(f"standby_out_max_v = {highest:.3f}")
     print(f"standby_uw = {standby_power * 1e3:.3f}")
     if f_ring is None:

@@ -36,6 +36,10 @@ TRANSISTOR_VIEWS = {
     "seldly": "spice/seldly.spice",
 }
 
+# Kit cells inside the extractor's slot flop, strobe and capture
+EDGEX_KIT = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__xor2_1",
+             "sky130_fd_sc_hd__and2_1", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21o_1"]
+
 # Behavioural views, for the swap runs only; a signed-off run uses none.
 BEHAVIOURAL_VIEWS = {
     "ring": ("spice/behav/ring.spice", ["ring", "ring_stage", "inj_mux", "replica", "band_cap", "tap", "seldly"]),
@@ -152,8 +156,8 @@ class Setup:
         views = [(ROOT / path).read_text() for name, path in TRANSISTOR_VIEWS.items()
                  if not any(name in BEHAVIOURAL_VIEWS[b][1] for b in self.behavioural)]
         views += [(ROOT / BEHAVIOURAL_VIEWS[name][0]).read_text() for name in self.behavioural]
-        self.cells = "\n".join(kept + views + [kit_cells(["sky130_fd_sc_hd__clkbuf_4",
-                                                          "sky130_fd_sc_hd__buf_2"] + list(kit))])
+        self.cells = "\n".join(kept + views + [kit_cells(["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
+                                                         + EDGEX_KIT + list(kit))])
 
     def keep_signoff_start_up(self):
         """Leave signoff's ngspice start-up file in force, or take the kit's fast path by hand.

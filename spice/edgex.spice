@@ -1,9 +1,9 @@
 * Edge extractor
 
-.subckt edgex CK SEL STEP K0 K1 K2 EN E1 E2 FAST SLOW VDD VSS
+.subckt edgex CK SEL STEP K0 K1 K2 EN Q E1 E2 FAST SLOW QC TC VDD VSS
 
 * selector and counter logic
-xsel CK SEL STEP K0 K1 K2 EN Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 NS S SPB FQ FQB SQ SQB W1R W2R
+xsel CK SEL T K0 K1 K2 EN Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 NS S SPB FQ FQB SQ SQB W1R W2R
 + CKI CKB CLRB D0 D1 D2 D3 W1N FD SD E1 E2 FAST SLOW VDD VSS edge_sel
 
 * count, preset to 9-K on the edge after the clear
@@ -28,6 +28,35 @@ xwin2 W1RB CKB W2RB W2R VDD VSS tspc_dff
 * flags, refreshed every edge and loaded once a cycle
 xfast FD CKI FQ FQB VDD VSS tspc_dff
 xslow SD CKI SQ SQB VDD VSS tspc_dff
+
+* shift the sampled clear to edges 3, 4 and 5
+xshift2 CKI SP VSS VSS VDD VDD S2 sky130_fd_sc_hd__dfxtp_1
+xshift3 CKI S2 VSS VSS VDD VDD S3 sky130_fd_sc_hd__dfxtp_1
+xshift4 CKI S3 VSS VSS VDD VDD S4 sky130_fd_sc_hd__dfxtp_1
+
+* register the TRACK enable on edge 1
+* STEP comes from the logic on REF falling, which at FCW 6 can fall near
+* edge 3, so the slot flop toggles from this copy and never from STEP itself.
+xenable CKI STEP S VSS VSS VDD VDD ENR sky130_fd_sc_hd__edfxtp_1
+
+* slot flop: toggles on edge 3 while enabled, rests at CAL otherwise
+* T and the capture below are static, because a dynamic flop loses a stored
+* 1 within a microsecond at ss_hot once the ring stops.
+xslotx T S2 VSS VSS VDD VDD TX sky130_fd_sc_hd__xor2_1
+xslotd TX ENR VSS VSS VDD VDD TD sky130_fd_sc_hd__and2_1
+xslot CKI TD VSS VSS VDD VDD T sky130_fd_sc_hd__dfxtp_1
+
+* strobe: set on edge 5 at FCW 8 and edge 4 at FCW 6 and 7, cleared on edge 1
+xfcw8 K0 K1 VSS VSS VDD VDD F8 sky130_fd_sc_hd__and2_1
+xstrobe_sel S3 S4 F8 VSS VSS VDD VDD SN sky130_fd_sc_hd__mux2_1
+xstrobe_d STB NS SN VSS VSS VDD VDD STBD sky130_fd_sc_hd__a21o_1
+xstrobe CKI STBD VSS VSS VDD VDD STB sky130_fd_sc_hd__dfxtp_1
+
+* capture the BBPD decision and the slot on the strobe
+xcapq STB Q VSS VSS VDD VDD QCI sky130_fd_sc_hd__dfxtp_1
+xcapt STB T VSS VSS VDD VDD TCI sky130_fd_sc_hd__dfxtp_1
+xqcbuf QCI VSS VSS VDD VDD QC sky130_fd_sc_hd__buf_2
+xtcbuf TCI VSS VSS VDD VDD TC sky130_fd_sc_hd__buf_2
 
 * estimated local wiring
 c1 CKI VSS 2f
@@ -59,5 +88,18 @@ c26 FQ VSS 2f
 c27 FQB VSS 2f
 c28 SQ VSS 2f
 c29 SQB VSS 2f
+c30 S2 VSS 2f
+c31 S3 VSS 2f
+c32 S4 VSS 2f
+c33 ENR VSS 2f
+c34 T VSS 2f
+c35 TX VSS 2f
+c36 TD VSS 2f
+c37 F8 VSS 2f
+c38 SN VSS 2f
+c39 STBD VSS 2f
+c40 STB VSS 2f
+c41 QCI VSS 2f
+c42 TCI VSS 2f
 
 .ends edgex
