@@ -112,7 +112,7 @@ def find_dcdl(setup, band, word, period):
     return dc, df
 
 
-COSIM_INPUTS = ["ref", "rst_n", "q", "fast", "slow"]
+COSIM_INPUTS = ["ref", "rst_n", "qc", "tc", "fast", "slow"]
 COSIM_OUTPUTS = (["step", "k0", "k1", "k2"] + [f"b{i}" for i in range(3)] + [f"m{i}" for i in range(5)]
                  + [f"l{i}" for i in range(6)] + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(5)]
                  + ["en"])
@@ -139,7 +139,7 @@ def top_deck(setup, stop, codes=None, name="top"):
         for port, level in levels.items():
             body.append(f"v{port}_l {port}_l 0 {vdd if level else 0}")
         body.append(f"ven_l en_l 0 pwl(0 0 1n 0 1.1n {vdd})")
-        body.append(f"vstep_l step_l 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)")
+        body.append(f"vstep_l step_l 0 pwl(0 0 5n 0 5.05n {vdd})")
 
     # logic outputs through kit buffers
     for port in COSIM_OUTPUTS:
@@ -147,17 +147,17 @@ def top_deck(setup, stop, codes=None, name="top"):
     ports = ["ref", "en_a", "step_a", "k0_a", "k1_a", "k2_a"]
     ports += [f"b{i}_a" for i in range(3)] + [f"m{i}_a" for i in range(5)] + [f"l{i}_a" for i in range(6)]
     ports += [f"dc{i}_a" for i in range(5)] + [f"df{i}_a" for i in range(5)]
-    ports += ["q_a", "fast_a", "slow_a"] + [f"out{k}" for k in range(8)] + ["vdd", "0"]
+    ports += ["qc_a", "tc_a", "fast_a", "slow_a"] + [f"out{k}" for k in range(8)] + ["vdd", "0"]
     body.append("xtop " + " ".join(ports) + " botlock")
     body.append(".include top.spice")
     (setup.folder / "top.spice").write_text((ROOT / "spice/botlock.spice").read_text())
     if codes is not None:
-        for port in ["q", "fast", "slow"]:
+        for port in ["qc", "tc", "fast", "slow"]:
             body.append(f"c{port}_a {port}_a 0 5f")
 
     # Keep only the vectors written out: the whole deck's vectors took 2.2 GB.
-    waves = ("v(xtop.p0) v(xtop.p4) v(ref) v(out0) i(vdd) v(step_a) v(q_a) v(fast_a) v(slow_a) v(xtop.sel) "
-             "v(xtop.seld) v(xtop.e1) v(xtop.e2) v(xtop.e1d)")
+    waves = ("v(xtop.p0) v(xtop.p4) v(ref) v(out0) i(vdd) v(step_a) v(qc_a) v(tc_a) v(fast_a) v(slow_a) "
+             "v(xtop.sel) v(xtop.seld) v(xtop.e1) v(xtop.e2) v(xtop.e1d) v(xtop.q)")
     if codes is None:
         codes_saved = " ".join(f"v({port}_a)" for port in COSIM_OUTPUTS if port != "ref")
         control = [f".save {waves} {codes_saved}", ".control", "set num_threads=1", "set wr_singlescale",
@@ -178,12 +178,12 @@ def logic_lines(setup):
         raise SystemExit(f"loop: {vvp} is missing; run make rtl")
     body = [f"vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
             "xrstbuf rst_src 0 0 vddi vddi rst_n sky130_fd_sc_hd__buf_2"]
-    for name in ["q", "fast", "slow"]:
+    for name in ["qc", "tc", "fast", "slow"]:
         body.append(f"x{name}buf {name}_a 0 0 vddi vddi {name}_b sky130_fd_sc_hd__buf_2")
-    body.append("ain [ref rst_n q_b fast_b slow_b] [dref drst dq dfast dslow] tologic")
+    body.append("ain [ref rst_n qc_b tc_b fast_b slow_b] [dref drst dqc dtc dfast dslow] tologic")
     body.append(f".model tologic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     outputs = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
-    body.append(f"alogic [dref drst dq dfast dslow] [{outputs}] ctrl")
+    body.append(f"alogic [dref drst dqc dtc dfast dslow] [{outputs}] ctrl")
     # Copy the logic beside the deck: ngspice lowercases a .model's strings,
     # which breaks an absolute path with capitals in it.
     shutil.copy(vvp, setup.folder / "loop_cosim.vvp")

@@ -3,15 +3,16 @@
 `timescale 1ns / 1ps
 
 module loop_cosim (
-  input  wire [4:0]  logic_in,
+  input  wire [5:0]  logic_in,
   output wire [28:0] logic_out
 );
 
   localparam int WRITES = 6;
 
-  wire       ref_clk = logic_in[4];
-  wire       rst_n = logic_in[3];
-  wire       bbpd_q = logic_in[2];
+  wire       ref_clk = logic_in[5];
+  wire       rst_n = logic_in[4];
+  wire       qc = logic_in[3];
+  wire       tc = logic_in[2];
   wire       fast = logic_in[1];
   wire       slow = logic_in[0];
 
@@ -47,7 +48,7 @@ module loop_cosim (
   // leaving TRACK would read exactly 32 K and mean nothing.
   botlock_ctrl ctrl (
     .ref_clk, .rst_n, .addr, .wdata, .we, .rdata,
-    .bbpd_q, .fast, .slow,
+    .qc, .tc, .fast, .slow,
     .step, .k, .band, .m, .l, .dc, .df, .en, .locked,
     .count({1'b0, k}), .inject()
   );

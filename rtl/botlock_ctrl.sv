@@ -7,7 +7,8 @@ module botlock_ctrl (
   input  logic [7:0] wdata,
   input  logic       we,
   output logic [7:0] rdata,
-  input  logic       bbpd_q,
+  input  logic       qc,
+  input  logic       tc,
   input  logic       fast,
   input  logic       slow,
   output logic       step,
@@ -67,6 +68,13 @@ module botlock_ctrl (
   logic       write_df;
   logic       code_write;
 
+  logic       last_tc;
+  logic       new_capture;
+  logic       repeated;
+  logic       cal_capture;
+  logic       track_capture;
+  logic       track_fast;
+  logic       track_slow;
   logic       running;
   logic       cal_slot;
   logic       track_slot;
@@ -124,7 +132,7 @@ module botlock_ctrl (
 
   botlock_sequencer sequencer (
     .ref_clk, .rst_n, .standby, .restart, .start_track, .code_write, .fcw_change,
-    .k, .override_enable, .count, .bbpd_q,
+    .k, .override_enable, .count, .qc, .cal_capture, .repeated,
     .band, .word_m, .word_l, .dc, .df,
     .tune_up, .tune_down, .tune_top, .tune_bottom,
     .settling(settling != '0), .locked, .slipped,
@@ -133,10 +141,34 @@ module botlock_ctrl (
     .load_delay, .dc_value, .df_value, .no_band, .ring_restart, .acquire_failed, .ring_dead
   );
 
-  // Route the decision of the slot that just ended
+  // Read the capture of the last strobe
+  // The extractor captures Q and its slot flop on a strobe from the ring, on
+  // CK edge FCW/2 + 1, so each REF falling edge reads the capture of the
+  // cycle before. The slot flop has toggled to TRACK before the strobe of a
+  // cycle that took CAL, so a set slot bit marks a CAL decision. A capture
+  // whose slot bit repeats the last one is a slot without edge K. FAST and
+  // SLOW describe the cycle before, so a TRACK capture takes the flags that
+  // came with the CAL capture of its own cycle.
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_tc <= 1'b0;
+      track_fast <= 1'b0;
+      track_slow <= 1'b0;
+    end else begin
+      last_tc <= tc;
+      track_fast <= fast;
+      track_slow <= slow;
+    end
+  end
+
+  assign new_capture = tc != last_tc;
+  assign repeated = !new_capture;
+  assign cal_capture = new_capture && tc && !fast && !slow;
+  assign track_capture = new_capture && !tc;
+
   // Wait for VR after the ring starts
   // VR's decoupling takes 50 to 80 ns to charge, so decisions of the first
-  // eight slots after a start or a standby exit are ignored while STEP runs.
+  // eight slots after a start or a standby exit are ignored while T runs.
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       settling <= '0;
@@ -148,10 +180,10 @@ module botlock_ctrl (
   end
 
   assign running = state == TRACK && settling == '0 && !standby && !restart && !start && !code_write && !leave;
-  assign cal_slot = running && !step;
-  assign track_slot = running && step;
-  assign direct = fast || slow;
-  assign track_up = !fast && (slow || bbpd_q);
+  assign cal_slot = running && cal_capture;
+  assign track_slot = running && track_capture;
+  assign direct = track_fast || track_slow;
+  assign track_up = !track_fast && (track_slow || qc);
 
   // Shift gears on reversals
   // Each entry into TRACK from a preload starts at half an LSB a decision,
@@ -165,7 +197,7 @@ module botlock_ctrl (
   // taking its four-step strides, because its decisions are not yet
   // trustworthy. Standby exit resumes at the programmed gain, because the
   // held codes are already close.
-  assign reversal = have_last && bbpd_q != last_up;
+  assign reversal = have_last && qc != last_up;
   assign run_out = have_last && !reversal && same_sign == 4'd15;
 
   always_comb begin
@@ -200,7 +232,7 @@ module botlock_ctrl (
     end else if (track_slot) begin
       gear <= decision_gear;
       have_last <= 1'b1;
-      last_up <= bbpd_q;
+      last_up <= qc;
       same_sign <= reversal || run_out ? 4'd0 : same_sign + 4'd1;
       flagged <= 1'b0;
     end
@@ -210,13 +242,13 @@ module botlock_ctrl (
     .ref_clk, .rst_n,
     .gear(decision_gear),
     .clear(fresh),
-    .up(track_slot && !direct && bbpd_q),
-    .down(track_slot && !direct && !bbpd_q),
+    .up(track_slot && !direct && qc),
+    .down(track_slot && !direct && !qc),
     .carry, .borrow, .fraction
   );
 
-  assign tune_up = (track_slot && !fast && slow) || carry;
-  assign tune_down = (track_slot && fast) || borrow;
+  assign tune_up = (track_slot && !track_fast && track_slow) || carry;
+  assign tune_down = (track_slot && track_fast) || borrow;
 
   // Calibrate the DCDL four fine steps a decision until its decisions have
   // changed sign twice, so a preset that is tens of picoseconds off is
@@ -233,8 +265,8 @@ module botlock_ctrl (
       cal_have_last <= 1'b0;
     end else if (cal_slot && cal_acquiring) begin
       cal_have_last <= 1'b1;
-      cal_last <= bbpd_q;
-      if (cal_have_last && bbpd_q != cal_last) cal_reversals <= cal_reversals + 2'd1;
+      cal_last <= qc;
+      if (cal_have_last && qc != cal_last) cal_reversals <= cal_reversals + 2'd1;
     end
   end
 
@@ -271,7 +303,7 @@ module botlock_ctrl (
     .coarse_value(load_delay ? dc_value : wdata[4:0]),
     .fine_value(load_delay ? df_value : wdata[4:0]),
     .stride(cal_acquiring ? 5'd4 : 5'd1),
-    .up(cal_slot && !bbpd_q), .down(cal_slot && bbpd_q),
+    .up(cal_slot && !qc), .down(cal_slot && qc),
     .coarse(dc), .fine(df),
     .at_top(dcdl_top), .at_bottom(dcdl_bottom)
   );

@@ -11,7 +11,9 @@ module botlock_sequencer (
   input  logic [2:0] k,
   input  logic       override_enable,
   input  logic [3:0] count,
-  input  logic       bbpd_q,
+  input  logic       qc,
+  input  logic       cal_capture,
+  input  logic       repeated,
   input  logic [2:0] band,
   input  logic [4:0] word_m,
   input  logic [5:0] word_l,
@@ -152,10 +154,16 @@ module botlock_sequencer (
   // Watch for a stopped ring
   // In TRACK a slot whose count never reached K has no edge K. In the
   // searches and DCAL a slow ring legitimately stays below K, so only a
-  // window with no edge after its clear counts there. Windows are not
-  // watched while VR charges or settles, that is in the first eight slots
-  // of a trial or of DCAL, because a ring may start up to 80 ns after EN.
-  assign missing = state == TRACK ? count < {1'b0, k} : count == 4'd0;
+  // window with no edge after its clear counts there. In DCAL and TRACK the
+  // slot flop alternates, so a capture whose slot bit repeats had no strobe
+  // and counts too. Windows are not watched while VR charges or settles,
+  // that is in the first eight slots of a trial or of DCAL, because a ring
+  // may start up to 80 ns after EN.
+  always_comb begin
+    if (state == TRACK) missing = count < {1'b0, k} || repeated;
+    else if (state == DCAL) missing = count == 4'd0 || repeated;
+    else missing = count == 4'd0;
+  end
   assign ringing = (state == TRACK && !settling) || (acquiring && !waiting);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -365,15 +373,16 @@ module botlock_sequencer (
         DCAL: begin
           // Search DC, then DF, one CAL decision a trial
           // Injection is already on, so the CAL slot sees the injected edge
-          // and its decision is ready before the sample. The decisions of
+          // and its decision is captured on the strobe. The decisions of
           // the first eight slots are dropped while VR settles under
-          // injection. Each CAL slot runs with the code loaded at the edge
-          // before it.
+          // injection. Only CAL captures count, one every second cycle,
+          // and each CAL slot runs with the code loaded at the edge before
+          // it.
           if (waiting) begin
             next_slot = slot + 6'd1;
-          end else if (!fine) begin
+          end else if (cal_capture && !fine) begin
             load_delay = 1'b1;
-            if (bbpd_q) dc_value[bit_index] = 1'b0;
+            if (qc) dc_value[bit_index] = 1'b0;
             if (bit_index == 3'd0) begin
               next_fine = 1'b1;
               next_bit = 3'd4;
@@ -381,9 +390,9 @@ module botlock_sequencer (
               dc_value[bit_index - 3'd1] = 1'b1;
               next_bit = bit_index - 3'd1;
             end
-          end else begin
+          end else if (cal_capture) begin
             load_delay = 1'b1;
-            if (bbpd_q) df_value[bit_index] = 1'b0;
+            if (qc) df_value[bit_index] = 1'b0;
             if (bit_index == 3'd0) begin
               next_state = TRACK;
               next_step = 1'b1;
@@ -396,7 +405,6 @@ module botlock_sequencer (
         end
 
         TRACK: begin
-          next_step = !step;
           if (locked) next_valid = 1'b1;
           if (slipped) begin
             go_dsar = 1'b1;
@@ -485,10 +493,12 @@ module botlock_sequencer (
     end
 
     // Begin the DCDL search with injection on
-    // The count has passed, so the ring is alive and on frequency.
+    // The count has passed, so the ring is alive and on frequency. STEP
+    // rises here and stays high through TRACK, so the extractor alternates
+    // its slots from now on.
     if (go_dcal) begin
       next_state = DCAL;
-      next_step = 1'b0;
+      next_step = 1'b1;
       next_slot = '0;
       next_misses = '0;
       next_restarts = '0;

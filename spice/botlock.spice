@@ -3,7 +3,7 @@
 * 20 fF on each phase tap, 100 fF of clock spine on each output.
 
 .subckt botlock REF EN STEP K0 K1 K2 B0 B1 B2 M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5
-+ DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 Q FAST SLOW
++ DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 QC TC FAST SLOW
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
 
 * bias and tuning
@@ -53,8 +53,8 @@ cout6 OUT6 VSS 100f
 cout7 OUT7 VSS 100f
 
 * frequency-tracking path
-xedgex OUT0 seld STEP K0 K1 K2 EN e1 e2 FAST SLOW VDD VSS edgex
+xedgex OUT0 seld STEP K0 K1 K2 EN q e1 e2 FAST SLOW QC TC VDD VSS edgex
 xdcdl e1 DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 vrd e1d VDD VSS dcdl
-xbbpd e2 e1d Q qb VDD VSS bbpd
+xbbpd e2 e1d q qb VDD VSS bbpd
 ce1 e1 VSS 10f
 .ends botlock

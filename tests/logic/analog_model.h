@@ -19,7 +19,8 @@ struct Outputs {
 };
 
 struct Inputs {
-  int bbpd_q;
+  int qc;
+  int tc;
   int fast;
   int slow;
   int count;
@@ -39,16 +40,14 @@ class AnalogModel {
   // Reference, select window and extractor
   // Times are from the REF rising edge. The injected edge leaves the mux at
   // T_INJ and reaches the extractor's clock at T_CLEAR, and SELD opens the
-  // clear SELD_LEAD before that. The BBPD's E2 gate, resolution, latch and
-  // setup take T_DECIDE, and the logic samples at REF falling with 45 %
-  // duty.
+  // clear SELD_LEAD before that. The BBPD's E2 gate, resolution and latch
+  // take T_DECIDE, and the strobe flop adds T_STROBE to its CK edge.
   static constexpr double T_REF = 10000.0;
   static constexpr double T_INJ = 300.0;
   static constexpr double T_CLEAR = 760.0;
   static constexpr double SELD_LEAD = 150.0;
-  static constexpr double T_FALL = 5000.0;
-  static constexpr double T_SAMPLE = 4500.0;
   static constexpr double T_DECIDE = 650.0;
+  static constexpr double T_STROBE = 350.0;
   static constexpr double SEL_HALF = 150.0;
   static constexpr int COUNT_MAX = 15;
 
@@ -117,16 +116,17 @@ class AnalogModel {
     return ratio > 1.0 - WINDOW_FAST && ratio < 1.0 + WINDOW_SLOW;
   }
 
-  // Decide the slot in progress, at the REF rising edge
-  // COUNT is the number of CK edges after the clearing edge of a window and
-  // before the next clear, which is K on frequency, saturating at 15. A
-  // window without a clear reads 0. With a stopped ring no CK edge comes,
-  // so the flags keep their last values and the BBPD latch holds its last
-  // decision.
+  // Run the cycle in progress, from the REF rising edge
+  // The logic reads at the falling edge what the strobe of the cycle before
+  // captured. COUNT is the number of CK edges after the clearing edge of a
+  // window and before the next clear, which is K on frequency, saturating
+  // at 15, and FAST and SLOW come from it on edge 1. A window without a
+  // clear reads 0. With a stopped ring no CK edge comes, so the flags, the
+  // slot flop and the capture keep their last values.
   Inputs decide(const Outputs &out) {
     double now = clock_;
     clock_ += T_REF;
-    Inputs in{last_q, last_fast, last_slow, count_held ? last_count : 0};
+    Inputs in{capture_q_, capture_t_, last_fast, last_slow, count_held ? last_count : 0};
     if (!out.en || !running()) {
       live_ = false;
       return in;
@@ -162,34 +162,37 @@ class AnalogModel {
     in.count = since_clear_ > COUNT_MAX ? COUNT_MAX : since_clear_;
     since_clear_ = 0;
     last_count = in.count;
-
-    if (out.step) {
-      in.fast = in.count > fcw - 1 || (fcw - 1) * t0 < T_FALL - T_INJ;
-      in.slow = in.count < fcw - 1;
-      if (locked_in) {
-        in.bbpd_q = T_REF - (fcw - 1) * t0 + noise() < delay(out);
-      } else {
-        in.bbpd_q = coin();
-      }
-      last_q = in.bbpd_q;
-    } else {
-      // Resolve the CAL slot on edges 1 and 2 after the clear
-      // A late clear puts the decision after the sample, and the logic then
-      // reads the latch's decision from the slot before.
-      in.fast = 0;
-      in.slow = 0;
-      int decision = t0 + noise() < delay(out);
-      double ready = clear - now - T_CLEAR + T_INJ + 2.0 * t0 + T_DECIDE;
-      if (ready > T_SAMPLE) {
-        in.bbpd_q = last_q;
-        late_decisions++;
-      } else {
-        in.bbpd_q = decision;
-      }
-      last_q = decision;
-    }
+    in.fast = in.count > fcw - 1;
+    in.slow = in.count < fcw - 1;
     last_fast = in.fast;
     last_slow = in.slow;
+
+    // Resolve the TRACK slot of the cycle before on this injected edge
+    if (track_pending_) {
+      if (locked_in) {
+        last_q = T_REF - (fcw - 1) * t0 + noise() < delay(out);
+      } else {
+        last_q = coin();
+      }
+      track_pending_ = false;
+    }
+
+    // Register the enable on edge 1, and take CAL on edges 1 and 2
+    // A CAL decision later than the strobe would leave the capture with the
+    // latch's decision from the slot before.
+    enabled_ = out.step;
+    double strobe = (fcw / 2 + 1) * t0 + T_STROBE;
+    if (!slot_) {
+      int decision = t0 + noise() < delay(out);
+      if (2.0 * t0 + T_DECIDE > strobe) late_decisions++;
+      else last_q = decision;
+    }
+
+    // Toggle the slot flop on edge 3, then capture on the strobe
+    slot_ = enabled_ && !slot_;
+    track_pending_ = slot_;
+    capture_q_ = last_q;
+    capture_t_ = slot_;
     return in;
   }
 
@@ -214,6 +217,11 @@ class AnalogModel {
   double next_edge_ = 0.0;
   int since_clear_ = 0;
   bool live_ = false;
+  bool enabled_ = false;
+  bool slot_ = false;
+  bool track_pending_ = false;
+  int capture_q_ = 0;
+  int capture_t_ = 0;
 
   double noise() { return noise_ps * normal_(random_); }
   int coin() { return static_cast<int>(random_() & 1u); }

@@ -95,7 +95,8 @@ class Bench {
     dut_->eval();
     Outputs before = outputs();
     Inputs in = model.decide(before);
-    dut_->bbpd_q = in.bbpd_q;
+    dut_->qc = in.qc;
+    dut_->tc = in.tc;
     dut_->fast = in.fast;
     dut_->slow = in.slow;
     dut_->count = in.count;

@@ -9,7 +9,8 @@ module botlock_ctrl_tb;
   logic [2:0] addr = 3'd0;
   logic [7:0] wdata = 8'd0;
   logic       we = 1'b0;
-  logic       bbpd_q = 1'b0;
+  logic       qc = 1'b0;
+  logic       tc = 1'b0;
   logic       fast = 1'b0;
   logic       slow = 1'b0;
   wire  [7:0] rdata;
@@ -91,11 +92,17 @@ module botlock_ctrl_tb;
     end
   endtask
 
-  // Apply inputs for one falling edge
-  // Inputs move on the rising edge so that they are half a cycle old when sampled.
+  // Apply the extractor's outputs for one falling edge
+  // Inputs move on the rising edge so that they are half a cycle old when
+  // sampled. The slot bit TC stays, so the logic reads no new capture.
   task automatic cycle(input logic q, input logic go_down, input logic go_up);
+    present(q, tc, go_down, go_up);
+  endtask
+
+  task automatic present(input logic q, input logic slot, input logic go_down, input logic go_up);
     @(posedge ref_clk);
-    bbpd_q = q;
+    qc = q;
+    tc = slot;
     fast = go_down;
     slow = go_up;
     @(negedge ref_clk);
@@ -107,7 +114,7 @@ module botlock_ctrl_tb;
     addr = where;
     wdata = value;
     we = 1'b1;
-    bbpd_q = 1'b0;
+    qc = 1'b0;
     fast = 1'b0;
     slow = 1'b0;
     @(negedge ref_clk);
@@ -148,25 +155,33 @@ module botlock_ctrl_tb;
   endtask
 
   // Let VR settle after a start
-  // The logic ignores the decisions of its first eight slots, while STEP runs.
+  // The logic ignores the decisions of its first eight slots while the slot
+  // bit alternates, which ends on a CAL capture. The last one carries no
+  // flag, so the first TRACK capture after it takes none.
   task automatic settle();
     int word_before;
     int delay_before;
     word_before = current();
     delay_before = delay_code();
-    for (int i = 0; i < 8; i++) cycle(1'b1, 1'b1, 1'b1);
+    for (int i = 0; i < 8; i++) present(1'b1, 1'(i % 2), i < 7, i < 7);
     check(current() == word_before && delay_code() == delay_before, "no decisions while VR settles");
   endtask
 
-  // Run one slot of a known kind
+  // Read one capture of a known kind
+  // A TRACK capture takes the flags read with the capture before it, so
+  // flags for a TRACK decision come on an extra edge that repeats the slot
+  // bit and is no capture.
   task automatic track(input logic q, input logic go_down, input logic go_up);
-    check(step === 1'b1, "TRACK decision falls where STEP is high");
-    cycle(q, go_down, go_up);
+    check(step === 1'b1, "TRACK capture read with STEP high");
+    check(tc === 1'b1, "a TRACK capture follows a CAL capture");
+    if (go_down || go_up) present(q, 1'b1, go_down, go_up);
+    present(q, 1'b0, 1'b0, 1'b0);
   endtask
 
   task automatic cal(input logic q);
-    check(step === 1'b0, "CAL decision falls where STEP is low");
-    cycle(q, 1'b0, 1'b0);
+    check(step === 1'b1, "CAL capture read with STEP high");
+    check(tc === 1'b0, "a CAL capture follows a TRACK capture");
+    present(q, 1'b1, 1'b0, 1'b0);
   endtask
 
   // Pass the acquisition gears
@@ -201,7 +216,7 @@ module botlock_ctrl_tb;
     for (int edge_index = 1; edge_index <= 480; edge_index++) begin
       @(posedge ref_clk);
       count_value = 4'(int'(k) + (edge_index == 460 ? offset : 0));
-      bbpd_q = 1'b0;
+      qc = 1'b0;
       fast = 1'b0;
       slow = 1'b0;
       @(negedge ref_clk);
@@ -283,15 +298,26 @@ module botlock_ctrl_tb;
     write(CODE_DF, 8'h1e);
     read(CODE_DF, value);  check(value === 8'h1e && df === 5'd30, "DF written and read back");
 
-    // Alternate STEP once started
-    $display("rtl: STEP alternation");
+    // Hold STEP high once started
+    // The extractor alternates the slots itself.
+    $display("rtl: STEP held in TRACK");
     preload(4, 16, 32, 16, 16);
     check(step === 1'b1, "start in TRACK sets STEP");
     read(COMMAND, value);  check(value === 8'h01, "state reads TRACK");
-    for (int i = 0; i < 8; i++) begin
-      cycle(1'b0, 1'b0, 1'b0);
-      check(step === 1'(i % 2), "STEP toggles at every falling edge");
+    for (int i = 0; i < 4; i++) begin
+      track_pair(1'(i % 2), 1'b0, 1'b0);
+      check(step === 1'b1, "STEP stays high through TRACK");
     end
+
+    // Take a repeated slot bit as no capture
+    track(1'b0, 1'b0, 1'b0);
+    origin = eighths();
+    expected = delay_code();
+    cal(1'b1);
+    cycle(1'b0, 1'b0, 1'b0);
+    cycle(1'b0, 1'b0, 1'b0);
+    check(delay_code() == expected - 1 && eighths() == origin, "a repeated CAL slot bit moves nothing");
+    read(COMMAND, value);  check(value === 8'h01, "two repeats keep TRACK");
 
     // Stop tracking on a code write
     write(CODE_L, 8'h21);
@@ -322,8 +348,10 @@ module botlock_ctrl_tb;
     check(m === 5'd10 && l === 6'd30, "FAST wins over SLOW");
     track(1'b0, 1'b0, 1'b0);
     origin = current();
-    cycle(1'b0, 1'b1, 1'b1);
-    check(current() == origin, "FAST and SLOW ignored in a CAL slot");
+    expected = delay_code();
+    present(1'b0, 1'b1, 1'b1, 1'b1);
+    check(current() == origin, "FAST and SLOW leave the word alone in a CAL slot");
+    check(delay_code() == expected, "a CAL capture with FAST or SLOW leaves the DCDL code alone");
 
     // Saturate the tuning word
     preload(4, 31, 62, 16, 16);
@@ -564,9 +592,14 @@ module botlock_ctrl_tb;
     repeat (8) cycle(1'b1, 1'b0, 1'b0);
     read(COMMAND, value);
     check(value === 8'h06 && dc === 5'd16 && df === 5'd16, "DCAL ignores eight slots while VR settles");
-    repeat (10) cycle(1'b0, 1'b0, 1'b0);
+    check(step === 1'b1, "STEP high in DCAL");
+    repeat (10) begin
+      present(1'b1, 1'b0, 1'b0, 1'b0);
+      present(1'b0, 1'b1, 1'b0, 1'b0);
+    end
     read(COMMAND, value);
-    check(value === 8'h01 && dc === 5'd31 && df === 5'd31 && inject === 1'b1, "ten CAL decisions, then TRACK");
+    check(value === 8'h01 && dc === 5'd31 && df === 5'd31 && inject === 1'b1,
+          "ten CAL captures, then TRACK, and TRACK captures ignored in DCAL");
     write(CTRL, 8'h36);
     cycle(1'b0, 1'b0, 1'b0);
     read(COMMAND, value);  check(value === 8'h05 && inject === 1'b0, "an FCW write searches again with injection off");

@@ -9,7 +9,6 @@ module botlock_loop_tb;
   localparam real K_DAC = 2.1e-3;
   localparam real VR_LAG = 0.32;
   localparam real K_DCDL = 3.0;
-  localparam real WINDOW_OPEN = 5000.0;
   localparam real T1_LIMIT = 15.0;
   localparam int FCW = 8;
   localparam int SETTLED = 64;
@@ -19,7 +18,8 @@ module botlock_loop_tb;
   logic [2:0] addr = 3'd3;
   logic [7:0] wdata = 8'd0;
   logic       we = 1'b0;
-  logic       bbpd_q = 1'b0;
+  logic       qc = 1'b0;
+  logic       tc = 1'b0;
   logic       fast = 1'b0;
   logic       slow = 1'b0;
   wire  [7:0] rdata;
@@ -87,18 +87,32 @@ module botlock_loop_tb;
     return noise_rms * $dist_normal(seed, 0, 1000) / 1000.0;
   endfunction
 
-  // Decide the slot in progress from the codes it runs with
-  // Decisions move on the rising edge, half a cycle before they are sampled.
+  // Model the extractor's slot flop and capture
+  // The logic reads at each falling edge what the strobe of the cycle
+  // before captured, and the flags of the cycle before. A TRACK decision
+  // comes at the next injected edge, a CAL decision on edges 1 and 2 of a
+  // cycle that starts with the slot flop at CAL.
+  logic latch = 1'b0;
+  logic slot = 1'b0;
+  logic track_pending = 1'b0;
+  logic capture_q = 1'b0;
+  logic capture_t = 1'b0;
+  logic flag_fast = 1'b0;
+  logic flag_slow = 1'b0;
+
   always @(posedge ref_clk) begin
-    if (step) begin
-      bbpd_q <= T_REF + noise() < (FCW - 1) * period() + delay();
-      fast <= (FCW + 1) * period() < T_REF || (FCW - 1) * period() < WINDOW_OPEN;
-      slow <= (FCW - 1) * period() > T_REF;
-    end else begin
-      bbpd_q <= period() + noise() < delay();
-      fast <= 1'b0;
-      slow <= 1'b0;
-    end
+    qc <= capture_q;
+    tc <= capture_t;
+    fast <= flag_fast;
+    slow <= flag_slow;
+    if (track_pending) latch = T_REF + noise() < (FCW - 1) * period() + delay();
+    flag_fast = (FCW + 1) * period() < T_REF;
+    flag_slow = (FCW - 1) * period() > T_REF;
+    if (!slot) latch = period() + noise() < delay();
+    slot = step && !slot;
+    track_pending = slot;
+    capture_q = latch;
+    capture_t = slot;
   end
 
   task automatic check(input logic condition, input string what);
