@@ -24,8 +24,8 @@ xbufd DS VSS VSS VDD VDD D sky130_fd_sc_hd__buf_2
 
 xdut D CK Q QB VDD VSS bbpd
 
-* flip-flop inputs as loads
-xloadq Q VSS VSS VDD VDD QL sky130_fd_sc_hd__buf_1
+* loads: the extractor's capture flop on Q, a flip-flop input on QB
+xloadq VSS Q VSS VSS VDD VDD QL sky130_fd_sc_hd__dfxtp_1
 xloadqb QB VSS VSS VDD VDD QBL sky130_fd_sc_hd__buf_1
 
 .control

@@ -2,14 +2,15 @@
 * XSPICE digital primitives: a thermometer count (t_i is count >= i), cleared
 * while SEL is high, windows retimed on the falling CK edge, flags latched at
 * SEL rising before the clear reaches the count.
-.subckt edgex CK SEL STEP K0 K1 K2 EN E1 E2 FAST SLOW VDD VSS
-aadc [CK SEL STEP K0 K1 K2 EN] [dck dsel dstep dk0 dk1 dk2 den] adc
+.subckt edgex CK SEL STEP K0 K1 K2 EN Q E1 E2 FAST SLOW QC TC VDD VSS
+aadc [CK SEL STEP K0 K1 K2 EN Q] [dck dsel denable dk0 dk1 dk2 den dq] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .model dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
 .model and d_and(rise_delay=5p fall_delay=5p)
 .model or d_or(rise_delay=5p fall_delay=5p)
 .model inv d_inverter(rise_delay=5p fall_delay=5p)
+.model xor d_xor(rise_delay=5p fall_delay=5p)
 .model buf d_buffer(rise_delay=40p fall_delay=40p)
 * clear slightly after SEL so the flags see the old count
 aclr dsel clr buf
@@ -80,6 +81,35 @@ atk15 [k5 t6] tk15 and
 atk16 [k6 t7] tk16 and
 atk17 [k7 t8] tk17 and
 atk1 [tk15 tk16 tk17] tk1 or
+* slot flop: the enable taken on edge 1, a toggle on edge 3
+aenhold [enr eq0b] enkeep and
+aentake [denable eq0] entake and
+aend [enkeep entake] end or
+aeq0b eq0 eq0b inv
+aenr end dck nul30 nul31 enr enrb dff
+aslotx [dstep eq2] slotx xor
+aslotd [slotx enr] slotd and
+aslot slotd dck nul32 nul33 dstep dstepb dff
+* strobe on edge 5 at FCW 8 and edge 4 at FCW 6 and 7, cleared on edge 1
+astb8 [k7 eq4] stb8 and
+ak7b k7 k7b inv
+astb6 [k7b eq3] stb6 and
+astbhold [stb eq0b] stbkeep and
+astbd [stb8 stb6 stbkeep] stbd or
+astb stbd dck nul34 nul35 stb stbb dff
+* capture of the decision and the slot
+acapq dq stb nul36 nul37 dqc dqcb dff
+acapt dstep stb nul38 nul39 dtc dtcb dff
+anul30 nul30 zero
+anul31 nul31 zero
+anul32 nul32 zero
+anul33 nul33 zero
+anul34 nul34 zero
+anul35 nul35 zero
+anul36 nul36 zero
+anul37 nul37 zero
+anul38 nul38 zero
+anul39 nul39 zero
 * windows
 astepb dstep stepb inv
 aw1t [dstep eqkm1] w1t and
@@ -104,5 +134,5 @@ afast tk1 dsel nul24 nul25 dfast fastb dff
 aslow slown dsel nul26 nul27 dslow slowb dff
 anul26 nul26 zero
 anul27 nul27 zero
-aout [de1 de2 dfast dslow] [E1 E2 FAST SLOW] dac
+aout [de1 de2 dfast dslow dqc dtc] [E1 E2 FAST SLOW QC TC] dac
 .ends edgex
