@@ -14,23 +14,30 @@ cref ref 0 10f
 vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
 xrstbuf rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-* Decisions and flags, levels moved 1 ns into a cycle
-vq q_src 0 pwl(0 0 151n 0 151.1n {vdd} 161n {vdd} 161.1n 0 191n 0 191.1n {vdd} 211n {vdd} 211.1n 0)
-vslow slow_src 0 pwl(0 0 181n 0 181.1n {vdd} 191n {vdd} 191.1n 0)
-vfast fast_src 0 pwl(0 0 201n 0 201.1n {vdd} 211n {vdd} 211.1n 0)
-xqbuf q_src 0 0 vdd vdd q sky130_fd_sc_hd__buf_2
+* Captures and flags, levels moved 1 ns into a cycle
+* TC alternates from cycle 7, so cycles 14 to 23 read TRACK and CAL captures in turn.
+vqc qc_src 0 pwl(0 0 151n 0 151.1n {vdd} 161n {vdd} 161.1n 0 191n 0 191.1n {vdd} 201n {vdd} 201.1n 0 211n 0
++ 211.1n {vdd} 221n {vdd} 221.1n 0 231n 0 231.1n {vdd})
+vtc tc_src 0 pwl(0 0 71n 0 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd} 101n {vdd} 101.1n 0 111n 0
++ 111.1n {vdd} 121n {vdd} 121.1n 0 131n 0 131.1n {vdd} 141n {vdd} 141.1n 0 151n 0 151.1n {vdd} 161n {vdd}
++ 161.1n 0 171n 0 171.1n {vdd} 181n {vdd} 181.1n 0 191n 0 191.1n {vdd} 201n {vdd} 201.1n 0 211n 0
++ 211.1n {vdd} 221n {vdd} 221.1n 0 231n 0 231.1n {vdd})
+vslow slow_src 0 pwl(0 0 191n 0 191.1n {vdd} 201n {vdd} 201.1n 0)
+vfast fast_src 0 pwl(0 0 211n 0 211.1n {vdd} 221n {vdd} 221.1n 0)
+xqcbuf qc_src 0 0 vdd vdd qc sky130_fd_sc_hd__buf_2
+xtcbuf tc_src 0 0 vdd vdd tc sky130_fd_sc_hd__buf_2
 xslowbuf slow_src 0 0 vdd vdd slow sky130_fd_sc_hd__buf_2
 xfastbuf fast_src 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
 
 * Into the logic
 * The bridge thresholds sit at mid-supply with no band between them, because
 * a level between in_low and in_high reads as unknown and would clock the logic twice.
-ain [ref rst_n q fast slow] [ref_d rst_d q_d fast_d slow_d] tologic
+ain [ref rst_n qc tc fast slow] [ref_d rst_d qc_d tc_d fast_d slow_d] tologic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Logic
 * The output delay stands for the clock-to-output time of the logic's flip-flops.
-alogic [ref_d rst_d q_d fast_d slow_d]
+alogic [ref_d rst_d qc_d tc_d fast_d slow_d]
 + [step_d k0_d k1_d k2_d b0_d b1_d b2_d m0_d m1_d m2_d m3_d m4_d
 + l0_d l1_d l2_d l3_d l4_d l5_d dc0_d dc1_d dc2_d dc3_d dc4_d
 + df0_d df1_d df2_d df3_d df4_d en_d] ctrl
@@ -99,16 +106,18 @@ let df_code = (v(df0) gt half) + 2 * (v(df1) gt half) + 4 * (v(df2) gt half) + 8
 
 * Expected codes 4 ns after each falling edge
 * Cycles 0 to 4 carry the preload writes with EN low. TRACK starts at cycle 5
-* and its first eight decisions are ignored while VR charges. Then TRACK
-* down, CAL q=1 across the DCDL seam, TRACK down, CAL up by a stride of four,
-* SLOW, CAL down by four, FAST over q=1, CAL up by one, TRACK down, CAL up.
-compose expect_step values 0 0 0 0 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+* with STEP held high, and its first eight captures are ignored while VR
+* charges. Then TRACK down, CAL q=1 across the DCDL seam, TRACK down, CAL up
+* by a stride of four, TRACK down, a CAL capture with SLOW (dropped), TRACK
+* up by SLOW, a CAL capture with FAST (dropped), TRACK down by FAST, CAL down
+* by four. The word moves half an LSB a decision, so L dithers around it.
+compose expect_step values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose expect_en values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose expect_band values 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
 compose expect_m values 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
-compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 62 61 61 62 62 61 61 60 60
+compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 63 62 62 61 62 62 63 61 62
 compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 9 9 9 9 9 9 9 9 9
-compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 15 15 19 19 15 15 16 16 17
+compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 15 15 19 19 19 19 19 19 15
 
 * Compare each cycle
 * Every value is reset first, so a measure that finds nothing cannot pass on a stale one.
@@ -142,23 +151,21 @@ dowhile cycle lt 24
   let cycle = cycle + 1
 end
 
-* Time STEP against the REF falling edges that set and clear it
-* Each delay starts at a sentinel, so a measure that finds no edge fails the check.
+* Time STEP against the REF falling edge that sets it, and hold it high after
+* The delay starts at a sentinel, so a measure that finds no edge fails the check.
 let rise_delay = -1
-let fall_delay = -1
+let step_low = -1
 meas tran ref_fall_6 when v(ref)=0.9 fall=6
-meas tran ref_fall_7 when v(ref)=0.9 fall=7
 meas tran step_rise_1 when v(step)=0.9 rise=1
-meas tran step_fall_1 when v(step)=0.9 fall=1
+meas tran step_low min v(step) from=57n to=240n
 let rise_delay = (step_rise_1 - ref_fall_6) * 1e9
-let fall_delay = (step_fall_1 - ref_fall_7) * 1e9
-if rise_delay lt 0 or rise_delay gt 1 or fall_delay lt 0 or fall_delay gt 1
+if rise_delay lt 0 or rise_delay gt 1 or step_low lt 0.9
   let failures = failures + 1
 end
 let ref_fall_ns = ref_fall_6 * 1e9
 echo "cosim_smoke.ref_fall_ns = $&ref_fall_ns"
 echo "cosim_smoke.step_rise_delay_ns = $&rise_delay"
-echo "cosim_smoke.step_fall_delay_ns = $&fall_delay"
+echo "cosim_smoke.step_low_v = $&step_low"
 echo "cosim_smoke.failures = $&failures"
 if failures gt 0
   echo "cosim_smoke: FAIL"
