@@ -325,13 +325,16 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
     offset: T1 - T0 added by a frequency step, in seconds. vr_error: seconds of
     T1 - T0 added by VR's own recovery, a function of the cycle's index. The
     BBPD decides on T1 - T_DCDL (TRACK) and T_DCDL - T0 (CAL) with Gaussian
-    noise of sigma_bbpd from a fixed seed. Even cycles end a CAL slot and odd
-    cycles a TRACK slot, as STEP alternates at each falling edge.
+    noise of sigma_bbpd from a fixed seed. Even cycles hold both windows,
+    captured on the extractor's strobe: the logic reads the CAL capture at the
+    next falling edge and the TRACK capture at the one after, so the DCDL
+    code moves in odd cycles and the word in even ones.
     """
     state = LoopState() if state is None else replace(state, track_inputs=[])
     random = np.random.default_rng(seed)
     errors = np.empty(cycles)
     pole = loop.vr_pole
+    cal_seen = track_seen = None
     for n in range(cycles):
         # Ring under injection this cycle
         # VR's own recovery moves T0 and the DCDL, which runs from VRD, alike
@@ -340,26 +343,35 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
         if vr_error is not None:
             error += vr_error(n)
         errors[n] = error
-        noise = loop.sigma_bbpd * random.standard_normal()
+
+        # Take the capture that this falling edge reads
+        reading = None
+        if n % 2 == 1 and cal_seen is not None:
+            reading = ("cal", cal_seen)
+        elif n % 2 == 0 and track_seen is not None:
+            reading = ("track", track_seen)
+
+        # Capture both windows of an even cycle
+        # TRACK raises the word while T1 is shorter than the DCDL's copy of T0.
+        if n % 2 == 0:
+            cal_seen = state.dcdl - t0_error + loop.sigma_bbpd * random.standard_normal()
+            track_seen = error - (state.dcdl - t0_error) + loop.sigma_bbpd * random.standard_normal()
 
         # Decide at the falling edge
         word_change = 0
         if state.settling > 0:
             state.settling -= 1
-        elif n % 2 == 0:
-            up = state.dcdl - t0_error + noise < 0
+        elif reading is not None and reading[0] == "cal":
+            up = reading[1] < 0
             stride = DCDL_ACQUIRE_STRIDE if state.cal_reversals < 2 else 1
             if state.cal_reversals < 2:
                 if state.cal_have_last and up != state.cal_last:
                     state.cal_reversals += 1
                 state.cal_have_last, state.cal_last = True, up
             state.dcdl += (stride if up else -stride) * loop.k_dcdl
-        else:
-            # Raise the word while T1 is shorter than the DCDL's copy of T0
-            seen = error - (state.dcdl - t0_error) + noise
-            state.track_inputs.append(seen)
-            up = seen < 0
-            word_change = track_decision(loop, state, up)
+        elif reading is not None:
+            state.track_inputs.append(reading[1])
+            word_change = track_decision(loop, state, reading[1] < 0)
 
         # Dither the word by the fraction and let VR follow
         state.word += word_change
