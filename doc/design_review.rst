@@ -678,10 +678,14 @@ Ports that the analog top must provide
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The logic samples every input at REF falling, which comes 4.5 to 5.5 ns
-after REF rising (45 to 55 % duty), and changes every output there. A window
-runs from one clear to the next. With INJ high the clear is the injected edge
-at the extractor's clock, and with INJ low it is the first CK edge after
-SELD.
+after REF rising (45 to 55 % duty), and changes every output there. It never
+reads the BBPD's latch itself. The extractor captures the latch's Q and its
+own slot flop on a strobe timed from the ring, and the logic reads that
+capture at its next REF falling edge, so a decision that resolves late in
+the cycle is still read whole (F18, F24). A window runs from one clear to the
+next. With INJ high the clear is the injected edge at the extractor's clock,
+and with INJ low it is the first CK edge after SELD. Edges are counted from
+the clearing edge, which is edge 0.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +704,8 @@ SELD.
        The register is reset from SELD every cycle, so a window without a
        clear reads 0 (J3). It must not change from 4.3 to 5.7 ns after REF
        rising at any corner. A clear later than 4.3 ns still clears the
-       counter but is not captured, so that window reads 0 (J11).
+       counter but is not captured, so that window reads 0 (J11). A stopped
+       ring is also seen without it, through a repeated TC.
    * - INJ
      - from logic
      - High in DCAL and TRACK, low in reset, BIAS, BAND, DSAR, IDLE and
@@ -714,10 +719,65 @@ SELD.
      - Unchanged. After EN rises the ring must give CK edges within 80 ns.
        A ring that gives none within about 150 ns is restarted (J9). After
        EN falls, VR must be discharged and the ring stopped within 16
-       reference cycles, ring latched, ss_hot and ff_cold (J10).
-   * - FAST, SLOW, Q
+       reference cycles, ring latched, ss_hot and ff_cold (J10). EN low
+       also stops the extractor's clock, so the slot flop and the capture
+       hold their values through standby.
+   * - STEP
+     - from logic
+     - The TRACK enable, a level: high in DCAL and TRACK, low in every other
+       state. The extractor registers it on CK edge 1 after each clear and
+       the slot flop toggles from that copy, because at FCW 6 a change at
+       REF falling can reach the extractor near edge 3.
+   * - T
+     - in ``edgex``
+     - Slot flop, static. It toggles on CK edge 3 after each clear while
+       the registered enable is high and rests low (CAL) while it is low. A
+       cycle that starts with T low takes CAL on edges 1 and 2, and T then
+       rises, so the same cycle takes TRACK from edge K to the next
+       injected edge. The cycle after it starts with T high, opens no
+       window, and T falls again on its edge 3. The selector uses T where
+       it used STEP.
+   * - STB
+     - in ``edgex``
+     - Strobe flop, set on CK edge floor(FCW / 2) + 1 after the clear (edge
+       4 at FCW 6 and 7, edge 5 at FCW 8) and cleared on edge 1 of the next
+       cycle. It is a flop output, never a decode of the count, whose bits
+       change together. Its rising edge clocks the capture. By the estimate
+       of F24 it comes 7.63 ns after REF rising at FCW 6, ss_hot, 2.5 ns
+       after the CAL decision and 1.7 ns before edge K.
+   * - Q
+     - in ``edgex``
+     - The BBPD latch's output, loaded only by the capture flop's D input
+       and its wire. Row ``bbpd_resolve`` is run with that load.
+   * - QC
      - to logic
-     - Unchanged. The logic does not rely on them for a stopped ring.
+     - Q captured on the rise of STB, in a static flop, through a kit
+       buffer. The capture of a cycle with both windows holds its CAL
+       decision. The capture of the next cycle holds the TRACK decision,
+       which has been stable since about 1.9 ns into that cycle.
+   * - TC
+     - to logic
+     - T captured with QC, through a kit buffer. High means that QC holds a
+       CAL decision, because T has already toggled to TRACK when the strobe
+       of a CAL cycle comes, and low means a TRACK decision. The logic
+       accepts a capture only when TC differs from the one it read last. A
+       repeated TC counts as a slot without edge K, as for the restart of a
+       stopped ring. With STEP low TC stays low. QC and TC change only on
+       STB, which by estimate comes no earlier than 6.4 ns after REF rising
+       (edge 4 at FCW 7, ff_cold, with the injected edge at 0.69 ns), so
+       they do not move near either REF falling edge around a change.
+   * - FAST, SLOW
+     - to logic
+     - Loaded on edge 1 after each clear from the count of the cycle
+       before, and held for a cycle. A CAL capture that comes with FAST or
+       SLOW set moves neither DC nor DF. A TRACK capture takes the flags
+       read with the CAL capture of its own cycle, which describe the cycle
+       of its window.
+
+The CAL capture moves DC and DF at the REF falling edge of the cycle
+without windows, when the DCDL is idle, and the TRACK capture moves the
+tuning word one cycle later. DCAL uses the CAL captures alone, one every
+second cycle.
 
 Two status bits were added to the read-back of COMMAND: bit 3 is set when a
 search has missed its verify three times, and bit 4 when the ring has stayed
