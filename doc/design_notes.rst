@@ -261,6 +261,21 @@ A short CK low before the injected edge was lost
    The count never restarted and the flags went stale. The clock buffers are
    stronger, and the clear is held until a CK edge samples it.
 
+FCW 6 read the CAL decision of the slot before
+   The logic sampled the BBPD latch at REF falling, 4.5 to 5.5 ns after REF
+   rising, while at FCW 6, ss_hot the CAL decision reaches Q about 5.17 ns
+   after REF rising (review F18, from the ss_hot loop runs). A delay after
+   REF falling cannot place the sample at every corner, because the kit's
+   delay cells change about 2.8 to 1 between ss_hot and ff_cold (review
+   F24). The extractor now alternates the slots itself with a static slot
+   flop T, toggled on CK edge 3 while the logic's STEP level enables it,
+   and captures Q and T in static flops on a strobe flop set on CK edge
+   floor(FCW / 2) + 1. The logic reads that capture (QC, TC) at its next
+   REF falling edge and never the live latch. The counter bench checks the
+   strobe's edge, the slot flop's toggle and the capture read at REF falling
+   at FCW 6 and 8, injected and free-running (row ``counter_strobe``):
+   {FIGURES}
+
 DCDL
 ----
 
@@ -619,6 +634,21 @@ The lock flag outlived TRACK by one edge
    still high at the first edge in BAND. The lock detector was cleared from
    the registered state, so the clear came one edge after the sequencer had
    left TRACK. It is now cleared from the sequencer's next state.
+
+A stopped ring with a held count went unseen
+   Logic bench case ``ring_stops_count_held`` failed: with the extractor's
+   count held at K after the ring stopped, no slot read as missing edge K,
+   so the logic never restarted the ring. With the capture the slot flop
+   stops with the ring, so each REF falling edge reads the same TC, and
+   the logic counts a repeated TC as a slot without edge K. The case passes
+   (``signoff sim`` of bench ``logic``, 25 of 25 cases, behavioural model).
+
+The cosim smoke deck expected STEP to toggle
+   ``make cosim-smoke`` failed with 23 mismatches once STEP became a level
+   held high from TRACK's start, because its expected STEP alternated and
+   its BBPD stimulus was the live latch. It now drives QC and TC, with TC
+   alternating from cycle 7, and checks that a CAL capture read with SLOW or
+   FAST moves no DCDL code (passes).
 
 The cosim smoke deck expected EN high from the first cycle
    ``make cosim-smoke`` failed with 19 mismatches, because its expected codes

@@ -30,9 +30,9 @@ paper 7.1), moved from varactor tuning to a current-tuned ring and to SKY130.
              │               │        │ OUT0 = CK
              │               ▼        ▼
              │    bbpd ◄── dcdl ◄─E1─ edgex ◄── SELD, STEP, K
-             │      ▲ Q                 │ E2, FAST, SLOW
+             │      ▲ E2, Q to edgex    │ E2, FAST, SLOW, QC, TC
              │      └───────────────────┘
-             └──── botlock_ctrl (SystemVerilog, REF falling edge) ◄── Q, FAST, SLOW
+             └──── botlock_ctrl (SystemVerilog, REF falling edge) ◄── QC, TC, FAST, SLOW
                    STEP, K, band, M, L, DC, DF, EN ──► analog blocks via kit buffers
 ```
 
