@@ -274,7 +274,8 @@ FCW 6 read the CAL decision of the slot before
    REF falling edge and never the live latch. The counter bench checks the
    strobe's edge, the slot flop's toggle and the capture read at REF falling
    at FCW 6 and 8, injected and free-running (row ``counter_strobe``):
-   {FIGURES}
+   no case failed at tt (``signoff sim`` of bench ``counter`` on commit
+   7511f7e, schematic).
 
 DCDL
 ----
