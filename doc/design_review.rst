@@ -1071,3 +1071,35 @@ ring's speed and what measures it. Each is listed with what covers it.
      - ``tests/test_measure.py`` (a latched pair with a small ripple must
        fail), ``tests/test_tuning.py`` and ``tests/test_dcdl.py`` (a latched
        ring fails the bench).
+
+Review findings on the decision's sample
+----------------------------------------
+
+Two findings of the corner reviews (``F18``, ``F24``) concern the time at
+which the logic takes the BBPD's decision. Both are fixed by one change: the
+extractor alternates the slots and captures the decision on a strobe from
+the ring, and the logic reads the capture (port table above).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - #
+     - Fix
+     - Covered by
+   * - F18
+     - The logic reads QC and TC, captured on CK edge floor(FCW / 2) + 1,
+       at its next REF falling edge, and never the live latch. The CAL
+       decision of a cycle is read one cycle later, the TRACK decision two,
+       and a repeated TC counts as a slot without edge K.
+     - Row ``counter_strobe`` (counter bench, every corner, FCW 6 and 8,
+       injected and free-running); logic bench (25 cases, the capture
+       modelled one cycle later with TC); ``tests/rtl``. Lock at FCW 6 in
+       the closed loop is not run (``fcw6_sample`` in ``signoff/pending``).
+   * - F24
+     - The strobe is a flop clocked by the ring's own CK, so its time moves
+       with the ring's period and not with VDD gate delay. REF falling stays
+       the logic's only clock.
+     - Row ``counter_strobe``. The strobe's margins after the CAL decision
+       and before edge K at both REF duty ends are not yet printed by the
+       loop bench (``fcw6_sample``).
