@@ -1,7 +1,8 @@
 * Edge extractor, behavioural view
 * XSPICE digital primitives: a thermometer count (t_i is count >= i), cleared
 * while SEL is high, windows retimed on the falling CK edge, flags latched at
-* SEL rising before the clear reaches the count.
+* SEL rising before the clear reaches the count, and the slot flop, strobe and
+* capture of the transistor view.
 .subckt edgex CK SEL STEP K0 K1 K2 EN Q E1 E2 FAST SLOW QC TC VDD VSS
 aadc [CK SEL STEP K0 K1 K2 EN Q] [dck dsel denable dk0 dk1 dk2 den dq] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
