@@ -274,8 +274,11 @@ FCW 6 read the CAL decision of the slot before
    REF falling edge and never the live latch. The counter bench checks the
    strobe's edge, the slot flop's toggle and the capture read at REF falling
    at FCW 6 and 8, injected and free-running (row ``counter_strobe``):
-   no case failed at tt (``signoff sim`` of bench ``counter`` on commit
-   7511f7e, schematic).
+   no case failed at tt and ss_hot (``signoff sim`` of bench ``counter``
+   on commits 7511f7e and bc48849, schematic), and ``counter_speed`` read
+   1.557 and 1.414. With the capture flop's D input on Q in place of a
+   kit buffer's input, ``bbpd_resolve`` read 0.384 ns at ss_hot against
+   0.385 before (``signoff sim`` of bench ``bbpd`` on commit 5240b7d).
 
 DCDL
 ----
