@@ -329,3 +329,108 @@ def test_flag_case_counts_a_miss(monkeypatch, flags, missed):
     monkeypatch.setattr(counter, "run_case", run_case)
     assert counter.flag_case(None, ("fast_5", 1.05, (True, False))) == (missed, 0.25)
     assert periods == pytest.approx([1.0 / 0.84])
+
+
+# Strobe, slot flop and capture
+
+STROBE_STOP = counter.T_FIRST + (counter.STROBE_CYCLES - 0.5) * counter.T_REF + 0.3
+STROBE_TIME = np.arange(0.0, STROBE_STOP + 0.005, 0.005)
+
+
+def levels(changes, ramp=0.02):
+    """A wave on STROBE_TIME that takes each (time in ns, level) in turn, from low."""
+    wave = np.zeros_like(STROBE_TIME)
+    for t_change, level in sorted(changes):
+        step = np.clip((STROBE_TIME - t_change) / ramp + 0.5, 0.0, 1.0)
+        wave = wave + (VDD * level - wave) * step
+    return wave.tolist()
+
+
+def strobe_waves(fcw=8, strobe_edge=None, slot_edge=3, extra_strobe=False, still_cycle=None, swap=False):
+    """Extractor waves with known answers: CK injected on frequency, S after each clear, STB, T, QC and TC."""
+    period = counter.T_REF / fcw
+    rises = counter.injected_clock(counter.T_REF, period, counter.STROBE_CYCLES)
+    skew, delay = 0.05, 0.3
+    strobe_edge = counter.strobe_edge(fcw) if strobe_edge is None else strobe_edge
+    own = [[r for r in rises if c * counter.T_REF + counter.T_FIRST <= r < (c + 1) * counter.T_REF + counter.T_FIRST]
+           for c in range(counter.STROBE_CYCLES)]
+    ck = pulses_on([r + skew for r in rises], period / 2)
+    s = pulses_on([edges[0] + skew + 0.2 for edges in own], 0.8 * period)
+    strobe, slot, capture_q, capture_t = [], [], [], []
+    level = 0
+    for c, edges in enumerate(own):
+        strobe.append((edges[strobe_edge] + skew + delay, 1))
+        if extra_strobe and c == 4:
+            strobe += [(edges[strobe_edge] + skew + delay + 0.8 * period, 0),
+                       (edges[strobe_edge + 1] + skew + delay, 1)]
+        if c + 1 < len(own):
+            strobe.append((own[c + 1][1] + skew + delay, 0))
+        if c >= 2 and c != still_cycle:
+            level = 1 - level
+            slot.append((edges[slot_edge] + skew + delay, level))
+        taken = edges[strobe_edge] + skew + delay + 0.2
+        q_bit, t_bit = (c % 2, level) if not swap else (level, c % 2)
+        capture_q.append((taken, q_bit))
+        capture_t.append((taken, t_bit))
+    return {"time": (STROBE_TIME * 1e-9).tolist(), "ck": ck, "s": s, "stb": levels(strobe),
+            "t": levels(slot), "qc": levels(capture_q), "tc": levels(capture_t)}
+
+
+def pulses_on(starts, width, ramp=0.02):
+    t = STROBE_TIME
+    wave = np.zeros_like(t)
+    for start in starts:
+        wave = np.maximum(wave, np.clip(np.minimum(t - start, start + width - t) / ramp + 0.5, 0.0, 1.0))
+    return (VDD * wave).tolist()
+
+
+@pytest.mark.parametrize("fcw", [6, 8])
+def test_strobe_right(fcw):
+    assert counter.check_strobe(strobe_waves(fcw), counter.T_REF, counter.STROBE_CYCLES, fcw) == []
+
+
+def test_strobe_edge_is_floor_half_fcw_plus_one():
+    assert [counter.strobe_edge(fcw) for fcw in (6, 7, 8)] == [4, 4, 5]
+
+
+@pytest.mark.parametrize("fcw, wrong", [(8, 4), (8, 6), (6, 5), (6, 3)])
+def test_strobe_on_the_wrong_edge(fcw, wrong):
+    problems = counter.check_strobe(strobe_waves(fcw, strobe_edge=wrong), counter.T_REF, counter.STROBE_CYCLES, fcw)
+    assert any("not on edge" in problem for problem in problems)
+
+
+def test_second_strobe_in_a_cycle():
+    problems = counter.check_strobe(strobe_waves(8, extra_strobe=True), counter.T_REF, counter.STROBE_CYCLES, 8)
+    assert any("2 strobes" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("edge", [2, 4])
+def test_slot_flop_on_the_wrong_edge(edge):
+    problems = counter.check_strobe(strobe_waves(8, slot_edge=edge), counter.T_REF, counter.STROBE_CYCLES, 8)
+    assert any("not on edge 3" in problem for problem in problems)
+
+
+def test_slot_flop_that_skips_a_cycle():
+    problems = counter.check_strobe(strobe_waves(8, still_cycle=4), counter.T_REF, counter.STROBE_CYCLES, 8)
+    assert any("moved 0 times" in problem for problem in problems)
+    assert any("capture read" in problem for problem in problems)
+
+
+def test_capture_with_qc_and_tc_swapped():
+    problems = counter.check_strobe(strobe_waves(8, swap=True), counter.T_REF, counter.STROBE_CYCLES, 8)
+    assert any("capture read" in problem for problem in problems)
+
+
+def test_strobe_without_clears():
+    waves = strobe_waves(8)
+    waves["s"] = [0.0] * len(waves["s"])
+    problems = counter.check_strobe(waves, counter.T_REF, counter.STROBE_CYCLES, 8)
+    assert problems and "clears seen" in problems[0]
+
+
+@pytest.mark.parametrize("name", ["stb", "tc", "ck"])
+def test_strobe_garbled(name):
+    waves = strobe_waves(8)
+    waves[name] = waves[name][:-10]
+    with pytest.raises(counter.SimulationError):
+        counter.check_strobe(waves, counter.T_REF, counter.STROBE_CYCLES, 8)
