@@ -261,6 +261,16 @@ A short CK low before the injected edge was lost
    The count never restarted and the flags went stale. The clock buffers are
    stronger, and the clear is held until a CK edge samples it.
 
+The extractor draws 306 uW in standby at ff_cold (open)
+   The counter bench's standby case (EN low, CK running) read 306.3 uW at
+   ff_cold against 8.5 uW at tt and 8.4 uW at ss_hot (``signoff sim`` of
+   bench ``counter`` on commit 5240b7d, schematic). The same case on commit
+   5bbb993, before the slot flop and capture, read 306.4 uW, so the capture
+   adds nothing to it. With CK gated low the TSPC flops' output stages
+   float, and a floating node into a static gate would draw such a current
+   (review F23 found a standing path at sf), but the node has not been
+   found. No row limits it yet.
+
 FCW 6 read the CAL decision of the slot before
    The logic sampled the BBPD latch at REF falling, 4.5 to 5.5 ns after REF
    rising, while at FCW 6, ss_hot the CAL decision reaches Q about 5.17 ns
@@ -274,9 +284,10 @@ FCW 6 read the CAL decision of the slot before
    REF falling edge and never the live latch. The counter bench checks the
    strobe's edge, the slot flop's toggle and the capture read at REF falling
    at FCW 6 and 8, injected and free-running (row ``counter_strobe``):
-   no case failed at tt and ss_hot (``signoff sim`` of bench ``counter``
-   on commits 7511f7e and bc48849, schematic), and ``counter_speed`` read
-   1.557 and 1.414. With the capture flop's D input on Q in place of a
+   no case failed at tt, ss_hot and ff_cold (``signoff sim`` of bench
+   ``counter`` on commits 7511f7e, bc48849 and 5240b7d, schematic), and
+   ``counter_speed`` read 1.557, 1.414 and 1.703. With the capture flop's
+   D input on Q in place of a
    kit buffer's input, ``bbpd_resolve`` read 0.384 ns at ss_hot against
    0.385 before (``signoff sim`` of bench ``bbpd`` on commit 5240b7d).
 
