@@ -290,6 +290,13 @@ FCW 6 read the CAL decision of the slot before
    D input on Q in place of a
    kit buffer's input, ``bbpd_resolve`` read 0.384 ns at ss_hot against
    0.385 before (``signoff sim`` of bench ``bbpd`` on commit 5240b7d).
+   In the loop bench at tt, FCW 8 (``signoff sim`` on commit bc48849,
+   schematic) the CAL decision reached Q about 3.97 ns after REF rising,
+   TC changed at 7.97 to 7.99 ns, edge K reached E1 at 9.93 ns and the
+   TRACK decision reached Q at about 1.4 ns into the next cycle, so the
+   capture came 4.0 ns after the CAL decision, 1.9 ns before edge K and
+   3.0 ns after REF falling. The loop locked from cycle 12 and held
+   within 11.27 ps over the last eight of 48 cycles.
 
 DCDL
 ----
