@@ -142,8 +142,9 @@ and were not run again. The phase-domain model (`model/mdll.py`, bench `python3 
 jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
 K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
 minutes, so it is not yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (25 of 25 cases pass in `signoff sim` since the logic reads the extractor's capture). Phase spacing, the logic's flow
-rows and standby on transistors are not built yet.
+Verilator logic bench (25 of 25 cases pass in `signoff sim` since the logic
+reads the extractor's capture). Phase spacing, the logic's flow rows and
+standby on transistors are not built yet.
 
 ![Phase noise by source at tt, model](doc/phase_noise_tt.png)
 
