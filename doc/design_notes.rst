@@ -296,7 +296,13 @@ FCW 6 read the CAL decision of the slot before
    TRACK decision reached Q at about 1.4 ns into the next cycle, so the
    capture came 4.0 ns after the CAL decision, 1.9 ns before edge K and
    3.0 ns after REF falling. The loop locked from cycle 12 and held
-   within 11.27 ps over the last eight of 48 cycles.
+   within 11.27 ps over the last eight of 48 cycles. At ss_hot, FCW 8
+   (``signoff sim`` on commit 24c6f30, schematic) the CAL decision
+   reached Q at 4.21 ns at the latest, TC changed at 8.40 to 8.51 ns and
+   edge K reached E1 at 10.16 ns, so the capture came about 4.2 ns after
+   the CAL decision and 1.65 ns before edge K. That loop locked from
+   cycle 11 and held within 8.31 ps over the last eight of 48 cycles,
+   still rising by about 0.6 ps a cycle at the end.
 
 DCDL
 ----
