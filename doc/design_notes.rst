@@ -302,7 +302,11 @@ FCW 6 read the CAL decision of the slot before
    edge K reached E1 at 10.16 ns, so the capture came about 4.2 ns after
    the CAL decision and 1.65 ns before edge K. That loop locked from
    cycle 11 and held within 8.31 ps over the last eight of 48 cycles,
-   still rising by about 0.6 ps a cycle at the end.
+   still rising by about 0.6 ps a cycle at the end. At ff_cold (commit
+   b3d8624) the loop missed: T1 - T0 swung to -26.3 ps and back to
+   -11.9 ps, 21.93 ps over the last eight cycles, much as the 20.09 ps of
+   the run before the capture, so the capture neither causes nor cures
+   that miss (see ``vrd_follower`` in ``signoff/pending``).
 
 DCDL
 ----
