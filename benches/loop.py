@@ -240,13 +240,14 @@ def find_injected_code(setup, fcw, band, word):
     return int(round(lock)), slope, dcdl_preset(rows_first + rows_second)
 
 
-COSIM_INPUTS = ["ref", "rst_n", "q", "fast", "slow"]
+COSIM_INPUTS = ["ref", "rst_n", "qc", "tc", "fast", "slow"]
 COSIM_OUTPUTS = (["step", "k0", "k1", "k2"] + [f"b{i}" for i in range(3)] + [f"m{i}" for i in range(5)]
                  + [f"l{i}" for i in range(6)] + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(5)]
                  + ["en"])
 
 # Vectors that the loop's analysis reads
-LOOP_WAVES = ["v(xtop.p0)", "v(xtop.p4)", "v(ref)", "v(out0)", "i(vdd)", "v(step_a)", "v(q_a)", "v(xtop.seld)",
+LOOP_WAVES = ["v(xtop.p0)", "v(xtop.p4)", "v(ref)", "v(out0)", "i(vdd)", "v(xtop.xedgex.t)", "v(xtop.xedgex.stb)",
+              "v(xtop.q)", "v(xtop.seld)",
               "v(xtop.e1)", "v(xtop.e2)", "v(xtop.e1d)", "v(xtop.xbbpd.s)", "v(xtop.xbbpd.r)"]
 CHECK_WAVES = ["v(xtop.p0)", "v(xtop.p4)", "v(ref)"]
 
@@ -275,7 +276,7 @@ def top_deck(setup, fcw, stop, codes=None, name="top"):
             body.append(f"v{port}_l {port}_l 0 {vdd if level else 0}")
         body += dcdl_schedule(steps, vdd)
         body.append(f"ven_l en_l 0 pwl(0 0 1n 0 1.1n {vdd})")
-        body.append(f"vstep_l step_l 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)")
+        body.append(f"vstep_l step_l 0 pwl(0 0 5n 0 5.05n {vdd})")
 
     # logic outputs through kit buffers
     for port in COSIM_OUTPUTS:
@@ -283,12 +284,12 @@ def top_deck(setup, fcw, stop, codes=None, name="top"):
     ports = ["ref", "en_a", "step_a", "k0_a", "k1_a", "k2_a"]
     ports += [f"b{i}_a" for i in range(3)] + [f"m{i}_a" for i in range(5)] + [f"l{i}_a" for i in range(6)]
     ports += [f"dc{i}_a" for i in range(5)] + [f"df{i}_a" for i in range(5)]
-    ports += ["q_a", "fast_a", "slow_a"] + [f"out{k}" for k in range(8)] + ["vdd", "0"]
+    ports += ["qc_a", "tc_a", "fast_a", "slow_a"] + [f"out{k}" for k in range(8)] + ["vdd", "0"]
     body.append("xtop " + " ".join(ports) + " botlock")
     body.append(".include top.spice")
     (setup.folder / "top.spice").write_text((ROOT / "spice/botlock.spice").read_text())
     if codes is not None:
-        for port in ["q", "fast", "slow"]:
+        for port in ["qc", "tc", "fast", "slow"]:
             body.append(f"c{port}_a {port}_a 0 5f")
 
     if codes is None:
@@ -307,13 +308,13 @@ def logic_lines(setup):
         raise SystemExit(f"loop: {vvp} is missing; run make rtl")
     body = [f"vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
             "xrstbuf rst_src 0 0 vddi vddi rst_n sky130_fd_sc_hd__buf_2"]
-    for name in ["q", "fast", "slow"]:
+    for name in ["qc", "tc", "fast", "slow"]:
         body.append(f"x{name}buf {name}_a 0 0 vddi vddi {name}_b sky130_fd_sc_hd__buf_2")
     clock = LOGIC_CLOCK[0]
-    body.append(f"ain [{clock} rst_n q_b fast_b slow_b] [dref drst dq dfast dslow] tologic")
+    body.append(f"ain [{clock} rst_n qc_b tc_b fast_b slow_b] [dref drst dqc dtc dfast dslow] tologic")
     body.append(f".model tologic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
     outputs = " ".join(f"d_{name}" for name in COSIM_OUTPUTS)
-    body.append(f"alogic [dref drst dq dfast dslow] [{outputs}] ctrl")
+    body.append(f"alogic [dref drst dqc dtc dfast dslow] [{outputs}] ctrl")
     # Copy the logic beside the deck: ngspice lowercases a .model's strings,
     # which breaks an absolute path with capitals in it.
     shutil.copy(vvp, setup.folder / "loop_cosim.vvp")
@@ -514,10 +515,11 @@ def slots(setup, fcw, wave, table):
     e2 = measure.crossings(t, wave["v(xtop.e2)"], vdd / 2, "rise")
     e1d = measure.crossings(t, wave["v(xtop.e1d)"], vdd / 2, "rise")
     seld = measure.crossings(t, wave["v(xtop.seld)"], vdd / 2, "rise")
-    samples = measure.crossings(t, wave[f"v({LOGIC_CLOCK[0]})"], vdd / 2, LOGIC_CLOCK[1])
+    # The CAL decision is captured on the extractor's strobe, so the strobe is the sample
+    samples = measure.crossings(t, wave["v(xtop.xedgex.stb)"], vdd / 2, "rise")
     fired = measure.crossings(t, np.maximum(wave["v(xtop.xbbpd.s)"], wave["v(xtop.xbbpd.r)"]), vdd / 2, "rise")
-    q = np.sort(np.concatenate([measure.crossings(t, wave["v(q_a)"], vdd / 2, edge) for edge in ("rise", "fall")]))
-    step = wave["v(step_a)"]
+    q = np.sort(np.concatenate([measure.crossings(t, wave["v(xtop.q)"], vdd / 2, edge) for edge in ("rise", "fall")]))
+    slot_flop = wave["v(xtop.xedgex.t)"]
 
     rows = []
     for ref, _error, _t0, delay in table:
@@ -531,8 +533,8 @@ def slots(setup, fcw, wave, table):
         row["seld_lead"] = clock[injected] - strobe[0] if strobe.size else np.nan
         rows.append(row)
 
-        # A cycle that starts with STEP low is a CAL cycle: its CAL pass, then the TRACK pass
-        if np.interp(ref + 1e-9, t, step) > vdd / 2:
+        # A cycle that starts with the slot flop low is a CAL cycle: its CAL pass, then the TRACK pass
+        if np.interp(ref + 1e-9, t, slot_flop) > vdd / 2:
             continue
         later = between(samples, row["sample"], row["sample"] + 1.5 * T_REF)
         windows = {"cal": (ref, row["sample"]), "track": (row["sample"], later[0] if later.size else np.nan)}

@@ -309,6 +309,53 @@ lvt nMOS outside the ring and the count bits
    schematic), against 1992, 1444 and 2509 MHz in the counter runs recorded
    for the landed ring with lvt nMOS throughout.
 
+The extractor draws 306 uW in standby at ff_cold (open)
+   The counter bench's standby case (EN low, CK running) read 306.3 uW at
+   ff_cold against 8.5 uW at tt and 8.4 uW at ss_hot (``signoff sim`` of
+   bench ``counter`` on commit 5240b7d, schematic). The same case on commit
+   5bbb993, before the slot flop and capture, read 306.4 uW, so the capture
+   adds nothing to it. With CK gated low the TSPC flops' output stages
+   float, and a floating node into a static gate would draw such a current
+   (review F23 found a standing path at sf), but the node has not been
+   found. No row limits it yet.
+
+FCW 6 read the CAL decision of the slot before
+   The logic sampled the BBPD latch at REF falling, 4.5 to 5.5 ns after REF
+   rising, while at FCW 6, ss_hot the CAL decision reaches Q about 5.17 ns
+   after REF rising (review F18, from the ss_hot loop runs). A delay after
+   REF falling cannot place the sample at every corner, because the kit's
+   delay cells change about 2.8 to 1 between ss_hot and ff_cold (review
+   F24). The extractor now alternates the slots itself with a static slot
+   flop T, toggled on CK edge 3 while the logic's STEP level enables it,
+   and captures Q and T in static flops on a strobe flop set on CK edge
+   floor(FCW / 2) + 1. The logic reads that capture (QC, TC) at its next
+   REF falling edge and never the live latch. The counter bench checks the
+   strobe's edge, the slot flop's toggle and the capture read at REF falling
+   at FCW 6 and 8, injected and free-running (row ``counter_strobe``):
+   no case failed at tt, ss_hot and ff_cold (``signoff sim`` of bench
+   ``counter`` on commits 7511f7e, bc48849 and 5240b7d, schematic), and
+   ``counter_speed`` read 1.557, 1.414 and 1.703. With the capture flop's
+   D input on Q in place of a
+   kit buffer's input, ``bbpd_resolve`` read 0.384 ns at ss_hot against
+   0.385 before (``signoff sim`` of bench ``bbpd`` on commit 5240b7d).
+   In the loop bench at tt, FCW 8 (``signoff sim`` on commit bc48849,
+   schematic) the CAL decision reached Q about 3.97 ns after REF rising,
+   TC changed at 7.97 to 7.99 ns, edge K reached E1 at 9.93 ns and the
+   TRACK decision reached Q at about 1.4 ns into the next cycle, so the
+   capture came 4.0 ns after the CAL decision, 1.9 ns before edge K and
+   3.0 ns after REF falling. The loop locked from cycle 12 and held
+   within 11.27 ps over the last eight of 48 cycles. At ss_hot, FCW 8
+   (``signoff sim`` on commit 24c6f30, schematic) the CAL decision
+   reached Q at 4.21 ns at the latest, TC changed at 8.40 to 8.51 ns and
+   edge K reached E1 at 10.16 ns, so the capture came about 4.2 ns after
+   the CAL decision and 1.65 ns before edge K. That loop locked from
+   cycle 11 and held within 8.31 ps over the last eight of 48 cycles,
+   still rising by about 0.6 ps a cycle at the end. At ff_cold (commit
+   b3d8624) the loop missed: T1 - T0 swung to -26.3 ps and back to
+   -11.9 ps, 21.93 ps over the last eight cycles, much as the 20.09 ps of
+   the run before the capture, so the capture neither causes nor cures
+   that miss (see ``vrd_follower`` in ``signoff/pending``).
+
 DCDL
 ----
 
@@ -725,6 +772,21 @@ The lock flag outlived TRACK by one edge
    still high at the first edge in BAND. The lock detector was cleared from
    the registered state, so the clear came one edge after the sequencer had
    left TRACK. It is now cleared from the sequencer's next state.
+
+A stopped ring with a held count went unseen
+   Logic bench case ``ring_stops_count_held`` failed: with the extractor's
+   count held at K after the ring stopped, no slot read as missing edge K,
+   so the logic never restarted the ring. With the capture the slot flop
+   stops with the ring, so each REF falling edge reads the same TC, and
+   the logic counts a repeated TC as a slot without edge K. The case passes
+   (``signoff sim`` of bench ``logic``, 25 of 25 cases, behavioural model).
+
+The cosim smoke deck expected STEP to toggle
+   ``make cosim-smoke`` failed with 23 mismatches once STEP became a level
+   held high from TRACK's start, because its expected STEP alternated and
+   its BBPD stimulus was the live latch. It now drives QC and TC, with TC
+   alternating from cycle 7, and checks that a CAL capture read with SLOW or
+   FAST moves no DCDL code (passes).
 
 The cosim smoke deck expected EN high from the first cycle
    ``make cosim-smoke`` failed with 19 mismatches, because its expected codes
