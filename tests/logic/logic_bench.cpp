@@ -157,6 +157,9 @@ class Bench {
   }
 
   int state() { return read(COMMAND) & 0x07; }
+
+  // Slot of the capture read at the last falling edge (1: a CAL decision)
+  int last_capture_slot() const { return dut_->tc; }
   int status() { return read(STATUS); }
   int restarts() { return (read(STATUS) >> 6) & 3; }
   bool acquire_failed() { return (read(COMMAND) & 0x08) != 0; }
@@ -889,7 +892,9 @@ std::string standby_exit_df30(Bench &bench) {
   cold_start(bench, 8, worst);
   SeamWatch seam;
   drift_line(bench, -20.0, seam);
-  for (int i = 0; i < 200 && !(bench.outputs().df == 30 && bench.outputs().step); i++) bench.run_cycle();
+  // Enter standby just after a CAL capture has moved the line, so no DCDL
+  // update is still due when the command lands.
+  for (int i = 0; i < 200 && !(bench.outputs().df == 30 && bench.last_capture_slot() == 1); i++) bench.run_cycle();
   bench.check(bench.locked(), "locked before standby");
   bench.command(0x78);
   Outputs held = bench.outputs();
