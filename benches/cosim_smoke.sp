@@ -107,17 +107,18 @@ let df_code = (v(df0) gt half) + 2 * (v(df1) gt half) + 4 * (v(df2) gt half) + 8
 * Expected codes 4 ns after each falling edge
 * Cycles 0 to 4 carry the preload writes with EN low. TRACK starts at cycle 5
 * with STEP held high, and its first eight captures are ignored while VR
-* charges. Then TRACK down, CAL q=1 across the DCDL seam, TRACK down, CAL up
-* by a stride of four, TRACK down, a CAL capture with SLOW (dropped), TRACK
-* up by SLOW, a CAL capture with FAST (dropped), TRACK down by FAST, CAL down
-* by four. The word moves half an LSB a decision, so L dithers around it.
+* charges. Then TRACK down, CAL q=1 at DF 0, where the four-step stride
+* stops and ends, TRACK down, CAL up by one, TRACK down, a CAL capture with
+* SLOW (dropped), TRACK up by SLOW, a CAL capture with FAST (dropped), TRACK
+* down by FAST, CAL down by one. The word moves half an LSB a decision, so L
+* dithers around it.
 compose expect_step values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose expect_en values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 compose expect_band values 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5
 compose expect_m values 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20 20
 compose expect_l values 32 63 63 63 63 63 63 63 63 63 63 63 63 63 62 63 62 62 61 62 62 63 61 62
-compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 9 9 9 9 9 9 9 9 9
-compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 15 15 19 19 19 19 19 19 15
+compose expect_dc values 16 16 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10 10
+compose expect_df values 16 16 16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0
 
 * Compare each cycle
 * Every value is reset first, so a measure that finds nothing cannot pass on a stale one.
