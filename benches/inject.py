@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-from oscillator import CORNERS, Setup, free_running, oscillator_body, say  # noqa: E402
+from oscillator import CORNERS, T_ENABLE, Setup, free_running, oscillator_body, say  # noqa: E402
 
 oscillator.BENCH = "inject"
 
@@ -23,10 +23,17 @@ T_REF = 10e-9
 FCWS = (8, 6)
 EDGE = 100e-12
 
-# Settled window: REF edges from 130 ns, when VR has settled under injection
-SETTLED = 130e-9
+# Settled window: REF edges from 240 ns, which must be more than five of VR's time
+# constants under injection after the enable (checked in every deck)
+SETTLED = 240e-9
 SETTLED_CYCLES = 2
-SAVE_FROM = 125e-9
+SAVE_FROM = 20e-9
+
+# VR's time constant: fitted to the decay of its cycle mean's steps, from the first step below
+# TAU_START, when the first charge of its decoupling is over, down to the floor
+TAU_START = 2e-3
+TAU_FLOOR = 50e-6
+TAU_SPAN = 5
 
 # Start cases, each a run of REF edges after the settled window
 PHASE_STEP = 150e-12
@@ -184,6 +191,29 @@ def first_after(times, start, label):
     return later[0]
 
 
+def vr_time_constant(wave, rises, until):
+    """VR's time constant under injection, from the geometric decay of its cycle means' steps."""
+    t = wave["time"]
+    starts = rises[(rises >= SAVE_FROM) & (rises + T_REF <= until)]
+    means = np.array([measure.window_mean(t, wave["v(vr)"], start, start + T_REF) for start in starts])
+    steps = np.diff(means)
+    small = np.nonzero(np.abs(steps) < TAU_START)[0]
+    if small.size == 0:
+        raise measure.MeasureError(f"VR's cycle mean still moves {steps[-1] * 1e3:.2f} mV a cycle at {until * 1e9:.0f} ns")
+    starts, steps = starts[small[0]:-1], steps[small[0]:]
+
+    # Fit the steps of the approach's own sign until one falls below the floor, where ripple
+    # and the ring's pattern take over
+    inside = (np.sign(steps) == np.sign(steps[0])) & (np.abs(steps) >= TAU_FLOOR)
+    used = steps.size if inside.all() else int(np.argmin(inside))
+    if used < 3:
+        raise measure.MeasureError(f"VR's cycle mean steps {(steps[:6] * 1e3).round(3).tolist()} mV decay too little to fit")
+    slope = np.polyfit(starts[:used], np.log(np.abs(steps[:used])), 1)[0]
+    if slope >= 0:
+        raise measure.MeasureError("VR's cycle mean steps do not decay")
+    return -1 / slope
+
+
 def settled(wave, vdd, fcw):
     """Figures of the settled injected ring over the settled window."""
     t = wave["time"]
@@ -195,7 +225,10 @@ def settled(wave, vdd, fcw):
     after = rises[rises > window[-1]][:1]
     if after.size != 1:
         raise measure.MeasureError("no REF edge after the settled window")
-    figures = {}
+    figures = {"tau": vr_time_constant(wave, rises, window[0])}
+    if window[0] < T_ENABLE * 1e-9 + TAU_SPAN * figures["tau"]:
+        raise measure.MeasureError(f"the settled window starts at {window[0] * 1e9:.1f} ns, before {TAU_SPAN} of "
+                                   f"VR's time constants ({figures['tau'] * 1e9:.1f} ns) after the enable")
 
     # T1 - T0 at the injections that close the settled cycles
     table = measure.injection_periods(ring, np.concatenate([window[1:], after]), fcw)
@@ -296,8 +329,12 @@ def start_schedule():
     return edges, cases
 
 
-def start_cases(wave, vdd, fcw, schedule, cases):
-    """Cycles until the injected edge is within the limit of its settled delay, each case."""
+def start_cases(wave, vdd, fcw, schedule, cases, t1t0_settled):
+    """Cycles until the injected edge and T1 - T0 are within the limit of their settled values, each case.
+
+    After a phase step T1 - T0 must come back to the settled window's value; after a
+    period step its settled value is the mean of its last cycles in the case.
+    """
     ring = ring_edges(wave)
     rises, _ = ref_edges(wave, vdd)
     expected = [edge for edge in schedule if edge >= SAVE_FROM]
@@ -315,9 +352,26 @@ def start_cases(wave, vdd, fcw, schedule, cases):
         text = " ".join(f"{delay * 1e12:.1f}" for delay in delays)
         say(f"FCW {fcw} ring {name}: injected edge {text} ps after REF, {counts.tolist()} edges a cycle")
         if cycles is None:
-            say(f"FCW {fcw} ring {name}: not settled within {len(case)} cycles; counted as {len(case) + 1}")
+            say(f"FCW {fcw} ring {name}: injected edge not settled within {len(case)} cycles; counted as {len(case) + 1}")
             cycles = len(case) + 1
-        results[name] = cycles
+
+        # T1 - T0 of each cycle of the case
+        table = measure.injection_periods(ring, chosen, fcw)
+        if table.shape[0] != len(case):
+            raise measure.MeasureError(f"case {name}: T1 - T0 found for {table.shape[0]} of {len(case)} cycles")
+        t1t0 = table[:, 1]
+        if name in ("early", "late"):
+            first = measure.lock_cycle(t1t0 - t1t0_settled, SETTLE_LIMIT, SETTLE_HOLD)
+            t1t0_cycles = None if first is None else first + 1
+            say(f"FCW {fcw} ring {name}: T1-T0 {' '.join(f'{v * 1e12:+.1f}' for v in t1t0)} ps, "
+                f"{t1t0_settled * 1e12:+.1f} ps settled")
+        else:
+            t1t0_cycles = measure.settle_cycles(t1t0, SETTLE_LIMIT, SETTLE_HOLD)
+            say(f"FCW {fcw} ring {name}: T1-T0 {' '.join(f'{v * 1e12:+.1f}' for v in t1t0)} ps")
+        if t1t0_cycles is None:
+            say(f"FCW {fcw} ring {name}: T1-T0 not settled within {len(case)} cycles; counted as {len(case) + 1}")
+            t1t0_cycles = len(case) + 1
+        results[name] = (cycles, t1t0_cycles, float(t1t0[-1] - t1t0[-2]))
     if np.ptp(offset) > 20e-12:
         raise measure.MeasureError("the REF buffer's delay varies by more than 20 ps")
     return results
@@ -422,9 +476,11 @@ def lock_search(slots, probe, fcw):
     # free-running word, and a start case run there would begin with that error on top of its step
     start_word = int(round(lock_word))
     start = run_injected(slots, band, start_word, fcw, schedule, stop, f"fcw{fcw}_start")
-    figures["t1t0_start"] = settled(start, setup.vdd, fcw)["t1t0"]
-    say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps")
-    figures["cases"] = start_cases(start, setup.vdd, fcw, schedule, cases)
+    before = settled(start, setup.vdd, fcw)
+    figures["t1t0_start"], figures["tau"] = before["t1t0"], before["tau"]
+    say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps, "
+        f"VR's time constant {figures['tau'] * 1e9:.1f} ns")
+    figures["cases"] = start_cases(start, setup.vdd, fcw, schedule, cases, figures["t1t0_start"])
     figures["band"], figures["word"], figures["lock_word"] = band, word, lock_word
     return figures
 
@@ -484,8 +540,13 @@ def main():
         print(f"fcw{fcw}_lock_word = {figures['lock_word']:.2f}")
         print(f"fcw{fcw}_t1t0_ps = {figures['t1t0_start'] * 1e12:.2f}")
         print(f"fcw{fcw}_injection_ps = {figures['injection'] * 1e12:.1f}")
+        print(f"fcw{fcw}_vr_tau_ns = {figures['tau'] * 1e9:.1f}")
         for name in ("early", "late", "fast", "slow"):
-            print(f"fcw{fcw}_settle_{name}_cycles = {cases[name]}")
+            edge, t1t0, last_step = cases[name]
+            print(f"fcw{fcw}_settle_{name}_cycles = {max(edge, t1t0)}")
+            print(f"fcw{fcw}_settle_{name}_edge_cycles = {edge}")
+            print(f"fcw{fcw}_settle_{name}_t1t0_cycles = {t1t0}")
+            print(f"fcw{fcw}_settle_{name}_t1t0_last_step_ps = {last_step * 1e12:.1f}")
         print(f"fcw{fcw}_fref_ps = {figures['fref'] * 1e12:.3f}")
         print(f"fcw{fcw}_fref_dbc = {20 * math.log10(math.pi * f_ring * figures['fref']):.1f}")
         print(f"fcw{fcw}_vr_kick_rise_mv = {figures['kick_rise'] * 1e3:.3f}")
@@ -504,7 +565,7 @@ def main():
 
     # worst of both FCWs, for the rows
     every = list(results.values())
-    print(f"settle_cycles = {max(max(f['cases'].values()) for f in every)}")
+    print(f"settle_cycles = {max(max(max(case[:2]) for case in f['cases'].values()) for f in every)}")
     print(f"fref_ps = {max(f['fref'] for f in every) * 1e12:.3f}")
     print(f"vr_kick_mv = {max(max(f['kick_rise'], f['kick_fall']) for f in every) * 1e3:.3f}")
     print(f"sel_open_margin_ps = {min(f['open_margin'] for f in every) * 1e12:.1f}")

@@ -76,73 +76,73 @@ C {lab_pin.sym} 1980 220 0 0 {name=l45 lab=D5}
 C {lab_pin.sym} 2020 220 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 2020 190 0 1 {name=l47 lab=D6}
 C {lab_pin.sym} 2020 250 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M23 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {splitter, true path, first inverter} 2450 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M23 L=0.15 W=1.98 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {splitter, true path: its nfet sets the skew of the rising REF edge} 2450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 0 0 0 {name=l49 lab=D6}
 C {lab_pin.sym} 2420 0 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 2420 -30 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 2420 30 0 1 {name=l52 lab=SX}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 220 0 0 {name=M24 L=0.15 W=0.69 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {splitter, true path} 2450 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2380 220 0 0 {name=l53 lab=D6}
 C {lab_pin.sym} 2420 220 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 2420 190 0 1 {name=l55 lab=SX}
 C {lab_pin.sym} 2420 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M25 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {splitter, true path, second inverter} 2850 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M25 L=0.15 W=2.55 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {P driver, about 3 to 1 so P rises with PB falling into the 6-finger replica gates} 2850 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2780 0 0 0 {name=l57 lab=SX}
 C {lab_pin.sym} 2820 0 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 2820 -30 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 2820 30 0 1 {name=l60 lab=P}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 220 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 220 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 T {splitter, true path} 2850 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2780 220 0 0 {name=l61 lab=SX}
 C {lab_pin.sym} 2820 220 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 2820 190 0 1 {name=l63 lab=P}
 C {lab_pin.sym} 2820 250 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M27 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pass gate stands in for one inverter delay} 3250 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=M27 L=0.15 W=2.72 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pass gate stands in for one inverter delay; its pfet passes the rising edge} 3250 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3180 0 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 3220 0 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 3220 -30 0 1 {name=l67 lab=D6}
 C {lab_pin.sym} 3220 30 0 1 {name=l68 lab=SY}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 220 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pass gate, always on} 3250 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 220 0 0 {name=M28 L=0.15 W=0.54 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pass gate nfet, small: it sets the skew of the falling REF edge} 3250 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3180 220 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 3220 220 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 3220 190 0 1 {name=l71 lab=SY}
 C {lab_pin.sym} 3220 250 0 1 {name=l72 lab=D6}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=M29 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {splitter, complement path} 3650 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=M29 L=0.15 W=2.55 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {PB driver, matches the P driver} 3650 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3580 0 0 0 {name=l73 lab=SY}
 C {lab_pin.sym} 3620 0 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 3620 -30 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 3620 30 0 1 {name=l76 lab=PB}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 220 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 220 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 T {splitter, complement path} 3650 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3580 220 0 0 {name=l77 lab=SY}
 C {lab_pin.sym} 3620 220 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 3620 190 0 1 {name=l79 lab=PB}
 C {lab_pin.sym} 3620 250 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {weak keeper pulls the P and PB crossings together} 4050 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 0 0 0 {name=M31 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled pair, two fifths of each driver, holds P and PB crossings within 5 ps at every corner} 4050 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3980 0 0 0 {name=l81 lab=P}
 C {lab_pin.sym} 4020 0 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 4020 -30 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 4020 30 0 1 {name=l84 lab=PB}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 220 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 220 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak keeper} 4050 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3980 220 0 0 {name=l85 lab=P}
 C {lab_pin.sym} 4020 220 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 4020 190 0 1 {name=l87 lab=PB}
 C {lab_pin.sym} 4020 250 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 0 0 0 {name=M33 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {weak keeper} 4450 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4380 0 0 0 {name=l89 lab=PB}
 C {lab_pin.sym} 4420 0 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 4420 -30 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 4420 30 0 1 {name=l92 lab=P}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 220 0 0 {name=M34 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 220 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {weak keeper} 4450 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4380 220 0 0 {name=l93 lab=PB}
 C {lab_pin.sym} 4420 220 0 1 {name=l94 lab=VSS}

@@ -28,49 +28,49 @@ C {lab_pin.sym} 380 220 0 0 {name=l13 lab=RX}
 C {lab_pin.sym} 420 220 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 420 190 0 1 {name=l15 lab=MID}
 C {lab_pin.sym} 420 250 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M6 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pass gate stands in for one inverter delay} 850 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M6 L=0.15 W=2.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pass gate stands in for one inverter delay; its pfet passes the closing edge} 850 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 lab=X}
 C {lab_pin.sym} 820 30 0 1 {name=l20 lab=XT}
-C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=M5 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {pass gate, always on} 850 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=M5 L=0.15 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pass gate nfet passes the opening edge, sized against M9} 850 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 220 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 820 220 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 820 190 0 1 {name=l23 lab=XT}
 C {lab_pin.sym} 820 250 0 1 {name=l24 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.15 W=2.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {SEL driver: mux gates, strobe replica and 10 fF of wire} 1250 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.15 W=3.0 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+T {SEL driver: mux gates, strobe replica and 20 fF of wire, 3 to 1 so SEL and SELB cross together} 1250 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 lab=XT}
 C {lab_pin.sym} 1220 0 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1220 -30 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1220 30 0 1 {name=l28 lab=SEL}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M8 L=0.15 W=1.0 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 T {SEL driver pull-down} 1250 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 220 0 0 {name=l29 lab=XT}
 C {lab_pin.sym} 1220 220 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1220 190 0 1 {name=l31 lab=SEL}
 C {lab_pin.sym} 1220 250 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.15 W=3.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {splitter, SELB path, first inverter} 1650 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.15 W=3.45 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {splitter, SELB path: its pfet matches the pass gate's nfet on the opening edge} 1650 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 0 0 0 {name=l33 lab=X}
 C {lab_pin.sym} 1620 0 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 1620 -30 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1620 30 0 1 {name=l36 lab=XB}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {splitter, SELB path} 1650 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=M10 L=0.15 W=0.95 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {splitter, SELB path: matches the pass gate's pfet on the closing edge} 1650 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 220 0 0 {name=l37 lab=X}
 C {lab_pin.sym} 1620 220 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1620 190 0 1 {name=l39 lab=XB}
 C {lab_pin.sym} 1620 250 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M11 L=0.15 W=2.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M11 L=0.15 W=3.0 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 T {SELB driver, matches M7} 2050 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 0 0 0 {name=l41 lab=XB}
 C {lab_pin.sym} 2020 0 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 2020 -30 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 2020 30 0 1 {name=l44 lab=SELB}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 220 0 0 {name=M12 L=0.15 W=1.0 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 T {SELB driver, matches M8} 2050 260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 220 0 0 {name=l45 lab=XB}
 C {lab_pin.sym} 2020 220 0 1 {name=l46 lab=VSS}
