@@ -225,6 +225,8 @@ def settled(wave, vdd, fcw):
     after = rises[rises > window[-1]][:1]
     if after.size != 1:
         raise measure.MeasureError("no REF edge after the settled window")
+    if abs(after[0] - window[-1] - T_REF) > 10e-12:
+        raise measure.MeasureError("the REF edge that closes the settled window is not one period after it")
     figures = {"tau": vr_time_constant(wave, rises, window[0])}
     if window[0] < T_ENABLE * 1e-9 + TAU_SPAN * figures["tau"]:
         raise measure.MeasureError(f"the settled window starts at {window[0] * 1e9:.1f} ns, before {TAU_SPAN} of "
@@ -309,7 +311,7 @@ def settled(wave, vdd, fcw):
 
 def start_schedule():
     """REF edges: nominal to the settled window's end, then the four start cases."""
-    edges = [n * T_REF for n in range(int(SETTLED / T_REF) + SETTLED_CYCLES + 1)]
+    edges = [n * T_REF for n in range(round(SETTLED / T_REF) + SETTLED_CYCLES + 1)]
     cases = []
 
     # ring early: REF late by the phase step, then ring late: REF back

@@ -202,6 +202,50 @@ The drawn stage is slower than its schematic
    schematic with netgen while it was drawn; it is not yet in a sign-off
    configuration.
 
+The replica's inputs P and PB crossed 26 to 28 ps apart
+   The inject bench read P and PB 28.3, 26.7 and 25.8 ps apart at tt,
+   ss_hot and ff_cold, PB falling before P rose and rising after P fell
+   (``.ci/run`` of commit 9ada03c, schematic). Both drivers of the splitter
+   were 1.68/0.84 inverters into the replica's six-finger pull-ups, so every
+   rising output trailed the falling one, and a pass gate cannot make up an
+   error of the output stage. The drivers are now twice as wide at about
+   3 to 1, the pass gate's pfet (rising edge) is wider and its nfet (falling
+   edge) narrower, the first inverter of the true path was retuned against
+   it, and the cross-coupled pair is two fifths of a driver. A scratch deck
+   of the replica alone, REF through the kit's clock buffer and VRR held,
+   read 27.6, 26.4 and 24.1 ps before and 4.1, 3.4 and 2.8 ps after. The
+   REF path is 23, 32 and 16 ps slower, which moves the injected edge and
+   RX together.
+
+SEL and SELB crossed 6 to 11 ps apart
+   The same run read SEL and SELB 5.8, 8.0 and 10.5 ps apart. The opening
+   edge of SEL passes the pass gate's nfet and SEL's pfet, that of SELB the
+   first inverter's pfet and SELB's nfet, so the skew follows the balance of
+   nfet and pfet, which moves from ss_hot to ff_cold. Each pass-gate device
+   is now sized against the opposite device of the first inverter for its
+   own edge (nfet against pfet on opening, pfet against nfet on closing),
+   and the drivers are 3.0/1.0, three fingers. The scratch deck of
+   ``selpulse`` alone with the mux, strobe-replica and wire loads read
+   10.4 ps worst before and 3.1 ps after. Its window closes 19, 27 and
+   15 ps later after REF, which costs row ``inject_sel_next`` as much.
+
+The settle row did not see T1 - T0
+   Review F30 found that after a phase step T1 - T0 decays by about a fifth
+   a cycle while the injected edge has settled, and that the settled window
+   from 130 ns was early. In a scratch deck of the inject bench's settled
+   ring at tt, FCW 8, word 545 (old splitters), VR's cycle mean rose in
+   steps of 539, 146, 51, 26 and 10 mV while its decoupling first charged,
+   then by 1.11, 0.86, 0.65, 0.52 mV a cycle, a time constant of 36 ns,
+   and T1 - T0 came within 2 ps of its last value only at 180 ns. The
+   bench now fits VR's time constant in every injected deck to the steps of
+   its cycle mean below 2 mV a cycle, prints it, and fails a deck whose
+   settled window (now from 240 ns) starts less than five time constants
+   after the enable. Each start case also counts the cycles until T1 - T0
+   is within 2 ps of its settled value: the settled window's value after a
+   phase step, the mean of its last three cycles after a period step. Each
+   case lasts four cycles and follows the one before it, so a case that does
+   not settle within them counts as five.
+
 Bias and DAC
 ------------
 
