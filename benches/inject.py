@@ -23,15 +23,16 @@ T_REF = 10e-9
 FCWS = (8, 6)
 EDGE = 100e-12
 
-# Settled window: REF edges from 240 ns, which must be more than five of VR's time
+# Settled window: REF edges from 260 ns, which must be more than five of VR's time
 # constants under injection after the enable (checked in every deck)
-SETTLED = 240e-9
+SETTLED = 260e-9
 SETTLED_CYCLES = 2
 SAVE_FROM = 20e-9
 
-# VR's time constant: fitted to the decay of its cycle mean's steps, from the first step below
-# TAU_START, when the first charge of its decoupling is over, down to the floor
-TAU_START = 2e-3
+# VR's time constant: fitted to the decay of the steps of its mean over two reference cycles
+# (the DCDL's CAL and TRACK passes alternate), from the first step below TAU_START, when
+# the first charge of its decoupling is over, down to the floor
+TAU_START = 4e-3
 TAU_FLOOR = 50e-6
 TAU_SPAN = 5
 
@@ -192,22 +193,24 @@ def first_after(times, start, label):
 
 
 def vr_time_constant(wave, rises, until):
-    """VR's time constant under injection, from the geometric decay of its cycle means' steps."""
+    """VR's time constant under injection, from the geometric decay of the steps of its mean."""
     t = wave["time"]
-    starts = rises[(rises >= SAVE_FROM) & (rises + T_REF <= until)]
-    means = np.array([measure.window_mean(t, wave["v(vr)"], start, start + T_REF) for start in starts])
+    starts = rises[(rises >= SAVE_FROM) & (rises + 2 * T_REF <= until)][::2]
+    means = np.array([measure.window_mean(t, wave["v(vr)"], start, start + 2 * T_REF) for start in starts])
     steps = np.diff(means)
     small = np.nonzero(np.abs(steps) < TAU_START)[0]
     if small.size == 0:
-        raise measure.MeasureError(f"VR's cycle mean still moves {steps[-1] * 1e3:.2f} mV a cycle at {until * 1e9:.0f} ns")
+        raise measure.MeasureError(f"VR's mean still moves {steps[-1] * 1e3:.2f} mV in two cycles at {until * 1e9:.0f} ns")
     starts, steps = starts[small[0]:-1], steps[small[0]:]
 
-    # Fit the steps of the approach's own sign until one falls below the floor, where ripple
-    # and the ring's pattern take over
+    # VR can overshoot at the end of its first charge: start at the first step of the
+    # approach's own sign, and fit until a step changes sign or falls below the floor
+    begin = int(np.argmax(np.sign(steps) == np.sign(np.median(steps))))
+    starts, steps = starts[begin:], steps[begin:]
     inside = (np.sign(steps) == np.sign(steps[0])) & (np.abs(steps) >= TAU_FLOOR)
     used = steps.size if inside.all() else int(np.argmin(inside))
     if used < 3:
-        raise measure.MeasureError(f"VR's cycle mean steps {(steps[:6] * 1e3).round(3).tolist()} mV decay too little to fit")
+        raise measure.MeasureError(f"VR's mean steps {(steps[:6] * 1e3).round(3).tolist()} mV decay too little to fit")
     slope = np.polyfit(starts[:used], np.log(np.abs(steps[:used])), 1)[0]
     if slope >= 0:
         raise measure.MeasureError("VR's cycle mean steps do not decay")

@@ -239,7 +239,7 @@ The settle row did not see T1 - T0
    and T1 - T0 came within 2 ps of its last value only at 180 ns. The
    bench now fits VR's time constant in every injected deck to the steps of
    its cycle mean below 2 mV a cycle, prints it, and fails a deck whose
-   settled window (now from 240 ns) starts less than five time constants
+   settled window (now from 260 ns) starts less than five time constants
    after the enable. Each start case also counts the cycles until T1 - T0
    is within 2 ps of its settled value: the settled window's value after a
    phase step, the mean of its last three cycles after a period step. Each
