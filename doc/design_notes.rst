@@ -168,7 +168,10 @@ The landed ring latches from its operating point at ss_hot (open)
    the first ring did the opposite, latching at tt and running at ss_hot
    (``.ci/run`` of commit 9ada03c, schematic). Which corner latches follows
    the DC solution, and the transmission-gate ring has no start cell, so
-   row ``ring_start`` stays in ``signoff/pending`` until one is built.
+   row ``ring_start`` stays in ``signoff/pending`` until one is built. With
+   the balanced splitters the ring latches at tt instead and runs at ss_hot
+   (``signoff sim`` of commits 2ce19ba and b23d0e1), although the splitters
+   hold the same levels at DC.
 
 Scratch decks without junction areas
    A scratch generator of ring variants gave its devices ``ad`` and ``as``
@@ -215,7 +218,9 @@ The replica's inputs P and PB crossed 26 to 28 ps apart
    of the replica alone, REF through the kit's clock buffer and VRR held,
    read 27.6, 26.4 and 24.1 ps before and 4.1, 3.4 and 2.8 ps after. The
    REF path is 23, 32 and 16 ps slower, which moves the injected edge and
-   RX together.
+   RX together. The inject bench then read a worst pair skew of 4.46 ps at
+   tt (``signoff sim`` of commit 2ce19ba) and 3.07 ps at ss_hot (commit
+   b23d0e1), schematic.
 
 SEL and SELB crossed 6 to 11 ps apart
    The same run read SEL and SELB 5.8, 8.0 and 10.5 ps apart. The opening
@@ -227,7 +232,9 @@ SEL and SELB crossed 6 to 11 ps apart
    and the drivers are 3.0/1.0, three fingers. The scratch deck of
    ``selpulse`` alone with the mux, strobe-replica and wire loads read
    10.4 ps worst before and 3.1 ps after. Its window closes 19, 27 and
-   15 ps later after REF, which costs row ``inject_sel_next`` as much.
+   15 ps later after REF, which costs row ``inject_sel_next`` as much: the
+   bench read 162.6 ps at tt and 87.4 ps at ss_hot (the same runs), against
+   185.7 and 121.9 ps before. The closing edge is still to be made faster.
 
 The settle row did not see T1 - T0
    Review F30 found that after a phase step T1 - T0 decays by about a fifth
@@ -236,15 +243,19 @@ The settle row did not see T1 - T0
    ring at tt, FCW 8, word 545 (old splitters), VR's cycle mean rose in
    steps of 539, 146, 51, 26 and 10 mV while its decoupling first charged,
    then by 1.11, 0.86, 0.65, 0.52 mV a cycle, a time constant of 36 ns,
-   and T1 - T0 came within 2 ps of its last value only at 180 ns. The
-   bench now fits VR's time constant in every injected deck to the steps of
-   its cycle mean below 2 mV a cycle, prints it, and fails a deck whose
-   settled window (now from 260 ns) starts less than five time constants
-   after the enable. Each start case also counts the cycles until T1 - T0
-   is within 2 ps of its settled value: the settled window's value after a
-   phase step, the mean of its last three cycles after a period step. Each
-   case lasts four cycles and follows the one before it, so a case that does
-   not settle within them counts as five.
+   and T1 - T0 came within 2 ps of its last value only at 180 ns. The bench
+   now fits VR's time constant in every injected deck to the steps of its
+   mean over two reference cycles (the DCDL's CAL and TRACK passes
+   alternate), prints it, and fails a deck whose settled window starts less
+   than five time constants after the enable. At ff_cold, FCW 6, VR
+   overshot at the end of its first charge and came back with a time
+   constant of 48 ns (``signoff sim`` of commit 81c3058, schematic), so the
+   fit starts at the first step of the approach's own sign and the window
+   now starts at 260 ns. Each start case also counts the cycles until
+   T1 - T0 is within 2 ps of its settled value: the settled window's value
+   after a phase step, the mean of its last three cycles after a period
+   step. Each case lasts four cycles and follows the one before it, so a
+   case that does not settle within them counts as five.
 
 Bias and DAC
 ------------
