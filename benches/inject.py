@@ -23,9 +23,9 @@ T_REF = 10e-9
 FCWS = (8, 6)
 EDGE = 100e-12
 
-# Settled window: REF edges from 260 ns, which must be more than five of VR's time
+# Settled window: REF edges from 290 ns, which must be more than five of VR's time
 # constants under injection after the enable (checked in every deck)
-SETTLED = 260e-9
+SETTLED = 290e-9
 SETTLED_CYCLES = 2
 SAVE_FROM = 20e-9
 
