@@ -250,8 +250,10 @@ The settle row did not see T1 - T0
    than five time constants after the enable. At ff_cold, FCW 6, VR
    overshot at the end of its first charge and came back with a time
    constant of 48 ns (``signoff sim`` of commit 81c3058, schematic), so the
-   fit starts at the first step of the approach's own sign and the window
-   now starts at 260 ns. Each start case also counts the cycles until
+   fit starts at the first step of the approach's own sign. In the start
+   deck at word 215 the same recovery took 55.4 ns and failed the deck with
+   its window at 260 ns (commit b23d0e1), so the window now starts at
+   290 ns. Each start case also counts the cycles until
    T1 - T0 is within 2 ps of its settled value: the settled window's value
    after a phase step, the mean of its last three cycles after a period
    step. Each case lasts four cycles and follows the one before it, so a
