@@ -219,8 +219,8 @@ The replica's inputs P and PB crossed 26 to 28 ps apart
    read 27.6, 26.4 and 24.1 ps before and 4.1, 3.4 and 2.8 ps after. The
    REF path is 23, 32 and 16 ps slower, which moves the injected edge and
    RX together. The inject bench then read a worst pair skew of 4.46 ps at
-   tt (``signoff sim`` of commit 2ce19ba) and 3.07 ps at ss_hot (commit
-   b23d0e1), schematic.
+   tt (``signoff sim`` of commit 2ce19ba), 3.07 ps at ss_hot (commit
+   b23d0e1) and 3.55 ps at ff_cold (commit b2143d4), schematic.
 
 SEL and SELB crossed 6 to 11 ps apart
    The same run read SEL and SELB 5.8, 8.0 and 10.5 ps apart. The opening
