@@ -463,6 +463,63 @@ The longest codes carried one pulse into the next
    half step and the tap pairs still part, because the switched junction
    loads and the chain's inverters scale differently there.
 
+A wired and tracking DCDL stepped 11 ps (not landed)
+   The coarse chain still carries no wire load (review F20), and the fine
+   range misses a coarse step at ss_hot. One attempt (branch ``i14-dcdl``,
+   commits up to c8bb534, schematic) added 2 fF to each of the chain's 68
+   nets, widened the entry latch's pull-ups and cleared it from H2, made the
+   chain's inverters and pass tree twice minimum, moved the taps onto twin
+   gates beside the chain, and made each fine unit the input of an inverter
+   like the chain's behind a transmission gate, with a 30-unit half step.
+   In ``signoff sim`` of its dcdl bench (tt and ss_hot on commit ccabe83,
+   ff_cold on 4b4e94b) the fine range covered each code's next coarse step
+   1.053, 1.080 and 1.033 times and a seam search landed within 1.10, 1.16
+   and 1.01 fine steps of the asked delay, but the largest fine step read
+   11.21, 13.88 and 8.33 ps against the 8 ps of row ``dcdl_step``, which the
+   landed line meets. The wider chain takes about 28 fC a tap from VRD,
+   whose only decoupling is the header's 3.4 pF, so VRD sags along a long
+   pulse and the later fine steps widen (fine range 184 ps at code 0 against
+   236 to 249 ps at codes 19 and 20 at tt). About 24 pF of MOS decoupling on
+   VRD left VRD unsettled 80 ns after EN, and band 7 gave no output edge in
+   its slot. The attempt is not landed, because it would lose
+   ``dcdl_step``. It needs a VRD follower that charges more decoupling
+   within the acquisition's eight cycles, or a line that takes less charge
+   a pulse.
+
+The delay depends on the time since the last pass (open)
+   The tap tree's internal nodes in ``dcdl_coarse`` are charged only through
+   NMOS passes, whose last few hundred millivolts come in subthreshold. A
+   pass pulls them from about 1.29 V to 1.02 to 1.1 V, and they recover over
+   about 100 ns. With VRD held at 1.305 V by a source at tt (scratch deck of
+   the DCDL alone, code 4/8, schematic), the delay read 1111.3, 1113.4,
+   1115.3, 1116.8 and 1118.7 ps when the previous pass came 5, 7.5, 12.5, 20
+   and 40 ns before. TRACK follows CAL by about 7.5 ns and CAL follows TRACK
+   by about 12.5 ns, so at equal VRD the TRACK pass is 1.9 ps shorter at tt,
+   5.0 ps at ss_hot and 1.3 to 1.5 ps at ff_cold. This part of the pass
+   split is not VRD's. Restoring the tree's nodes to VRD, or a third pass in
+   the idle cycle so that each counted pass follows another by the same
+   time, would remove it.
+
+A wider VRD follower moved the injected ring's pattern (not landed)
+   A second attempt (branch ``i14-vrd``, commit 7b0ba6f, schematic) gave the
+   VRD and VRR pass devices six times the first cut's W/L (L 0.15 um, 24 and
+   48 um), set M10 to 1.2 bias units and kept one 0.85 pF capacitor on VRD,
+   and made the inject bench fire the DCDL from OUT0 at the loop's own CAL
+   and TRACK slots. In ``signoff sim`` of the inject bench VRD then moved
+   0.34 and 0.30 mV between the passes at tt (FCW 8 and 6), 1.02 and
+   2.42 mV at ss_hot and -1.02 and -0.65 mV at ff_cold against 0.5 mV, and
+   the DCDL's delay differed by +1.58, -1.88 and +4.08 ps (FCW 8) and +1.13,
+   -6.54 and +9.44 ps (FCW 6). At ss_hot, FCW 6, the CAL pass ends only
+   about 1.5 ns before TRACK starts, while SHIFT, lifted about 1 mV through
+   M13's gate after each pass, still settles over about 5 ns. The TRACK pass
+   also runs across the next REF edge, whose VRR dip lowers VRD's mean over
+   the pass by 1.3 to 2.3 mV at every corner. The same run read the F_REF
+   pattern at ff_cold, FCW 6, as 1.409 ps against the 1.25 ps of row
+   ``inject_pattern``, which the landed ring meets, and the cause (the
+   follower or the bench's new pass times) was not isolated, so the attempt
+   is not landed. VR was unchanged within 0.1 mV in free-running decks at
+   ss_hot.
+
 BBPD and phase buffers
 ----------------------
 
