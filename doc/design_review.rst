@@ -1152,14 +1152,15 @@ was run for the review.
      - A row for fine range minus coarse step of at least 3 fine steps; a
        stride-4 step stops at the end and only a stride-1 step starts a
        search; FAST and SLOW keep acting during a search.
-     - Taken in the logic; the overlap is judged with ``dcdl_gapless`` and
-       ``dcdl_seam_jump`` (dcdl bench).
+     - Taken in the logic (``rtl/botlock_delay_code.sv``). The overlap row
+       and ``dcdl_seam_jump`` are not built on this line; the fine range
+       still misses a coarse step at ss_hot (``dcdl_gapless``).
    * - N7
      - DCAL searched DC with DF at 16, so T0 lay beyond D(DC, 31) for 43 to
        58 % of T0 values, and most acquisitions began with a seam search.
      - low
      - Search DC with DF at 0.
-     - Taken in the logic.
+     - Taken in the logic (``rtl/botlock_sequencer.sv``).
    * - N8
      - A standby exit cleared the CAL reversals, so the DCDL stepped 4 fine
        steps and a held DF near an end crossed a seam after about 10 cycles,
@@ -1174,7 +1175,10 @@ was run for the review.
      - medium
      - Give the copies their own followers at VR's and VRT's level and run
        ``seld_lead`` and ``inject_pattern`` at ff_cold before landing.
-     - See row ``seld_lead`` and the ring block's notes.
+     - Taken in part. The copies stay on VRR beside the replica, behind a
+       copy of the replica's output stage that VDD buffers drive, so SEL and
+       SELB carry only the buffers' gates. Rows ``seld_lead`` and
+       ``inject_pattern`` at every corner.
    * - N10
      - Moving all of edge_sel to regular devices also takes lvt from the
        counter's next-state gates, which the specification allows in the
@@ -1182,7 +1186,8 @@ was run for the review.
      - low
      - Keep the next-state gates lvt in the counter cell and run
        ``counter_speed`` once at ss, 1.71 V, -40 C.
-     - See row ``counter_speed``.
+     - Not taken. The regular next-state gates still count at the ring's
+       highest frequency at every corner (row ``counter_speed``).
 
 Checked and found sound by the same reviewer: the strobe's margin after the
 CAL decision (2.46, 1.99 and 2.88 ns at FCW 6, 7 and 8 at ss_hot), the
@@ -1254,6 +1259,16 @@ without a clock at ss_hot, for P6.
        routed 0.9 to 2.6 ns, so printed margins are optimistic.
      - low
      - Add the routed path's range at the corner to every printed margin.
+
+Taken from these findings: P1 (a stride-4 step that stops at an end ends
+the acquisition's stride, ``rtl/botlock_delay_code.sv``), P2 (a capture is
+taken only when TC has changed, and a repeated TC counts as a slot without
+edge K), P3 (a CAL capture read with FAST or SLOW moves neither DC nor DF),
+P4 (the TRACK enable is registered on CK edge 1), P5 (the logic reads only
+the captured QC and TC) and P6 (T, the strobe and the capture are kit static
+flops), all in ``spice/edgex.spice`` and ``rtl/botlock_ctrl.sv``. P7 is not
+taken: the loop deck still gives the logic a fixed 300 ps output delay, so
+its printed margins leave out the routed path.
 
 Checked and found sound by the second reviewer: T against the TRACK decode
 (1.47 ns at FCW 6, ss_hot) and the CAL decode, no stray window in the cycle
