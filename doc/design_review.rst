@@ -1302,13 +1302,172 @@ the ring, and the logic reads the capture (port table above).
        decision of a cycle is read one cycle later, the TRACK decision two,
        and a repeated TC counts as a slot without edge K.
      - Row ``counter_strobe`` (counter bench, every corner, FCW 6 and 8,
-       injected and free-running); logic bench (25 cases, the capture
-       modelled one cycle later with TC); ``tests/rtl``. Lock at FCW 6 in
-       the closed loop is not run (``fcw6_sample`` in ``signoff/pending``).
+       injected and free-running); logic bench (31 cases, the capture
+       modelled one cycle later with TC); ``tests/rtl``; row ``lock_fcw6``
+       (bench ``loop_fcw6`` at tt). FCW 6 at ss_hot and ff_cold is not run
+       (``fcw6_sample`` in ``signoff/pending``).
    * - F24
      - The strobe is a flop clocked by the ring's own CK, so its time moves
        with the ring's period and not with VDD gate delay. REF falling stays
        the logic's only clock.
-     - Row ``counter_strobe``. The strobe's margins after the CAL decision
-       and before edge K at both REF duty ends are not yet printed by the
-       loop bench (``fcw6_sample``).
+     - Row ``counter_strobe``. The loop bench prints the capture's margin
+       after the CAL decision and before edge K at 50 % REF duty; both duty
+       ends are not run (``fcw6_sample``).
+
+Findings F1 to F31 and what covers them
+---------------------------------------
+
+The reviews of the first transistor loop (F1 to F10), of the plan's repairs
+(F11 to F15), of the loop at the corners (F16 to F23, F29, F30) and of the
+repairs for the corners (F24 to F28, F31) are part of the plan. Each finding
+is listed below with the row, test or run that covers it, or the issue that
+will. Figures are from the clean-clone ``.ci/run`` named in each table, on
+the schematic.
+
+First loop and the plan's repairs (F1 to F15)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Fix in the design
+     - Covered by, and where it stands
+   * - F1
+     - The replica runs from VRR, a third follower of VR, and VR carries
+       kit decoupling.
+     - Rows ``inject_vr_kick`` and ``inject_pattern`` (inject bench, every
+       corner): 0.138 to 0.372 mV of kick and 0.71 to 0.86 ps of pattern at the three corners (``.ci/run`` of commit 833f379).
+   * - F2
+     - A delay ahead of the replica centres the REF edge in the select
+       window.
+     - Rows ``inject_sel_open``, ``inject_sel_close`` and ``inject_settle``:
+       open margins 195.7 to 312.0 ps and close margins 309.2 to 460.6 ps (``.ci/run`` of commit 833f379); ``inject_settle`` reads 5 at every corner since it also counts T1 - T0 (F30, pending).
+   * - F3
+     - Each complementary pair comes from a balanced splitter.
+     - Row ``inject_pair_skew``: 4.46, 2.94 and 3.70 ps at tt, ss_hot and ff_cold (``.ci/run`` of commit 833f379), met.
+   * - F4
+     - The ring's start from its DC operating point is shown at every
+       corner.
+     - Row ``ring_start``: latched at tt, running at ss_hot and ff_cold (``.ci/run`` of commit 833f379); pending, and carried by issue "COUNT and INJ ports, standby, ring start, crossings".
+   * - F5
+     - Switched groups are one device with a multiplier, KLU in transients,
+       and the loop bench prints its minutes.
+     - ``loop_budget`` in ``signoff/pending`` and the README's run times:
+       the loop bench took 36.5, 32.6 and 38.8 minutes and ``.ci/run`` 46.9 minutes and 338.2 CPU-minutes (``.ci/run`` of commit 833f379), against 30 and 45.
+   * - F6
+     - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.
+     - Row ``ring_fmax``: 993.4 MHz at ss, -40 C and 1007.7 MHz at 125 C (``.ci/run`` of commit 833f379); pending at -40 C with three recorded attempts.
+   * - F7
+     - The dcdl bench finds its settings at every corner, and a stopped ring
+       fails it.
+     - Rows ``dcdl_low``, ``dcdl_high`` and ``dcdl_step`` at ff_cold: 878.6 ps, 3447.7 ps and 5.94 ps at ff_cold (``.ci/run`` of commit 833f379), met.
+   * - F8
+     - The model adds the settled period pattern to its spur.
+     - Row ``spur`` (model bench, issue "The model in sign-off"; pending).
+   * - F9
+     - Each duty sample simulates a few nanoseconds.
+     - Row ``duty`` (pending; issue "The flow, duty and the datasheet").
+   * - F10
+     - The tuning plot shows the measured points, at least five codes a
+       band.
+     - ``doc/tuning_tt.png`` from ``doc/plots.py``.
+   * - F11
+     - The injected edge closes SEL through ring-stage copies on VRR.
+     - Row ``inject_sel_next``: 86.6 ps at ss_hot, FCW 6, against 150 (``.ci/run`` of commit 833f379); pending.
+   * - F12
+     - A CK edge after SEL closes and well before edge 1 sets SLOW.
+     - Row ``counter_flags``: 2, 3 and 2 wrong cases at tt, ss_hot and ff_cold (``.ci/run`` of commit 833f379); pending.
+   * - F13
+     - VRR and VRD are voltage followers of VR with their own decoupling.
+     - Row ``dcdl_pass_split`` and the inject bench's VRD and VRR offsets:
+       ``dcdl_pass_split`` 2.56, 6.79 and 1.97 ps (``.ci/run`` of commit 833f379), pending at ss_hot; VRD moves 17 to 29 mV between the passes (``vrd_follower``).
+   * - F14
+     - EN is low through reset and BIAS; after 8 slots without edge K the
+       logic restarts the ring.
+     - Logic bench cases ``ring_stops`` and ``preload_2x_slow`` (row
+       ``logic_bench``); the transistor restart needs COUNT (issue "COUNT
+       and INJ ports, standby, ring start, crossings").
+   * - F15
+     - The pattern row limits the F_REF component of the edge-time error to
+       1.25 ps.
+     - Row ``inject_pattern``: as F1; row ``spur`` waits for the model bench.
+
+The loop at the corners and its repairs (F16 to F31)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - #
+     - Fix in the design
+     - Covered by, and where it stands
+   * - F16
+     - SELD leads the injected edge at the extractor's clock by at least
+       100 ps; the loop bench checks that CAL takes edges 1 to 2 and TRACK
+       edge K to the injected edge.
+     - Row ``seld_lead`` (inject bench) and the loop bench's edge check:
+       ``seld_lead`` 167.4, 207.9 and 141.0 ps at tt, ss_hot and ff_cold, and no slot with wrong edges (row ``loop_edges``) at any corner (``.ci/run`` of commit 833f379).
+   * - F17
+     - A seam crossing searches DF again at the new DC.
+     - Rows ``dcdl_gapless`` and ``dcdl_seam_jump`` (dcdl bench); logic
+       bench seam cases: the logic bench's seam cases pass with the measured ratios (row ``logic_bench``, 31 of 31 (``.ci/run`` of commit 833f379)); ``dcdl_gapless`` is 0.842 at ss_hot (pending), and ``dcdl_seam_jump`` is not built on this line.
+   * - F18
+     - The CAL decision is captured at a strobe timed from the ring and read
+       at the next REF falling edge.
+     - Row ``counter_strobe`` and row ``lock_fcw6``: ``counter_strobe`` 0 at every corner (``.ci/run`` of commit 833f379); ``lock_fcw6`` did not run in that ``.ci/run``; ``signoff sim`` of bench ``loop_fcw6`` at tt on commit 15515a0 locked at 4.30 ps.
+   * - F19
+     - Row ``range_high`` holds at -40 and 125 C; one drawn stage measures
+       the extraction factor.
+     - Rows ``range_high`` and ``ring_fmax``; ``make layout-factor``: as F6; the band 7 factor of the drawn stage is 0.869 and 0.891 at -40 and 125 C.
+   * - F20
+     - lvt only in the ring and the counter; wire loads in every schematic;
+       kit drivers for every bench input; the dcdl bench loads its line
+       with the BBPD.
+     - ``tests/test_lvt.py``; the benches as read: the test passes on this line; the DCDL's coarse chain still carries no wire load, the oscillator bench's inputs are still ideal sources and the dcdl bench still loads its line with 20 fF, because the attempt that changed them lost ``dcdl_step`` (design notes).
+   * - F21
+     - Each pending reason says what its named run showed; the splitters
+       are rebuilt on main.
+     - ``signoff/pending`` as printed by ``.ci/run``; row
+       ``inject_pair_skew``.
+   * - F22
+     - The loop bench runs its searches side by side and stops at a stated
+       count of held cycles.
+     - The loop bench's printed minutes: as F5.
+   * - F23
+     - Every block's standby current is limited.
+     - Row ``counter_standby`` bounds the extractor's outputs; a standby
+       current row is not built (issue "COUNT and INJ ports, standby, ring
+       start, crossings").
+   * - F24
+     - The sample is timed from the ring, not from VDD gates.
+     - As F18.
+   * - F25
+     - Standby keeps VR at its running level.
+     - Rows ``relock`` and ``wake`` (pending; issue "COUNT and INJ ports,
+       standby, ring start, crossings").
+   * - F26
+     - A stride-4 step stops at a fine end and only a stride-1 step starts a
+       seam search.
+     - As F17.
+   * - F27
+     - The DCDL's rows were run again on the faster ring.
+     - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``:
+       958.5, 1072.0 and 878.6 ps low, 4.60 to 5.94 ps step (``.ci/run`` of commit 833f379); ``dcdl_gapless`` pending at ss_hot.
+   * - F28
+     - Searches start from zero.
+     - The loop bench as read.
+   * - F29
+     - Capture from any phase with counts shown harmless.
+     - Inject bench cases at half a period (pending; issue "COUNT and INJ
+       ports, standby, ring start, crossings").
+   * - F30
+     - The settle row also counts cycles until T1 - T0 is back within 2 ps,
+       and the settled window starts after five of VR's time constants.
+     - Row ``inject_settle``: 5 at every corner (``.ci/run`` of commit 833f379); pending.
+   * - F31
+     - Every frequency measurement checks the swing of what it counts.
+     - ``tests/test_measure.py``, ``tests/test_tuning.py``,
+       ``tests/test_dcdl.py``.

@@ -43,13 +43,14 @@ schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
 Every row below comes from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 9ada03c (21 December 2026, 68.5
-minutes and 457.5 CPU-minutes on 8 cores, SIGNOFF OPEN with 20 of 43
-specification items met), on the schematic (transistors with estimated wire
-loads and junction areas). Corners: tt (1.80 V, 27 C), ss_hot (1.71 V,
-125 C), ff_cold (1.89 V, −40 C); the tuning bench also runs each corner's
-process and supply at −40 and 125 C, and `range_high` gives the lower of the
-two.
+`.ci/run` made on a clean clone of commit 833f379 (21 December 2026, 46.9
+minutes and 338.2 CPU-minutes on 8 cores), on the schematic (transistors with
+estimated wire loads and junction areas). Its verdict was SIGNOFF FAIL only
+because the FCW 6 loop bench could not load the count bits' cell and one
+pending row had nothing left to fail; both are mended on this commit.
+Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
+−40 C); the tuning bench also runs each corner's process and supply at −40
+and 125 C, and `range_high` gives the lower of the two.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -59,34 +60,39 @@ two.
 | band_span | ≥ 1.4 | 1.595 | 1.408 | 1.766 | tuning |
 | dcdl_low, tmin (ps) | ≤ 1200 | 958.5 | 1072.0 | 878.6 | dcdl |
 | dcdl_high, tmax (ps) | ≥ 1720 | 3282.8 | 3085.6 | 3447.7 | dcdl |
-| dcdl_step, fine step (ps) | ≤ 8 | 5.80 | 4.60 | 5.95 | dcdl |
-| dcdl_gapless, fine cover | ≥ 1 | 1.121 | 0.842 (unmet) | 1.142 | dcdl |
-| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.385 | 0.246 | bbpd |
-| counter_speed | ≥ 1 | 1.629 | 1.432 | 1.794 | counter |
+| dcdl_step, fine step (ps) | ≤ 8 | 5.80 | 4.60 | 5.94 | dcdl |
+| dcdl_gapless, fine cover | ≥ 1 | 1.121 | 0.842 (unmet) | 1.143 | dcdl |
+| bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.384 | 0.245 | bbpd |
+| counter_speed | ≥ 1 | 1.323 | 1.246 | 1.467 | counter |
 | bias_start (ns) | ≤ 1000 | 426.4 | 335.9 | 410.1 | bias |
 | lock_typical, locked at tt (1 = locked) | ≥ 1 | 1 | | | loop |
-| lock, locked (1 = locked) | ≥ 1 | 1 | 0 (unmet) | 0 (unmet) | loop |
-| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 13.67 | 16.08 (unmet) | 20.09 (unmet) | loop |
-| power_analog (mW) | ≤ 11 | 7.30 | | | loop |
+| lock, locked (1 = locked) | ≥ 1 | 1 | 0 (unmet) | 1 | loop |
+| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 6.56 | 10.11 | 13.90 | loop |
+| power_analog (mW) | ≤ 11 | 7.49 | | | loop |
 
 The project's own rows:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| counter_flags, wrong flag cases | 0 | 1 (unmet) | 3 (unmet) | 2 (unmet) | counter |
+| counter_flags, wrong flag cases | 0 | 2 (unmet) | 3 (unmet) | 2 (unmet) | counter |
 | counter_fcw, FCW 6 and 7 failures | 0 | 0 | 0 | 0 | counter |
 | counter_standby, output in standby (V) | ≤ 0.1 | 0.001 | 0.000 | 0.001 | counter |
 | dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.742 | 0.953 | dac |
 | dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.258 | 0.047 | dac |
-| inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 2 | 2 | 5 (unmet) | inject |
-| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.761 | 0.416 | 1.237 | inject |
-| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.174 | 0.213 | 0.180 | inject |
-| inject_sel_open, SEL lead (ps) | ≥ 150 | 237.4 | 299.8 | 187.3 | inject |
-| inject_sel_close, SEL close (ps) | ≥ 150 | 353.9 | 425.7 | 285.5 | inject |
-| inject_sel_next, SEL closed before the next ring transition at 840 MHz (ps) | ≥ 150 | 185.7 | 121.9 (unmet) | 245.7 | inject |
-| inject_pair_skew (ps) | ≤ 10 | 28.31 (unmet) | 26.69 (unmet) | 25.79 (unmet) | inject |
-| ring_start, start from the operating point | ≥ 1 | 1 | 0 (unmet) | 1 | inject |
+| inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 5 (unmet) | 5 (unmet) | 5 (unmet) | inject |
+| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.710 | 0.864 | 0.806 | inject |
+| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.189 | 0.372 | 0.138 | inject |
+| inject_sel_open, SEL lead (ps) | ≥ 150 | 246.6 | 312.0 | 195.7 | inject |
+| inject_sel_close, SEL close (ps) | ≥ 150 | 378.5 | 460.6 | 309.2 | inject |
+| inject_sel_next, SEL closed before the next ring transition at 840 MHz (ps) | ≥ 150 | 161.7 | 86.6 (unmet) | 224.7 | inject |
+| inject_pair_skew (ps) | ≤ 10 | 4.46 | 2.94 | 3.70 | inject |
+| ring_start, start from the operating point | ≥ 1 | 0 (unmet) | 1 | 1 | inject |
 | ring_fmax, highest frequency at −40 and 125 C (MHz) | ≥ 1000 | | 993.4 (unmet), 1007.7 | | tuning |
+| seld_lead, SELD ahead of the injected edge at OUT0 (ps) | ≥ 100 | 167.4 | 207.9 | 141.0 | inject |
+| counter_strobe, strobe and capture failures | 0 | 0 | 0 | 0 | counter |
+| loop_edges, slots that compared the wrong edges | 0 | 0 | 0 | 0 | loop |
+| dcdl_pass_split, TRACK minus CAL pass at one code (ps) | ≤ 3 | 2.56 | 6.79 (unmet) | 1.97 | loop |
+| lock_fcw6, locked at FCW 6, tt (1 = locked) | ≥ 1 | 1 (4.30 ps; `signoff sim` on commit 15515a0) | | | loop_fcw6 |
 
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
@@ -114,24 +120,31 @@ halved at each reversal of the BBPD decision and doubled after sixteen
 decisions of one sign. EN stays low until TRACK, and the first eight slots
 are ignored while VR charges.
 
-In the 9ada03c run the transistor loop locked at tt from cycle 12 and held
-within 13.67 ps over the last eight of 48 cycles, but drifted from +6.9 to
-−13.7 ps over its last 20 cycles while the word held; it missed at ss_hot
-(16.08 ps, rising at the end) and ff_cold (20.09 ps). With the taps on VRT
-the ring draws about half its former current from VR, so VR follows the word
-more slowly, and the gear's earlier run-out of four decisions held a limit
-cycle of ±24 ps at tt (design notes). VRD still moves 17 to 29 mV between
-the CAL and TRACK passes, which offsets the BBPD's comparison from T1 − T0
-(signoff/pending).
+The extractor now alternates the CAL and TRACK slots itself and captures the
+BBPD's decision on a strobe at ring edge floor(FCW/2) + 1 after the clear,
+and the logic reads the capture at its next REF falling edge, so the CAL
+decision is taken 3.7 to 3.8 ns after it is valid at every corner (loop
+bench). A DCDL seam crossing searches DF again at the new coarse code instead
+of re-entering at mid-code. In the 833f379 run the transistor loop locked at
+tt (from cycle 26, 6.56 ps) and ff_cold (from cycle 32, 13.90 ps), with CAL
+taking ring edges 1 and 2 and TRACK edge 7 and the injected edge in every
+held slot. At ss_hot T1 − T0 held at +9 to +12 ps from 250 ns, but the DCDL
+was still searching across a gap between two coarse codes at the end of the
+run, because the fine range covers only 0.842 of that coarse step there
+(signoff/pending). VRD still moves 17 to 29 mV between the CAL and TRACK
+passes, and the TRACK pass reads 2.56, 6.79 and 1.97 ps shorter than the CAL
+pass at one code.
 
 The inject bench (REF, `selpulse` and the whole ring with the loop open)
-shows the select window open and closed with margins of at least 187 and
-285 ps, a VR kick of at most 0.21 mV and an F_REF component of the settled
-period pattern of at most 1.24 ps. SEL closes only 121.9 ps before the
-ring's next transition at ss_hot, FCW 6, referred to 840 MHz; the replica's
-complementary inputs are still about 26 ps apart, the ring does not start by
-itself from its operating point at ss_hot, and a 1 % step in the reference
-period takes more than four cycles to settle at ff_cold.
+shows the select window open and closed with margins of at least 196 and
+309 ps, a VR kick of at most 0.37 mV, an F_REF component of the settled
+period pattern of at most 0.86 ps, and complementary pairs within 4.5 ps
+from the balanced splitters. SELD, now made inside the ring block, leads the
+injected edge at OUT0 by at least 141 ps. SEL closes only 86.6 ps before the
+ring's next transition at ss_hot, FCW 6, referred to 840 MHz; the ring does
+not start by itself from its operating point at tt, and after a 150 ps phase
+step or a 1 % period step T1 − T0 takes more than four cycles to return
+within 2 ps, although the injected edge settles in one or two.
 
 The phase buffers' duty, measured by `benches/buffers.py` by hand without
 mismatch (schematic, ring at the lowest and highest VR of its 800 MHz band),
@@ -142,8 +155,7 @@ and were not run again. The phase-domain model (`model/mdll.py`, bench `python3 
 jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
 K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
 minutes, so it is not yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (25 of 25 cases pass in `signoff sim` since the logic
-reads the extractor's capture). Phase spacing, the logic's flow rows and
+Verilator logic bench (31 of 31 cases pass in the 833f379 run). Phase spacing, the logic's flow rows and
 standby on transistors are not built yet.
 
 ![Phase noise by source at tt, model](doc/phase_noise_tt.png)
