@@ -47,7 +47,10 @@ Every row below comes from the `signoff run signoff/botlock.toml` that
 minutes and 338.2 CPU-minutes on 8 cores), on the schematic (transistors with
 estimated wire loads and junction areas). Its verdict was SIGNOFF FAIL only
 because the FCW 6 loop bench could not load the count bits' cell and one
-pending row had nothing left to fail; both are mended on this commit.
+pending row had nothing left to fail. Both are mended on commit a151e0a,
+whose clean-clone `.ci/run` exited 0 with SIGNOFF OPEN (27 of 48
+specification items met) in 49.5 minutes and 370.0 CPU-minutes, with the
+same figures and the FCW 6 loop bench locked at tt.
 Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
 −40 C); the tuning bench also runs each corner's process and supply at −40
 and 125 C, and `range_high` gives the lower of the two.
