@@ -318,7 +318,7 @@ A short CK low before the injected edge was lost
    The count never restarted and the flags went stale. The clock buffers are
    stronger, and the clear is held until a CK edge samples it.
 
-SELD led the injected edge by 41 ps at ff_cold
+SELD was only 41 ps ahead of the injected edge at ff_cold
    On the ring with its taps on VRT, SELD rose 129.9 and 108.6 ps ahead of
    the injected edge at OUT0 at tt (FCW 8 and 6) and 58.7 and 41.3 ps ahead
    at ff_cold, against the 100 ps that the clear needs. These figures come
@@ -326,33 +326,26 @@ SELD led the injected edge by 41 ps at ff_cold
    word, run outside ``signoff sim`` (schematic, the corner's process, supply
    and temperature without its resistor and capacitor settings), with
    seldly's copies moved into the ring block as they were. The stage-by-stage
-   times at ff_cold, FCW 8, showed where the lead went. The tap that shifted
-   SEL to the VRR level took 85 ps, and its weak pull-down (0.84 um) gave the
-   copy of stage 0 so slow an input that the copy took 203 ps against 129 ps
-   for stage 0 itself. SEL's own lead at the mux was 191 ps. The level shift
-   is now a copy of the replica's output stage (a ``ring_stage`` on VRR),
-   which turns SEL round in 44 ps with the edge rate that RY has at mux 0. In
-   the same decks SELD then led by 178.3 and 180.7 ps at ff_cold and by 208.9
-   and 209.2 ps at tt. Row ``seld_lead`` of the inject bench (``signoff
-   sim``, commit 454141e, schematic) read 209.0, 259.4 and 174.2 ps at tt,
-   ss_hot and ff_cold, the worst of FCW 8 and 6. The stage copy's pull-down
-   is twice the tap's, and its gate charge on SEL's rising edge (and SELB's
-   at the close) opens SEL 14 to 17 ps later and moves SEL and SELB 6.6 ps
-   further apart: 12.1 ps at tt and 16.3 ps at ff_cold against 5.5 and 10.2
-   ps with the tap (scratch decks), above the 10 ps of row
-   ``inject_pair_skew``, which the replica's 28.3 ps already misses. The
-   injected ring's F_REF pattern at ff_cold, FCW 6, also read 1.368 ps
-   against the 1.25 ps of row ``inject_pattern`` (``signoff sim``, commit
-   454141e), where the landed ring's own run had read 1.237 ps, so the row is
-   pending. A small VDD inverter pair ahead of the level stage would take
-   that load off SEL and SELB for about one inverter delay of lead; it is not
-   tried yet. In the same runs SEL's lead at the mux (row
-   ``inject_sel_open``) read 221.5, 282.5 and 174.5 ps, and the select
-   window's margin to the ring's next transition (row ``inject_sel_next``)
-   fell to 102.1 ps at ss_hot, pending already. With the strobe's taps on VRT
-   instead of VRR, the lead at ff_cold, FCW 6, was 188.6 ps, only 8 ps more,
-   so the copies stay on VRR beside the replica and the strobe's charge once
-   a cycle stays off the ring's taps.
+   times at ff_cold, FCW 8, showed where the margin went. The tap that
+   shifted SEL to the VRR level took 85 ps, and its weak pull-down (0.84 um)
+   gave the copy of stage 0 so slow an input that the copy took 203 ps
+   against 129 ps for stage 0 itself. The level shift is now a copy of the
+   replica's output stage (a ``ring_stage`` on VRR), which turns SEL round in
+   44 ps with the edge rate that RY has at mux 0. Row ``seld_lead`` of the
+   inject bench then read 209.0, 259.4 and 174.2 ps at tt, ss_hot and
+   ff_cold (``signoff sim``, commit 454141e, schematic).
+   The stage copy's gate charge on SEL and SELB opened SEL 14 to 17 ps later
+   and moved SEL and SELB 6.6 ps further apart (scratch decks), and the
+   injected ring's F_REF pattern at ff_cold, FCW 6, read 1.368 ps against the
+   1.25 ps of row ``inject_pattern`` (same run). Two taps on VDD now buffer
+   SEL and SELB ahead of the level stage, so the select nets carry only the
+   taps' gates. With them and the balanced splitters, ``inject_pattern``
+   read 0.710, 0.864 and 0.806 ps, ``inject_pair_skew`` 4.46, 2.94 and
+   3.70 ps and ``seld_lead`` 167.4, 207.9 and 141.0 ps at tt, ss_hot and
+   ff_cold (``.ci/run`` of commit 833f379, clean clone, schematic). With the
+   strobe's taps on VRT instead of VRR, SELD was only 8 ps further ahead at
+   ff_cold, FCW 6 (188.6 ps, scratch deck), so the copies stay on VRR beside
+   the replica and their charge once a cycle stays off the ring's taps.
 
 lvt nMOS outside the ring and the count bits
    The selector's gates (91 devices) and the seven flops that are not count
@@ -859,6 +852,14 @@ The loop counted held cycles while the DCDL was still calibrating
    decisions made while VR still settled carried it across the seam
    (review F17, F26). Open.
 
+The FCW 6 loop bench could not load the count bits
+   In the clean-clone ``.ci/run`` of commit 833f379 bench ``loop_fcw6``
+   stopped before its first deck (``unknown subckt ... tspc_dff_lvt``),
+   because its cell list in ``signoff/botlock.toml`` was copied from the loop
+   bench before the count bits moved to their own leaf. The list now names
+   ``tspc_dff_lvt``, and the bench locked at 4.30 ps at tt (``signoff sim``
+   on commit 15515a0 and the ``.ci/run`` of commit a151e0a, schematic).
+
 Logic
 -----
 
@@ -963,6 +964,15 @@ The DF search went back and forth across a gap at ss_hot
    ``dcdl_gapless`` at every corner. Across a gap the line can only
    alternate between the codes on either side of it.
 
+
+The standby case entered standby with a DCDL update still due
+   After the capture and the seam rule were merged, case
+   ``standby_exit_df30`` read DF 31 in standby instead of 30. It entered
+   standby at the first cycle with DF at 30, and the CAL capture read at that
+   falling edge still moved the line. The case now waits for DF 30 just after
+   a CAL capture has been applied, so no DCDL update is due when the command
+   lands; all 31 cases then pass (``python3 benches/logic.py`` and the
+   ``.ci/run`` of commit 833f379).
 
 Phase-domain model
 ------------------

@@ -127,7 +127,7 @@ The extractor now alternates the CAL and TRACK slots itself and captures the
 BBPD's decision on a strobe at ring edge floor(FCW/2) + 1 after the clear,
 and the logic reads the capture at its next REF falling edge, so the CAL
 decision is taken 3.7 to 3.8 ns after it is valid at every corner (loop
-bench). A DCDL seam crossing searches DF again at the new coarse code instead
+bench in the 833f379 run, schematic). A DCDL seam crossing searches DF again at the new coarse code instead
 of re-entering at mid-code. In the 833f379 run the transistor loop locked at
 tt (from cycle 26, 6.56 ps) and ff_cold (from cycle 32, 13.90 ps), with CAL
 taking ring edges 1 and 2 and TRACK edge 7 and the injected edge in every
@@ -138,8 +138,8 @@ run, because the fine range covers only 0.842 of that coarse step there
 passes, and the TRACK pass reads 2.56, 6.79 and 1.97 ps shorter than the CAL
 pass at one code.
 
-The inject bench (REF, `selpulse` and the whole ring with the loop open)
-shows the select window open and closed with margins of at least 196 and
+In the same run the inject bench (REF, `selpulse` and the whole ring with
+the loop open, schematic) shows the select window open and closed with margins of at least 196 and
 309 ps, a VR kick of at most 0.37 mV, an F_REF component of the settled
 period pattern of at most 0.86 ps, and complementary pairs within 4.5 ps
 from the balanced splitters. SELD, now made inside the ring block, leads the
