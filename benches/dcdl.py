@@ -39,6 +39,14 @@ TARGET_SLOTS = {800.0: [(0, 0)], 600.0: [(31, 31)]}
 FINE_SLOTS = [(0, f) for f in range(32)] + [(31, 31)]
 COARSE_SLOTS = [(c, 0) for c in range(32)]
 
+# Seams: both ends of the lower coarse codes at the 800 and 600 MHz points, for T0 at FCW 8 and 6.
+# T_DCDL matches T0 within a few fine steps at lock, so a coarse code is needed where its fine
+# range comes within SEAM_MARGIN_PS of T0.
+SEAM_DC = 12
+SEAM_SLOTS = [(c, f) for c in range(SEAM_DC) for f in (0, 31)]
+SEAM_T0_PS = {800.0: 1250.0, 600.0: 1666.7}
+SEAM_MARGIN_PS = 50.0
+
 LINE = """
 * E1 pulses, one a reference cycle, through a kit clock buffer
 ve1 e1src 0 pwl({e1_pwl})
@@ -232,6 +240,53 @@ def differences(values):
     return [b - a for a, b in zip(values, values[1:])]
 
 
+def seam_table(lows, highs, fine_delays):
+    """Delay of every (DC, DF) from each DC's measured ends and the shape of the full fine scan, in ps.
+
+    Between the ends a DC's fine codes keep the shape of the full scan at DC 0,
+    scaled to that DC's own range.
+    """
+    shape = [(d - fine_delays[0]) / (fine_delays[31] - fine_delays[0]) for d in fine_delays]
+    return [[low + share * (high - low) for share in shape] for low, high in zip(lows, highs)]
+
+
+def binary_search(delays, asked):
+    """DF that the logic's 5-bit search finds with an ideal BBPD: a bit stays set while the line is not long."""
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | (1 << bit)
+        if delays[trial] <= asked:
+            code = trial
+    return code
+
+
+def seams(table, t0):
+    """Worst stride-1 seam landing and smallest overlap, in fine steps, over the DC codes that T0 needs.
+
+    A CAL step that would take DF past 31 (0) moves DC one up (down) and the
+    logic searches DF again at the new DC for the delay that the step asked
+    for, the end code's delay plus (minus) one fine step there. A clipped
+    stride-4 step stops at the end (rtl/botlock_delay_code.sv), so only the
+    stride-1 step crosses a seam.
+    """
+    steps = [(row[31] - row[0]) / 31 for row in table]
+    needed = [dc for dc, row in enumerate(table)
+              if row[0] - SEAM_MARGIN_PS <= t0 <= row[31] + SEAM_MARGIN_PS]
+    if not needed or needed[-1] == len(table) - 1:
+        raise SimulationError(f"the seam scan's {len(table)} coarse codes do not bracket T0 {t0:.1f} ps")
+    jump, where = 0.0, None
+    for dc in needed:
+        for new, asked in ((dc + 1, table[dc][31] + steps[dc]), (dc - 1, table[dc][0] - steps[dc])):
+            if new < 0:
+                continue
+            landed = binary_search(table[new], asked)
+            error = abs(table[new][landed] - asked) / steps[new]
+            if error > jump:
+                jump, where = error, (dc, new, landed)
+    overlap = min((table[dc][31] - table[dc + 1][0]) / steps[dc] for dc in needed)
+    return jump, where, overlap, needed, steps
+
+
 def main():
     setup = block_setup("DCDL bench")
     say(f"ring ends in {len(BANDS)} bands, VDD {setup.vdd} V")
@@ -263,9 +318,15 @@ def main():
     slowest = min(everything, key=lambda p: p["vrd_v"])
     band, code = slowest["band"], slowest["code"]
     say(f"full scan at band {band} code {code}, VRD {slowest['vrd_v']:.3f} V")
+
+    # Seam scans where VRD is lowest at each target, beside the full scans
+    seam_points = {target: min(points[target].values(), key=lambda p: p["vrd_v"]) for target in TARGETS_MHZ}
     try:
-        fine, coarse = simulate(setup, [(f"b{band}_fine", band, code, FINE_SLOTS, None),
-                                        (f"b{band}_coarse", band, code, COARSE_SLOTS, None)])
+        fine, coarse, *seam_scans = simulate(
+            setup, [(f"b{band}_fine", band, code, FINE_SLOTS, None),
+                    (f"b{band}_coarse", band, code, COARSE_SLOTS, None)]
+            + [(f"b{p['band']}_{target:.0f}_seams", p["band"], p["code"], SEAM_SLOTS, None)
+               for target, p in seam_points.items()])
     except SimulationError as error:
         say(str(error))
         return 1
@@ -287,6 +348,28 @@ def main():
     if min(fine_steps) <= 0 or min(coarse_steps) <= 0:
         say("line delay is not monotonic in its code")
 
+    # Carry and borrow of the stride-1 step at the DC codes that T0 needs, FCW 8 and 6
+    seam_figures = {}
+    for target, scan in zip(TARGETS_MHZ, seam_scans):
+        delays = scan["delays"]
+        if None in delays.values():
+            say(f"a seam scan edge at {target:.0f} MHz came after the code change")
+            return 1
+        table = seam_table([delays[(c, 0)] for c in range(SEAM_DC)], [delays[(c, 31)] for c in range(SEAM_DC)],
+                           fine_delays)
+        try:
+            seam_figures[target] = seams(table, SEAM_T0_PS[target])
+        except SimulationError as error:
+            say(str(error))
+            return 1
+        jump, where, overlap, needed, steps = seam_figures[target]
+        say(f"{target:.0f} MHz point (band {scan['band']} code {scan['code']}, VRD {scan['vrd_v']:.3f} V): "
+            f"DC {' '.join(map(str, needed))} for T0 {SEAM_T0_PS[target]:.1f} ps, fine steps "
+            f"{' '.join(f'{steps[dc]:.2f}' for dc in needed)} ps, smallest overlap {overlap:.2f} steps")
+        if where:
+            say(f"{target:.0f} MHz point: worst seam DC {where[0]} to {where[1]}, landed on DF {where[2]}, "
+                f"{jump:.2f} fine steps from the delay asked for")
+
     tmin = max(p["delays"][(0, 0)] for p in points[800.0].values())
     tmax = min(p["delays"][(31, 31)] for p in points[600.0].values())
     for target in TARGETS_MHZ:
@@ -305,6 +388,11 @@ def main():
     print(f"tmax_ps = {tmax:.1f}")
     print(f"step_ps = {max(fine_steps):.2f}")
     print(f"fine_cover = {min(ranges) / max(coarse_steps):.3f}")
+    for target, (jump, _, overlap, _, _) in seam_figures.items():
+        print(f"seam_jump_{target:.0f}_steps = {jump:.2f}")
+        print(f"overlap_{target:.0f}_steps = {overlap:.2f}")
+    print(f"seam_jump_steps = {max(f[0] for f in seam_figures.values()):.2f}")
+    print(f"overlap_steps = {min(f[2] for f in seam_figures.values()):.2f}")
     setup.report_minutes()
     return 0
 
