@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-from oscillator import T_ENABLE, block_setup, driven_body, say  # noqa: E402
+from oscillator import CORNERS, T_ENABLE, block_setup, driven_body, say  # noqa: E402
 
 oscillator.BENCH = "tuning"
 
@@ -21,6 +21,8 @@ POINTS = int(os.environ.get("BOTLOCK_TUNING_POINTS", "2"))
 CODES = tuple(round(CODE_FULL * k / (POINTS - 1)) for k in range(POINTS))
 F_TARGET = 800.0
 KDAC_STEP = 32
+# The fastest end, all that the rows judged at the ends of the temperature range read (range_high, ring_fmax)
+FASTEST = (7, CODE_FULL)
 
 # Timing, in ns: the header is enabled at T_EN, periods are counted after T_SETTLE.
 # Start from standby because a ring whose header is on at the operating point can sit latched
@@ -142,8 +144,28 @@ def kdac_band(low, high):
     return best
 
 
+def temperature_end(setup):
+    """Whether signoff runs this corner at a temperature other than the corner's own.
+
+    There it judges only the rows with at = {temp = ...}, which read the
+    fastest end alone.
+    """
+    return setup.signoff and float(os.environ["SIGNOFF_TEMP"]) != CORNERS[setup.corner][2]
+
+
 def main():
     setup = block_setup("Ring tuning bench")
+    if temperature_end(setup):
+        say(f"band {FASTEST[0]} at full code alone, {os.environ['SIGNOFF_TEMP']} C, VDD {setup.vdd} V")
+        try:
+            fastest = simulate(setup, [FASTEST])[FASTEST]
+        except SimulationError as error:
+            say(str(error))
+            return 1
+        print(f"fmax_mhz = {fastest['f_mhz']:.1f}")
+        print(f"f_b{FASTEST[0]}_hi_mhz = {fastest['f_mhz']:.1f}")
+        setup.report_minutes()
+        return 0
     say(f"{len(BANDS)} bands at {len(CODES)} DAC codes from zero to full, VDD {setup.vdd} V")
     try:
         results = simulate(setup, [(b, c) for b in BANDS for c in CODES])
