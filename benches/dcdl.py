@@ -55,11 +55,12 @@ xe1 e1src 0 0 vdd vdd e1 {driver}
 * codes change at the reference falling edge, through kit buffers
 {code_sources}
 
-* line under test, loaded by the wire and the BBPD clock input
+* line under test into the BBPD's clock input, as in the top; the BBPD carries its own wire on CK,
+* and a kit cell holds its D input low
 xdcdl e1 dc0 dc1 dc2 dc3 dc4 df0 df1 df2 df3 df4 vrd e1d vdd 0 dcdl
 ce1 e1 0 10f
-ce1d e1d 0 10f
-cbbpd e1d 0 10f
+xe2 0 0 0 vdd vdd e2 sky130_fd_sc_hd__buf_2
+xbbpd e2 e1d q qb vdd 0 bbpd
 """
 
 CONTROL = """
