@@ -145,12 +145,19 @@ def kdac_band(low, high):
 
 
 def temperature_end(setup):
-    """Whether signoff runs this corner at a temperature other than the corner's own.
+    """Whether signoff runs this corner at an end of the temperature range, not as the corner itself.
 
     There it judges only the rows with at = {temp = ...}, which read the
-    fastest end alone.
+    fastest end alone. Such a run is at a temperature other than the
+    corner's own, or, at the corner's own temperature (ss_hot at 125 C,
+    ff_cold at -40 C), in a run folder named after the corner and the
+    temperature, such as ss_hot_temp_125. Were a corner's own run ever
+    taken for an end, its other rows would go unmeasured and fail.
     """
-    return setup.signoff and float(os.environ["SIGNOFF_TEMP"]) != CORNERS[setup.corner][2]
+    if not setup.signoff:
+        return False
+    return (float(os.environ["SIGNOFF_TEMP"]) != CORNERS[setup.corner][2]
+            or setup.folder.name != setup.corner)
 
 
 def main():
