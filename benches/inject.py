@@ -160,7 +160,7 @@ def inject_body(setup, band, word, fcw, edges, stop, enable_at_start=False):
     body = oscillator_body(setup, band, word, dc, df, extra, injected=True)
     replace_line(body, "vrefsrc ", ref_source(edges, vdd) if edges else "vrefsrc refsrc 0 0")
     if enable_at_start:
-        replace_line(body, "ven ", f"ven ensrc 0 {vdd}")
+        replace_line(body, "ven ", f"ven en 0 {vdd}")
     return body
 
 

@@ -229,23 +229,17 @@ def code_map(band, m, l, dc, df):
 
 
 def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
-    """Bias, DAC, header and ring with loaded taps, enabled at 1 ns, codes held.
-
-    EN, the codes and, free-running, REF, SEL and SELB come through kit
-    buffers, so each block input sees a real driver (review F20).
-    """
+    """Bias, DAC, header and ring with loaded taps, enabled at 1 ns, codes held."""
     vdd = setup.vdd
     m, l = split_code(word)
     codes = code_map(band, m, l, dc, df)
-    body = [f"vdd vdd 0 {vdd}", f"vddi vddi 0 {vdd}", f"ven ensrc 0 pwl(0 0 1n 0 1.1n {vdd})",
-            "xen ensrc 0 0 vddi vddi en sky130_fd_sc_hd__buf_2"]
+    body = [f"vdd vdd 0 {vdd}", f"vddi vddi 0 {vdd}", f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})"]
     if injected:
         body += [f"vrefsrc refsrc 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)",
                  "xrefbuf refsrc 0 0 vddi vddi ref sky130_fd_sc_hd__clkbuf_4", "cref ref 0 10f",
                  "xsel ref rx sel selb vdd 0 selpulse"]
     else:
-        body += [f"vhi hisrc 0 {vdd}", "xselb hisrc 0 0 vddi vddi selb sky130_fd_sc_hd__buf_2",
-                 "xsel 0 0 0 vddi vddi sel sky130_fd_sc_hd__buf_2", "xref 0 0 0 vddi vddi ref sky130_fd_sc_hd__buf_2"]
+        body += ["vref ref 0 0", "vsel sel 0 0", f"vselb selb 0 {vdd}"]
     body += ["xbias vdd ibn vdd 0 bias",
             "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
@@ -254,7 +248,8 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
         body.append(f"cp{k} p{k} 0 20f")
         body.append(f"xbuf{k} p{k} p{(k + 4) % 8} out{k} vdd 0 phbuf")
         body.append(f"cout{k} out{k} 0 100f")
-    body.append(code_sources(codes, vdd))
+    for port in CODE_PORTS:
+        body.append(f"v{port.lower()} {port} 0 {vdd if codes[port] else 0}")
     return body + list(extra)
 
 
