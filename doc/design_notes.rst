@@ -456,6 +456,22 @@ The longest codes carried one pulse into the next
    half step and the tap pairs still part, because the switched junction
    loads and the chain's inverters scale differently there.
 
+The seam gap at ss_hot lies at the codes that FCW 8 needs
+   Rows ``dcdl_seam_jump`` and ``dcdl_overlap`` judge both ends of DC 0 to
+   11 at the 800 and 600 MHz points with the lowest VRD, at the DC codes
+   whose fine range comes within 50 ps of T0, with the fine codes between
+   the ends shaped like the full scan at DC 0. In ``signoff sim`` of the
+   dcdl bench on commit 67154c3 (schematic) they read 0.96 and 5.51 fine
+   steps at tt and 1.01 and 5.24 at ff_cold, but at ss_hot, 800 MHz
+   (band 7, VRD 1.291 V), D(3, 31) ends 28.9 ps, 10.17 fine steps of 2.84
+   ps, short of D(4, 0), and a borrow from DC 4 lands 8.92 fine steps from
+   the delay asked for. That is the gap the transistor loop met at ss_hot.
+   ``dcdl_gapless`` reads the 600 MHz scan, where the gap is from DC 1 to
+   2 and the codes that T0 needs overlap by 6.42 fine steps. With the
+   BBPD on its output in place of 20 fF the line is about 10 ps faster
+   (948.0 against 958.5 ps at DC 0 DF 0, tt) and its largest fine step
+   6.15 against 5.80 ps. Open with ``dcdl_gapless``.
+
 A wired and tracking DCDL stepped 11 ps (not landed)
    The coarse chain still carries no wire load (review F20), and the fine
    range misses a coarse step at ss_hot. One attempt (branch ``i14-dcdl``,
@@ -851,6 +867,45 @@ The loop counted held cycles while the DCDL was still calibrating
    19.0 minutes. The preset was right, since the line came back to it, but
    decisions made while VR still settled carried it across the seam
    (review F17, F26). Open.
+
+Real drivers on the oscillator body cost the FCW 6 loop its lock (not landed)
+   Review F20 asks for kit drivers on every bench input. With kit buffers
+   on EN, the codes and, free-running, REF, SEL and SELB of the shared
+   oscillator body (commit 4aeef93, clean-clone ``.ci/run`` of commit
+   227d024, schematic) the free-running ring ran 0.04 % slower (802.3
+   against 802.6 MHz at band 4 mid-code, tt), most likely because the ring's
+   switching now moves the gates of the injection mux and band switches
+   through the buffers' output resistance. The FCW 6 loop bench's word moved
+   from 507 to 508 and its DCDL preset from DC 10 DF 27 to DC 11 DF 5, the
+   same delay on the other side of a seam. Read cycle by cycle: the logic
+   ignored the first eight slots to 145 ns, CAL stepped DF from 5 to 1 and
+   0, the next step crossed to DC 10 and searched DF (16, 24, 28, 26, 25,
+   24) until 295 ns with the word held, and T1 - T0 sat at -47 to -36 ps
+   from 110 to 340 ns. Then the word climbed one LSB each 40 ns and T1 - T0
+   reached -2.6 ps at 470 ns, too late for the 48-cycle run, so
+   ``lock_fcw6`` read 0; from DC 10 DF 27 the loop had locked from cycle
+   28. In the same run the ring at ss_hot stayed latched from its DC
+   operating point (``ring_start`` 0, 1 before). The buffers are taken off
+   again and F20 stays listed. A seam search among the first CAL decisions
+   holds the word for ten cycles, so the FCW 6 lock depends on which side of
+   a seam the preset falls; letting TRACK act during a search, or a preset
+   that keeps DF away from its ends, is open.
+
+The loop and inject benches ran last in CI
+   In the clean-clone ``.ci/run`` of commit a151e0a (49.5 minutes, 370.0
+   CPU-minutes) the tuning bench ran its whole sweep at each corner's ends
+   of the temperature range, where only ``range_high`` and ``ring_fmax``
+   are judged, and filled all eight of signoff's slots for 8 to 16
+   minutes; signoff then started the benches in the order that the rows
+   first name them, so the inject benches began 22 minutes in and bench
+   ``loop_fcw6`` 26 minutes in, and ran to the end. The tuning bench now
+   runs only band 7 at full code in those runs (1184.8 MHz at tt, -40 C,
+   as in the whole sweep), the shorter command benches run at nice 10, and
+   the project's rows name ``loop_fcw6`` and ``inject`` first. In the
+   ``.ci/run`` of commit 227d024 the loop bench's searches took 7.6 to 8.0
+   minutes against 14.5, and the bench 24.0 to 29 minutes, but the run
+   still took 49.4 minutes and 353.7 CPU-minutes, because the inject benches,
+   then still at nice 10, began 21 minutes in and took 20 to 26 minutes.
 
 The FCW 6 loop bench could not load the count bits
    In the clean-clone ``.ci/run`` of commit 833f379 bench ``loop_fcw6``
