@@ -225,7 +225,8 @@ plan was changed, and the second round found E1 to E6 in the changed plan.
        fine steps.
      - medium
      - The DCDL's coarse step is half an inverter pair, within its fine range.
-     - pending: an own seam row in the dcdl bench.
+     - Rows ``dcdl_seam_jump`` and ``dcdl_overlap`` (dcdl bench), pending
+       at ss_hot.
    * - D9
      - The VRD follower had no standing load, so an overshoot was held for
        microseconds.
@@ -1152,9 +1153,11 @@ was run for the review.
      - A row for fine range minus coarse step of at least 3 fine steps; a
        stride-4 step stops at the end and only a stride-1 step starts a
        search; FAST and SLOW keep acting during a search.
-     - Taken in the logic (``rtl/botlock_delay_code.sv``). The overlap row
-       and ``dcdl_seam_jump`` are not built on this line; the fine range
-       still misses a coarse step at ss_hot (``dcdl_gapless``).
+     - Taken in the logic (``rtl/botlock_delay_code.sv``). Rows
+       ``dcdl_overlap`` (at least 3 fine steps) and ``dcdl_seam_jump``
+       read 5.51 and 0.96 at tt, 5.25 and 1.01 at ff_cold, and -10.17 and
+       8.92 at ss_hot (``.ci/run`` of commit 5cdae65), where the fine range
+       still misses a coarse step.
    * - N7
      - DCAL searched DC with DF at 16, so T0 lay beyond D(DC, 31) for 43 to
        58 % of T0 values, and most acquisitions began with a seam search.
@@ -1354,8 +1357,11 @@ First loop and the plan's repairs (F1 to F15)
    * - F5
      - Switched groups are one device with a multiplier, KLU in transients,
        and the loop bench prints its minutes.
-     - ``loop_budget`` in ``signoff/pending`` and the README's run times:
-       the loop bench took 36.5, 32.6 and 38.8 minutes and ``.ci/run`` 46.9 minutes and 338.2 CPU-minutes (``.ci/run`` of commit 833f379), against 30 and 45.
+     - The README's run times: the loop bench took 25.5, 22.5 and 28.5
+       minutes at tt, ss_hot and ff_cold, bench ``loop_fcw6`` 18.8, and
+       ``.ci/run`` 40.1 minutes and 299.3 CPU-minutes (``.ci/run`` of commit
+       5cdae65), against 30 and 45; ``ci_two_cores`` in ``signoff/pending``
+       for a 2-core machine.
    * - F6
      - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.
      - Row ``ring_fmax``: 993.4 MHz at ss, -40 C and 1007.7 MHz at 125 C (``.ci/run`` of commit 833f379); pending at -40 C with three recorded attempts.
@@ -1412,8 +1418,12 @@ The loop at the corners and its repairs (F16 to F31)
        ``seld_lead`` 167.4, 207.9 and 141.0 ps at tt, ss_hot and ff_cold, and no slot with wrong edges (row ``loop_edges``) at any corner (``.ci/run`` of commit 833f379).
    * - F17
      - A seam crossing searches DF again at the new DC.
-     - Rows ``dcdl_gapless`` and ``dcdl_seam_jump`` (dcdl bench); logic
-       bench seam cases: the logic bench's seam cases pass with the measured ratios (row ``logic_bench``, 31 of 31 (``.ci/run`` of commit 833f379)); ``dcdl_gapless`` is 0.842 at ss_hot (pending), and ``dcdl_seam_jump`` is not built on this line.
+     - Rows ``dcdl_gapless``, ``dcdl_seam_jump`` and ``dcdl_overlap`` (dcdl
+       bench); logic bench seam cases: the seam cases pass with the measured
+       ratios (row ``logic_bench``, 31 of 31); ``dcdl_seam_jump`` reads 0.96,
+       8.92 and 1.01 fine steps and ``dcdl_overlap`` 5.51, -10.17 and 5.25
+       at tt, ss_hot and ff_cold, and ``dcdl_gapless`` 0.850 at ss_hot
+       (``.ci/run`` of commit 5cdae65), all three pending at ss_hot.
    * - F18
      - The CAL decision is captured at a strobe timed from the ring and read
        at the next REF falling edge.
@@ -1426,7 +1436,14 @@ The loop at the corners and its repairs (F16 to F31)
      - lvt only in the ring and the counter; wire loads in every schematic;
        kit drivers for every bench input; the dcdl bench loads its line
        with the BBPD.
-     - ``tests/test_lvt.py``; the benches as read: the test passes on this line; the DCDL's coarse chain still carries no wire load, the oscillator bench's inputs are still ideal sources and the dcdl bench still loads its line with 20 fF, because the attempt that changed them lost ``dcdl_step`` (design notes).
+     - ``tests/test_lvt.py``; the benches as read: the test passes; the
+       dcdl bench loads its line with the BBPD (``.ci/run`` of commit
+       5cdae65); the DCDL's coarse chain still carries no wire load (the
+       wired attempt lost ``dcdl_step``), and the shared oscillator body's
+       inputs are still ideal sources, because kit buffers there cost
+       ``lock_fcw6`` and ``ring_start`` at ss_hot in the ``.ci/run`` of
+       commit 227d024 (design notes; ``wire_and_drivers`` in
+       ``signoff/pending``).
    * - F21
      - Each pending reason says what its named run showed; the splitters
        are rebuilt on main.
@@ -1455,7 +1472,8 @@ The loop at the corners and its repairs (F16 to F31)
    * - F27
      - The DCDL's rows were run again on the faster ring.
      - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``:
-       958.5, 1072.0 and 878.6 ps low, 4.60 to 5.94 ps step (``.ci/run`` of commit 833f379); ``dcdl_gapless`` pending at ss_hot.
+       948.0, 1059.9 and 869.5 ps low, 4.80 to 6.15 ps step (``.ci/run`` of
+       commit 5cdae65); ``dcdl_gapless`` pending at ss_hot.
    * - F28
      - Searches start from zero.
      - The loop bench as read.

@@ -43,14 +43,13 @@ schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
 Every row below comes from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 833f379 (21 December 2026, 46.9
-minutes and 338.2 CPU-minutes on 8 cores), on the schematic (transistors with
-estimated wire loads and junction areas). Its verdict was SIGNOFF FAIL only
-because the FCW 6 loop bench could not load the count bits' cell and one
-pending row had nothing left to fail. Both are mended on commit a151e0a,
-whose clean-clone `.ci/run` exited 0 with SIGNOFF OPEN (27 of 48
-specification items met) in 49.5 minutes and 370.0 CPU-minutes, with the
-same figures and the FCW 6 loop bench locked at tt.
+`.ci/run` made on a clean clone of commit 5cdae65 (22 December 2026), on the
+schematic (transistors with estimated wire loads and junction areas). It
+exited 0 with SIGNOFF OPEN (27 of 50 specification items met) in 40.1
+minutes and 299.3 CPU-minutes on 8 cores; the loop bench took 25.5, 22.5
+and 28.5 minutes at tt, ss_hot and ff_cold and bench `loop_fcw6` 18.8,
+each with its searches. On a 2-core machine those CPU-minutes would take
+about 150 minutes, over CI's 120 (`ci_two_cores` in signoff/pending).
 Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
 −40 C); the tuning bench also runs each corner's process and supply at −40
 and 125 C, and `range_high` gives the lower of the two.
@@ -61,10 +60,10 @@ and 125 C, and `range_high` gives the lower of the two.
 | range_high, highest frequency at −40 and 125 C (MHz) | ≥ 800 | 1184.8 | 993.4 | 1397.5 | tuning |
 | band_overlap (%) | ≥ 10 | 77.8 | 75.0 | 81.5 | tuning |
 | band_span | ≥ 1.4 | 1.595 | 1.408 | 1.766 | tuning |
-| dcdl_low, tmin (ps) | ≤ 1200 | 958.5 | 1072.0 | 878.6 | dcdl |
-| dcdl_high, tmax (ps) | ≥ 1720 | 3282.8 | 3085.6 | 3447.7 | dcdl |
-| dcdl_step, fine step (ps) | ≤ 8 | 5.80 | 4.60 | 5.94 | dcdl |
-| dcdl_gapless, fine cover | ≥ 1 | 1.121 | 0.842 (unmet) | 1.143 | dcdl |
+| dcdl_low, tmin (ps) | ≤ 1200 | 948.0 | 1059.9 | 869.5 | dcdl |
+| dcdl_high, tmax (ps) | ≥ 1720 | 3272.3 | 3073.4 | 3438.8 | dcdl |
+| dcdl_step, fine step (ps) | ≤ 8 | 6.15 | 4.80 | 6.04 | dcdl |
+| dcdl_gapless, fine cover | ≥ 1 | 1.120 | 0.850 (unmet) | 1.141 | dcdl |
 | bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.384 | 0.245 | bbpd |
 | counter_speed | ≥ 1 | 1.323 | 1.246 | 1.467 | counter |
 | bias_start (ns) | ≤ 1000 | 426.4 | 335.9 | 410.1 | bias |
@@ -95,7 +94,9 @@ The project's own rows:
 | counter_strobe, strobe and capture failures | 0 | 0 | 0 | 0 | counter |
 | loop_edges, slots that compared the wrong edges | 0 | 0 | 0 | 0 | loop |
 | dcdl_pass_split, TRACK minus CAL pass at one code (ps) | ≤ 3 | 2.56 | 6.79 (unmet) | 1.97 | loop |
-| lock_fcw6, locked at FCW 6, tt (1 = locked) | ≥ 1 | 1 (4.30 ps; `signoff sim` on commit 15515a0) | | | loop_fcw6 |
+| lock_fcw6, locked at FCW 6, tt (1 = locked) | ≥ 1 | 1 (4.30 ps) | | | loop_fcw6 |
+| dcdl_seam_jump, worst stride-1 seam landing (fine steps) | ≤ 2 | 0.96 | 8.92 (unmet) | 1.01 | dcdl |
+| dcdl_overlap, smallest overlap of neighbouring coarse codes (fine steps) | ≥ 3 | 5.51 | −10.17 (unmet) | 5.25 | dcdl |
 
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
@@ -127,14 +128,18 @@ The extractor now alternates the CAL and TRACK slots itself and captures the
 BBPD's decision on a strobe at ring edge floor(FCW/2) + 1 after the clear,
 and the logic reads the capture at its next REF falling edge, so the CAL
 decision is taken 3.7 to 3.8 ns after it is valid at every corner (loop
-bench in the 833f379 run, schematic). A DCDL seam crossing searches DF again at the new coarse code instead
-of re-entering at mid-code. In the 833f379 run the transistor loop locked at
+bench in the 5cdae65 run, schematic). A DCDL seam crossing searches DF again at the new coarse code instead
+of re-entering at mid-code. In the 5cdae65 run the transistor loop locked at
 tt (from cycle 26, 6.56 ps) and ff_cold (from cycle 32, 13.90 ps), with CAL
 taking ring edges 1 and 2 and TRACK edge 7 and the injected edge in every
 held slot. At ss_hot T1 − T0 held at +9 to +12 ps from 250 ns, but the DCDL
 was still searching across a gap between two coarse codes at the end of the
-run, because the fine range covers only 0.842 of that coarse step there
-(signoff/pending). VRD still moves 17 to 29 mV between the CAL and TRACK
+run, because the fine range covers only 0.850 of that coarse step there
+(signoff/pending). The dcdl bench finds that gap where FCW 8 needs the line:
+at its 800 MHz point with the lowest VRD, D(3, 31) ends 10.17 fine steps
+short of D(4, 0), so a borrow lands 8.92 fine steps from the delay asked
+for (rows `dcdl_overlap` and `dcdl_seam_jump`), against 1.01 or less at tt
+and ff_cold. VRD still moves 17 to 29 mV between the CAL and TRACK
 passes, and the TRACK pass reads 2.56, 6.79 and 1.97 ps shorter than the CAL
 pass at one code.
 
@@ -158,7 +163,7 @@ and were not run again. The phase-domain model (`model/mdll.py`, bench `python3 
 jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
 K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
 minutes, so it is not yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (31 of 31 cases pass in the 833f379 run). Phase spacing, the logic's flow rows and
+Verilator logic bench (31 of 31 cases pass in the 5cdae65 run). Phase spacing, the logic's flow rows and
 standby on transistors are not built yet.
 
 ![Phase noise by source at tt, model](doc/phase_noise_tt.png)
@@ -184,7 +189,7 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 `$PDK_ROOT`. Two commands cover a fresh machine:
 
 ```
-make loop      # run the transistor loop at tt (signoff sim, about 45 minutes)
+make loop      # run the transistor loop at tt (signoff sim, about 25 minutes)
 make test      # measurement and logic tests
 make logic     # the logic bench in Verilator (about 15 s)
 ```
