@@ -907,6 +907,20 @@ The loop and inject benches ran last in CI
    still took 49.4 minutes and 353.7 CPU-minutes, because the inject benches,
    then still at nice 10, began 21 minutes in and took 20 to 26 minutes.
 
+FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
+   Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on
+   commit 8c17de8, schematic, at most 48 cycles), FCW 7 at tt locked from
+   cycle 14 at 12.70 ps, with the capture 2.82 ns after the CAL decision and
+   2.44 ns before edge K. FCW 6 at ss_hot did not lock: T1 - T0 held at +25
+   to +27 ps from 380 ns while the DCDL went back and forth between DC 7
+   DF 16 and DC 8 DF 0 to 2, the seam gap of ``dcdl_seam_jump`` at that
+   corner. FCW 6 at ff_cold overshot from -147 ps to +40 ps at 270 to
+   300 ns and came back within 15 ps only for the last 7 cycles, so the
+   lock measure's eight cycles read 15.82 ps. The strobe kept its margins
+   (edge K 1.11 and 1.35 ns after the capture). The ss_hot miss waits for
+   the DCDL's gap; the ff_cold run needs longer than 48 cycles from its
+   start, the same slow FTL settling that the tt runs show at FCW 8.
+
 The FCW 6 loop bench could not load the count bits
    In the clean-clone ``.ci/run`` of commit 833f379 bench ``loop_fcw6``
    stopped before its first deck (``unknown subckt ... tspc_dff_lvt``),
