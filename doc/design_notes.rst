@@ -898,14 +898,20 @@ The loop and inject benches ran last in CI
    are judged, and filled all eight of signoff's slots for 8 to 16
    minutes; signoff then started the benches in the order that the rows
    first name them, so the inject benches began 22 minutes in and bench
-   ``loop_fcw6`` 26 minutes in, and ran to the end. The tuning bench now
+   ``loop_fcw6`` 25 minutes in, and ran to the end. The tuning bench now
    runs only band 7 at full code in those runs (1184.8 MHz at tt, -40 C,
    as in the whole sweep), the shorter command benches run at nice 10, and
    the project's rows name ``loop_fcw6`` and ``inject`` first. In the
    ``.ci/run`` of commit 227d024 the loop bench's searches took 7.6 to 8.0
-   minutes against 14.5, and the bench 24.0 to 29 minutes, but the run
+   minutes against 14.5, and the bench 24.0 to 29.9 minutes, but the run
    still took 49.4 minutes and 353.7 CPU-minutes, because the inject benches,
-   then still at nice 10, began 21 minutes in and took 20 to 26 minutes.
+   then still at nice 10, began 21 minutes in and took 21.8 to 26.1
+   minutes, and the tuning bench still ran its whole sweep at ss_hot, 125 C
+   and ff_cold, -40 C, the corners' own temperatures. The tuning bench now
+   also takes a run folder named for a temperature as such a run, and the
+   inject benches run at normal priority: the ``.ci/run`` of commit 5cdae65
+   took 40.1 minutes and 299.3 CPU-minutes, with the loop bench at 25.5,
+   22.5 and 28.5 minutes.
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on
