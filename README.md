@@ -49,7 +49,9 @@ exited 0 with SIGNOFF OPEN (27 of 50 specification items met) in 40.1
 minutes and 299.3 CPU-minutes on 8 cores; the loop bench took 25.5, 22.5
 and 28.5 minutes at tt, ss_hot and ff_cold and bench `loop_fcw6` 18.8,
 each with its searches. On a 2-core machine those CPU-minutes would take
-about 150 minutes, over CI's 120 (`ci_two_cores` in signoff/pending).
+about 150 minutes, over CI's 120 (`ci_two_cores` in signoff/pending). The
+clean-clone `.ci/run` of commit e0156a6, which added only notes and pending
+reasons, gave the same figures in 40.8 minutes and 307.2 CPU-minutes.
 Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
 −40 C); the tuning bench also runs each corner's process and supply at −40
 and 125 C, and `range_high` gives the lower of the two.
