@@ -873,9 +873,9 @@ Real drivers on the oscillator body cost the FCW 6 loop its lock (not landed)
    on EN, the codes and, free-running, REF, SEL and SELB of the shared
    oscillator body (commit 4aeef93, clean-clone ``.ci/run`` of commit
    227d024, schematic) the free-running ring ran 0.04 % slower (802.3
-   against 802.6 MHz at band 4 mid-code, tt), most likely because the ring's
-   switching now moves the gates of the injection mux and band switches
-   through the buffers' output resistance. The FCW 6 loop bench's word moved
+   against 802.6 MHz at band 4 mid-code, tt); the cause was not isolated
+   (a buffer's output resistance lets the ring's switching move the gates
+   that it drives, which no deck has measured). The FCW 6 loop bench's word moved
    from 507 to 508 and its DCDL preset from DC 10 DF 27 to DC 11 DF 5, the
    same delay on the other side of a seam. Read cycle by cycle: the logic
    ignored the first eight slots to 145 ns, CAL stepped DF from 5 to 1 and
@@ -896,8 +896,9 @@ The loop and inject benches ran last in CI
    CPU-minutes) the tuning bench ran its whole sweep at each corner's ends
    of the temperature range, where only ``range_high`` and ``ring_fmax``
    are judged, and filled all eight of signoff's slots for 8 to 16
-   minutes; signoff then started the benches in the order that the rows
-   first name them, so the inject benches began 22 minutes in and bench
+   minutes; the run's start times show signoff starting the benches in the
+   order that the rows first name them, so the inject benches began 22
+   minutes in and bench
    ``loop_fcw6`` 25 minutes in, and ran to the end. The tuning bench now
    runs only band 7 at full code in those runs (1184.8 MHz at tt, -40 C,
    as in the whole sweep), the shorter command benches run at nice 10, and
@@ -920,12 +921,14 @@ FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    2.44 ns before edge K. FCW 6 at ss_hot did not lock: T1 - T0 held at +25
    to +27 ps from 380 ns while the DCDL went back and forth between DC 7
    DF 16 and DC 8 DF 0 to 2, the seam gap of ``dcdl_seam_jump`` at that
-   corner. FCW 6 at ff_cold overshot from -147 ps to +40 ps at 270 to
-   300 ns and came back within 15 ps only for the last 7 cycles, so the
+   corner. FCW 6 at ff_cold went from -147 ps at 120 ns through zero to
+   +40 ps at 270 to 300 ns and came back within 15 ps only for the last 7
+   cycles, so the
    lock measure's eight cycles read 15.82 ps. The strobe kept its margins
    (edge K 1.11 and 1.35 ns after the capture). The ss_hot miss waits for
    the DCDL's gap; the ff_cold run needs longer than 48 cycles from its
-   start, the same slow FTL settling that the tt runs show at FCW 8.
+   start; the FCW 8 loop at tt overshoots the same way, to +21 ps at
+   270 ns, in the same CI runs.
 
 The FCW 6 loop bench could not load the count bits
    In the clean-clone ``.ci/run`` of commit 833f379 bench ``loop_fcw6``

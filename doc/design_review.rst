@@ -1156,7 +1156,7 @@ was run for the review.
      - Taken in the logic (``rtl/botlock_delay_code.sv``). Rows
        ``dcdl_overlap`` (at least 3 fine steps) and ``dcdl_seam_jump``
        read 5.51 and 0.96 at tt, 5.25 and 1.01 at ff_cold, and -10.17 and
-       8.92 at ss_hot (``.ci/run`` of commit 5cdae65), where the fine range
+       8.92 at ss_hot (``.ci/run`` of commit 5cdae65, schematic), where the fine range
        still misses a coarse step.
    * - N7
      - DCAL searched DC with DF at 16, so T0 lay beyond D(DC, 31) for 43 to
@@ -1360,7 +1360,7 @@ First loop and the plan's repairs (F1 to F15)
      - The README's run times: the loop bench took 25.5, 22.5 and 28.5
        minutes at tt, ss_hot and ff_cold, bench ``loop_fcw6`` 18.8, and
        ``.ci/run`` 40.1 minutes and 299.3 CPU-minutes (``.ci/run`` of commit
-       5cdae65), against 30 and 45; ``ci_two_cores`` in ``signoff/pending``
+       5cdae65, schematic), against 30 and 45; ``ci_two_cores`` in ``signoff/pending``
        for a 2-core machine.
    * - F6
      - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.
@@ -1423,7 +1423,7 @@ The loop at the corners and its repairs (F16 to F31)
        ratios (row ``logic_bench``, 31 of 31); ``dcdl_seam_jump`` reads 0.96,
        8.92 and 1.01 fine steps and ``dcdl_overlap`` 5.51, -10.17 and 5.25
        at tt, ss_hot and ff_cold, and ``dcdl_gapless`` 0.850 at ss_hot
-       (``.ci/run`` of commit 5cdae65), all three pending at ss_hot.
+       (``.ci/run`` of commit 5cdae65, schematic), all three pending at ss_hot.
    * - F18
      - The CAL decision is captured at a strobe timed from the ring and read
        at the next REF falling edge.
@@ -1438,11 +1438,11 @@ The loop at the corners and its repairs (F16 to F31)
        with the BBPD.
      - ``tests/test_lvt.py``; the benches as read: the test passes; the
        dcdl bench loads its line with the BBPD (``.ci/run`` of commit
-       5cdae65); the DCDL's coarse chain still carries no wire load (the
+       5cdae65, schematic); the DCDL's coarse chain still carries no wire load (the
        wired attempt lost ``dcdl_step``), and the shared oscillator body's
        inputs are still ideal sources, because kit buffers there cost
        ``lock_fcw6`` and ``ring_start`` at ss_hot in the ``.ci/run`` of
-       commit 227d024 (design notes; ``wire_and_drivers`` in
+       commit 227d024, schematic (design notes; ``wire_and_drivers`` in
        ``signoff/pending``).
    * - F21
      - Each pending reason says what its named run showed; the splitters
@@ -1473,7 +1473,7 @@ The loop at the corners and its repairs (F16 to F31)
      - The DCDL's rows were run again on the faster ring.
      - Rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``:
        948.0, 1059.9 and 869.5 ps low, 4.80 to 6.15 ps step (``.ci/run`` of
-       commit 5cdae65); ``dcdl_gapless`` pending at ss_hot.
+       commit 5cdae65, schematic); ``dcdl_gapless`` pending at ss_hot.
    * - F28
      - Searches start from zero.
      - The loop bench as read.

@@ -191,10 +191,13 @@ You need the tools listed below on your PATH and the SKY130 PDK under
 `$PDK_ROOT`. Two commands cover a fresh machine:
 
 ```
-make loop      # run the transistor loop at tt (signoff sim, about 25 minutes)
+make loop      # run the transistor loop at tt (signoff sim)
 make test      # measurement and logic tests
-make logic     # the logic bench in Verilator (about 15 s)
 ```
+
+The loop bench took 25.5 and 27.5 minutes at tt inside the clean-clone
+`.ci/run` of commits 5cdae65 and e0156a6, side by side with the other
+benches. `make logic` runs the logic bench in Verilator on its own.
 
 `bash .ci/run` builds everything from source, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints
