@@ -2,14 +2,16 @@
 # DCDL bench
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import numpy as np  # noqa: E402
 import oscillator  # noqa: E402
-from oscillator import REF_DRIVER, T_ENABLE, block_setup, driven_body, say  # noqa: E402
+from oscillator import REF_DRIVER, T_ENABLE, block_setup, driven_body, say, temperature_end  # noqa: E402
 
 oscillator.BENCH = "dcdl"
 
@@ -46,6 +48,12 @@ SEAM_DC = 12
 SEAM_SLOTS = [(c, f) for c in range(SEAM_DC) for f in (0, 31)]
 SEAM_T0_PS = {800.0: 1250.0, 600.0: 1666.7}
 SEAM_MARGIN_PS = 50.0
+
+# Edge count: VR held near the low and high ends of the 600 to 800 MHz points, DAC at mid-code, and
+# every DC once with DF moved between passes, so the tap tree swaps paths and levels on each pass
+EDGE_VR_SHARES = (0.67, 0.91)
+EDGE_WORD = 16 * 32 + 32
+EDGE_SLOTS = [(dc, (7 * dc) % 32) for dc in range(32)]
 
 LINE = """
 * E1 pulses, one a reference cycle, through a kit clock buffer
@@ -134,6 +142,71 @@ def edge_measures(count, vdd):
         lines.append(f"let delay{n} = tout{n} - tin{n}")
         lines.append(f"echo \"delay{n} = $&delay{n}\"")
     return "\n".join(lines)
+
+
+def count_edges(inputs, outputs, starts, slot):
+    """Input edges without a line edge, and line edges beyond one an input, over slots of a given length.
+
+    Every slot must hold exactly one input edge; times and slot length in seconds.
+    """
+    inputs, outputs, starts = (np.asarray(values, dtype=float) for values in (inputs, outputs, starts))
+    spaced = np.all(np.diff(starts) >= slot * (1 - 1e-9))
+    if starts.size == 0 or not slot > 0 or not np.all(np.isfinite(starts)) or not spaced:
+        raise SimulationError("slot starts must be finite, ordered and at least one slot apart")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise SimulationError("an edge time is not finite")
+    bins = np.append(starts, starts[-1] + slot)
+    given = np.histogram(inputs, bins=bins)[0]
+    if np.any(given != 1):
+        raise SimulationError(f"input edges a slot {given.tolist()}, one each expected")
+    taken = np.histogram(outputs, bins=bins)[0]
+    return int(np.sum(np.maximum(given - taken, 0))), int(np.sum(np.maximum(taken - given, 0)))
+
+
+def edge_deck(setup, vr):
+    """Bias, DAC, header with VR held, and the line into the BBPD, one pulse a slot, codes moved between passes."""
+    vdd = setup.vdd
+    m, l = code_fields(EDGE_WORD)
+    body = [f"vdd vdd 0 {vdd}", f"vhi hisrc 0 {vdd}", "xhi hisrc 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2",
+            "xlo 0 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2",
+            f"ven ensrc 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.1}n {vdd})", "xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+            "xbias hi ibn vdd 0 bias",
+            f"xdac ibn {' '.join('hi' if b else 'lo' for b in oscillator.bits(m, 5))} "
+            f"{' '.join('hi' if b else 'lo' for b in oscillator.bits(l, 6))} idac vdd 0 dac",
+            "xheader idac en vr vrd vrr vrt vdd 0 header",
+            "cibn ibn 0 10f", "cidac idac 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f", "cvrt vrt 0 10f",
+            "* VR held where the ring would set it",
+            f"vvr vr 0 {vr:.4f}"]
+    body.append(line_text(EDGE_SLOTS, vdd))
+    tstop = T_SLOTS + len(EDGE_SLOTS) * SLOT
+    table = f"edges_{vr * 1000:.0f}mv.txt"
+    body += [".save v(e1) v(e1d) v(vrd)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {round(1e6 / F_STEP_MHZ / STEPS_PER_CYCLE)}p {tstop:.1f}n {T_SLOTS - 1:.1f}n",
+             f"wrdata {table} v(e1) v(e1d) v(vrd)", ".endc"]
+    return f"dcdl_edges_{vr * 1000:.0f}mv", "\n".join(body), table
+
+
+def edge_count(setup):
+    """Missing and extra line edges over the edge slots at each held VR."""
+    missing = extra = 0
+    decks = [edge_deck(setup, share * setup.vdd) for share in EDGE_VR_SHARES]
+    setup.run_many([(name, body) for name, body, _ in decks])
+    level = setup.vdd / 2
+    starts = [(T_SLOTS + n * SLOT) * 1e-9 for n in range(len(EDGE_SLOTS))]
+    for share, (name, _, table) in zip(EDGE_VR_SHARES, decks):
+        try:
+            wave = measure.read_wrdata(setup.folder / table)
+        except measure.MeasureError as error:
+            raise SimulationError(str(error)) from None
+        time = wave["time"]
+        inputs = measure.crossings(time, wave["v(e1)"], level)
+        outputs = measure.crossings(time, wave["v(e1d)"], level)
+        lost, more = count_edges(inputs, outputs, starts, SLOT * 1e-9)
+        say(f"{name}: VR {share * setup.vdd:.3f} V, VRD {wave['v(vrd)'][-1]:.3f} V: {len(inputs)} passes, "
+            f"{lost} without an output edge, {more} extra")
+        missing += lost
+        extra += more
+    return missing, extra
 
 
 def deck(setup, name, band, code, slots=None, periods=None):
@@ -290,6 +363,20 @@ def seams(table, t0):
 
 def main():
     setup = block_setup("DCDL bench")
+
+    # Count the line's edges alone at the ends of the temperature range
+    if temperature_end(setup):
+        say(f"edge count at {os.environ['SIGNOFF_TEMP']} C, VDD {setup.vdd} V")
+        try:
+            missing, extra = edge_count(setup)
+        except SimulationError as error:
+            say(str(error))
+            return 1
+        print(f"missing_edges = {missing}")
+        print(f"extra_edges = {extra}")
+        setup.report_minutes()
+        return 0
+
     say(f"ring ends in {len(BANDS)} bands, VDD {setup.vdd} V")
     jobs = [(f"b{b}_c{c}", b, c, None, ENDS_PERIODS) for b in BANDS for c in (0, CODE_FULL)]
     try:

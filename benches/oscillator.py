@@ -210,6 +210,22 @@ def block_setup(description):
     return setup
 
 
+def temperature_end(setup):
+    """Whether signoff runs this corner at an end of the temperature range, not as the corner itself.
+
+    There it judges only the rows with at = {temp = ...}, which read the
+    fastest end alone. Such a run is at a temperature other than the
+    corner's own, or, at the corner's own temperature (ss_hot at 125 C,
+    ff_cold at -40 C), in a run folder named after the corner and the
+    temperature, such as ss_hot_temp_125. Were a corner's own run ever
+    taken for an end, its other rows would go unmeasured and fail.
+    """
+    if not setup.signoff:
+        return False
+    return (float(os.environ["SIGNOFF_TEMP"]) != CORNERS[setup.corner][2]
+            or setup.folder.name != setup.corner)
+
+
 def code_sources(codes, vdd, supply="vddi"):
     """Static code levels, each through a kit buffer so the block sees a real driver."""
     lines = []

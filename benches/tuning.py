@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-from oscillator import CORNERS, T_ENABLE, block_setup, driven_body, say  # noqa: E402
+from oscillator import T_ENABLE, block_setup, driven_body, say, temperature_end  # noqa: E402
 
 oscillator.BENCH = "tuning"
 
@@ -142,22 +142,6 @@ def kdac_band(low, high):
             if best is None or abs(code - CODE_FULL / 2) < abs(best[1] - CODE_FULL / 2):
                 best = (b, code)
     return best
-
-
-def temperature_end(setup):
-    """Whether signoff runs this corner at an end of the temperature range, not as the corner itself.
-
-    There it judges only the rows with at = {temp = ...}, which read the
-    fastest end alone. Such a run is at a temperature other than the
-    corner's own, or, at the corner's own temperature (ss_hot at 125 C,
-    ff_cold at -40 C), in a run folder named after the corner and the
-    temperature, such as ss_hot_temp_125. Were a corner's own run ever
-    taken for an end, its other rows would go unmeasured and fail.
-    """
-    if not setup.signoff:
-        return False
-    return (float(os.environ["SIGNOFF_TEMP"]) != CORNERS[setup.corner][2]
-            or setup.folder.name != setup.corner)
 
 
 def main():

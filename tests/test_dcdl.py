@@ -167,3 +167,47 @@ def test_search_fails_on_a_latched_ring():
     setup = FakeSetup(swing=(0.58, 0.62))
     with pytest.raises(dcdl.SimulationError, match="stopped or latched"):
         dcdl.search(setup, [(6, 800.0, end(setup, 6, 0), end(setup, 6, dcdl.CODE_FULL))])
+
+
+# Edge count of the line, one input pulse a slot
+
+STARTS = [100e-9, 110e-9, 120e-9, 130e-9]
+INPUTS = [100.5e-9, 110.5e-9, 120.5e-9, 130.5e-9]
+
+
+def test_count_edges_one_out_each():
+    outputs = [101.6e-9, 111.7e-9, 121.9e-9, 133.0e-9]
+    assert dcdl.count_edges(INPUTS, outputs, STARTS, 10e-9) == (0, 0)
+
+
+def test_count_edges_missing_after_the_first():
+    assert dcdl.count_edges(INPUTS, [101.6e-9], STARTS, 10e-9) == (3, 0)
+
+
+def test_count_edges_missing_and_extra_apart():
+    outputs = [101.6e-9, 104.0e-9, 121.9e-9]
+    assert dcdl.count_edges(INPUTS, outputs, STARTS, 10e-9) == (2, 1)
+
+
+def test_count_edges_late_edge_counts_in_the_next_slot():
+    outputs = [101.6e-9, 120.2e-9, 121.9e-9, 133.0e-9]
+    assert dcdl.count_edges(INPUTS, outputs, STARTS, 10e-9) == (1, 1)
+
+
+@pytest.mark.parametrize("change", ["no_input", "two_inputs", "nan_output", "unordered", "no_slots", "zero_slot"])
+def test_count_edges_garbled(change):
+    inputs, outputs, starts, slot = list(INPUTS), [101.6e-9], list(STARTS), 10e-9
+    if change == "no_input":
+        inputs.pop(2)
+    elif change == "two_inputs":
+        inputs.append(125.0e-9)
+    elif change == "nan_output":
+        outputs.append(math.nan)
+    elif change == "unordered":
+        starts[1], starts[2] = starts[2], starts[1]
+    elif change == "no_slots":
+        starts = []
+    else:
+        slot = 0.0
+    with pytest.raises(dcdl.SimulationError):
+        dcdl.count_edges(sorted(inputs), outputs, starts, slot)
