@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BEHAVIOURAL := ring,tuning,selpulse,edgex,dcdl,bbpd,phbuf
 
-.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav plots layout layout-factor signoff clean
+.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav crossings plots layout layout-factor signoff clean
 
 all: netlist rtl
 
@@ -47,6 +47,13 @@ loop: all
 # Close the loop on behavioural views (BEHAVIOURAL lists them)
 loop-behav: all
 	python3 benches/loop.py --corner tt --behavioural $(BEHAVIOURAL)
+
+# Count the DCDL's edges at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold ff_hot_low_vdd ss_cold_low_rc ss_hot_low_rc ff_cold_high_rc ff_hot_high_rc
+crossings: netlist
+	@for crossing in $(CROSSINGS); do \
+	  python3 benches/dcdl.py --corner $$crossing --edges 2>&1 | sed "s/^/$$crossing: /" || exit 1; \
+	done
 
 # Draw the tuning curves and the lock transient at tt
 # The tuning bench runs again with five codes a band; the lock plot reads the

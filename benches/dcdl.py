@@ -2,7 +2,6 @@
 # DCDL bench
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -362,11 +361,11 @@ def seams(table, t0):
 
 
 def main():
-    setup = block_setup("DCDL bench")
+    setup = block_setup("DCDL bench", [("edges", "count the line's edges alone, as at the ends of the temperature range")])
 
     # Count the line's edges alone at the ends of the temperature range
-    if temperature_end(setup):
-        say(f"edge count at {os.environ['SIGNOFF_TEMP']} C, VDD {setup.vdd} V")
+    if temperature_end(setup) or setup.flags["edges"]:
+        say(f"edge count at {setup.corner}, VDD {setup.vdd} V")
         try:
             missing, extra = edge_count(setup)
         except SimulationError as error:

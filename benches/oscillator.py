@@ -27,6 +27,17 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40),
 }
 
+# Crossings of the specification's ranges that the block benches run once outside sign-off:
+# process, supply, temperature, resistors and capacitors
+CROSSINGS = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot_low_vdd": ("ff", 1.71, 125, "low", "low"),
+    "ss_cold_low_rc": ("ss", 1.71, -40, "low", "low"),
+    "ss_hot_low_rc": ("ss", 1.71, 125, "low", "low"),
+    "ff_cold_high_rc": ("ff", 1.89, -40, "high", "high"),
+    "ff_hot_high_rc": ("ff", 1.89, 125, "high", "high"),
+}
+
 TRANSISTOR_VIEWS = {
     "ring": "spice/ring.spice",
     "dac": "spice/dac.spice",
@@ -138,10 +149,14 @@ class Setup:
                 raise SystemExit(f"{BENCH}: behavioural views are never used in a signed-off run")
         else:
             self.corner = args.corner
-            process, self.vdd, temp = CORNERS[args.corner]
             views = "-".join(sorted(name for name in (args.behavioural or "").split(",") if name))
             self.folder = ROOT / "build" / BENCH / (args.corner + (f"-behav-{views}" if views else ""))
-            self.header = (f".lib {COMBINED} {process}\n.temp {temp}\n.param vdd={self.vdd}\n")
+            if args.corner in CROSSINGS:
+                process, self.vdd, temp, res, cap = CROSSINGS[args.corner]
+                self.header = crossing_header(process, self.vdd, temp, res, cap)
+            else:
+                process, self.vdd, temp = CORNERS[args.corner]
+                self.header = (f".lib {COMBINED} {process}\n.temp {temp}\n.param vdd={self.vdd}\n")
             cells = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.keep_signoff_start_up()
@@ -199,12 +214,38 @@ class Setup:
         print(f"minutes = {(time.time() - self.began) / 60:.1f}", file=sys.stderr, flush=True)
 
 
-def block_setup(description):
-    """Set-up of a block bench from its command line: the REF driver, plain trapezoidal and signoff's start-up."""
+def crossing_header(process, vdd, temp, res, cap):
+    """Model lines of the kit's combined library for a process with its resistors and capacitors set apart."""
+    folder = COMBINED.parent
+    rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    parts = ([f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+              f"continuous/parameters_cap_{cap}.spice"]
+             + [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                                "capacitors")]
+             + [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+                f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"])
+    for part in parts:
+        if not (folder / part).is_file():
+            raise SystemExit(f"{BENCH}: the kit has no {part}")
+        lines.append(f".include {folder / part}")
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}", ""])
+
+
+def block_setup(description, flags=()):
+    """Set-up of a block bench from its command line: the REF driver, plain trapezoidal and signoff's start-up.
+
+    Each (flag, help) in flags adds a switch, read back from setup.flags.
+    """
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS) + sorted(CROSSINGS))
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
-    setup = Setup(parser.parse_args(), kit=[REF_DRIVER])
+    for flag, text in flags:
+        parser.add_argument(f"--{flag}", action="store_true", help=text)
+    args = parser.parse_args()
+    setup = Setup(args, kit=[REF_DRIVER])
+    setup.flags = {flag: getattr(args, flag.replace("-", "_")) for flag, _ in flags}
     setup.options = STATIC_OPTIONS
     setup.keep_signoff_start_up()
     return setup
