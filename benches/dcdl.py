@@ -49,10 +49,10 @@ SEAM_T0_PS = {800.0: 1250.0, 600.0: 1666.7}
 SEAM_MARGIN_PS = 50.0
 
 # Edge count: VR held near the low and high ends of the 600 to 800 MHz points, DAC at mid-code, and
-# every DC once with DF moved between passes, so the tap tree swaps paths and levels on each pass
+# every tap once with the half step and DF moved between passes, so the tap select changes on each pass
 EDGE_VR_SHARES = (0.67, 0.91)
 EDGE_WORD = 16 * 32 + 32
-EDGE_SLOTS = [(dc, (7 * dc) % 32) for dc in range(32)]
+EDGE_SLOTS = [(2 * tap + tap % 2, (7 * tap) % 32) for tap in range(16)]
 
 LINE = """
 * E1 pulses, one a reference cycle, through a kit clock buffer

@@ -495,7 +495,7 @@ A wired and tracking DCDL stepped 11 ps (not landed)
    within the acquisition's eight cycles, or a line that takes less charge
    a pulse.
 
-The delay depends on the time since the last pass (open)
+The delay depended on the time since the last pass
    The tap tree's internal nodes in ``dcdl_coarse`` are charged only through
    NMOS passes, whose last few hundred millivolts come in subthreshold. A
    pass pulls them from about 1.29 V to 1.02 to 1.1 V, and they recover over
@@ -505,9 +505,53 @@ The delay depends on the time since the last pass (open)
    and 40 ns before. TRACK follows CAL by about 7.5 ns and CAL follows TRACK
    by about 12.5 ns, so at equal VRD the TRACK pass is 1.9 ps shorter at tt,
    5.0 ps at ss_hot and 1.3 to 1.5 ps at ff_cold. This part of the pass
-   split is not VRD's. Restoring the tree's nodes to VRD, or a third pass in
-   the idle cycle so that each counted pass follows another by the same
-   time, would remove it.
+   split is not VRD's. The transmission-gate select of the next note
+   restores every node to VRD. In a scratch deck at tt with VR held at
+   1.31 V (VRD 1.317 V, code 4/8, schematic) it read 1139.1 ps after 5 and
+   7.5 ns, 1139.6 ps after 12.5 ns and 1140.1 ps after 40 ns, where the
+   NMOS tree read 1109.7 to 1116.6 ps.
+
+The tap tree gave no edge when slow and cold
+   The coarse tap select was a tree of four NMOS passes with their gates at
+   VDD. At ss, 1.71 V, -40 C it passed a high of only VDD - Vtn, 0.78 to
+   0.80 V on BUS against a VRD of 1.16 to 1.53 V. The output inverter then
+   hardly fell back between passes, its keeper (gated by that output) stayed
+   off, and the next pulse left no edge. The dcdl bench's edge count (VR held
+   at 0.67 and 0.91 of VDD, DC and DF moved between passes) read 59 of 64
+   passes without an output edge in ``signoff sim`` at ss_hot with
+   ``temp=-40`` on commit 2f41c04 (schematic), and none at tt and ff_cold at
+   -40 and 125 C. Three repairs were tried in scratch decks of that count at
+   ss, 1.71 V, -40 and 125 C, VR 1.146 and 1.556 V, and dropped:
+
+   - Transmission gates in the four-level tree passed every edge at -40 C,
+     but their junctions slowed the line by 90 to 320 ps, and at 125 C,
+     VR 1.146 V, 18 of 32 pulses died in the slower tree.
+   - A skewed inverter on BUS to switch the keeper either still lost 1 to
+     31 of 32 edges at -40 C or slowed the line by 95 to 135 ps, and a
+     keeper strong enough to lift BUS quickly lost edges at 125 C.
+   - Two levels of transmission gates (four groups of four taps, DC<2:1>
+     picking the tap in every group) passed every edge and were faster,
+     but each group node then followed the tap of the selected position in
+     its group, so every fourth chain node carried a group node. The coarse
+     steps alternated 82 and 136 ps at ss_hot, and ``dcdl_gapless`` fell
+     from 0.850 to 0.696 (``signoff sim`` of the dcdl bench on that
+     attempt, schematic).
+
+   The line now selects its tap with one-hot selects through two levels of
+   transmission gates, so only the selected tap drives a group node and
+   every chain node carries the same load. The entry latch's output T0
+   pulls down through two nfets and reached BUS 41 ps sooner than a tap,
+   which made the step from DC 1 to 2 183 ps, so the taps moved one pair
+   down the chain (T1 to T16, with a new pair and a dummy stage at the end).
+   BUS and every node of the select now return to VRD between passes, and
+   the keeper is gone. In ``signoff sim`` of the dcdl bench on commit
+   eba59f5 (schematic) no pass lost its edge at any corner at -40 and
+   125 C. The coarse steps at ss_hot, 600 MHz point, are 82.0 to 109.8 ps,
+   and ``dcdl_gapless`` reads 1.130, 1.072 and 1.142 at tt, ss_hot and
+   ff_cold. The extra pair raised ``dcdl_low`` to 1082.5, 1103.1 and 1023.6
+   ps, and the largest fine step is 7.08, 4.70 and 6.57 ps. At ss_hot,
+   800 MHz, the 31 fine units of 2.82 ps still fall short of a coarse step
+   there (``dcdl_overlap`` -6.29, ``dcdl_seam_jump`` 5.22 fine steps).
 
 A wider VRD follower moved the injected ring's pattern (not landed)
    A second attempt (branch ``i14-vrd``, commit 7b0ba6f, schematic) gave the

@@ -1489,3 +1489,21 @@ The loop at the corners and its repairs (F16 to F31)
      - Every frequency measurement checks the swing of what it counts.
      - ``tests/test_measure.py``, ``tests/test_tuning.py``,
        ``tests/test_dcdl.py``.
+
+Later findings
+--------------
+
+Faults found after the loop at the corners, each with its fix and the row
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - At ss, 1.71 V, -40 C the DCDL's NMOS tap tree left BUS a threshold
+       below VRD, and 59 of 64 passes gave no edge.
+     - One-hot transmission-gate tap select, taps T1 to T16.
+     - Row ``dcdl_edges``; ``make crossings``.
