@@ -551,7 +551,15 @@ The tap tree gave no edge when slow and cold
    ff_cold. The extra pair raised ``dcdl_low`` to 1082.5, 1103.1 and 1023.6
    ps, and the largest fine step is 7.08, 4.70 and 6.57 ps. At ss_hot,
    800 MHz, the 31 fine units of 2.82 ps still fall short of a coarse step
-   there (``dcdl_overlap`` -6.29, ``dcdl_seam_jump`` 5.22 fine steps).
+   there (``dcdl_overlap`` -6.29, ``dcdl_seam_jump`` 5.22 fine steps). In
+   ``signoff sim`` of the loop bench on the same commit the transistor loop
+   locked at tt (6.54 ps), ss_hot (12.50 ps, from cycle 12) and ff_cold
+   (13.92 ps), and at FCW 6, tt (11.40 ps). The pass split read 2.07 and
+   0.76 ps at tt and ss_hot but 3.40 ps at ff_cold against 1.97 before. In
+   scratch decks of the line with VR held and passes 7.5 and 12.5 ns apart,
+   as in the loop, the split at ff_cold went from -1.07 to +0.03 ps, so the
+   TRACK pass's memory no longer offsets VRD's own move between the passes
+   there.
 
 A wider VRD follower moved the injected ring's pattern (not landed)
    A second attempt (branch ``i14-vrd``, commit 7b0ba6f, schematic) gave the
