@@ -1104,6 +1104,16 @@ The standby case entered standby with a DCDL update still due
    lands; all 31 cases then pass (``python3 benches/logic.py`` and the
    ``.ci/run`` of commit 833f379).
 
+The logic bench's DCDL took its largest fine step as every step
+   With the one-hot tap select the dcdl bench's largest fine step (row
+   ``dcdl_step``, 7.08 ps at tt, DF 0 to 1 of the full scan at the lowest
+   VRD) grew while the fine range stayed near 156 ps. The bench's uniform
+   line took that step for all 31, so its fine range read 219 ps, and with
+   the new ``dcdl_low`` ``dcal_late_phase`` ended DCAL 8.8 ps from T0 at
+   FCW 6 against 8 ps. The line's step is now its measured fine range over
+   31 (5.03, 3.80 and 4.71 ps at tt, ss_hot and ff_cold), and the case
+   ends within 3.6 ps.
+
 Phase-domain model
 ------------------
 

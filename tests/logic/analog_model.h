@@ -28,13 +28,16 @@ struct Inputs {
 };
 
 // DCDL at one corner
-// One coarse step is not a fixed number of fine steps. The review measured
-// 20, 26 and 19 fine steps for the coarse step at the FCW 8 preset (DC 1 to
-// 2 here) at tt, ss_hot and ff_cold, and 12 to 35 across DC 0 to 8. It
-// gave no other step of a single code, so the other entries are set within
-// 12 to 35, with both extremes in the tt line. Codes above DC 8 repeat the
-// last two steps. The fine step and the delay at code 0 are the dcdl
-// bench's rows dcdl_step and dcdl_low.
+// One coarse step is not a fixed number of fine steps. The line with the
+// NMOS tap tree measured 20, 26 and 19 fine steps for the coarse step at the
+// FCW 8 preset (DC 1 to 2 here) at tt, ss_hot and ff_cold, and 12 to 35
+// across DC 0 to 8; the one-hot select made the steps even (82 to 110 ps at
+// ss_hot, 20 to 29 fine steps of its 600 MHz point), so the tables keep
+// that wider spread, with both extremes in the tt line. Codes above DC 8
+// repeat the last two steps. The fine step is the dcdl bench's fine range
+// over its 31 steps, so the uniform line spans the range of the measured one,
+// and the delay at code 0 is its row dcdl_low (signoff sim on commit
+// eba59f5, schematic).
 struct DcdlCorner {
   const char *name;
   double step_ps;
@@ -42,9 +45,9 @@ struct DcdlCorner {
   std::array<double, 9> coarse_steps;
 };
 
-constexpr DcdlCorner DCDL_TT{"tt", 5.80, 958.5, {24, 20, 12, 30, 22, 35, 16, 27, 21}};
-constexpr DcdlCorner DCDL_SS_HOT{"ss_hot", 4.60, 1072.0, {13, 26, 28, 17, 31, 14, 29, 22, 25}};
-constexpr DcdlCorner DCDL_FF_COLD{"ff_cold", 5.95, 878.6, {30, 19, 25, 14, 33, 18, 24, 12, 28}};
+constexpr DcdlCorner DCDL_TT{"tt", 5.03, 1082.5, {24, 20, 12, 30, 22, 35, 16, 27, 21}};
+constexpr DcdlCorner DCDL_SS_HOT{"ss_hot", 3.80, 1103.1, {13, 26, 28, 17, 31, 14, 29, 22, 25}};
+constexpr DcdlCorner DCDL_FF_COLD{"ff_cold", 4.71, 1023.6, {30, 19, 25, 14, 33, 18, 24, 12, 28}};
 
 class AnalogModel {
  public:
