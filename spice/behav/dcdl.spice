@@ -1,13 +1,14 @@
 * DCDL, behavioural view
 * Sixteen RC buffer stages whose conductance follows VRD and the code, so the
-* delay at VRD 1.115 V is about 865 ps plus 85 ps a coarse step and 4.3 ps a
-* fine step, as the transistor line gives at tt. Each stage's conductance
+* delay at VRD 1.155 V is about 1130 ps plus 93 ps a coarse step and 5.0 ps a
+* fine step, as the transistor line gives at tt (dcdl bench, signoff sim on
+* commit eba59f5). Each stage's conductance
 * carries ln 2 and a few percent for the buffer's slope, so the stages' delays
 * add up to the set delay.
 .subckt dcdl IN DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 VRD OUT VDD VSS
 .func bit(x) {x > 0.9 ? 1 : 0}
 .func buf(x) {0.5 + 0.5*tanh(12*(x - 0.5))}
-Bdelay dl VSS V = (865p + 85p*(bit(v(DC0)) + 2*bit(v(DC1)) + 4*bit(v(DC2)) + 8*bit(v(DC3)) + 16*bit(v(DC4))) + 4.3p*(bit(v(DF0)) + 2*bit(v(DF1)) + 4*bit(v(DF2)) + 8*bit(v(DF3)) + 16*bit(v(DF4)))) * 1.115 / max(v(VRD), 0.5)
+Bdelay dl VSS V = (1130p + 93p*(bit(v(DC0)) + 2*bit(v(DC1)) + 4*bit(v(DC2)) + 8*bit(v(DC3)) + 16*bit(v(DC4))) + 5.0p*(bit(v(DF0)) + 2*bit(v(DF1)) + 4*bit(v(DF2)) + 8*bit(v(DF3)) + 16*bit(v(DF4)))) * 1.155 / max(v(VRD), 0.5)
 Bin s0 VSS V = v(IN) > v(VDD)/2 ? 1 : 0
 B1 VSS s1 I = 1.145e-12/v(dl)*(buf(v(s0)) - v(s1))
 B2 VSS s2 I = 1.145e-12/v(dl)*(buf(v(s1)) - v(s2))
