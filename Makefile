@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BEHAVIOURAL := ring,tuning,selpulse,edgex,dcdl,bbpd,phbuf
 
-.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav crossings plots layout layout-factor signoff clean
+.PHONY: all netlist rtl cosim-smoke test logic loop loop-behav crossings tuning-noise plots layout layout-factor signoff clean
 
 all: netlist rtl
 
@@ -54,6 +54,10 @@ crossings: netlist
 	@for crossing in $(CROSSINGS); do \
 	  python3 benches/dcdl.py --corner $$crossing --edges 2>&1 | sed "s/^/$$crossing: /" || exit 1; \
 	done
+
+# Tabulate the tuning current's noise at each corner for the logic bench's noise runs
+tuning-noise: netlist
+	python3 benches/tuning_noise.py
 
 # Draw the tuning curves and the lock transient at tt
 # The tuning bench runs again with five codes a band; the lock plot reads the

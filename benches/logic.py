@@ -1,16 +1,30 @@
 #!/usr/bin/env python3
 # Logic bench: Verilator model of the controller around the analog model
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import mdll  # noqa: E402
+
 HARNESS = ROOT / "tests/logic"
 TOP = "botlock_ctrl"
 BUILD_JOBS = 4
+
+# Noise runs: each corner's table row, two seeds, 655 us each
+NOISE_TABLE = ROOT / "tests/cases/tuning_noise.txt"
+NOISE_CORNERS = ("tt", "ss_hot", "ff_cold")
+NOISE_SEEDS = (1, 2)
+NOISE_CYCLES = 1 << 16
+NOISE_DONE = re.compile(r"^noise: corner (\w+) seed (\d+) lock (\d+) cycles (\d+) exits (\d+)$")
+CORNER_FIELDS = ("band", "lock_word", "gain_ps", "lag_ns", "na_per_lsb")
 
 HEADER = re.compile(r"^logic: (\d+) cases$")
 CASE = re.compile(r"^case (\w+): (pass|FAIL): (.*)$")
@@ -63,6 +77,91 @@ def parse(log):
     return cases
 
 
+def read_noise_table(text):
+    """Each corner's parameters and its noise table (frequency in Hz, LSB^2/Hz), from the generated file.
+
+    Every corner of the noise runs must have one parameter line and a
+    rising table of two points or more; any other line fails.
+    """
+    corners, tables = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "corner" and len(fields) == 2 + 2 * len(CORNER_FIELDS):
+                names, values = fields[2::2], [float(value) for value in fields[3::2]]
+                if tuple(names) != CORNER_FIELDS or fields[1] in corners:
+                    raise ValueError("fields out of order or a corner given twice")
+                corners[fields[1]] = dict(zip(names, values))
+            elif fields[0] == "psd" and len(fields) == 4:
+                tables.setdefault(fields[1], []).append((float(fields[2]), float(fields[3])))
+            else:
+                raise ValueError("not a corner or psd line")
+        except ValueError as error:
+            raise BenchError(f"noise table line {number}: {error}: {line!r}") from None
+    for corner in NOISE_CORNERS:
+        rows = tables.get(corner, [])
+        if corner not in corners or len(rows) < 2:
+            raise BenchError(f"the noise table has no parameters or spectrum for {corner}")
+        frequencies = [f for f, _ in rows]
+        values = [corners[corner][name] for name in CORNER_FIELDS] + [v for _, v in rows]
+        if any(b <= a for a, b in zip(frequencies, frequencies[1:])) or not all(
+                math.isfinite(v) and v > 0 for v in values + frequencies):
+            raise BenchError(f"the noise table of {corner} is not rising, positive and finite")
+        corners[corner]["frequencies"] = np.array(frequencies)
+        corners[corner]["psd"] = np.array([v for _, v in rows])
+    return corners
+
+
+def noise_jitter(errors_ps):
+    """Integrated jitter in ps of the output edges, from T1 - T0 of each cycle in ps."""
+    return mdll.cycle_jitter(np.asarray(errors_ps) * 1e-12) * 1e12
+
+
+def held_errors(noise, gain_ps, lag_ns):
+    """T1 - T0 in ps of each cycle with the word held: the noise through VR's lag and the injected gain."""
+    return gain_ps * mdll.lagged(noise, math.exp(-mdll.T_REF / (lag_ns * 1e-9)))
+
+
+def noise_runs(executable, out, corners):
+    """Run the logic in lock under each corner's noise; gives a figure dict."""
+    figures = {}
+    exits_total, worst, worst_held = 0, 0.0, 0.0
+    for index, corner in enumerate(NOISE_CORNERS):
+        row = corners[corner]
+        exits, jitters, held = 0, [], []
+        for seed in NOISE_SEEDS:
+            noise = mdll.noise_sequence(row["frequencies"], row["psd"], NOISE_CYCLES, seed=100 * index + seed)
+            noise_file = out / f"noise_{corner}_{seed}.txt"
+            errors_file = out / f"t1t0_{corner}_{seed}.txt"
+            np.savetxt(noise_file, noise, fmt="%.6g")
+            command = [str(executable), "--noise", corner, f"{row['gain_ps']}", f"{row['lag_ns']}",
+                       f"{row['lock_word']}", str(noise_file), str(errors_file), str(seed)]
+            result = subprocess.run(command, cwd=out, capture_output=True, text=True, timeout=600)
+            lines = result.stdout.strip().splitlines()
+            done = NOISE_DONE.match(lines[-1]) if lines else None
+            if result.returncode != 0 or not done or done.group(1) != corner or int(done.group(4)) != NOISE_CYCLES:
+                raise BenchError(f"noise run {corner} seed {seed} failed: {result.stdout.strip()[-300:]}")
+            errors = np.loadtxt(errors_file)
+            if errors.shape != (NOISE_CYCLES,):
+                raise BenchError(f"noise run {corner} seed {seed} wrote {errors.size} cycles")
+            exits += int(done.group(5))
+            jitters.append(noise_jitter(errors))
+            held.append(noise_jitter(held_errors(noise, row["gain_ps"], row["lag_ns"])))
+            say(f"noise {corner} seed {seed}: locked after {done.group(3)} cycles, {done.group(5)} exits from "
+                f"TRACK, jitter {jitters[-1]:.2f} ps with the FTL, {held[-1]:.2f} ps with the word held")
+        figures[f"noise_exits_{corner}"] = exits
+        figures[f"noise_jitter_{corner}_ps"] = max(jitters)
+        figures[f"noise_jitter_held_{corner}_ps"] = max(held)
+        exits_total += exits
+        worst, worst_held = max(worst, max(jitters)), max(worst_held, max(held))
+    figures["noise_exits"] = exits_total
+    figures["noise_jitter_ps"] = worst
+    figures["noise_jitter_held_ps"] = worst_held
+    return figures
+
+
 def build(out):
     """Build the Verilated controller with the harness; gives the executable."""
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -91,7 +190,9 @@ def main():
         if result.returncode != 0:
             raise BenchError(f"the harness exited with {result.returncode}:\n{result.stderr[-2000:]}")
         cases = parse(result.stdout)
-    except (BenchError, subprocess.TimeoutExpired) as error:
+        say("running the noise runs")
+        noise = noise_runs(executable, out, read_noise_table(NOISE_TABLE.read_text()))
+    except (BenchError, OSError, mdll.ModelError, subprocess.TimeoutExpired) as error:
         say(f"error: {error}")
         log = out / "run.log"
         if log.exists():
@@ -106,6 +207,8 @@ def main():
         say("missed: " + ", ".join(failed))
     print(f"cases = {len(cases)}")
     print(f"failures = {len(failed)}")
+    for name, value in noise.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

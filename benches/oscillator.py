@@ -27,6 +27,9 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40),
 }
 
+# Resistors and capacitors of each corner, as sign-off sets them
+PASSIVES = {"tt": ("nom", "nom"), "ss_hot": ("high", "high"), "ff_cold": ("low", "low")}
+
 # Crossings of the specification's ranges that the block benches run once outside sign-off:
 # process, supply, temperature, resistors and capacitors
 CROSSINGS = {
@@ -153,10 +156,10 @@ class Setup:
             self.folder = ROOT / "build" / BENCH / (args.corner + (f"-behav-{views}" if views else ""))
             if args.corner in CROSSINGS:
                 process, self.vdd, temp, res, cap = CROSSINGS[args.corner]
-                self.header = crossing_header(process, self.vdd, temp, res, cap)
             else:
                 process, self.vdd, temp = CORNERS[args.corner]
-                self.header = (f".lib {COMBINED} {process}\n.temp {temp}\n.param vdd={self.vdd}\n")
+                res, cap = PASSIVES[args.corner]
+            self.header = model_header(process, self.vdd, temp, res, cap)
             cells = "\n".join(path.read_text() for path in sorted((ROOT / "build/xschem").glob("*.spice")))
         self.folder.mkdir(parents=True, exist_ok=True)
         self.keep_signoff_start_up()
@@ -214,7 +217,7 @@ class Setup:
         print(f"minutes = {(time.time() - self.began) / 60:.1f}", file=sys.stderr, flush=True)
 
 
-def crossing_header(process, vdd, temp, res, cap):
+def model_header(process, vdd, temp, res, cap):
     """Model lines of the kit's combined library for a process with its resistors and capacitors set apart."""
     folder = COMBINED.parent
     rescap = f"res_{res}__cap_{cap}".replace("nom", "typical")

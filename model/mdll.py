@@ -292,9 +292,57 @@ def jitter_in_band(frequencies, psd, low=JITTER_LOW, high=JITTER_HIGH):
     """Rms jitter of a PSD on an even frequency grid, summed over [low, high]."""
     frequencies = np.asarray(frequencies, dtype=float)
     band = (frequencies >= low) & (frequencies <= high)
-    if band.sum() < 2:
+    if band.sum() < 2 or frequencies[1] - frequencies[0] > low:
         raise ModelError("the run is too short to resolve the jitter band")
     return math.sqrt(np.sum(np.asarray(psd)[band]) * (frequencies[1] - frequencies[0]))
+
+
+def noise_sequence(frequencies, psd, cycles, seed, t_ref=T_REF):
+    """Seeded samples, one a reference cycle, whose one-sided PSD follows a table (units^2/Hz).
+
+    Between the table's points the density is interpolated on log scales, and
+    beyond its ends it is held, so the table must reach the Nyquist rate.
+    """
+    f = np.asarray(frequencies, dtype=float)
+    density = np.asarray(psd, dtype=float)
+    if f.ndim != 1 or f.shape != density.shape or f.size < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ModelError("the noise table needs two or more rising frequencies with a density each")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ModelError("the noise table holds a density that is not positive and finite")
+    if cycles < 16:
+        raise ModelError("a noise sequence needs 16 cycles or more")
+    bins = np.fft.rfftfreq(cycles, t_ref)
+    spectrum = np.fft.rfft(np.random.default_rng(seed).standard_normal(cycles))
+    spectrum[0] = 0.0
+    spectrum[1:] *= np.sqrt(np.exp(np.interp(np.log(bins[1:]), np.log(f), np.log(density))) / (2 * t_ref))
+    return np.fft.irfft(spectrum, n=cycles)
+
+
+def lagged(samples, pole):
+    """A first-order lag taken once a reference cycle: y[n] = pole * y[n - 1] + (1 - pole) * x[n - 1]."""
+    x = np.asarray(samples, dtype=float)
+    if not 0 <= pole < 1 or not np.all(np.isfinite(x)):
+        raise ModelError("the lag needs a pole in [0, 1) and finite samples")
+    y = np.zeros_like(x)
+    for n in range(1, x.size):
+        y[n] = pole * y[n - 1] + (1 - pole) * x[n - 1]
+    return y
+
+
+def cycle_edges(errors, fcw=FCW):
+    """Edge-time errors, FCW a cycle, of an injected ring whose cycles have the given T1 - T0.
+
+    Edge k of a cycle comes k periods after the injection, so it carries
+    k / FCW of the cycle's T1 - T0 with the opposite sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    return (-np.outer(errors, np.arange(fcw)) / fcw).ravel()
+
+
+def cycle_jitter(errors, fcw=FCW, t_ref=T_REF, low=JITTER_LOW, high=JITTER_HIGH):
+    """Rms jitter over [low, high] of the edges of cycles with the given T1 - T0 (seconds)."""
+    frequencies, psd = edge_psd(cycle_edges(errors, fcw), fcw, t_ref)
+    return jitter_in_band(frequencies, psd, low, high)
 
 
 # The loop in time
@@ -319,11 +367,13 @@ class LoopState:
     track_inputs: list = field(default_factory=list)
 
 
-def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
+def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1, word_noise=None):
     """Run the FTL cycle by cycle; return T1 - T0 of each reference cycle and the final state.
 
     offset: T1 - T0 added by a frequency step, in seconds. vr_error: seconds of
-    T1 - T0 added by VR's own recovery, a function of the cycle's index. The
+    T1 - T0 added by VR's own recovery, a function of the cycle's index.
+    word_noise: the tuning current's noise of each cycle, in LSB, which VR
+    follows as it follows the word. The
     BBPD decides on T1 - T_DCDL (TRACK) and T_DCDL - T0 (CAL) with Gaussian
     noise of sigma_bbpd from a fixed seed. Even cycles hold both windows,
     captured on the extractor's strobe: the logic reads the CAL capture at the
@@ -333,6 +383,8 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
     holds the word for five CAL decisions, is not modelled.
     """
     state = LoopState() if state is None else replace(state, track_inputs=[])
+    if word_noise is not None and len(word_noise) < cycles:
+        raise ModelError(f"{len(word_noise)} noise samples for {cycles} cycles")
     random = np.random.default_rng(seed)
     errors = np.empty(cycles)
     pole = loop.vr_pole
@@ -380,7 +432,8 @@ def simulate(loop, cycles, state=None, offset=0.0, vr_error=None, seed=1):
         state.residue += state.fraction
         extra = state.residue >= FRACTION_STEPS
         state.residue %= FRACTION_STEPS
-        state.vr = pole * state.vr + (1 - pole) * (state.word + (1 if extra else 0))
+        target = state.word + (1 if extra else 0) + (0.0 if word_noise is None else word_noise[n])
+        state.vr = pole * state.vr + (1 - pole) * target
     return errors, state
 
 
@@ -473,5 +526,4 @@ def dither_edges(loop, cycles=20000, seed=1):
     """Edge-time errors of the settled loop, FCW a cycle, from its bang-bang dither and BBPD noise."""
     state = settled_state(loop, seed=seed)
     errors, _ = simulate(loop, cycles, state, seed=seed + 2)
-    k = np.arange(loop.fcw)
-    return (-np.outer(errors, k) / loop.fcw).ravel(), errors
+    return cycle_edges(errors, loop.fcw), errors

@@ -3,6 +3,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,3 +48,55 @@ def test_failures_counted_in_either_order():
 def test_garbled_logs_fail(text, reason):
     with pytest.raises(logic.BenchError, match=reason):
         logic.parse(text)
+
+
+# Noise table and noise figures
+
+TABLE = """# generated
+corner tt band 4 lock_word 535.9 gain_ps 10.2 lag_ns 30.9 na_per_lsb 450.0
+corner ss_hot band 5 lock_word 631.5 gain_ps 4.9 lag_ns 56.0 na_per_lsb 400.0
+corner ff_cold band 2 lock_word 580.2 gain_ps 13.4 lag_ns 25.3 na_per_lsb 500.0
+psd tt 1000 1e-5
+psd tt 5e7 1e-9
+psd ss_hot 1000 2e-5
+psd ss_hot 5e7 2e-9
+psd ff_cold 1000 3e-5
+psd ff_cold 5e7 3e-9
+"""
+
+
+def test_noise_table_read():
+    corners = logic.read_noise_table(TABLE)
+    assert sorted(corners) == ["ff_cold", "ss_hot", "tt"]
+    assert corners["ss_hot"]["gain_ps"] == pytest.approx(4.9)
+    assert corners["ff_cold"]["lag_ns"] == pytest.approx(25.3)
+    assert list(corners["tt"]["frequencies"]) == [1000.0, 5e7]
+    assert list(corners["ff_cold"]["psd"]) == pytest.approx([3e-5, 3e-9])
+
+
+@pytest.mark.parametrize("change", [
+    ("psd ff_cold 5e7 3e-9\n", ""),
+    ("corner tt band 4", "corner tt bands 4"),
+    ("psd tt 5e7 1e-9", "psd tt 500 1e-9"),
+    ("psd ss_hot 5e7 2e-9", "psd ss_hot 5e7 -2e-9"),
+    ("psd ss_hot 5e7 2e-9", "psd ss_hot 5e7 nan"),
+    ("gain_ps 13.4", "gain_ps x"),
+    ("psd tt 1000 1e-5\n", "psd tt 1000 1e-5\nspur tt 1\n"),
+    ("corner ss_hot", "corner tt"),
+])
+def test_noise_table_garbled(change):
+    with pytest.raises(logic.BenchError):
+        logic.read_noise_table(TABLE.replace(*change))
+
+
+def test_noise_jitter_of_a_tone():
+    cycles = np.arange(1 << 15)
+    tone = 10.0 * np.sin(2 * np.pi * 2e6 * cycles * 10e-9)
+    assert logic.noise_jitter(tone) == pytest.approx(3.5 / 8 * 10.0 / np.sqrt(2), rel=0.02)
+
+
+def test_held_errors_follow_the_lag():
+    step = np.ones(4)
+    pole = np.exp(-10.0 / 30.9)
+    expected = 10.2 * np.array([0.0, 1 - pole, 1 - pole ** 2, 1 - pole ** 3])
+    assert logic.held_errors(step, 10.2, 30.9) == pytest.approx(expected)

@@ -224,9 +224,85 @@ def test_edge_psd_of_white_edges():
 
 def test_edge_psd_leaves_out_the_pattern():
     print("a repeated pattern is spur, not jitter")
-    edges = np.tile(np.arange(8) * PS, 4000)
+    edges = np.tile(np.arange(8) * PS, 20000)
     f, psd = mdll.edge_psd(edges)
     assert mdll.jitter_in_band(f, psd) < 1e-3 * PS
+
+
+# Noise sequences and the jitter of a cycle sequence
+
+def test_noise_sequence_white():
+    print("a flat table of 2e-9 LSB^2/Hz gives 2e-9 x 50 MHz of variance")
+    samples = mdll.noise_sequence([1e3, 5e7], [2e-9, 2e-9], 1 << 16, seed=4)
+    assert np.var(samples) == pytest.approx(2e-9 * 5e7, rel=0.03)
+
+
+def test_noise_sequence_follows_its_table():
+    print("a table ten times higher above 1 MHz puts ten times the density there")
+    table_f, table_s = [1e3, 9.9e5, 1.01e6, 5e7], [1e-10, 1e-10, 1e-9, 1e-9]
+    samples = mdll.noise_sequence(table_f, table_s, 1 << 16, seed=5)
+    spectrum = np.abs(np.fft.rfft(samples)) ** 2 * 2 * mdll.T_REF / samples.size
+    bins = np.fft.rfftfreq(samples.size, mdll.T_REF)
+    low = spectrum[(bins > 1e4) & (bins < 5e5)].mean()
+    high = spectrum[(bins > 2e6) & (bins < 4e7)].mean()
+    assert low == pytest.approx(1e-10, rel=0.1)
+    assert high == pytest.approx(1e-9, rel=0.1)
+
+
+def test_noise_sequence_is_seeded():
+    print("one seed repeats, another does not")
+    first = mdll.noise_sequence([1e3, 5e7], [1e-9, 1e-9], 1024, seed=7)
+    assert np.array_equal(first, mdll.noise_sequence([1e3, 5e7], [1e-9, 1e-9], 1024, seed=7))
+    assert not np.array_equal(first, mdll.noise_sequence([1e3, 5e7], [1e-9, 1e-9], 1024, seed=8))
+
+
+@pytest.mark.parametrize("frequencies, psd, cycles", [
+    ([1e3], [1e-9], 1024), ([5e7, 1e3], [1e-9, 1e-9], 1024), ([1e3, 5e7], [1e-9, -1e-9], 1024),
+    ([1e3, 5e7], [1e-9, math.nan], 1024), ([0.0, 5e7], [1e-9, 1e-9], 1024), ([1e3, 5e7], [1e-9, 1e-9], 8),
+    ([1e3, 5e7], [1e-9], 1024),
+])
+def test_noise_sequence_garbled(frequencies, psd, cycles):
+    with pytest.raises(mdll.ModelError):
+        mdll.noise_sequence(frequencies, psd, cycles, seed=1)
+
+
+def test_lagged_step():
+    print("a step through a pole of 0.75 rises by a quarter of what is left each cycle")
+    out = mdll.lagged(np.ones(5), 0.75)
+    assert out == pytest.approx([0.0, 0.25, 0.4375, 0.578125, 0.68359375])
+    assert mdll.lagged([0.0, 2.0, 5.0], 0.0) == pytest.approx([0.0, 0.0, 2.0])
+    with pytest.raises(mdll.ModelError):
+        mdll.lagged(np.ones(3), 1.0)
+    with pytest.raises(mdll.ModelError):
+        mdll.lagged([1.0, math.nan], 0.5)
+
+
+def test_cycle_edges_carry_their_share():
+    print("T1 - T0 of 8 ps puts 0 to -7 ps on the eight edges")
+    assert mdll.cycle_edges([8 * PS]) == pytest.approx(-np.arange(8) * PS)
+    assert mdll.cycle_edges([8 * PS, -16 * PS], fcw=2) == pytest.approx([0.0, -4 * PS, 0.0, 8 * PS])
+
+
+def test_cycle_jitter_of_a_tone():
+    print("a 1 MHz tone of 10 ps in T1 - T0 is 3.5/8 of 10 ps peak on the edges; 1 kHz lies below the band")
+    n = np.arange(1 << 15)
+    tone = 10 * PS * np.sin(2 * np.pi * 1e6 * n * mdll.T_REF)
+    assert mdll.cycle_jitter(tone) == pytest.approx(3.5 / 8 * 10 * PS / math.sqrt(2), rel=0.02)
+    slow = 10 * PS * np.sin(2 * np.pi * 1e3 * n * mdll.T_REF)
+    assert mdll.cycle_jitter(slow) < 0.05 * 3.5 / 8 * 10 * PS
+    with pytest.raises(mdll.ModelError):
+        mdll.cycle_jitter(tone[:64])
+    with pytest.raises(mdll.ModelError):
+        mdll.cycle_jitter(np.append(tone, math.nan))
+
+
+def test_simulate_takes_word_noise():
+    print("the FTL replica moves T1 - T0 by the noise through VR's lag, and needs a sample a cycle")
+    quiet, _ = mdll.simulate(loop(), 40, mdll.LoopState(settling=40))
+    noisy, _ = mdll.simulate(loop(), 40, mdll.LoopState(settling=40), word_noise=np.full(40, 2.0))
+    assert noisy[-1] - quiet[-1] == pytest.approx(2.0 * 8 * PS, rel=1e-3)
+    with pytest.raises(mdll.ModelError):
+        mdll.simulate(loop(), 40, word_noise=np.zeros(39))
 
 
 # Bench parsing and measurement

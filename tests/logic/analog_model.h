@@ -87,6 +87,16 @@ class AnalogModel {
   static constexpr double VR_EMPTY = 0.05;
 
   double scale = 1.0;
+
+  // Ring about its lock word, for the noise runs
+  // With gain_ps set, T1 - T0 is gain_ps a LSB of the word that VR has
+  // reached, less lock_word, whatever the band; word_noise is the tuning
+  // current's noise of this cycle in LSB, which VR follows with the word.
+  double gain_ps = 0.0;
+  double lock_word = 544.0;
+  double lag = VR_LAG;
+  double word_noise = 0.0;
+
   double dcdl_offset = DCDL_TT.offset_ps;
   double dcdl_step = DCDL_TT.step_ps;
   std::array<double, 32> dcdl_position = positions(DCDL_TT);
@@ -119,6 +129,7 @@ class AnalogModel {
 
   // Free-running period in ps at the present VR
   double period(const Outputs &out) const {
+    if (gain_ps > 0.0) return (T_REF - gain_ps * (supply_word - lock_word)) / fcw;
     return 1.0e6 / (frequency_mhz(out.band, supply_word) * vr);
   }
 
@@ -242,7 +253,7 @@ class AnalogModel {
   void settle(const Outputs &out) {
     if (out.en) {
       vr += VR_CHARGE * (1.0 - vr);
-      supply_word += VR_LAG * (word(out) - supply_word);
+      supply_word += lag * (word(out) + word_noise - supply_word);
       en_cycles++;
     } else {
       vr *= VR_DISCHARGE;

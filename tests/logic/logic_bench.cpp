@@ -1,7 +1,9 @@
 // Logic bench: the controller closed around the analog model
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <memory>
 #include <string>
@@ -914,7 +916,102 @@ std::string standby_exit_df30(Bench &bench) {
 
 }  // namespace
 
+// Lock under the tuning current's noise
+// The logic starts from a preload at the lock word with the DCDL on T0 and
+// runs until it reports lock without noise; then VR takes one noise sample
+// a cycle. Prints the exits from TRACK and writes T1 - T0 of every noisy
+// cycle in ps, one a line.
+int noise_run(char **args) {
+  std::string name = args[0];
+  const DcdlCorner *corner = name == "tt" ? &DCDL_TT : name == "ss_hot" ? &DCDL_SS_HOT
+                             : name == "ff_cold" ? &DCDL_FF_COLD : nullptr;
+  double gain_ps = std::atof(args[1]);
+  double lag_ns = std::atof(args[2]);
+  double lock_word = std::atof(args[3]);
+  uint32_t seed = static_cast<uint32_t>(std::atol(args[6]));
+  if (!corner || !(gain_ps > 0.0) || !(lag_ns > 0.0) || !(lock_word > 64.0 && lock_word < 1000.0)) {
+    std::printf("noise: bad arguments for corner %s\n", name.c_str());
+    return 2;
+  }
+  std::vector<double> noise;
+  FILE *in = std::fopen(args[4], "r");
+  if (!in) {
+    std::printf("noise: cannot read %s\n", args[4]);
+    return 2;
+  }
+  double value;
+  while (std::fscanf(in, "%lf", &value) == 1) noise.push_back(value);
+  bool whole = std::feof(in);
+  std::fclose(in);
+  if (!whole || noise.size() < 1024) {
+    std::printf("noise: %s holds %zu samples before an unread field\n", args[4], noise.size());
+    return 2;
+  }
+
+  Bench bench("noise_" + name, seed);
+  AnalogModel &model = bench.model;
+  model.use_dcdl(*corner);
+  model.gain_ps = gain_ps;
+  model.lock_word = lock_word;
+  model.lag = 1.0 - std::exp(-AnalogModel::T_REF / (1000.0 * lag_ns));
+  model.supply_word = lock_word;
+  bench.reset();
+
+  // Preload the lock word and the DCDL code nearest T0
+  int word = static_cast<int>(std::lround(lock_word));
+  int m = std::min(word / 32, 31);
+  int l = word - 32 * m;
+  if (l < 32 && m > 0) {
+    m--;
+    l += 32;
+  }
+  int best_dc = 0, best_df = 0;
+  for (int dc = 0; dc < 32; dc++) {
+    for (int df = 0; df < 32; df++) {
+      double t0 = AnalogModel::T_REF / 8.0;
+      if (std::fabs(model.delay(dc, df) - t0) < std::fabs(model.delay(best_dc, best_df) - t0)) {
+        best_dc = dc;
+        best_df = df;
+      }
+    }
+  }
+  preload(bench, 4, m, l, best_dc, best_df);
+  long settle = 0;
+  while (!bench.locked() && settle < 4000) {
+    bench.run_cycle();
+    settle++;
+  }
+  if (!bench.locked()) {
+    std::printf("noise: corner %s seed %u never locked without noise\n", name.c_str(), seed);
+    return 1;
+  }
+
+  // Run with one noise sample a cycle
+  FILE *out = std::fopen(args[5], "w");
+  if (!out) {
+    std::printf("noise: cannot write %s\n", args[5]);
+    return 2;
+  }
+  int exits = 0;
+  for (double sample : noise) {
+    model.word_noise = sample;
+    bool tracking = bench.state() == TRACK;
+    bench.run_cycle();
+    if (tracking && bench.state() != TRACK) exits++;
+    std::fprintf(out, "%.4f\n", model.t1_minus_t0(bench.outputs()));
+  }
+  std::fclose(out);
+  std::printf("noise: corner %s seed %u lock %ld cycles %zu exits %d\n", name.c_str(), seed, settle,
+              noise.size(), exits);
+  return 0;
+}
+
 int main(int argc, char **argv) {
+  if (argc == 9 && std::string(argv[1]) == "--noise") return noise_run(argv + 2);
+  if (argc != 1) {
+    std::printf("usage: logic_bench, or logic_bench --noise CORNER GAIN_PS LAG_NS LOCK_WORD NOISE OUT SEED\n");
+    return 2;
+  }
   Verilated::commandArgs(argc, argv);
 
   struct Case {
