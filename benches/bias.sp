@@ -17,7 +17,7 @@ ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 
 .subckt case EN IBN IDAC IDACIN VDD VB VSS
 xbias EN IBN VB VSS bias
-xdac IBN lo lo lo lo hi lo lo lo lo lo hi IDACIN VDD VSS dac
+xdac IBN lo lo lo lo hi lo lo lo lo lo hi lo IDACIN VDD VSS dac
 
 * code drivers, mid code M=16 L=32
 xhi VDD VSS VSS VDD VDD hi sky130_fd_sc_hd__buf_2

@@ -40,17 +40,17 @@ ain [ref rst_n qc tc fast slow] [ref_d rst_d qc_d tc_d fast_d slow_d] tologic
 alogic [ref_d rst_d qc_d tc_d fast_d slow_d]
 + [step_d k0_d k1_d k2_d b0_d b1_d b2_d m0_d m1_d m2_d m3_d m4_d
 + l0_d l1_d l2_d l3_d l4_d l5_d dc0_d dc1_d dc2_d dc3_d dc4_d
-+ df0_d df1_d df2_d df3_d df4_d en_d] ctrl
++ df0_d df1_d df2_d df3_d df4_d en_d inj_d] ctrl
 .model ctrl d_cosim simulation="ivlng" delay=300p
 + sim_args=["build/cosim/loop_cosim.vvp" "+preload:tests/rtl/smoke_preload.txt" "+codes:build/cosim/smoke_codes.txt"]
 
 * Out of the logic
 aout [step_d k0_d k1_d k2_d b0_d b1_d b2_d m0_d m1_d m2_d m3_d m4_d
 + l0_d l1_d l2_d l3_d l4_d l5_d dc0_d dc1_d dc2_d dc3_d dc4_d
-+ df0_d df1_d df2_d df3_d df4_d en_d]
++ df0_d df1_d df2_d df3_d df4_d en_d inj_d]
 + [step_l k0_l k1_l k2_l b0_l b1_l b2_l m0_l m1_l m2_l m3_l m4_l
 + l0_l l1_l l2_l l3_l l4_l l5_l dc0_l dc1_l dc2_l dc3_l dc4_l
-+ df0_l df1_l df2_l df3_l df4_l en_l] fromlogic
++ df0_l df1_l df2_l df3_l df4_l en_l inj_l] fromlogic
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 * Kit buffers to the analog nets, each loaded as a net between blocks

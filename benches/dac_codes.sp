@@ -46,8 +46,9 @@ xbm2 dm2 VSS VSS VDD VDD m2 sky130_fd_sc_hd__buf_2
 xbm3 dm3 VSS VSS VDD VDD m3 sky130_fd_sc_hd__buf_2
 xbm4 dm4 VSS VSS VDD VDD m4 sky130_fd_sc_hd__buf_2
 
-* DAC into a header-like pmos diode
-xdac ibn m0 m1 m2 m3 m4 l0 l1 l2 l3 l4 l5 dacout VDD VSS dac
+* DAC into a header-like pmos diode, injection off
+xbinj VSS VSS VSS VDD VDD inj sky130_fd_sc_hd__buf_2
+xdac ibn m0 m1 m2 m3 m4 l0 l1 l2 l3 l4 l5 inj dacout VDD VSS dac
 vsense idac dacout 0
 xload idac idac VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=1 mult=8 m=8
 cidac idac VSS 10f

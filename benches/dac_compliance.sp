@@ -16,12 +16,12 @@ xbias en ibn VDD VSS bias
 cibn ibn VSS 10f
 
 * full scale into a header-like pmos diode
-xdac ibn hi hi hi hi hi hi hi hi hi hi hi dacout VDD VSS dac
+xdac ibn hi hi hi hi hi hi hi hi hi hi hi lo dacout VDD VSS dac
 vsense idac dacout 0
 xload idac idac VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=1 mult=8 m=8
 
 * full scale into a swept source
-xswept ibn hi hi hi hi hi hi hi hi hi hi hi out VDD VSS dac
+xswept ibn hi hi hi hi hi hi hi hi hi hi hi lo out VDD VSS dac
 vout out 0 0.9
 
 .control

@@ -171,7 +171,7 @@ def edge_deck(setup, vr):
             f"ven ensrc 0 pwl(0 0 {T_EN}n 0 {T_EN + 0.1}n {vdd})", "xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
             "xbias hi ibn vdd 0 bias",
             f"xdac ibn {' '.join('hi' if b else 'lo' for b in oscillator.bits(m, 5))} "
-            f"{' '.join('hi' if b else 'lo' for b in oscillator.bits(l, 6))} idac vdd 0 dac",
+            f"{' '.join('hi' if b else 'lo' for b in oscillator.bits(l, 6))} lo idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
             "cibn ibn 0 10f", "cidac idac 0 10f", "cvrd vrd 0 10f", "cvrr vrr 0 10f", "cvrt vrt 0 10f",
             "* VR held where the ring would set it",

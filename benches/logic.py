@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Logic bench: Verilator model of the controller around the analog model
 
+import hashlib
 import math
 import os
 import re
@@ -18,13 +19,25 @@ HARNESS = ROOT / "tests/logic"
 TOP = "botlock_ctrl"
 BUILD_JOBS = 4
 
-# Noise runs: each corner's table row, two seeds, 655 us each
+# Noise runs: each corner's table row at its own noise, which the row judges, and at twice it, for
+# the margin, 42 ms each; the jitter comes from the first 2.6 ms of the run at its own noise
 NOISE_TABLE = ROOT / "tests/cases/tuning_noise.txt"
 NOISE_CORNERS = ("tt", "ss_hot", "ff_cold")
-NOISE_SEEDS = (1, 2)
-NOISE_CYCLES = 1 << 16
+NOISE_RUNS = ((1.0, 1), (2.0, 2))
+NOISE_CYCLES = 1 << 22
+JITTER_CYCLES = 1 << 18
+
+# Known-answer run: eight times the tt noise for 655 us must leave TRACK, or the count is not trusted
+CHECK_CORNER, CHECK_SCALE, CHECK_CYCLES = "tt", 8.0, 1 << 16
 NOISE_DONE = re.compile(r"^noise: corner (\w+) seed (\d+) lock (\d+) cycles (\d+) exits (\d+)$")
 CORNER_FIELDS = ("band", "lock_word", "gain_ps", "lag_ns", "na_per_lsb")
+
+# Sources of the blocks whose noise, gain and lag the table holds; a change to any of them
+# calls for make tuning-noise
+NOISE_SOURCES = ([f"xschem/{cell}.sch" for cell in ("bias", "bias_filter", "dac_unit", "dac_lsb", "dac_switch",
+                                                    "header", "ring_stage", "inj_mux", "replica", "band_cap", "tap",
+                                                    "selpulse", "phbuf")]
+                 + ["spice/dac.spice", "spice/ring.spice"])
 
 HEADER = re.compile(r"^logic: (\d+) cases$")
 CASE = re.compile(r"^case (\w+): (pass|FAIL): (.*)$")
@@ -77,6 +90,14 @@ def parse(log):
     return cases
 
 
+def sources_digest(root=ROOT):
+    """SHA-256 over the noise table's source files, in order."""
+    digest = hashlib.sha256()
+    for name in NOISE_SOURCES:
+        digest.update(name.encode() + b"\0" + (root / name).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
 def read_noise_table(text):
     """Each corner's parameters and its noise table (frequency in Hz, LSB^2/Hz), from the generated file.
 
@@ -96,10 +117,14 @@ def read_noise_table(text):
                 corners[fields[1]] = dict(zip(names, values))
             elif fields[0] == "psd" and len(fields) == 4:
                 tables.setdefault(fields[1], []).append((float(fields[2]), float(fields[3])))
+            elif fields[0] == "sources" and len(fields) == 2 and "sources" not in corners:
+                corners["sources"] = fields[1]
             else:
                 raise ValueError("not a corner or psd line")
         except ValueError as error:
             raise BenchError(f"noise table line {number}: {error}: {line!r}") from None
+    if "sources" not in corners:
+        raise BenchError("the noise table does not say which sources it was made from")
     for corner in NOISE_CORNERS:
         rows = tables.get(corner, [])
         if corner not in corners or len(rows) < 2:
@@ -124,39 +149,57 @@ def held_errors(noise, gain_ps, lag_ns):
     return gain_ps * mdll.lagged(noise, math.exp(-mdll.T_REF / (lag_ns * 1e-9)))
 
 
+def noise_run(executable, out, corner, row, noise, seed, record):
+    """One run of the logic in lock under a noise sequence; gives its lock cycle and exits from TRACK."""
+    noise_file = out / f"noise_{corner}_{seed}.bin"
+    errors_file = out / f"t1t0_{corner}_{seed}.bin"
+    noise.astype("<f8").tofile(noise_file)
+    command = [str(executable), "--noise", corner, f"{row['gain_ps']}", f"{row['lag_ns']}",
+               f"{row['lock_word']}", str(noise_file), str(errors_file), str(seed), str(record)]
+    result = subprocess.run(command, cwd=out, capture_output=True, text=True, timeout=600)
+    lines = result.stdout.strip().splitlines()
+    done = NOISE_DONE.match(lines[-1]) if lines else None
+    if result.returncode != 0 or not done or done.group(1) != corner or int(done.group(4)) != noise.size:
+        raise BenchError(f"noise run {corner} seed {seed} failed: {result.stdout.strip()[-300:]}")
+    return int(done.group(3)), int(done.group(5)), errors_file
+
+
 def noise_runs(executable, out, corners):
     """Run the logic in lock under each corner's noise; gives a figure dict."""
-    figures = {}
-    exits_total, worst, worst_held = 0, 0.0, 0.0
+    row = corners[CHECK_CORNER]
+    check = CHECK_SCALE * mdll.noise_sequence(row["frequencies"], row["psd"], CHECK_CYCLES, seed=99)
+    _, check_exits, _ = noise_run(executable, out, CHECK_CORNER, row, check, 99, 0)
+    say(f"noise check at {CHECK_SCALE:g} times the {CHECK_CORNER} noise: {check_exits} exits from TRACK")
+    if check_exits == 0:
+        raise BenchError("eight times the noise gave no exit from TRACK, so the noise runs cannot show one")
+    figures = {"noise_check_exits": check_exits}
+    exits_total, doubled_total, worst, worst_held = 0, 0, 0.0, 0.0
     for index, corner in enumerate(NOISE_CORNERS):
         row = corners[corner]
-        exits, jitters, held = 0, [], []
-        for seed in NOISE_SEEDS:
-            noise = mdll.noise_sequence(row["frequencies"], row["psd"], NOISE_CYCLES, seed=100 * index + seed)
-            noise_file = out / f"noise_{corner}_{seed}.txt"
-            errors_file = out / f"t1t0_{corner}_{seed}.txt"
-            np.savetxt(noise_file, noise, fmt="%.6g")
-            command = [str(executable), "--noise", corner, f"{row['gain_ps']}", f"{row['lag_ns']}",
-                       f"{row['lock_word']}", str(noise_file), str(errors_file), str(seed)]
-            result = subprocess.run(command, cwd=out, capture_output=True, text=True, timeout=600)
-            lines = result.stdout.strip().splitlines()
-            done = NOISE_DONE.match(lines[-1]) if lines else None
-            if result.returncode != 0 or not done or done.group(1) != corner or int(done.group(4)) != NOISE_CYCLES:
-                raise BenchError(f"noise run {corner} seed {seed} failed: {result.stdout.strip()[-300:]}")
-            errors = np.loadtxt(errors_file)
-            if errors.shape != (NOISE_CYCLES,):
-                raise BenchError(f"noise run {corner} seed {seed} wrote {errors.size} cycles")
-            exits += int(done.group(5))
-            jitters.append(noise_jitter(errors))
-            held.append(noise_jitter(held_errors(noise, row["gain_ps"], row["lag_ns"])))
-            say(f"noise {corner} seed {seed}: locked after {done.group(3)} cycles, {done.group(5)} exits from "
-                f"TRACK, jitter {jitters[-1]:.2f} ps with the FTL, {held[-1]:.2f} ps with the word held")
-        figures[f"noise_exits_{corner}"] = exits
-        figures[f"noise_jitter_{corner}_ps"] = max(jitters)
-        figures[f"noise_jitter_held_{corner}_ps"] = max(held)
-        exits_total += exits
-        worst, worst_held = max(worst, max(jitters)), max(worst_held, max(held))
+        for scale, seed in NOISE_RUNS:
+            noise = scale * mdll.noise_sequence(row["frequencies"], row["psd"], NOISE_CYCLES, seed=100 * index + seed)
+            record = JITTER_CYCLES if scale == 1.0 else 0
+            lock, count, errors_file = noise_run(executable, out, corner, row, noise, seed, record)
+            if scale == 1.0:
+                figures[f"noise_exits_{corner}"] = count
+                exits_total += count
+            else:
+                figures[f"noise_exits_double_{corner}"] = count
+                doubled_total += count
+            text = f"noise {corner} x{scale:g}: locked after {lock} cycles, {count} exits from TRACK"
+            if record:
+                errors = np.fromfile(errors_file, dtype="<f8")
+                if errors.size != record:
+                    raise BenchError(f"noise run {corner} seed {seed} wrote {errors.size} of {record} cycles")
+                jitter = noise_jitter(errors)
+                held = noise_jitter(held_errors(noise[:record], row["gain_ps"], row["lag_ns"]))
+                figures[f"noise_jitter_{corner}_ps"] = jitter
+                figures[f"noise_jitter_held_{corner}_ps"] = held
+                worst, worst_held = max(worst, jitter), max(worst_held, held)
+                text += f", jitter {jitter:.2f} ps with the FTL, {held:.2f} ps with the word held"
+            say(text)
     figures["noise_exits"] = exits_total
+    figures["noise_exits_double"] = doubled_total
     figures["noise_jitter_ps"] = worst
     figures["noise_jitter_held_ps"] = worst_held
     return figures
@@ -191,7 +234,10 @@ def main():
             raise BenchError(f"the harness exited with {result.returncode}:\n{result.stderr[-2000:]}")
         cases = parse(result.stdout)
         say("running the noise runs")
-        noise = noise_runs(executable, out, read_noise_table(NOISE_TABLE.read_text()))
+        table = read_noise_table(NOISE_TABLE.read_text())
+        if table.pop("sources") != sources_digest():
+            raise BenchError(f"{NOISE_TABLE.name} was made from other sources than these; run make tuning-noise")
+        noise = noise_runs(executable, out, table)
     except (BenchError, OSError, mdll.ModelError, subprocess.TimeoutExpired) as error:
         say(f"error: {error}")
         log = out / "run.log"

@@ -241,9 +241,12 @@ def find_injected_code(setup, fcw, band, word):
 
 
 COSIM_INPUTS = ["ref", "rst_n", "qc", "tc", "fast", "slow"]
+
+# Code lines held at the preload from the operating point until the logic drives the same codes
+PRESET_HOLD = 100e-9
 COSIM_OUTPUTS = (["step", "k0", "k1", "k2"] + [f"b{i}" for i in range(3)] + [f"m{i}" for i in range(5)]
                  + [f"l{i}" for i in range(6)] + [f"dc{i}" for i in range(5)] + [f"df{i}" for i in range(5)]
-                 + ["en"])
+                 + ["en", "inj"])
 
 # Vectors that the loop's analysis reads
 LOOP_WAVES = ["v(xtop.p0)", "v(xtop.p4)", "v(ref)", "v(out0)", "i(vdd)", "v(xtop.xedgex.t)", "v(xtop.xedgex.stb)",
@@ -276,12 +279,23 @@ def top_deck(setup, fcw, stop, codes=None, name="top"):
             body.append(f"v{port}_l {port}_l 0 {vdd if level else 0}")
         body += dcdl_schedule(steps, vdd)
         body.append(f"ven_l en_l 0 pwl(0 0 1n 0 1.1n {vdd})")
+        body.append(f"vinj_l inj_l 0 {vdd}")
         body.append(f"vstep_l step_l 0 pwl(0 0 5n 0 5.05n {vdd})")
 
     # logic outputs through kit buffers
+    # With the logic, the code lines carry the preload from the operating
+    # point on, so that no code step at the start kicks the DAC's filtered gate
+    # line; the logic's own codes equal the preload from its last write until
+    # its first decision after the ignored slots.
+    presets = preset_levels(setup) if codes is None else {}
     for port in COSIM_OUTPUTS:
-        body.append(f"x{port}drv {port}_l 0 0 vddi vddi {port}_a sky130_fd_sc_hd__buf_2")
-    ports = ["ref", "en_a", "step_a", "k0_a", "k1_a", "k2_a"]
+        source = f"{port}_l"
+        if port in presets:
+            source = f"{port}_p"
+            body.append(f"b{port}_p {source} 0 v = time < {PRESET_HOLD * 1e9:.0f}n ? "
+                        f"{vdd if presets[port] else 0} : v({port}_l)")
+        body.append(f"x{port}drv {source} 0 0 vddi vddi {port}_a sky130_fd_sc_hd__buf_2")
+    ports = ["ref", "en_a", "inj_a", "step_a", "k0_a", "k1_a", "k2_a"]
     ports += [f"b{i}_a" for i in range(3)] + [f"m{i}_a" for i in range(5)] + [f"l{i}_a" for i in range(6)]
     ports += [f"dc{i}_a" for i in range(5)] + [f"df{i}_a" for i in range(5)]
     ports += ["qc_a", "tc_a", "fast_a", "slow_a"] + [f"out{k}" for k in range(8)] + ["vdd", "0"]
@@ -298,6 +312,19 @@ def top_deck(setup, fcw, stop, codes=None, name="top"):
     control = [f".save {waves}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 10p {stop:.4g} 0 10p", f"wrdata {name}_waves.txt {waves}", ".endc"]
     return "\n".join(body + control)
+
+
+def preset_levels(setup):
+    """Levels of the code lines that the preload file beside the deck sets: K, band, M, L, DC and DF."""
+    try:
+        band, m, l, dc, df, fcw = (int(value, 16) for value in
+                                   (setup.folder / "preload.txt").read_text().split()[:6])
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"loop: no preload to hold the codes at: {error}") from None
+    levels = {f"k{i}": ((fcw - 1) >> i) & 1 for i in range(3)}
+    for prefix, value, width in (("b", band, 3), ("m", m, 5), ("l", l, 6), ("dc", dc, 5), ("df", df, 5)):
+        levels.update({f"{prefix}{i}": (value >> i) & 1 for i in range(width)})
+    return levels
 
 
 def logic_lines(setup):

@@ -64,6 +64,7 @@ NOISE_OPTIONS = ".options method=trap"
 # Jitter estimate grid and the FTL dither run
 NOISE_GRID = np.geomspace(1e3, 1e9, 241)
 DITHER_CYCLES = 20000
+SUPPLY_CYCLES = 1 << 16
 SEED = 1
 
 
@@ -77,7 +78,7 @@ class Slots:
         self.waiting = []
         self.count = itertools.count()
 
-    def run(self, name, body, noise=False, priority=1):
+    def run(self, name, body, noise=False, priority=1, cells=None):
         ticket = (priority, next(self.count))
         with self.condition:
             heapq.heappush(self.waiting, ticket)
@@ -86,19 +87,19 @@ class Slots:
             self.free -= 1
             self.condition.notify_all()
         try:
-            return run_plain(self.setup, name, body) if noise else self.setup.run(name, body)
+            return run_plain(self.setup, name, body, cells) if noise else self.setup.run(name, body)
         finally:
             with self.condition:
                 self.free += 1
                 self.condition.notify_all()
 
 
-def run_plain(setup, name, body):
-    """Run a deck without KLU, which breaks .noise."""
+def run_plain(setup, name, body, cells=None):
+    """Run a deck without KLU, which breaks .noise; cells replaces the set-up's own where given."""
     folder = setup.folder
     (folder / f"{name}.sp").write_text(f"* {name}\n{setup.header}\n.include {name}.cells.spice\n"
                                        f"{NOISE_OPTIONS}\n{body}\n.end\n")
-    (folder / f"{name}.cells.spice").write_text(setup.cells + "\n")
+    (folder / f"{name}.cells.spice").write_text((setup.cells if cells is None else cells) + "\n")
     say(f"running {name} at {setup.corner}")
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -128,7 +129,7 @@ def ring_body(setup, band, word):
             "xen ensrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
             "xref 0 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
             "xbias hi ibn vdd 0 bias",
-            f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
+            f"xdac ibn {levels(m, 5)} {levels(l, 6)} lo idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
             "vring vr vrx 0",
             f"xring vrx vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx seld vdd 0 ring",
@@ -315,19 +316,65 @@ def ring_noise(slots, points):
     return frequency, np.array(spectra)
 
 
+FILTER_RESISTOR = re.compile(r"^(x\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_xhigh_po\S*) (.*)$", re.I | re.M)
+
+
+def filter_line(cells):
+    """The kit resistor line of the DAC's bias filter, split into name, nodes, model and parameters."""
+    blocks, _ = oscillator.subcircuits(cells)
+    if "bias_filter" not in blocks:
+        raise SystemExit("model: the cells hold no bias_filter")
+    found = FILTER_RESISTOR.findall(blocks["bias_filter"])
+    if len(found) != 1:
+        raise SystemExit(f"model: bias_filter holds {len(found)} kit high-sheet resistors, not one")
+    return found[0]
+
+
+def noisy_filter(cells, ohms):
+    """The cells with the bias filter's kit resistor replaced by a plain resistor of the same value.
+
+    The kit's high-sheet poly body is a voltage-dependent resistor, which
+    ngspice treats as noiseless, so the noise deck gives the filter a plain
+    resistor and with it 4kT/R.
+    """
+    name, first, second, body, model, parameters = filter_line(cells)
+    blocks, _ = oscillator.subcircuits(cells)
+    text = blocks["bias_filter"]
+    line = f"{name} {first} {second} {body} {model} {parameters}"
+    changed = text.replace(line, f"R{name[1:]} {first} {second} {ohms:.6g}")
+    return cells.replace(text, changed)
+
+
+def filter_ohms(slots):
+    """Resistance of the bias filter's kit resistor at the corner, from an operating point."""
+    _, _, _, _, model, parameters = filter_line(slots.setup.cells)
+    body = ["va a 0 0.1", f"xr a 0 0 {model} {parameters}", ".control", "set num_threads=1", "op",
+            "let ohms = -0.1 / i(va)", "echo \"filter_ohms = $&ohms\"", ".endc"]
+    output = slots.run("filter_ohms", "\n".join(body), noise=True)
+    found = re.search(r"^filter_ohms = ([-+0-9.eE]+)\s*$", output, re.M)
+    if not found or not float(found.group(1)) > 0:
+        raise SystemExit("model: the bias filter's resistance was not measured")
+    return float(found.group(1))
+
+
 def supply_noise(slots, word, vr):
-    """Noise current of bias, DAC and header into VR held at its running level, A^2/Hz."""
+    """Noise current of bias, DAC and header into VR held at its running level, A^2/Hz.
+
+    Injection is on, so the DAC's bias filter is in circuit.
+    """
     vdd = slots.setup.vdd
     m, l = split_code(word)
+    ohms = filter_ohms(slots)
     body = [f"vdd vdd 0 {vdd}", f"vhi hi 0 {vdd}", "vlo lo 0 0", f"ven en 0 {vdd}",
             "xbias hi ibn vdd 0 bias",
-            f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
+            f"xdac ibn {levels(m, 5)} {levels(l, 6)} hi idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
             f"vvr vr 0 dc {vr:.6f} ac 1", "cvrd vrd 0 10f", "cvrr vrr 0 10f", "cvrt vrt 0 10f", "cibn ibn 0 10f",
             "cidac idac 0 10f", "bn n 0 v=i(vvr)"]
     control = [".control", "set num_threads=1", f"noise v(n) vvr {noise_frequencies()}", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
                "wrdata supply_noise.txt onoise_spectrum", ".endc"]
-    slots.run("supply_noise", "\n".join(body + control), noise=True)
+    slots.run("supply_noise", "\n".join(body + control), noise=True, cells=noisy_filter(slots.setup.cells, ohms))
+    say(f"bias filter {ohms / 1e3:.0f} kohm in the noise deck")
     frequency, density = read_noise(slots.setup.folder / "supply_noise.txt")
     return frequency, density ** 2
 
@@ -573,21 +620,28 @@ def evaluate(slots, band, word, period, points, step):
     amps_per_lsb = (lock_high.current - lock_low.current) / (lock_high.word - lock_low.word)
     if amps_per_lsb <= 0:
         raise SystemExit("model: the ring's current does not rise with the word")
-    current_psd = np.interp(NOISE_GRID, supply_frequency, supply_psd)
-    sources = {"ring": ring_free * shaping,
-               "supply": mdll.supply_edge_psd(NOISE_GRID, step["gain"] / amps_per_lsb, current_psd, linear),
-               "reference": mdll.reference_timing_psd(NOISE_GRID)}
-    open_supply = mdll.supply_edge_psd(NOISE_GRID, step["gain"] / amps_per_lsb, current_psd,
-                                       mdll.replace(linear, sigma_bbpd=1.0))
+    sources = {"ring": ring_free * shaping, "reference": mdll.reference_timing_psd(NOISE_GRID)}
 
-    # FTL dither with BBPD noise, in time
+    # FTL dither with BBPD noise, in time, and with the tuning current's noise added
+    # The supply term is what the noise adds to the dither's power in the same run
+    # of the FTL, so its suppression is the FTL's own and not a linearised one.
     dither, settled_errors = mdll.dither_edges(loop, DITHER_CYCLES, SEED)
     dither_f, dither_psd = mdll.edge_psd(dither)
+    word_noise = mdll.noise_sequence(supply_frequency, supply_psd / amps_per_lsb ** 2, SUPPLY_CYCLES, SEED)
+    noisy, _ = mdll.simulate(loop, SUPPLY_CYCLES, mdll.settled_state(loop, seed=SEED), seed=SEED + 2,
+                             word_noise=word_noise)
+    noisy_f, noisy_psd = mdll.edge_psd(mdll.cycle_edges(noisy))
+    quiet_f, quiet_psd = mdll.edge_psd(mdll.cycle_edges(
+        mdll.simulate(loop, SUPPLY_CYCLES, mdll.settled_state(loop, seed=SEED), seed=SEED + 2)[0]))
+    supply_psd_edges = np.maximum(noisy_psd - quiet_psd, 0.0)
+    sources["supply"] = log_average(noisy_f, np.maximum(supply_psd_edges, 1e-40), NOISE_GRID)
     sources["ftl"] = log_average(dither_f, dither_psd, NOISE_GRID)
     jitter = {name: mdll.integrated_jitter(NOISE_GRID, psd) for name, psd in sources.items()}
+    jitter["supply"] = mdll.jitter_in_band(noisy_f, supply_psd_edges)
     jitter["ftl"] = mdll.jitter_in_band(dither_f, dither_psd)
     total = math.sqrt(sum(value ** 2 for value in jitter.values()))
-    supply_without_ftl = mdll.integrated_jitter(NOISE_GRID, open_supply)
+    held = step["gain"] * mdll.lagged(word_noise, loop.vr_pole)
+    supply_without_ftl = mdll.cycle_jitter(held)
     write_phase_noise(setup.folder / "phase_noise.txt", sources)
 
     # spur: residual at the T1 - T0 row's limit, pattern at T1 = T0, both LSB terms

@@ -301,7 +301,7 @@ def oscillator_body(setup, band, word, dc=0, df=0, extra=(), injected=False):
     else:
         body += ["vref ref 0 0", "vsel sel 0 0", f"vselb selb 0 {vdd}"]
     body += ["xbias vdd ibn vdd 0 bias",
-            "xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac vdd 0 dac",
+            f"xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 {'vdd' if injected else '0'} idac vdd 0 dac",
             "xheader idac en vr vrd vrr vrt vdd 0 header",
             "xring vr vrr vrt ref sel selb B0 B1 B2 p0 p1 p2 p3 p4 p5 p6 p7 rx seld vdd 0 ring"]
     for k in range(8):
@@ -343,7 +343,7 @@ def driven_body(setup, band, word, load="caps", ring_supply="vdd", buffer_supply
 
     # bias, DAC, header and ring with SEL low and SELB high, and wire on their nets
     body += ["xbias hi ibn vdd 0 bias",
-             f"xdac ibn {levels(m, 5)} {levels(l, 6)} idac vdd 0 dac",
+             f"xdac ibn {levels(m, 5)} {levels(l, 6)} lo idac vdd 0 dac",
              f"xheader idac en vr vrd vrr vrt {ring_supply} 0 header",
              f"xring vr vrr vrt ref lo hi {levels(band, 3)} p0 p1 p2 p3 p4 p5 p6 p7 rx seld {ring_supply} 0 ring",
              "cibn ibn 0 10f", "cidac idac 0 10f", "cvr vr 0 10f", "cvrd vrd 0 10f", "cvrt vrt 0 10f"]

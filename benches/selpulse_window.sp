@@ -27,7 +27,7 @@ xhi vdd 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 
 * bias, DAC, header
 xbias hi ibn vdd 0 bias
-xdac ibn code code code code code code code code code code code idac vdd 0 dac
+xdac ibn code code code code code code code code code code code hi idac vdd 0 dac
 xheader idac en vr vrd vrr vrt vdd 0 header
 
 * select pulse and ring

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic  # noqa: E402
 import model_bench  # noqa: E402
 import oscillator  # noqa: E402
 from oscillator import CORNERS, ROOT, Setup, search_codes  # noqa: E402
@@ -75,7 +76,9 @@ def write(rows, path):
              "# into VR held at its injected level, over the current of one LSB; gain and lag from the",
              "# injected word step of model_bench.",
              "# corner NAME band B lock_word W gain_ps G lag_ns L na_per_lsb I",
-             "# psd NAME frequency_hz lsb2_per_hz"]
+             "# psd NAME frequency_hz lsb2_per_hz",
+             "# sources: SHA-256 of the block sources that benches/logic.py lists",
+             f"sources {logic.sources_digest()}"]
     for row in rows:
         lines.append(f"corner {row['corner']} band {row['band']} lock_word {row['lock_word']:.2f} "
                      f"gain_ps {row['gain_ps']:.3f} lag_ns {row['lag_ns']:.2f} na_per_lsb {row['na_per_lsb']:.2f}")

@@ -4,7 +4,7 @@
 
 module loop_cosim (
   input  wire [5:0]  logic_in,
-  output wire [28:0] logic_out
+  output wire [29:0] logic_out
 );
 
   localparam int WRITES = 6;
@@ -25,6 +25,7 @@ module loop_cosim (
   wire [4:0] dc;
   wire [4:0] df;
   wire       en;
+  wire       inject;
   wire       locked;
 
   reg  [2:0] write_addr [WRITES];
@@ -50,7 +51,7 @@ module loop_cosim (
     .ref_clk, .rst_n, .addr, .wdata, .we, .rdata,
     .qc, .tc, .fast, .slow,
     .step, .k, .band, .m, .l, .dc, .df, .en, .locked,
-    .count({1'b0, k}), .inject()
+    .count({1'b0, k}), .inject
   );
 
   // Map the vector to the instance's net list
@@ -60,7 +61,7 @@ module loop_cosim (
                       m[0], m[1], m[2], m[3], m[4],
                       l[0], l[1], l[2], l[3], l[4], l[5],
                       dc[0], dc[1], dc[2], dc[3], dc[4],
-                      df[0], df[1], df[2], df[3], df[4], en};
+                      df[0], df[1], df[2], df[3], df[4], en, inject};
 
   // Read the preload
   // The file holds one hex value a line: band, M, L, DC, DF, FCW and an

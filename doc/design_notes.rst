@@ -299,6 +299,45 @@ A code step held the DAC low for 150 ns
    approached the fixed-code figure. The dac bench's figures at tt did not
    move.
 
+The tuning current's own noise broke lock
+   The logic bench's noise runs (the logic in lock at FCW 8, with a seeded
+   sequence of the tuning current's noise added to the word that VR
+   follows, through each corner's injected gain and VR's lag) left TRACK 37
+   times in six runs of 65536 cycles (``python3 benches/logic.py`` on
+   commit 7e7cd94). The noise was 1.37, 1.48 and 1.41 LSB rms from 10 kHz
+   at tt, ss_hot and ff_cold (``make tuning-noise`` on commit 15230dc), most
+   of it between 100 kHz and 10 MHz. An excursion held T1 - T0 one-sided
+   for longer than the lock detector's window of 32 decisions, the detector
+   called the lock lost, and the word was searched again; with the word held
+   the noise alone gave 5.01, 2.90 and 7.63 ps of jitter. In a scratch
+   ``.noise`` deck at tt (word 536, VR held at 1.30 V) the beta
+   multiplier's four devices carried about 63 % of the noise power, ahead of
+   the DAC's fixed share (8 %) and the header's mirror (9 %). The DAC's units
+   now take their gates from the bias through about 500 kohm of kit
+   high-sheet poly, with the units' own 17 pF as the capacitor, and a
+   switch shorts it while injection is off, so start-up, restarts and the
+   searches see the bias at once. Ideal resistors of 100 k to 1 Mohm in
+   that scratch deck cut the noise, weighted by VR's lag, to 0.51 to 0.35
+   of its value. A first bypass of 0.42 um made row ``bias_start`` read
+   1449 ns at ss_hot, because the bias bench reads the bias through the
+   DAC; at 2 um it reads 670 ns. With about 500 kohm the noise runs at twice
+   the noise still left TRACK once in 42 ms at ss_hot, so the resistor is
+   about 1 Mohm (1003, 1153 and 852 kohm at tt, ss_hot and ff_cold). The
+   table then reads 0.66, 0.73 and 0.67 LSB rms from 10 kHz (``make
+   tuning-noise`` on commit f141480), and over 2^22 cycles a corner the
+   logic never leaves TRACK at the noise itself, with 1.51, 0.97 and
+   2.19 ps of jitter against 1.67, 0.97 and 2.55 ps with the word held; at
+   twice the noise it still leaves once in 42 ms at ss_hot. The model's
+   estimate at tt is 1.67 ps in all (``python3 benches/loop.py --model`` on
+   the same commit). Because the filter's line now keeps a code step's kick
+   for about 17 us, the loop deck holds its code lines at the preload from
+   the operating point, where the logic's code step at the start had kicked
+   the DAC for the first microsecond. The run then starts at its stated
+   2 LSB below the lock word, and the overshoot of review F35 shows in
+   full: the loop locked at 12.73, 7.89 and 14.96 ps at tt, ss_hot and
+   ff_cold (``signoff sim`` of the loop bench on commit f141480), against
+   6.54, 12.50 and 13.92 ps with the kick.
+
 Edge extractor
 --------------
 

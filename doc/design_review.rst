@@ -1490,6 +1490,74 @@ The loop at the corners and its repairs (F16 to F31)
      - ``tests/test_measure.py``, ``tests/test_tuning.py``,
        ``tests/test_dcdl.py``.
 
+Review of the tuning-noise repair
+---------------------------------
+
+The tuning current's own noise (1.37 to 1.48 LSB rms from 10 kHz) made the
+locked logic leave TRACK, because it holds T1 - T0 one-sided for longer
+than the lock detector's window. The beta multiplier carries about 63 % of
+that noise power at tt. The change proposed a kit high-sheet resistor of
+about 500 kohm between the bias and the DAC units' gates, a BIAS state of
+100 us for the filter to settle, noise runs of the logic in the logic
+bench, and the model's supply term from its own FTL run. One reviewer,
+given the specification, its limits, the plan with its earlier findings and
+the change, worked cases through it with scratch decks of bias, DAC and
+header at all three corners and with the logic bench's binary; it did not
+run the transistor loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Taken
+   * - S1
+     - The bias bench measures the bias through the DAC, so with the filter
+       the row ``bias_start`` read no figure in 1 us (the DAC within 5 %
+       after 34 to 38 us).
+     - high
+     - A bypass across the resistor while injection is off.
+     - Yes: ``bias_filter`` shorts the filter while INJ is low, and the
+       BIAS state keeps its 200 cycles. ``bias_start`` reads 436.7, 670.1
+       and 111.7 ns (``signoff sim``, schematic).
+   * - S2
+     - After a 5 us supply loss the gate line came back 65 mV low, and the
+       restart's search found no band; 20 us gave a dead ring.
+     - high
+     - The same bypass, closed through every search.
+     - Yes: INJ is low in BIAS, BAND, DSAR and the restart. The supply-loss
+       case itself is not run (``supply_loss`` in ``signoff/pending``).
+   * - S3
+     - The loop bench's code step at its start (zero to the preload) kicked
+       the filtered line by about 4 LSB for the whole run.
+     - high
+     - Hold the code lines at the preload from the operating point.
+     - Yes: the loop deck holds them until 100 ns, by which time the logic
+       drives the same codes.
+   * - S4
+     - Two runs of 65536 cycles could not show zero exits: at half the
+       noise, longer runs left TRACK about once in 21 ms.
+     - medium
+     - Runs of 2^22 cycles a corner at the noise and at twice it.
+     - Yes.
+   * - S5
+     - The kit's high-sheet resistor body is noiseless in ngspice, so the
+       table would read about 1.3 times low.
+     - low
+     - Add the resistor's 4kT/R in the noise deck.
+     - Yes: the noise deck gives the filter a plain resistor of the kit
+       resistor's value at the corner.
+   * - S6
+     - The committed noise table is not rebuilt in CI, so a later change to
+       the tuning path would still be judged on the old table.
+     - low
+     - Check what the table was made from.
+     - Yes: the table holds a digest of its sources, and the logic bench
+       fails when they differ.
+
 Later findings
 --------------
 
@@ -1507,3 +1575,8 @@ that covers it.
        below VRD, and 59 of 64 passes gave no edge.
      - One-hot transmission-gate tap select, taps T1 to T16.
      - Row ``dcdl_edges``; ``make crossings``.
+   * - Under the tuning current's own noise the locked logic left TRACK 37
+       times in 65536-cycle runs, and jitter held at 7.6 ps at ff_cold.
+     - 500 kohm filter on the DAC's gate line, bypassed while injection is
+       off.
+     - Rows ``noise_exits``, ``noise_jitter``.

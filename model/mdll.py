@@ -221,20 +221,6 @@ def ring_timing_psd(frequencies, isf_values, noise_low, noise_carrier, nodes=8):
     return nodes * (effective_dc + folded) / omega ** 2
 
 
-def supply_edge_psd(frequencies, seconds_per_amp, current_psd, loop):
-    """Output timing PSD, s^2/Hz, of supply current noise into VR under injection.
-
-    A current step moves T1 - T0 by seconds_per_amp through VR's lag, and the
-    FTL removes what lies inside its loop. A T1 - T0 error D puts edge k of
-    the cycle k D / FCW early, so the edges carry mean(k^2) / FCW^2 of D's power.
-    """
-    f = np.asarray(frequencies, dtype=float)
-    lag = 1 / (1 + 2j * np.pi * f * loop.tau_vr)
-    kept = 1 - ftl_response(loop, f)
-    spread = np.mean(np.arange(loop.fcw) ** 2) / loop.fcw ** 2
-    return seconds_per_amp ** 2 * np.asarray(current_psd, dtype=float) * np.abs(lag * kept) ** 2 * spread
-
-
 def injection_shaping(frequencies, fcw=FCW, t_ref=T_REF):
     """Power transfer of free-running timing noise to the output edges under a full reset each cycle.
 

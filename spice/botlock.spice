@@ -2,14 +2,14 @@
 * Wire loads are estimates until the blocks are drawn: 10 fF between blocks,
 * 20 fF on each phase tap, 100 fF of clock spine on each output.
 
-.subckt botlock REF EN STEP K0 K1 K2 B0 B1 B2 M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5
+.subckt botlock REF EN INJ STEP K0 K1 K2 B0 B1 B2 M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5
 + DC0 DC1 DC2 DC3 DC4 DF0 DF1 DF2 DF3 DF4 QC TC FAST SLOW
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 VDD VSS
 
 * bias and tuning
 * The bias stays on in standby, so the DAC is ready when the ring restarts.
 xbias VDD ibn VDD VSS bias
-xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 idac VDD VSS dac
+xdac ibn M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 INJ idac VDD VSS dac
 xheader idac EN vr vrd vrr vrt VDD VSS header
 cibn ibn VSS 10f
 cidac idac VSS 10f

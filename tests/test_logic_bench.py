@@ -53,6 +53,7 @@ def test_garbled_logs_fail(text, reason):
 # Noise table and noise figures
 
 TABLE = """# generated
+sources 0123abcd
 corner tt band 4 lock_word 535.9 gain_ps 10.2 lag_ns 30.9 na_per_lsb 450.0
 corner ss_hot band 5 lock_word 631.5 gain_ps 4.9 lag_ns 56.0 na_per_lsb 400.0
 corner ff_cold band 2 lock_word 580.2 gain_ps 13.4 lag_ns 25.3 na_per_lsb 500.0
@@ -67,6 +68,7 @@ psd ff_cold 5e7 3e-9
 
 def test_noise_table_read():
     corners = logic.read_noise_table(TABLE)
+    assert corners.pop("sources") == "0123abcd"
     assert sorted(corners) == ["ff_cold", "ss_hot", "tt"]
     assert corners["ss_hot"]["gain_ps"] == pytest.approx(4.9)
     assert corners["ff_cold"]["lag_ns"] == pytest.approx(25.3)
@@ -83,6 +85,8 @@ def test_noise_table_read():
     ("gain_ps 13.4", "gain_ps x"),
     ("psd tt 1000 1e-5\n", "psd tt 1000 1e-5\nspur tt 1\n"),
     ("corner ss_hot", "corner tt"),
+    ("sources 0123abcd\n", ""),
+    ("sources 0123abcd\n", "sources 0123abcd\nsources 4567\n"),
 ])
 def test_noise_table_garbled(change):
     with pytest.raises(logic.BenchError):
@@ -100,3 +104,16 @@ def test_held_errors_follow_the_lag():
     pole = np.exp(-10.0 / 30.9)
     expected = 10.2 * np.array([0.0, 1 - pole, 1 - pole ** 2, 1 - pole ** 3])
     assert logic.held_errors(step, 10.2, 30.9) == pytest.approx(expected)
+
+
+def test_sources_digest_follows_every_source(tmp_path):
+    for name in logic.NOISE_SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    first = logic.sources_digest(tmp_path)
+    assert logic.sources_digest(tmp_path) == first
+    (tmp_path / logic.NOISE_SOURCES[-1]).write_text("changed")
+    assert logic.sources_digest(tmp_path) != first
+    (tmp_path / logic.NOISE_SOURCES[0]).unlink()
+    with pytest.raises(OSError):
+        logic.sources_digest(tmp_path)

@@ -6,7 +6,7 @@
 Bibn IBN VSS V = v(EN) > 0.9 ? 0.6 : 0
 .ends bias
 
-.subckt dac IBN M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 IDAC VDD VSS
+.subckt dac IBN M0 M1 M2 M3 M4 L0 L1 L2 L3 L4 L5 INJ IDAC VDD VSS
 .func bit(x) {x > 0.9 ? 1 : 0}
 Bcode IDAC VSS I = (v(IBN) > 0.3 ? 1 : 0) * (80u + 0.1u*(32*(bit(v(M0)) + 2*bit(v(M1)) + 4*bit(v(M2)) + 8*bit(v(M3)) + 16*bit(v(M4))) + bit(v(L0)) + 2*bit(v(L1)) + 4*bit(v(L2)) + 8*bit(v(L3)) + 16*bit(v(L4)) + 32*bit(v(L5))))
 .ends dac

@@ -919,8 +919,8 @@ std::string standby_exit_df30(Bench &bench) {
 // Lock under the tuning current's noise
 // The logic starts from a preload at the lock word with the DCDL on T0 and
 // runs until it reports lock without noise; then VR takes one noise sample
-// a cycle. Prints the exits from TRACK and writes T1 - T0 of every noisy
-// cycle in ps, one a line.
+// a cycle, read as doubles. Prints the exits from TRACK, and writes T1 - T0
+// in ps of the first cycles as doubles.
 int noise_run(char **args) {
   std::string name = args[0];
   const DcdlCorner *corner = name == "tt" ? &DCDL_TT : name == "ss_hot" ? &DCDL_SS_HOT
@@ -929,22 +929,25 @@ int noise_run(char **args) {
   double lag_ns = std::atof(args[2]);
   double lock_word = std::atof(args[3]);
   uint32_t seed = static_cast<uint32_t>(std::atol(args[6]));
-  if (!corner || !(gain_ps > 0.0) || !(lag_ns > 0.0) || !(lock_word > 64.0 && lock_word < 1000.0)) {
+  long record = std::atol(args[7]);
+  if (!corner || !(gain_ps > 0.0) || !(lag_ns > 0.0) || !(lock_word > 64.0 && lock_word < 1000.0) || record < 0) {
     std::printf("noise: bad arguments for corner %s\n", name.c_str());
     return 2;
   }
   std::vector<double> noise;
-  FILE *in = std::fopen(args[4], "r");
+  FILE *in = std::fopen(args[4], "rb");
   if (!in) {
     std::printf("noise: cannot read %s\n", args[4]);
     return 2;
   }
-  double value;
-  while (std::fscanf(in, "%lf", &value) == 1) noise.push_back(value);
-  bool whole = std::feof(in);
+  double block[4096];
+  size_t got;
+  while ((got = std::fread(block, sizeof(double), 4096, in)) > 0) noise.insert(noise.end(), block, block + got);
+  bool whole = std::feof(in) && !std::ferror(in);
   std::fclose(in);
-  if (!whole || noise.size() < 1024) {
-    std::printf("noise: %s holds %zu samples before an unread field\n", args[4], noise.size());
+  bool finite = std::all_of(noise.begin(), noise.end(), [](double x) { return std::isfinite(x); });
+  if (!whole || !finite || noise.size() < 1024 || static_cast<size_t>(record) > noise.size()) {
+    std::printf("noise: %s holds %zu samples, not all finite or fewer than asked\n", args[4], noise.size());
     return 2;
   }
 
@@ -965,10 +968,10 @@ int noise_run(char **args) {
     m--;
     l += 32;
   }
+  double t0 = AnalogModel::T_REF / 8.0;
   int best_dc = 0, best_df = 0;
   for (int dc = 0; dc < 32; dc++) {
     for (int df = 0; df < 32; df++) {
-      double t0 = AnalogModel::T_REF / 8.0;
       if (std::fabs(model.delay(dc, df) - t0) < std::fabs(model.delay(best_dc, best_df) - t0)) {
         best_dc = dc;
         best_df = df;
@@ -987,18 +990,21 @@ int noise_run(char **args) {
   }
 
   // Run with one noise sample a cycle
-  FILE *out = std::fopen(args[5], "w");
-  if (!out) {
-    std::printf("noise: cannot write %s\n", args[5]);
-    return 2;
-  }
+  std::vector<double> errors;
+  errors.reserve(record);
   int exits = 0;
   for (double sample : noise) {
     model.word_noise = sample;
     bool tracking = bench.state() == TRACK;
     bench.run_cycle();
     if (tracking && bench.state() != TRACK) exits++;
-    std::fprintf(out, "%.4f\n", model.t1_minus_t0(bench.outputs()));
+    if (static_cast<long>(errors.size()) < record) errors.push_back(model.t1_minus_t0(bench.outputs()));
+  }
+  FILE *out = std::fopen(args[5], "wb");
+  if (!out || std::fwrite(errors.data(), sizeof(double), errors.size(), out) != errors.size()) {
+    std::printf("noise: cannot write %s\n", args[5]);
+    if (out) std::fclose(out);
+    return 2;
   }
   std::fclose(out);
   std::printf("noise: corner %s seed %u lock %ld cycles %zu exits %d\n", name.c_str(), seed, settle,
@@ -1007,9 +1013,9 @@ int noise_run(char **args) {
 }
 
 int main(int argc, char **argv) {
-  if (argc == 9 && std::string(argv[1]) == "--noise") return noise_run(argv + 2);
+  if (argc == 10 && std::string(argv[1]) == "--noise") return noise_run(argv + 2);
   if (argc != 1) {
-    std::printf("usage: logic_bench, or logic_bench --noise CORNER GAIN_PS LAG_NS LOCK_WORD NOISE OUT SEED\n");
+    std::printf("usage: logic_bench, or logic_bench --noise CORNER GAIN_PS LAG_NS LOCK_WORD NOISE OUT SEED RECORD\n");
     return 2;
   }
   Verilated::commandArgs(argc, argv);
