@@ -1577,6 +1577,6 @@ that covers it.
      - Row ``dcdl_edges``; ``make crossings``.
    * - Under the tuning current's own noise the locked logic left TRACK 37
        times in 65536-cycle runs, and jitter held at 7.6 ps at ff_cold.
-     - 500 kohm filter on the DAC's gate line, bypassed while injection is
+     - 1 Mohm filter on the DAC's gate line, bypassed while injection is
        off.
      - Rows ``noise_exits``, ``noise_jitter``.

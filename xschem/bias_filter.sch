@@ -33,3 +33,9 @@ C {lab_pin.sym} 820 170 0 0 {name=l12 lab=INJB}
 C {lab_pin.sym} 780 200 0 0 {name=l13 lab=INJ}
 C {lab_pin.sym} 820 230 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {dummy: half the bypass with source and drain on OUT, switched the other way, so it takes up the bypass's channel charge when the bypass opens (about 1.7 LSB of tuning current at tt without it)} 440 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 170 0 0 {name=l16 lab=OUT}
+C {lab_pin.sym} 380 200 0 0 {name=l17 lab=INJ}
+C {lab_pin.sym} 420 230 0 0 {name=l18 lab=OUT}
+C {lab_pin.sym} 420 200 0 0 {name=l19 lab=VSS}
