@@ -324,19 +324,35 @@ The tuning current's own noise broke lock
    the noise still left TRACK once in 42 ms at ss_hot, so the resistor is
    about 1 Mohm (1003, 1153 and 852 kohm at tt, ss_hot and ff_cold). The
    table then reads 0.66, 0.73 and 0.67 LSB rms from 10 kHz (``make
-   tuning-noise`` on commit f141480), and over 2^22 cycles a corner the
+   tuning-noise`` on commit 446bb90), and over 2^22 cycles a corner the
    logic never leaves TRACK at the noise itself, with 1.51, 0.97 and
    2.19 ps of jitter against 1.67, 0.97 and 2.55 ps with the word held; at
-   twice the noise it still leaves once in 42 ms at ss_hot. The model's
-   estimate at tt is 1.67 ps in all (``python3 benches/loop.py --model`` on
-   the same commit). Because the filter's line now keeps a code step's kick
-   for about 17 us, the loop deck holds its code lines at the preload from
-   the operating point, where the logic's code step at the start had kicked
-   the DAC for the first microsecond. The run then starts at its stated
-   2 LSB below the lock word, and the overshoot of review F35 shows in
-   full: the loop locked at 12.73, 7.89 and 14.96 ps at tt, ss_hot and
-   ff_cold (``signoff sim`` of the loop bench on commit f141480), against
-   6.54, 12.50 and 13.92 ps with the kick.
+   twice the noise it still leaves once in 42 ms at ss_hot
+   (``python3 benches/logic.py`` on commit c25fad9). The model's estimate
+   at tt is 1.67 ps in all (``python3 benches/loop.py --model`` on commit
+   446bb90). Because the filter's line keeps a code step's kick for about
+   17 us, the loop deck holds its code lines at the preload from the
+   operating point, where the logic's code step at the start had kicked
+   the DAC for the first microsecond.
+
+The bias filter's bypass left its charge on the gate line
+   With the filter, the loop bench at FCW 6, tt did not lock in 48 cycles
+   (``signoff sim`` on commit 446bb90): at the preload word T1 - T0 settled
+   near -63 ps against the -17 ps that the open-loop decks' gain gives for
+   2 LSB, and the word then climbed one LSB in four cycles. Starting with
+   the old code step (no held preload) it settled near -45 ps, overshot
+   to +16 ps and did not lock either. A probe of the loop deck showed EN
+   and INJ rising together where the logic enters TRACK, and the filtered
+   line 0.083 mV low from then on: the bypass's channel charge, held by
+   the filter. In a deck of bias, DAC and header that charge cost 1.7 LSB
+   of tuning current at tt and 2.0 at ff_cold. A dummy of half the
+   bypass's width on the line, switched the other way, takes it up
+   (0.01 LSB at tt; a full-width dummy overshoots by as much the other
+   way). The loop then locked at FCW 6, tt (12.01 ps) and at FCW 8 at tt,
+   ss_hot and ff_cold (7.20, 14.41 and 8.39 ps), and ``bias_start`` read
+   437.97, 670.02 and 111.78 ns (``signoff sim`` on commit 3a244d9). The
+   rest of the gap between the open-loop decks and the loop deck at FCW 6
+   is not traced.
 
 Edge extractor
 --------------

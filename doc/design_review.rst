@@ -1521,8 +1521,8 @@ run the transistor loop.
      - high
      - A bypass across the resistor while injection is off.
      - Yes: ``bias_filter`` shorts the filter while INJ is low, and the
-       BIAS state keeps its 200 cycles. ``bias_start`` reads 436.7, 670.1
-       and 111.7 ns (``signoff sim``, schematic).
+       BIAS state keeps its 200 cycles. ``bias_start`` reads 437.97, 670.02
+       and 111.78 ns (``signoff sim`` on commit 3a244d9, schematic).
    * - S2
      - After a 5 us supply loss the gate line came back 65 mV low, and the
        restart's search found no band; 20 us gave a dead ring.
