@@ -1580,3 +1580,7 @@ that covers it.
      - 1 Mohm filter on the DAC's gate line, bypassed while injection is
        off.
      - Rows ``noise_exits``, ``noise_jitter``.
+   * - Rows 5 and 6 stood listed as not built, with only passing figures,
+       though both fail on the built ring and buffers under mismatch.
+     - The pending reasons and README say they fail.
+     - ``botlock:spec:phase_spacing``, ``botlock:spec:duty``.

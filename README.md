@@ -156,17 +156,19 @@ not start by itself from its operating point at tt, and after a 150 ps phase
 step or a 1 % period step T1 − T0 takes more than four cycles to return
 within 2 ps, although the injected edge settles in one or two.
 
-The phase buffers' duty, measured by `benches/buffers.py` by hand without
-mismatch (schematic, ring at the lowest and highest VR of its 800 MHz band),
-was 0.955 % from 50 % at tt on commit 44becbe, before the DAC change; the
-0.97 and 1.16 % at ss_hot and ff_cold date from before the injection repair
-and were not run again. The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
+The phase buffers' duty fails row 6 under mismatch at tt: a fixed-seed
+mismatch sample of the free-running ring puts a phase output more than 3 %
+from 50 %. Without mismatch `benches/buffers.py`, run by hand (schematic,
+ring at the lowest and highest VR of its 800 MHz band), gave 0.955 % at tt
+on commit 44becbe, before the DAC change. The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
 --model`) gave at tt, in `signoff sim`, a spur of −33.9 dBc, an estimated
 jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
 K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
 minutes, so it is not yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (31 of 31 cases pass in the 5cdae65 run). Phase spacing, the logic's flow rows and
-standby on transistors are not built yet.
+Verilator logic bench (31 of 31 cases pass in the 5cdae65 run). Phase spacing fails on the ring and
+phase buffers as built under fixed-seed mismatch at ss_hot, and without
+mismatch the extractor's clock input on OUT0 already takes most of its
+12 ps. The logic's flow rows and standby on transistors are not built yet.
 
 ![Phase noise by source at tt, model](doc/phase_noise_tt.png)
 
