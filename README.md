@@ -100,6 +100,28 @@ The project's own rows:
 | dcdl_seam_jump, worst stride-1 seam landing (fine steps) | ≤ 2 | 0.96 | 8.92 (unmet) | 1.01 | dcdl |
 | dcdl_overlap, smallest overlap of neighbouring coarse codes (fine steps) | ≥ 3 | 5.51 | −10.17 (unmet) | 5.25 | dcdl |
 
+Two repairs came after that run, and their figures come from `signoff sim`
+of single benches (schematic), not yet from `.ci/run`. The DCDL's coarse tap
+select is now a one-hot two-level transmission-gate tree, which gives an
+output edge on every pass at ss, 1.71 V, −40 C (row `dcdl_edges`, run in the
+dcdl bench's temperature ends and by `make crossings`). On commit eba59f5 the
+dcdl bench read tmin 1082.5, 1103.1 and 1023.6 ps, tmax 3146, 2988 and
+3318 ps, a largest fine step of 7.08, 4.70 and 6.57 ps, a fine cover of
+1.130, 1.072 and 1.142 (`dcdl_gapless` now met), a seam jump of 0.93, 5.22
+and 0.97 fine steps and an overlap of 5.51, −6.29 and 5.28 fine steps at tt,
+ss_hot and ff_cold. The DAC's units now take their gates from the bias
+through `bias_filter`, about 1 Mohm of high-sheet poly against their 17 pF,
+shorted while INJ is low and with a half-size dummy that takes up the
+bypass's charge when it opens. The tuning current's noise is then 0.66, 0.73
+and 0.67 LSB rms from 10 kHz (`make tuning-noise`, table
+`tests/cases/tuning_noise.txt`), and the logic bench's noise runs (the logic
+in lock under that noise for 2^22 cycles a corner, on commit c25fad9) leave
+TRACK 0 times (row `noise_exits`) with 1.51, 0.97 and 2.19 ps of jitter
+(row `noise_jitter`). On commit 3a244d9 the transistor loop locked at tt,
+ss_hot and ff_cold with 7.20, 14.41 and 8.39 ps over its last cycles, and at
+FCW 6, tt with 12.01 ps; `dcdl_pass_split` read 1.96, 0.83 and 4.27 ps and
+`bias_start` 437.97, 670.02 and 111.78 ns.
+
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
 header's mirror is three times its first width at 5 times its diode. Band 7
@@ -117,8 +139,9 @@ The injection holds at every corner, with eight ring edges in every
 reference cycle and the injected edge 748, 859 and 663 ps after REF in the
 loop runs. Under injection the current-fed VR settles where the ring's
 charge for eight periods meets the header's charge for a reference cycle, so
-one DAC LSB moves T1 − T0 by 10.1, 5.2 and 13.5 ps at tt, ss_hot and
-ff_cold (open-loop runs of the whole top in the loop bench), several times
+one DAC LSB moves T1 − T0 by 10.17, 5.06 and 13.50 ps at tt, ss_hot and
+ff_cold (open-loop runs of the whole top in the loop bench, `signoff sim` on
+commit 3a244d9), several times
 the static budget. The logic therefore dithers the DAC with the FTL
 integrator's fraction at every REF falling edge, so VR's 16 pF averages it
 to 1/8 LSB, and steps with a gear: half an LSB a decision after a start,
@@ -161,10 +184,12 @@ mismatch sample of the free-running ring puts a phase output more than 3 %
 from 50 %. Without mismatch `benches/buffers.py`, run by hand (schematic,
 ring at the lowest and highest VR of its 800 MHz band), gave 0.955 % at tt
 on commit 44becbe, before the DAC change. The phase-domain model (`model/mdll.py`, bench `python3 benches/loop.py
---model`) gave at tt, in `signoff sim`, a spur of −33.9 dBc, an estimated
-jitter of 4.49 ps from `.noise` and the ISF, an FTL bandwidth of 6.96 MHz, a
-K ratio of 1.51 and a relock of 22 cycles (unmet); at ss_hot it ran past 45
-minutes, so it is not yet in sign-off. The logic's sequencer runs in the
+--model`, run outside `signoff sim` at tt on commit 446bb90) gives a spur of
+−34.0 dBc, an estimated jitter of 1.67 ps from `.noise`, the ISF and a
+time-domain run of its FTL under the tuning noise, an FTL bandwidth of
+6.09 MHz, a K ratio of 2.101 (unmet) and a relock of 24 cycles (unmet); at
+ss_hot and ff_cold it has not been run with the bias filter, so it is not
+yet in sign-off. The logic's sequencer runs in the
 Verilator logic bench (31 of 31 cases pass in the 5cdae65 run). Phase spacing fails on the ring and
 phase buffers as built under fixed-seed mismatch at ss_hot, and without
 mismatch the extractor's clock input on OUT0 already takes most of its
