@@ -35,6 +35,10 @@ STEPS_PER_CYCLE = 50
 ENDS_PERIODS = 3
 F_SLOWEST_MHZ = 250.0
 
+# Bands searched at each target: tmin reads the slowest line at 800 MHz (the highest band that
+# reaches it), tmax the fastest at 600 MHz (the lowest), the scans and seams the slowest at each
+SEARCHED = {800.0: (True,), 600.0: (True, False)}
+
 # Slots as (DC, DF): all codes minimum at 800 MHz, all maximum at 600 MHz, and the full scans
 TARGET_SLOTS = {800.0: [(0, 0)], 600.0: [(31, 31)]}
 FINE_SLOTS = [(0, f) for f in range(32)] + [(31, 31)]
@@ -307,6 +311,60 @@ def search(setup, cases):
     return best
 
 
+def band_ends(setup, ends, points):
+    """Ring frequency and VRD at each (band, code) end, simulating those not yet in ends side by side."""
+    missing = [point for point in dict.fromkeys(points) if point not in ends]
+    if missing:
+        jobs = [(f"b{band}_c{code}", band, code, None, ENDS_PERIODS) for band, code in missing]
+        ends.update(zip(missing, simulate(setup, jobs)))
+    return ends
+
+
+def reaching_band(setup, ends, target, highest):
+    """Highest (or lowest) band whose code range holds the target frequency.
+
+    At one frequency a higher band has less capacitance, so it runs on less
+    current at a lower VR and VRD, and the line is slowest there. The slowest
+    and fastest line at a target are therefore in the highest and lowest bands
+    that reach it, and only those are searched. Both ends rise with the band,
+    so the next band out reaches the target when its one nearer end does.
+    The highest band's search starts where the period at code 0, close to
+    linear in the band, puts it.
+    """
+    low, high = BANDS[0], BANDS[-1]
+    band_ends(setup, ends, [(low, 0), (low, CODE_FULL), (high, 0), (high, CODE_FULL)])
+    if highest:
+        first, last = (1e3 / ends[(b, 0)]["f_mhz"] for b in (low, high))
+        band = int(min(high, max(low, math.floor((1e3 / target - first) / (last - first) * (high - low)) + low)))
+    else:
+        band = low
+    outward = 1 if highest else -1
+    tried = set()
+    while band in BANDS and band not in tried:
+        tried.add(band)
+        band_ends(setup, ends, [(band, 0), (band, CODE_FULL)])
+
+        # step towards the target from a band that misses it
+        if ends[(band, 0)]["f_mhz"] >= target:
+            band -= 1
+            continue
+        if ends[(band, CODE_FULL)]["f_mhz"] <= target:
+            band += 1
+            continue
+
+        # then out while the next band also reaches it
+        beyond = band + outward
+        if beyond not in BANDS:
+            return band
+        near = (beyond, 0) if highest else (beyond, CODE_FULL)
+        band_ends(setup, ends, [near])
+        if (ends[near]["f_mhz"] < target) if highest else (ends[near]["f_mhz"] > target):
+            band = beyond
+            continue
+        return band
+    raise SimulationError(f"no band reaches {target:.0f} MHz")
+
+
 def differences(values):
     if len(values) < 2 or not all(map(math.isfinite, values)):
         raise SimulationError("fewer than two finite delays to take steps from")
@@ -376,24 +434,14 @@ def main():
         setup.report_minutes()
         return 0
 
-    say(f"ring ends in {len(BANDS)} bands, VDD {setup.vdd} V")
-    jobs = [(f"b{b}_c{c}", b, c, None, ENDS_PERIODS) for b in BANDS for c in (0, CODE_FULL)]
+    say(f"ring ends of the bands that bound each target, VDD {setup.vdd} V")
+    ends = {}
     try:
-        ends = dict(zip([(j[1], j[2]) for j in jobs], simulate(setup, jobs)))
-    except SimulationError as error:
-        say(str(error))
-        return 1
-
-    # Search each band that reaches each target, every search a step at a time
-    cases = []
-    for target in TARGETS_MHZ:
-        reach = [b for b in BANDS if ends[(b, 0)]["f_mhz"] < target < ends[(b, CODE_FULL)]["f_mhz"]]
-        if not reach:
-            say(f"no band reaches {target:.0f} MHz")
-            return 1
-        say(f"{target:.0f} MHz reached in bands {' '.join(map(str, reach))}")
-        cases += [(b, target, ends[(b, 0)], ends[(b, CODE_FULL)]) for b in reach]
-    try:
+        cases = []
+        for target in TARGETS_MHZ:
+            bands = sorted({reaching_band(setup, ends, target, highest) for highest in SEARCHED[target]})
+            say(f"{target:.0f} MHz: searched in band {' and '.join(map(str, bands))}")
+            cases += [(b, target, ends[(b, 0)], ends[(b, CODE_FULL)]) for b in bands]
         found = search(setup, cases)
     except SimulationError as error:
         say(str(error))

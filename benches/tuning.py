@@ -19,8 +19,6 @@ CODE_FULL = 32 * 31 + 63
 # Codes a band: the ends for the rows; the plot target asks for five.
 POINTS = int(os.environ.get("BOTLOCK_TUNING_POINTS", "2"))
 CODES = tuple(round(CODE_FULL * k / (POINTS - 1)) for k in range(POINTS))
-F_TARGET = 800.0
-KDAC_STEP = 32
 # The fastest end, all that the rows judged at the ends of the temperature range read (range_high, ring_fmax)
 FASTEST = (7, CODE_FULL)
 
@@ -130,20 +128,6 @@ def overlap_pct(low, high):
     return worst
 
 
-def kdac_band(low, high):
-    """Band that reaches the target nearest mid-code, and the code estimated for it."""
-    ranges = zip(low, high)
-    if len(low) != len(BANDS) or len(high) != len(BANDS) or not all(0 < l < h < math.inf for l, h in ranges):
-        raise SimulationError(f"band table is not {len(BANDS)} finite ranges, each low below high")
-    best = None
-    for b in BANDS:
-        if low[b] < F_TARGET < high[b]:
-            code = round(CODE_FULL * (F_TARGET - low[b]) / (high[b] - low[b]))
-            if best is None or abs(code - CODE_FULL / 2) < abs(best[1] - CODE_FULL / 2):
-                best = (b, code)
-    return best
-
-
 def main():
     setup = block_setup("Ring tuning bench")
     if temperature_end(setup):
@@ -167,24 +151,6 @@ def main():
     low = [results[(b, 0)]["f_mhz"] for b in BANDS]
     high = [results[(b, CODE_FULL)]["f_mhz"] for b in BANDS]
 
-    # Measure the DAC gain where the loop will sit
-    chosen = kdac_band(low, high)
-    kdac = None
-    if chosen is None:
-        say(f"no band reaches {F_TARGET:.0f} MHz inside its code range, kdac_khz not measured")
-    else:
-        band, code = chosen
-        lower = max(0, code - KDAC_STEP // 2)
-        upper = min(CODE_FULL, lower + KDAC_STEP)
-        say(f"DAC gain in band {band} between codes {lower} and {upper}")
-        try:
-            gain = simulate(setup, [(band, lower), (band, upper)])
-        except SimulationError as error:
-            say(str(error))
-            return 1
-        below, above = gain[(band, lower)], gain[(band, upper)]
-        kdac = 1e3 * (above["f_mhz"] - below["f_mhz"]) / (upper - lower)
-
     print(f"fmin_mhz = {min(low):.1f}")
     print(f"fmax_mhz = {max(high):.1f}")
     print(f"overlap_pct = {overlap_pct(low, high):.1f}")
@@ -194,12 +160,6 @@ def main():
         print(f"f_b{b}_hi_mhz = {high[b]:.1f}")
         for c in CODES[1:-1]:
             print(f"f_b{b}_w{c}_mhz = {results[(b, c)]['f_mhz']:.1f}")
-    if kdac is not None:
-        print(f"kdac_khz = {kdac:.1f}")
-        print(f"kdac_band = {band}")
-        print(f"f_kdac_mhz = {below['f_mhz']:.1f}")
-        print(f"power_kdac_mw = {below['power_mw']:.3f}")
-        print(f"vr_kdac_v = {below['vr_v']:.3f}")
     setup.report_minutes()
     return 0
 

@@ -1021,6 +1021,26 @@ The loop and inject benches ran last in CI
    took 40.1 minutes and 299.3 CPU-minutes, with the loop bench at 25.5,
    22.5 and 28.5 minutes.
 
+CI ran past its 120 minutes
+   The ``.ci/run`` of commit 1ef7821 did not finish within CI's 120
+   minutes. On this 8-core machine its clean-clone run was stopped after 40
+   minutes with the dcdl bench not yet done at any corner and the counter,
+   inject and logic benches not yet started; the dcdl bench at tt had run 24
+   of its 35 decks in that time, close to its 60-minute time-out. The dcdl
+   bench simulated both ends of all eight bands and searched every band that
+   reaches 800 or 600 MHz, though its rows read only the slowest line at
+   800 MHz, the fastest at 600 MHz and the slowest at each for the scans.
+   At one frequency VRD falls from band to band as the band's capacitance
+   falls (at 600 MHz 1.270, 1.242, 1.213 and 1.184 V in bands 0 to 3 at tt,
+   at 800 MHz 1.383 to 1.175 V in bands 2 to 7, in that run's first search
+   decks), so the bench now finds the highest and lowest band that reach a
+   target from a few band ends and searches only those. ``signoff sim`` of
+   the dcdl bench at the three corners then ran 10 to 11 decks before its
+   scans instead of 31 to 35 and gave the same tmin, tmax, fine step, fine
+   cover, seam and overlap figures. The tuning bench no longer measures a
+   DAC gain that no row reads, and every command bench's time-out is 100
+   minutes.
+
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on
    commit 8c17de8, schematic, at most 48 cycles), FCW 7 at tt locked from

@@ -83,47 +83,6 @@ def test_overlap_garbled(low, high):
         tuning.overlap_pct(low, high)
 
 
-# Band for the DAC gain
-
-def test_kdac_band_single_band():
-    low, high = bands({3: (700.0, 1100.0)})
-    assert tuning.kdac_band(low, high) == (3, 264)
-
-
-def test_kdac_band_none_reaches():
-    assert tuning.kdac_band(*bands({})) is None
-    assert tuning.kdac_band(*bands({4: (800.0, 1200.0)})) is None
-
-
-@pytest.mark.parametrize("near, far", [(2, 5), (5, 2)])
-def test_kdac_band_nearest_mid_code(near, far):
-    low, high = bands({near: (620.0, 1000.0), far: (780.0, 1180.0)})
-    assert tuning.kdac_band(low, high) == (near, 500)
-
-
-@pytest.mark.parametrize("above, below", [(1, 6), (6, 1)])
-def test_kdac_band_distance_either_side(above, below):
-    low, high = bands({above: (535.0, 935.0), below: (686.0, 1086.0)})
-    assert tuning.kdac_band(low, high) == (above, 699)
-
-
-@pytest.mark.parametrize("change", ["short", "long", "nan", "swapped", "empty"])
-def test_kdac_band_garbled(change):
-    low, high = bands({3: (700.0, 1100.0)})
-    if change == "short":
-        low, high = low[:-1], high[:-1]
-    elif change == "long":
-        low, high = low + [900.0], high + [1300.0]
-    elif change == "nan":
-        low[0] = math.nan
-    elif change == "swapped":
-        low, high = high, low
-    else:
-        high = []
-    with pytest.raises(tuning.SimulationError):
-        tuning.kdac_band(low, high)
-
-
 # Runs again for a slow ring
 
 class FakeSetup:
