@@ -134,9 +134,9 @@ specification. Each was worked through the first loop's design.
      - The DCDL range rows can pass although FCW 6 cannot be calibrated at
        the VRD that the band search gives.
      - high
-     - The dcdl bench reports the worst tmin over every band and code that
-       puts the ring at 800 MHz and the worst tmax over those at 600 MHz, and
-       the fine step at the same settings.
+     - The dcdl bench reports the worst tmin of the bands that put the ring
+       at 800 MHz (the highest, where VRD is lowest) and the worst tmax of
+       those at 600 MHz (the lowest), and the fine step at the lowest VRD.
      - rows ``dcdl_low``, ``dcdl_high``, ``dcdl_step``, ``dcdl_gapless``.
    * - C4
      - The sequencer raises the no-band flag when DSAR ends at M = 31 in band
