@@ -1039,7 +1039,19 @@ CI ran past its 120 minutes
    scans instead of 31 to 35 and gave the same tmin, tmax, fine step, fine
    cover, seam and overlap figures. The tuning bench no longer measures a
    DAC gain that no row reads, and every command bench's time-out is 100
-   minutes.
+   minutes. The clean-clone ``.ci/run`` of commit 67a4c73 still took 121.2
+   minutes and 883.2 CPU-minutes, where commit 5cdae65's had taken 40.1
+   and 299.3 on 22 December with about the same benches, so the machine's
+   throughput fell to about a third. The inject bench decides the run's
+   end: signoff starts it only when the benches that the specification's
+   rows name first (tuning, loop, dcdl, bbpd, counter, bias, logic) free
+   their slots, 51 to 60 minutes in, and it then takes about an hour, most
+   of it in three decks a FCW of 310 to 470 ns of the injected ring run one
+   after another. The same run also failed on the pending row of
+   ``ring_start``, because the ring now starts from its operating point at
+   tt too (10, 9, 8 and 8 edges in its first four cycles); the row is taken
+   off. The loop's two-run form and a shorter inject bench are open
+   (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on

@@ -1353,15 +1353,15 @@ First loop and the plan's repairs (F1 to F15)
    * - F4
      - The ring's start from its DC operating point is shown at every
        corner.
-     - Row ``ring_start``: latched at tt, running at ss_hot and ff_cold (``.ci/run`` of commit 833f379); pending, and carried by issue "COUNT and INJ ports, standby, ring start, crossings".
+     - Row ``ring_start``: running at tt, ss_hot and ff_cold (``.ci/run`` of commit 67a4c73), met, with no start cell, so which corner starts still follows the DC solution.
    * - F5
      - Switched groups are one device with a multiplier, KLU in transients,
        and the loop bench prints its minutes.
-     - The README's run times: the loop bench took 25.5, 22.5 and 28.5
-       minutes at tt, ss_hot and ff_cold, bench ``loop_fcw6`` 18.8, and
-       ``.ci/run`` 40.1 minutes and 299.3 CPU-minutes (``.ci/run`` of commit
-       5cdae65, schematic), against 30 and 45; ``ci_two_cores`` in ``signoff/pending``
-       for a 2-core machine.
+     - The README's run times: the loop bench took 69.5, 57.7 and 77.0
+       minutes at tt, ss_hot and ff_cold, bench ``loop_fcw6`` 57.8, and
+       ``.ci/run`` 121.2 minutes and 883.2 CPU-minutes (``.ci/run`` of commit
+       67a4c73, schematic), against 30 and 45; ``ci_two_cores`` in
+       ``signoff/pending``.
    * - F6
      - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.
      - Row ``ring_fmax``: 993.4 MHz at ss, -40 C and 1007.7 MHz at 125 C (``.ci/run`` of commit 833f379); pending at -40 C with three recorded attempts.

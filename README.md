@@ -43,15 +43,15 @@ schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
 Every row below comes from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 5cdae65 (22 December 2026), on the
+`.ci/run` made on a clean clone of commit 67a4c73 (23 December 2026), on the
 schematic (transistors with estimated wire loads and junction areas). It
-exited 0 with SIGNOFF OPEN (27 of 50 specification items met) in 40.1
-minutes and 299.3 CPU-minutes on 8 cores; the loop bench took 25.5, 22.5
-and 28.5 minutes at tt, ss_hot and ff_cold and bench `loop_fcw6` 18.8,
-each with its searches. On a 2-core machine those CPU-minutes would take
-about 150 minutes, over CI's 120 (`ci_two_cores` in signoff/pending). The
-clean-clone `.ci/run` of commit e0156a6, which added only notes and pending
-reasons, gave the same figures in 40.8 minutes and 307.2 CPU-minutes.
+took 121.2 minutes and 883.2 CPU-minutes on 8 cores, over CI's 120 minutes
+(`ci_two_cores` in signoff/pending), and signoff failed on one item only:
+`ring_start`, which now passes at every corner, was still a pending row,
+since taken off. Every other failing item is on signoff/pending. The loop
+bench took 69.5, 57.7 and 77.0 minutes at tt, ss_hot and ff_cold, bench
+`loop_fcw6` 57.8 and the inject bench 67.0, 68.5 and 59.0, the inject
+benches starting 51 to 60 minutes into the run.
 Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
 −40 C); the tuning bench also runs each corner's process and supply at −40
 and 125 C, and `range_high` gives the lower of the two.
@@ -62,17 +62,17 @@ and 125 C, and `range_high` gives the lower of the two.
 | range_high, highest frequency at −40 and 125 C (MHz) | ≥ 800 | 1184.8 | 993.4 | 1397.5 | tuning |
 | band_overlap (%) | ≥ 10 | 77.8 | 75.0 | 81.5 | tuning |
 | band_span | ≥ 1.4 | 1.595 | 1.408 | 1.766 | tuning |
-| dcdl_low, tmin (ps) | ≤ 1200 | 948.0 | 1059.9 | 869.5 | dcdl |
-| dcdl_high, tmax (ps) | ≥ 1720 | 3272.3 | 3073.4 | 3438.8 | dcdl |
-| dcdl_step, fine step (ps) | ≤ 8 | 6.15 | 4.80 | 6.04 | dcdl |
-| dcdl_gapless, fine cover | ≥ 1 | 1.120 | 0.850 (unmet) | 1.141 | dcdl |
+| dcdl_low, tmin (ps) | ≤ 1200 | 1082.5 | 1103.1 | 1023.6 | dcdl |
+| dcdl_high, tmax (ps) | ≥ 1720 | 3146.2 | 2988.3 | 3318.0 | dcdl |
+| dcdl_step, fine step (ps) | ≤ 8 | 7.08 | 4.70 | 6.58 | dcdl |
+| dcdl_gapless, fine cover | ≥ 1 | 1.130 | 1.072 | 1.142 | dcdl |
 | bbpd_resolve (ns) | ≤ 0.4 | 0.318 | 0.384 | 0.245 | bbpd |
 | counter_speed | ≥ 1 | 1.323 | 1.246 | 1.467 | counter |
-| bias_start (ns) | ≤ 1000 | 426.4 | 335.9 | 410.1 | bias |
+| bias_start (ns) | ≤ 1000 | 437.97 | 670.02 | 111.78 | bias |
 | lock_typical, locked at tt (1 = locked) | ≥ 1 | 1 | | | loop |
-| lock, locked (1 = locked) | ≥ 1 | 1 | 0 (unmet) | 1 | loop |
-| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 6.56 | 10.11 | 13.90 | loop |
-| power_analog (mW) | ≤ 11 | 7.49 | | | loop |
+| lock, locked (1 = locked) | ≥ 1 | 1 | 1 | 1 | loop |
+| t1_t0, worst \|T1 − T0\| over the last 8 cycles (ps) | ≤ 15 | 7.20 | 14.41 | 8.39 | loop |
+| power_analog (mW) | ≤ 11 | 7.50 | | | loop |
 
 The project's own rows:
 
@@ -84,48 +84,42 @@ The project's own rows:
 | dac_monotonic, smallest step (LSB) | ≥ 0.5 | 0.911 | 0.742 | 0.953 | dac |
 | dac_seam, seam error (LSB) | ≤ 0.5 | 0.089 | 0.258 | 0.047 | dac |
 | inject_settle, cycles to settle (5 = not within the case) | ≤ 2 | 5 (unmet) | 5 (unmet) | 5 (unmet) | inject |
-| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.710 | 0.864 | 0.806 | inject |
-| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.189 | 0.372 | 0.138 | inject |
+| inject_pattern, F_REF component (ps) | ≤ 1.25 | 0.708 | 0.863 | 0.788 | inject |
+| inject_vr_kick, VR kick (mV) | ≤ 2 | 0.190 | 0.370 | 0.137 | inject |
 | inject_sel_open, SEL lead (ps) | ≥ 150 | 246.6 | 312.0 | 195.7 | inject |
 | inject_sel_close, SEL close (ps) | ≥ 150 | 378.5 | 460.6 | 309.2 | inject |
 | inject_sel_next, SEL closed before the next ring transition at 840 MHz (ps) | ≥ 150 | 161.7 | 86.6 (unmet) | 224.7 | inject |
 | inject_pair_skew (ps) | ≤ 10 | 4.46 | 2.94 | 3.70 | inject |
-| ring_start, start from the operating point | ≥ 1 | 0 (unmet) | 1 | 1 | inject |
-| ring_fmax, highest frequency at −40 and 125 C (MHz) | ≥ 1000 | | 993.4 (unmet), 1007.7 | | tuning |
+| ring_start, start from the operating point | ≥ 1 | 1 | 1 | 1 | inject |
+| ring_fmax, highest frequency at −40 and 125 C (MHz) | ≥ 1000 | | 993.4 (unmet), 1007.6 | | tuning |
 | seld_lead, SELD ahead of the injected edge at OUT0 (ps) | ≥ 100 | 167.4 | 207.9 | 141.0 | inject |
 | counter_strobe, strobe and capture failures | 0 | 0 | 0 | 0 | counter |
 | loop_edges, slots that compared the wrong edges | 0 | 0 | 0 | 0 | loop |
-| dcdl_pass_split, TRACK minus CAL pass at one code (ps) | ≤ 3 | 2.56 | 6.79 (unmet) | 1.97 | loop |
-| lock_fcw6, locked at FCW 6, tt (1 = locked) | ≥ 1 | 1 (4.30 ps) | | | loop_fcw6 |
-| dcdl_seam_jump, worst stride-1 seam landing (fine steps) | ≤ 2 | 0.96 | 8.92 (unmet) | 1.01 | dcdl |
-| dcdl_overlap, smallest overlap of neighbouring coarse codes (fine steps) | ≥ 3 | 5.51 | −10.17 (unmet) | 5.25 | dcdl |
+| dcdl_pass_split, TRACK minus CAL pass at one code (ps) | ≤ 3 | 1.96 | 0.83 | 4.27 (unmet) | loop |
+| lock_fcw6, locked at FCW 6, tt (1 = locked) | ≥ 1 | 1 (12.01 ps) | | | loop_fcw6 |
+| dcdl_seam_jump, worst stride-1 seam landing (fine steps) | ≤ 2 | 0.95 | 5.22 (unmet) | 0.97 | dcdl |
+| dcdl_overlap, smallest overlap of neighbouring coarse codes (fine steps) | ≥ 3 | 5.51 | −6.29 (unmet) | 5.28 | dcdl |
+| dcdl_edges, passes without a line edge at −40 and 125 C | 0 | 0 | 0 | 0 | dcdl |
+| noise_exits, exits from TRACK under the tuning noise, all three corners | 0 | 0 | | | logic |
+| noise_jitter, jitter under the tuning noise, worst corner (ps) | ≤ 8 | 2.19 | | | logic |
 
-Two repairs came after that run, and their figures come from `signoff sim`
-of single benches (schematic), not yet from `.ci/run`. The DCDL's coarse tap
-select is now a one-hot two-level transmission-gate tree, which gives an
-output edge on every pass at ss, 1.71 V, −40 C (row `dcdl_edges`, run in the
-dcdl bench's temperature ends and by `make crossings`). On commit eba59f5 the
-dcdl bench read tmin 1082.5, 1103.1 and 1023.6 ps, tmax 3146, 2988 and
-3318 ps, a largest fine step of 7.08, 4.70 and 6.57 ps, a fine cover of
-1.130, 1.072 and 1.142 (`dcdl_gapless` now met), a seam jump of 0.93, 5.22
-and 0.97 fine steps and an overlap of 5.51, −6.29 and 5.28 fine steps at tt,
-ss_hot and ff_cold. The DAC's units now take their gates from the bias
-through `bias_filter`, about 1 Mohm of high-sheet poly against their 17 pF,
-shorted while INJ is low and with a half-size dummy that takes up the
-bypass's charge when it opens. The tuning current's noise is then 0.66, 0.73
-and 0.67 LSB rms from 10 kHz (`make tuning-noise`, table
+The DCDL's coarse tap select is a one-hot two-level transmission-gate tree,
+which gives an output edge on every pass at ss, 1.71 V, −40 C (row
+`dcdl_edges`, run in the dcdl bench's temperature ends and by
+`make crossings`). The DAC's units take their gates from the bias through
+`bias_filter`, about 1 Mohm of high-sheet poly against their 17 pF, shorted
+while INJ is low and with a half-size dummy that takes up the bypass's
+charge when it opens. The tuning current's noise is then 0.66, 0.73 and 0.67
+LSB rms from 10 kHz (`make tuning-noise`, table
 `tests/cases/tuning_noise.txt`), and the logic bench's noise runs (the logic
-in lock under that noise for 2^22 cycles a corner, on commit c25fad9) leave
-TRACK 0 times (row `noise_exits`) with 1.51, 0.97 and 2.19 ps of jitter
-(row `noise_jitter`). On commit 3a244d9 the transistor loop locked at tt,
-ss_hot and ff_cold with 7.20, 14.41 and 8.39 ps over its last cycles, and at
-FCW 6, tt with 12.01 ps; `dcdl_pass_split` read 1.96, 0.83 and 4.27 ps and
-`bias_start` 437.97, 670.02 and 111.78 ns.
+in lock under that noise for 2^22 cycles a corner) leave TRACK 0 times with
+1.52, 0.97 and 2.19 ps of jitter at tt, ss_hot and ff_cold (rows
+`noise_exits` and `noise_jitter`, which judge all three corners in one run).
 
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
 header's mirror is three times its first width at 5 times its diode. Band 7
-at full code then reaches 993.4 MHz at ss, −40 C and 1007.7 MHz at 125 C. One
+at full code then reaches 993.4 MHz at ss, −40 C and 1007.6 MHz at 125 C. One
 ring stage is drawn in Magic (`layout/ring.tcl`, `make layout-factor` on
 commit 783b86d, extracted layout against schematic): its extracted wiring
 slows the stage to 0.869 of the schematic in band 7 at −40 C and 0.891 at
@@ -136,12 +130,12 @@ clears from its third inverter, so a pulse has left the line before the codes
 change, and its half coarse step is 26 fine units (design notes).
 
 The injection holds at every corner, with eight ring edges in every
-reference cycle and the injected edge 748, 859 and 663 ps after REF in the
+reference cycle and the injected edge 755, 871 and 667 ps after REF in the
 loop runs. Under injection the current-fed VR settles where the ring's
 charge for eight periods meets the header's charge for a reference cycle, so
 one DAC LSB moves T1 − T0 by 10.17, 5.06 and 13.50 ps at tt, ss_hot and
-ff_cold (open-loop runs of the whole top in the loop bench, `signoff sim` on
-commit 3a244d9), several times
+ff_cold (open-loop runs of the whole top in the loop bench, in the 67a4c73
+run), several times
 the static budget. The logic therefore dithers the DAC with the FTL
 integrator's fraction at every REF falling edge, so VR's 16 pF averages it
 to 1/8 LSB, and steps with a gear: half an LSB a decision after a start,
@@ -153,20 +147,18 @@ The extractor now alternates the CAL and TRACK slots itself and captures the
 BBPD's decision on a strobe at ring edge floor(FCW/2) + 1 after the clear,
 and the logic reads the capture at its next REF falling edge, so the CAL
 decision is taken 3.7 to 3.8 ns after it is valid at every corner (loop
-bench in the 5cdae65 run, schematic). A DCDL seam crossing searches DF again at the new coarse code instead
-of re-entering at mid-code. In the 5cdae65 run the transistor loop locked at
-tt (from cycle 26, 6.56 ps) and ff_cold (from cycle 32, 13.90 ps), with CAL
-taking ring edges 1 and 2 and TRACK edge 7 and the injected edge in every
-held slot. At ss_hot T1 − T0 held at +9 to +12 ps from 250 ns, but the DCDL
-was still searching across a gap between two coarse codes at the end of the
-run, because the fine range covers only 0.850 of that coarse step there
-(signoff/pending). The dcdl bench finds that gap where FCW 8 needs the line:
-at its 800 MHz point with the lowest VRD, D(3, 31) ends 10.17 fine steps
-short of D(4, 0), so a borrow lands 8.92 fine steps from the delay asked
-for (rows `dcdl_overlap` and `dcdl_seam_jump`), against 1.01 or less at tt
-and ff_cold. VRD still moves 17 to 29 mV between the CAL and TRACK
-passes, and the TRACK pass reads 2.56, 6.79 and 1.97 ps shorter than the CAL
-pass at one code.
+bench in the 67a4c73 run, schematic). A DCDL seam crossing searches DF again
+at the new coarse code instead of re-entering at mid-code. In the 67a4c73 run
+the transistor loop locked at tt (from cycle 28, 7.20 ps), ss_hot (from
+cycle 35, 14.41 ps) and ff_cold (from cycle 29, 8.39 ps), with CAL taking
+ring edges 1 and 2 and TRACK edge 7 and the injected edge in every held
+slot, and at FCW 6, tt (from cycle 25, 12.01 ps). The dcdl bench still finds
+a gap where FCW 8 needs the line at ss_hot: at its 800 MHz point with the
+lowest VRD, D(1, 31) ends short of D(2, 0), so a borrow lands 5.22 fine
+steps from the delay asked for (rows `dcdl_overlap` and `dcdl_seam_jump`),
+against 0.97 or less at tt and ff_cold. VRD still moves 16 to 37 mV between
+the CAL and TRACK passes in the inject bench, and the TRACK pass reads 1.96,
+0.83 and 4.27 ps away from the CAL pass at one code in the loop.
 
 In the same run the inject bench (REF, `selpulse` and the whole ring with
 the loop open, schematic) shows the select window open and closed with margins of at least 196 and
@@ -174,8 +166,8 @@ the loop open, schematic) shows the select window open and closed with margins o
 period pattern of at most 0.86 ps, and complementary pairs within 4.5 ps
 from the balanced splitters. SELD, now made inside the ring block, leads the
 injected edge at OUT0 by at least 141 ps. SEL closes only 86.6 ps before the
-ring's next transition at ss_hot, FCW 6, referred to 840 MHz; the ring does
-not start by itself from its operating point at tt, and after a 150 ps phase
+ring's next transition at ss_hot, FCW 6, referred to 840 MHz. The ring
+starts by itself from its operating point at every corner, and after a 150 ps phase
 step or a 1 % period step T1 − T0 takes more than four cycles to return
 within 2 ps, although the injected edge settles in one or two.
 
@@ -190,7 +182,7 @@ time-domain run of its FTL under the tuning noise, an FTL bandwidth of
 6.09 MHz, a K ratio of 2.101 (unmet) and a relock of 24 cycles (unmet); at
 ss_hot and ff_cold it has not been run with the bias filter, so it is not
 yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (31 of 31 cases pass in the 5cdae65 run). Phase spacing fails on the ring and
+Verilator logic bench (31 of 31 cases pass in the 67a4c73 run). Phase spacing fails on the ring and
 phase buffers as built under fixed-seed mismatch at ss_hot, and without
 mismatch the extractor's clock input on OUT0 already takes most of its
 12 ps. The logic's flow rows and standby on transistors are not built yet.
@@ -222,9 +214,8 @@ make loop      # run the transistor loop at tt (signoff sim)
 make test      # measurement and logic tests
 ```
 
-The loop bench took 25.5 and 27.5 minutes at tt inside the clean-clone
-`.ci/run` of commits 5cdae65 and e0156a6, side by side with the other
-benches. `make logic` runs the logic bench in Verilator on its own.
+The loop bench took 69.5 minutes at tt inside the clean-clone `.ci/run` of
+commit 67a4c73, side by side with the other benches. `make logic` runs the logic bench in Verilator on its own.
 
 `bash .ci/run` builds everything from source, runs the tests, runs
 `signoff run` on each configuration in `signoff/` and prints
