@@ -74,11 +74,15 @@ WAVES = ["v(p0)", "v(p4)", "v(ref)", "v(vr)", "v(vrr)", "v(vrd)", "v(sel)", "v(s
 
 
 class Slots:
-    """At most BOTLOCK_JOBS ngspice runs at once across the bench's threads."""
+    """At most twice BOTLOCK_JOBS ngspice runs at once across the bench's threads.
+
+    The bench starts late in CI and ends it, so both FCWs run their settled
+    decks side by side instead of taking turns.
+    """
 
     def __init__(self, setup):
         self.setup = setup
-        self.gate = threading.Semaphore(int(os.environ.get("BOTLOCK_JOBS", "2")))
+        self.gate = threading.Semaphore(2 * int(os.environ.get("BOTLOCK_JOBS", "2")))
 
     def run(self, name, body):
         with self.gate:

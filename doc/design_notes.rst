@@ -1008,7 +1008,7 @@ The loop and inject benches ran last in CI
    minutes in and bench
    ``loop_fcw6`` 25 minutes in, and ran to the end. The tuning bench now
    runs only band 7 at full code in those runs (1184.8 MHz at tt, -40 C,
-   as in the whole sweep), the shorter command benches run at nice 10, and
+   as in the whole sweep), the shorter command benches went to nice 10, and
    the project's rows name ``loop_fcw6`` and ``inject`` first. In the
    ``.ci/run`` of commit 227d024 the loop bench's searches took 7.6 to 8.0
    minutes against 14.5, and the bench 24.0 to 29.9 minutes, but the run
@@ -1050,8 +1050,13 @@ CI ran past its 120 minutes
    after another. The same run also failed on the pending row of
    ``ring_start``, because the ring now starts from its operating point at
    tt too (10, 9, 8 and 8 edges in its first four cycles); the row is taken
-   off. The loop's two-run form and a shorter inject bench are open
-   (``ci_two_cores``).
+   off. The tuning, dcdl and counter benches now run at normal priority, so
+   that they free their slots sooner, and the inject bench runs both FCWs'
+   settled decks at once. Neither change moves a figure (``signoff sim`` of
+   the inject bench at tt printed every figure of the 67a4c73 run, in 34.3
+   minutes on an otherwise idle machine), and no whole ``.ci/run`` has been
+   made with them yet. The loop's two-run form and a
+   shorter inject bench are open (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on
