@@ -105,16 +105,17 @@ The project's own rows:
 
 The DCDL's coarse tap select is a one-hot two-level transmission-gate tree,
 which gives an output edge on every pass at ss, 1.71 V, −40 C (row
-`dcdl_edges`, run in the dcdl bench's temperature ends and by
-`make crossings`). The DAC's units take their gates from the bias through
+`dcdl_edges` in the dcdl bench's temperature ends of the 67a4c73 run, and
+`make crossings` on commit c54fc71, both schematic). The DAC's units take their gates from the bias through
 `bias_filter`, about 1 Mohm of high-sheet poly against their 17 pF, shorted
 while INJ is low and with a half-size dummy that takes up the bypass's
 charge when it opens. The tuning current's noise is then 0.66, 0.73 and 0.67
-LSB rms from 10 kHz (`make tuning-noise`, table
-`tests/cases/tuning_noise.txt`), and the logic bench's noise runs (the logic
-in lock under that noise for 2^22 cycles a corner) leave TRACK 0 times with
-1.52, 0.97 and 2.19 ps of jitter at tt, ss_hot and ff_cold (rows
-`noise_exits` and `noise_jitter`, which judge all three corners in one run).
+LSB rms from 10 kHz (`make tuning-noise` on commit 3a244d9, `.noise` of the
+schematic, table `tests/cases/tuning_noise.txt`), and the logic bench's noise
+runs (the logic in lock under that noise for 2^22 cycles a corner) leave TRACK
+0 times with 1.52, 0.97 and 2.19 ps of jitter at tt, ss_hot and ff_cold (rows
+`noise_exits` and `noise_jitter`, which judge all three corners in one run,
+in the 67a4c73 run).
 
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
