@@ -447,7 +447,12 @@ def interpolate(a, b, share):
 
 
 def lock_search(slots, probe, fcw):
-    """Codes for the FCW, its start cases, and the settled ring at T1 = T0."""
+    """Codes for the FCW, its start cases, and the settled ring at T1 = T0.
+
+    Every injected deck runs the whole start schedule: its settled window
+    comes before the first step, so the settled figures do not depend on the
+    cases after it, and the cases are read from the deck nearest T1 = T0.
+    """
     setup = slots.setup
     band, word, slope = find_codes(probe, fcw / T_REF)
     say(f"FCW {fcw}: band {band}, free-running word {word}, {slope / 1e3:.0f} kHz/LSB")
@@ -455,13 +460,12 @@ def lock_search(slots, probe, fcw):
     # settled ring at the free-running word and at a second word, for T1 = T0
     schedule, cases = start_schedule()
     stop = schedule[-1] + 3e-9
-    settled_stop = SETTLED + SETTLED_CYCLES * T_REF + 3e-9
-    settled_edges = [n * T_REF for n in range(int(settled_stop / T_REF) + 1)]
     other = word + LOCK_PROBE
     with ThreadPoolExecutor(max_workers=2) as pool:
-        waves = [pool.submit(run_injected, slots, band, w, fcw, settled_edges, settled_stop, f"fcw{fcw}_w{w}")
-                 for w in (word, other)]
-        here, there = (settled(wave.result(), setup.vdd, fcw) for wave in waves)
+        jobs = [pool.submit(run_injected, slots, band, w, fcw, schedule, stop, f"fcw{fcw}_w{w}")
+                for w in (word, other)]
+        waves = {w: job.result() for w, job in zip((word, other), jobs)}
+    here, there = (settled(waves[w], setup.vdd, fcw) for w in (word, other))
     for w, point in ((word, here), (other, there)):
         say(f"FCW {fcw} word {w}: T1-T0 {point['t1t0'] * 1e12:+.1f} ps, "
             f"F_REF component {abs(point['component']) * 1e12:.2f} ps")
@@ -475,12 +479,13 @@ def lock_search(slots, probe, fcw):
 
     # Under injection the lock word can sit several LSB from the free-running one: run the
     # estimate and take it with the nearer of the first two words
+    points = {word: here, other: there}
     if not -0.5 <= share <= 1.5:
         estimate = int(round(word + share * (other - word)))
         if not 0 <= estimate <= FASTEST_WORD:
             raise SystemExit(f"inject: T1 = T0 lies outside the word range at FCW {fcw}")
-        third = settled(run_injected(slots, band, estimate, fcw, settled_edges, settled_stop,
-                                     f"fcw{fcw}_w{estimate}"), setup.vdd, fcw)
+        waves[estimate] = run_injected(slots, band, estimate, fcw, schedule, stop, f"fcw{fcw}_w{estimate}")
+        third = points[estimate] = settled(waves[estimate], setup.vdd, fcw)
         say(f"FCW {fcw} word {estimate}: T1-T0 {third['t1t0'] * 1e12:+.1f} ps, "
             f"F_REF component {abs(third['component']) * 1e12:.2f} ps")
         near, near_word = (there, other) if abs(here["t1t0"]) > abs(there["t1t0"]) else (here, word)
@@ -497,16 +502,16 @@ def lock_search(slots, probe, fcw):
     figures = {name: interpolate(lower[name], upper[name], share) for name in lower if name != "component"}
     figures["fref"] = abs(interpolate(lower["component"], upper["component"], share))
 
-    # Start cases from the word nearest T1 = T0: under injection it can sit several LSB from the
-    # free-running word, and a start case run there would begin with that error on top of its step
-    start_word = int(round(lock_word))
-    start = run_injected(slots, band, start_word, fcw, schedule, stop, f"fcw{fcw}_start")
-    before = settled(start, setup.vdd, fcw)
+    # Start cases from the simulated word nearest T1 = T0, since a case begins with
+    # that word's settled error on top of its step
+    start_word = min(points, key=lambda w: abs(points[w]["t1t0"]))
+    before = points[start_word]
     figures["t1t0_start"], figures["tau"] = before["t1t0"], before["tau"]
     say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps, "
         f"VR's time constant {figures['tau'] * 1e9:.1f} ns")
-    figures["cases"] = start_cases(start, setup.vdd, fcw, schedule, cases, figures["t1t0_start"])
+    figures["cases"] = start_cases(waves[start_word], setup.vdd, fcw, schedule, cases, figures["t1t0_start"])
     figures["band"], figures["word"], figures["lock_word"] = band, word, lock_word
+    figures["start_word"] = start_word
     return figures
 
 
@@ -563,6 +568,7 @@ def main():
         print(f"fcw{fcw}_word = {figures['word']}")
         print(f"fcw{fcw}_band = {figures['band']}")
         print(f"fcw{fcw}_lock_word = {figures['lock_word']:.2f}")
+        print(f"fcw{fcw}_start_word = {figures['start_word']}")
         print(f"fcw{fcw}_t1t0_ps = {figures['t1t0_start'] * 1e12:.2f}")
         print(f"fcw{fcw}_injection_ps = {figures['injection'] * 1e12:.1f}")
         print(f"fcw{fcw}_vr_tau_ns = {figures['tau'] * 1e9:.1f}")
