@@ -2,12 +2,14 @@
 """Botlock closed-loop bench"""
 
 import argparse
+import copy
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -655,24 +657,9 @@ def analyse(setup, fcw, window):
     return table, counts, power, codes, start, held, every
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
-    parser.add_argument("--fcw", type=int, default=8, choices=(6, 7, 8))
-    parser.add_argument("--cycles", type=int, default=MAX_CYCLES, help="most reference cycles of the loop run")
-    parser.add_argument("--held", type=int, default=HELD_STOP, help="held cycles that end the loop run")
-    parser.add_argument("--offset", type=int, default=-2, help="tuning-code error at the start, in LSB")
-    parser.add_argument("--codes", help="band,word to skip the free-running search (swap runs only)")
-    parser.add_argument("--model", action="store_true", help="run the model bench (bench model) and stop")
-    args = parser.parse_args()
-    started = time.time()
-    setup = Setup(args)
-    if args.model:
-        import model_bench
-        model_bench.main(setup)
-        return
-    fcw = args.fcw
+def close_loop(setup, args, fcw, started):
+    """Searches, the loop run and its checks at one FCW; the figures as printed lines."""
+    lines = []
     period = T_REF / fcw
 
     # find the codes near lock
@@ -717,31 +704,31 @@ def main():
         f"{'' if calibrated else ', still calibrating'}")
     locked = (lock is not None and bool(np.all(held == fcw)) and steady and calibrated and wrong == 0
               and slots_seen > 0)
-    print(f"locked = {1 if locked else 0}")
-    print(f"t1t0_ps = {measure.worst_abs(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    lines.append(f"locked = {1 if locked else 0}")
+    lines.append(f"t1t0_ps = {measure.worst_abs(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    lines.append(f"power_mw = {power * 1e3:.3f}")
     if np.isfinite(slope):
-        print(f"kdac_khz = {slope / 1e3:.1f}")
-    print(f"kinjected_ps = {k_injected * 1e12:.2f}")
+        lines.append(f"kdac_khz = {slope / 1e3:.1f}")
+    lines.append(f"kinjected_ps = {k_injected * 1e12:.2f}")
     if locked:
-        print(f"lock_cycles = {lock + 1}")
-    print(f"injection_ps = {np.mean(injected) * 1e12:.1f}")
-    print(f"injection_spread_ps = {np.ptp(injected) * 1e12:.2f}")
-    print(f"cycles = {int(round(end / T_REF))}")
-    print(f"held_cycles = {held_at_end}")
-    print(f"wrong_edges = {wrong if slots_seen else -1}")
+        lines.append(f"lock_cycles = {lock + 1}")
+    lines.append(f"injection_ps = {np.mean(injected) * 1e12:.1f}")
+    lines.append(f"injection_spread_ps = {np.ptp(injected) * 1e12:.2f}")
+    lines.append(f"cycles = {int(round(end / T_REF))}")
+    lines.append(f"held_cycles = {held_at_end}")
+    lines.append(f"wrong_edges = {wrong if slots_seen else -1}")
     if np.all(np.isnan(leads)):
         say("no SELD edge found before the injected edge at OUT0")
     else:
-        print(f"seld_lead_ps = {np.nanmin(leads) * 1e12:.1f}")
+        lines.append(f"seld_lead_ps = {np.nanmin(leads) * 1e12:.1f}")
 
     # DCDL split between the passes, at one code
     splits = pass_split(rows, codes)
     if splits.size:
         say(f"DCDL TRACK minus CAL pass over {splits.size} pairs at one code: "
             f"mean {np.mean(splits) * 1e12:+.2f} ps, worst {splits[np.argmax(np.abs(splits))] * 1e12:+.2f} ps")
-        print(f"dcdl_pass_split_ps = {np.max(np.abs(splits)) * 1e12:.2f}")
-        print(f"dcdl_pass_split_mean_ps = {np.mean(splits) * 1e12:+.2f}")
+        lines.append(f"dcdl_pass_split_ps = {np.max(np.abs(splits)) * 1e12:.2f}")
+        lines.append(f"dcdl_pass_split_mean_ps = {np.mean(splits) * 1e12:+.2f}")
     else:
         say("no CAL pass and TRACK pass next to it ran at the same DC and DF, so the split is not measured")
 
@@ -752,19 +739,69 @@ def main():
     if toggles == 0:
         say("Q never toggled after a CAL pass, so each decision counts as valid when the sense amplifier fired")
     if decision.size:
-        print(f"sample_after_decision_ns = {np.min(decision) * 1e9:.3f}")
+        lines.append(f"sample_after_decision_ns = {np.min(decision) * 1e9:.3f}")
     if edge.size:
-        print(f"edge_k_after_sample_ns = {np.min(edge) * 1e9:.3f}")
+        lines.append(f"edge_k_after_sample_ns = {np.min(edge) * 1e9:.3f}")
+    say(f"{seconds:.0f} s a reference cycle in the loop deck")
+    np.savetxt(setup.folder / "t1t0.txt", table, header="ref_s t1_minus_t0_s t0_s injection_s")
+    return lines
+
+
+def second_fcw(setup, fcw):
+    """The same set-up in a run folder of its own for a second FCW's loop."""
+    other = copy.copy(setup)
+    other.folder = setup.folder / f"fcw{fcw}"
+    other.folder.mkdir(parents=True, exist_ok=True)
+    other.keep_signoff_start_up()
+    return other
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--behavioural", default="", help="comma-separated blocks to run behavioural")
+    parser.add_argument("--fcw", type=int, default=8, choices=(6, 7, 8))
+    parser.add_argument("--fcw6-corners", default="",
+                        help="comma-separated corners at which the FCW 6 loop also runs, beside the first, "
+                             "its figures prefixed fcw6_")
+    parser.add_argument("--cycles", type=int, default=MAX_CYCLES, help="most reference cycles of the loop run")
+    parser.add_argument("--held", type=int, default=HELD_STOP, help="held cycles that end the loop run")
+    parser.add_argument("--offset", type=int, default=-2, help="tuning-code error at the start, in LSB")
+    parser.add_argument("--codes", help="band,word to skip the free-running search (swap runs only)")
+    parser.add_argument("--model", action="store_true", help="run the model bench (bench model) and stop")
+    args = parser.parse_args()
+    started = time.time()
+    setup = Setup(args)
+    if args.model:
+        import model_bench
+        model_bench.main(setup)
+        return
+    runs = {args.fcw: setup}
+    if setup.corner in [corner for corner in args.fcw6_corners.split(",") if corner]:
+        if args.fcw == 6 or args.codes:
+            raise SystemExit("loop: a second FCW 6 loop runs beside an FCW 7 or 8 loop that finds its own codes")
+        runs[6] = second_fcw(setup, 6)
+
+    # Each FCW's loop in a thread of its own, its messages marked with its FCW
+    def run(fcw):
+        if len(runs) > 1:
+            oscillator.tag(f"FCW {fcw}: ")
+        return close_loop(runs[fcw], args, fcw, started)
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        results = dict(zip(runs, pool.map(run, runs)))
+    for fcw, lines in results.items():
+        prefix = "" if fcw == args.fcw else f"fcw{fcw}_"
+        for line in lines:
+            print(prefix + line)
 
     minutes = (time.time() - started) / 60
     children = os.times()
     cpu = (children.children_user + children.children_system + children.user + children.system) / 60
-    say(f"{seconds:.0f} s a reference cycle in the loop deck")
     if minutes > BUDGET_MINUTES:
         say(f"the bench took more than {BUDGET_MINUTES:.0f} minutes; the two-run form is not built")
     print(f"minutes = {minutes:.1f}")
     print(f"cpu_minutes = {cpu:.1f}")
-    np.savetxt(setup.folder / "t1t0.txt", table, header="ref_s t1_minus_t0_s t0_s injection_s")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -84,8 +85,16 @@ CODE_PORTS = (["B0", "B1", "B2"] + [f"M{i}" for i in range(5)] + [f"L{i}" for i 
 BENCH = "oscillator"
 
 
+_thread = threading.local()
+
+
+def tag(label):
+    """Mark this thread's messages, for a bench that runs two cases side by side."""
+    _thread.label = label
+
+
 def say(message):
-    print(f"{BENCH}: {message}", file=sys.stderr, flush=True)
+    print(f"{BENCH}: {getattr(_thread, 'label', '')}{message}", file=sys.stderr, flush=True)
 
 
 def workers():
@@ -193,8 +202,14 @@ class Setup:
 
     def run_many(self, jobs):
         """Run several decks at once, one ngspice thread each."""
+        label = getattr(_thread, "label", "")
+
+        def run(job):
+            tag(label)
+            return self.run(*job)
+
         with ThreadPoolExecutor(max_workers=workers()) as pool:
-            return list(pool.map(lambda job: self.run(*job), jobs))
+            return list(pool.map(run, jobs))
 
     def run(self, name, body, timeout=None):
         """Write a deck, run ngspice in the run folder, return its output."""
