@@ -1054,9 +1054,31 @@ CI ran past its 120 minutes
    that they free their slots sooner, and the inject bench runs both FCWs'
    settled decks at once. Neither change moves a figure (``signoff sim`` of
    the inject bench at tt printed every figure of the 67a4c73 run, in 34.3
-   minutes on an otherwise idle machine), and no whole ``.ci/run`` has been
-   made with them yet. The loop's two-run form and a
-   shorter inject bench are open (``ci_two_cores``).
+   minutes on an otherwise idle machine); the ``.ci/run`` of commit 5e5a933
+   (next note) includes both.
+
+The CI of commit e7c496c ran past its 120 minutes again
+   The CI of the commits up to e7c496c did not finish within its 120
+   minutes. In the clean-clone ``.ci/run`` of commit 67a4c73 the two
+   benches that no specification row names, ``loop_fcw6`` and ``inject``,
+   started only once the other benches freed signoff's slots, 45 to 60
+   minutes in, and each then took about an hour: the FCW 6 loop as long as
+   the FCW 8 loop, and the inject bench three injected decks a FCW, the
+   start deck of 470 ns run only after the two settled decks of 313 ns at
+   the free-running word and eight LSB above it, although its first 313 ns
+   repeat them. Every settled deck now runs the whole REF schedule with the
+   start cases after its settled window, and the cases are read from the
+   simulated word nearest T1 = T0, so the bench runs two decks a FCW side by
+   side. ``signoff sim`` of the inject bench at tt (commit 17bd90f) printed
+   every row figure of the 67a4c73 run in 16.2 minutes, against 34.3 before
+   on the same idle machine. The FCW 6 loop now runs beside the FCW 8 loop
+   inside the loop bench at tt (``--fcw6-corners tt``), which signoff starts
+   first, and row ``lock_fcw6`` reads ``loop.fcw6_locked``. The clean-clone
+   ``.ci/run`` of commit 5e5a933 took 64.0 minutes and 450.2 CPU-minutes
+   with every figure of the 67a4c73 run; the loop bench at ff_cold ended
+   it at 62.2 minutes, and the inject benches ran from 23 to 61 minutes.
+   The run is still over the plan's 45 minutes and 280 CPU-minutes
+   (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on

@@ -1307,7 +1307,7 @@ the ring, and the logic reads the capture (port table above).
      - Row ``counter_strobe`` (counter bench, every corner, FCW 6 and 8,
        injected and free-running); logic bench (31 cases, the capture
        modelled one cycle later with TC); ``tests/rtl``; row ``lock_fcw6``
-       (bench ``loop_fcw6`` at tt). FCW 6 at ss_hot and ff_cold is not run
+       (the loop bench's FCW 6 run at tt). FCW 6 at ss_hot and ff_cold is not run
        (``fcw6_sample`` in ``signoff/pending``).
    * - F24
      - The strobe is a flop clocked by the ring's own CK, so its time moves
@@ -1353,15 +1353,15 @@ First loop and the plan's repairs (F1 to F15)
    * - F4
      - The ring's start from its DC operating point is shown at every
        corner.
-     - Row ``ring_start``: running at tt, ss_hot and ff_cold (``.ci/run`` of commit 67a4c73), met, with no start cell, so which corner starts still follows the DC solution.
+     - Row ``ring_start``: running at tt, ss_hot and ff_cold (``.ci/run`` of commits 67a4c73 and 5e5a933), met, with no start cell, so which corner starts still follows the DC solution.
    * - F5
      - Switched groups are one device with a multiplier, KLU in transients,
        and the loop bench prints its minutes.
-     - The README's run times: the loop bench took 69.5, 57.7 and 77.0
-       minutes at tt, ss_hot and ff_cold, bench ``loop_fcw6`` 57.8, and
-       ``.ci/run`` 121.2 minutes and 883.2 CPU-minutes (``.ci/run`` of commit
-       67a4c73, schematic), against 30 and 45; ``ci_two_cores`` in
-       ``signoff/pending``.
+     - The README's run times: the loop bench took 58.2 (with the FCW 6
+       loop beside the FCW 8 loop), 53.3 and 62.2 minutes at tt, ss_hot and
+       ff_cold, and ``.ci/run`` 64.0 minutes and 450.2 CPU-minutes
+       (``.ci/run`` of commit 5e5a933, schematic), against 30 and 45;
+       ``ci_two_cores`` in ``signoff/pending``.
    * - F6
      - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.
      - Row ``ring_fmax``: 993.4 MHz at ss, -40 C and 1007.7 MHz at 125 C (``.ci/run`` of commit 833f379); pending at -40 C with three recorded attempts.
