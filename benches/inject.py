@@ -449,9 +449,12 @@ def interpolate(a, b, share):
 def lock_search(slots, probe, fcw):
     """Codes for the FCW, its start cases, and the settled ring at T1 = T0.
 
-    Every injected deck runs the whole start schedule: its settled window
-    comes before the first step, so the settled figures do not depend on the
-    cases after it, and the cases are read from the deck nearest T1 = T0.
+    The deck at the free-running word and the deck at an estimated lock
+    word run the whole start schedule: the settled window comes before the
+    first step, so the settled figures do not depend on the cases after it.
+    The deck at the second word, which only gives the gain, stops after the
+    settled window. The cases are read from the simulated word nearest
+    T1 = T0, which is run again with them if it was the second word.
     """
     setup = slots.setup
     band, word, slope = find_codes(probe, fcw / T_REF)
@@ -460,11 +463,14 @@ def lock_search(slots, probe, fcw):
     # settled ring at the free-running word and at a second word, for T1 = T0
     schedule, cases = start_schedule()
     stop = schedule[-1] + 3e-9
+    settled_stop = SETTLED + SETTLED_CYCLES * T_REF + 3e-9
+    settled_edges = [n * T_REF for n in range(int(settled_stop / T_REF) + 1)]
     other = word + LOCK_PROBE
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_injected, slots, band, w, fcw, schedule, stop, f"fcw{fcw}_w{w}")
-                for w in (word, other)]
+        jobs = [pool.submit(run_injected, slots, band, word, fcw, schedule, stop, f"fcw{fcw}_w{word}"),
+                pool.submit(run_injected, slots, band, other, fcw, settled_edges, settled_stop, f"fcw{fcw}_w{other}")]
         waves = {w: job.result() for w, job in zip((word, other), jobs)}
+    with_cases = {word}
     here, there = (settled(waves[w], setup.vdd, fcw) for w in (word, other))
     for w, point in ((word, here), (other, there)):
         say(f"FCW {fcw} word {w}: T1-T0 {point['t1t0'] * 1e12:+.1f} ps, "
@@ -485,6 +491,7 @@ def lock_search(slots, probe, fcw):
         if not 0 <= estimate <= FASTEST_WORD:
             raise SystemExit(f"inject: T1 = T0 lies outside the word range at FCW {fcw}")
         waves[estimate] = run_injected(slots, band, estimate, fcw, schedule, stop, f"fcw{fcw}_w{estimate}")
+        with_cases.add(estimate)
         third = points[estimate] = settled(waves[estimate], setup.vdd, fcw)
         say(f"FCW {fcw} word {estimate}: T1-T0 {third['t1t0'] * 1e12:+.1f} ps, "
             f"F_REF component {abs(third['component']) * 1e12:.2f} ps")
@@ -505,6 +512,8 @@ def lock_search(slots, probe, fcw):
     # Start cases from the simulated word nearest T1 = T0, since a case begins with
     # that word's settled error on top of its step
     start_word = min(points, key=lambda w: abs(points[w]["t1t0"]))
+    if start_word not in with_cases:
+        waves[start_word] = run_injected(slots, band, start_word, fcw, schedule, stop, f"fcw{fcw}_w{start_word}_cases")
     before = points[start_word]
     figures["t1t0_start"], figures["tau"] = before["t1t0"], before["tau"]
     say(f"FCW {fcw}: start cases at word {start_word}, T1-T0 {figures['t1t0_start'] * 1e12:+.1f} ps before the steps, "

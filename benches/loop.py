@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -117,10 +118,37 @@ def search_parallel(probe, target):
     return band, word, slope
 
 
+# Free-running frequencies already simulated in this run, shared by the FCW 8 and FCW 6 loops
+PROBED = {}
+PROBED_LOCK = threading.Lock()
+
+
+def shared_free_running(setup, settings, name):
+    """Free-running frequency at each (band, word), each setting simulated once in the bench."""
+    owned, entries = [], []
+    with PROBED_LOCK:
+        for setting in settings:
+            if setting not in PROBED:
+                PROBED[setting] = [threading.Event(), None]
+                owned.append(setting)
+            entries.append(PROBED[setting])
+    if owned:
+        try:
+            for setting, (frequency, _) in zip(owned, oscillator.free_running(setup, owned, name)):
+                PROBED[setting][1] = frequency
+        finally:
+            for setting in owned:
+                PROBED[setting][0].set()
+    for setting, (done, _) in zip(settings, entries):
+        done.wait()
+        if PROBED[setting][1] is None:
+            raise SystemExit(f"loop: the probe of band {setting[0]} word {setting[1]} failed")
+    return [PROBED[setting][1] for setting in settings]
+
+
 def find_codes(setup, target):
     """Band and free-running word of the oscillator, every round side by side."""
-    probe = lambda settings, name: [f for f, _ in oscillator.free_running(setup, settings, name)]
-    return search_parallel(probe, target)
+    return search_parallel(lambda settings, name: shared_free_running(setup, settings, name), target)
 
 
 def ladder(deck, cycles):
