@@ -1054,8 +1054,8 @@ CI ran past its 120 minutes
    that they free their slots sooner, and the inject bench runs both FCWs'
    settled decks at once. Neither change moves a figure (``signoff sim`` of
    the inject bench at tt printed every figure of the 67a4c73 run, in 34.3
-   minutes on an otherwise idle machine); the ``.ci/run`` of commit 5e5a933
-   (next note) includes both.
+   minutes on an otherwise idle machine); the ``.ci/run`` of commits 5e5a933
+   and 5adc8ea (next note) include both.
 
 The CI of commit e7c496c ran past its 120 minutes again
    The CI of the commits up to e7c496c did not finish within its 120
@@ -1077,8 +1077,17 @@ The CI of commit e7c496c ran past its 120 minutes again
    ``.ci/run`` of commit 5e5a933 took 64.0 minutes and 450.2 CPU-minutes
    with every figure of the 67a4c73 run; the loop bench at ff_cold ended
    it at 62.2 minutes, and the inject benches ran from 23 to 61 minutes.
-   The run is still over the plan's 45 minutes and 280 CPU-minutes
-   (``ci_two_cores``).
+   The two loops at tt now share their first three free-running probes,
+   and the inject bench's deck at the second word, which gives only the
+   gain, stops after its settled window. The clean-clone ``.ci/run`` of
+   commit 5adc8ea gave the same figures again in 65.2 minutes and 468.1
+   CPU-minutes. The two cuts (three probes of about a CPU-minute each at
+   tt, and 157 ns of injected deck a FCW) do not show in those totals,
+   which vary more than that from run to run: the loop deck took 46 to 63 s
+   a reference cycle in the middle of the 5adc8ea run, against 24 to 37 s
+   in ``signoff sim`` of the loop bench alone at the three corners on
+   commit e7c496c. Both runs are over the plan's 45 minutes and 280
+   CPU-minutes (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on
