@@ -1069,24 +1069,25 @@ The CI of commit e7c496c ran past its 120 minutes again
    repeat them. Every settled deck now runs the whole REF schedule with the
    start cases after its settled window, and the cases are read from the
    simulated word nearest T1 = T0, so the bench runs two decks a FCW side by
-   side. ``signoff sim`` of the inject bench at tt (commit 17bd90f) printed
-   every row figure of the 67a4c73 run in 16.2 minutes, against 34.3 before
-   on the same idle machine. The FCW 6 loop now runs beside the FCW 8 loop
+   side. ``signoff sim`` of the inject bench at tt (commit 17bd90f,
+   schematic) printed every row figure of the 67a4c73 run in 16.2 minutes
+   beside three loop benches, where the bench before the change had taken
+   34.3 minutes alone on an idle machine. The FCW 6 loop now runs beside the FCW 8 loop
    inside the loop bench at tt (``--fcw6-corners tt``), which signoff starts
    first, and row ``lock_fcw6`` reads ``loop.fcw6_locked``. The clean-clone
-   ``.ci/run`` of commit 5e5a933 took 64.0 minutes and 450.2 CPU-minutes
-   with every figure of the 67a4c73 run; the loop bench at ff_cold ended
+   ``.ci/run`` of commit 5e5a933 (schematic) took 64.0 minutes and 450.2
+   CPU-minutes with every figure of the 67a4c73 run; the loop bench at ff_cold ended
    it at 62.2 minutes, and the inject benches ran from 23 to 61 minutes.
    The two loops at tt now share their first three free-running probes,
    and the inject bench's deck at the second word, which gives only the
    gain, stops after its settled window. The clean-clone ``.ci/run`` of
-   commit 5adc8ea gave the same figures again in 65.2 minutes and 468.1
+   commit 5adc8ea (schematic) gave the same figures again in 65.2 minutes and 468.1
    CPU-minutes. The two cuts (three probes of about a CPU-minute each at
    tt, and 157 ns of injected deck a FCW) do not show in those totals,
    which vary more than that from run to run: the loop deck took 46 to 63 s
    a reference cycle in the middle of the 5adc8ea run, against 24 to 37 s
    in ``signoff sim`` of the loop bench alone at the three corners on
-   commit e7c496c. Both runs are over the plan's 45 minutes and 280
+   commit e7c496c (schematic). Both runs are over the plan's 45 minutes and 280
    CPU-minutes (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
