@@ -1054,8 +1054,8 @@ CI ran past its 120 minutes
    that they free their slots sooner, and the inject bench runs both FCWs'
    settled decks at once. Neither change moves a figure (``signoff sim`` of
    the inject bench at tt printed every figure of the 67a4c73 run, in 34.3
-   minutes on an otherwise idle machine); the ``.ci/run`` of commits 5e5a933
-   and 5adc8ea (next note) include both.
+   minutes on an otherwise idle machine); the ``.ci/run`` of commits 5e5a933,
+   5adc8ea and ace276e (next note) include both.
 
 The CI of commit e7c496c ran past its 120 minutes again
    The CI of the commits up to e7c496c did not finish within its 120
@@ -1087,8 +1087,10 @@ The CI of commit e7c496c ran past its 120 minutes again
    which vary more than that from run to run: the loop deck took 46 to 63 s
    a reference cycle in the middle of the 5adc8ea run, against 24 to 37 s
    in ``signoff sim`` of the loop bench alone at the three corners on
-   commit e7c496c (schematic). Both runs are over the plan's 45 minutes and 280
-   CPU-minutes (``ci_two_cores``).
+   commit e7c496c (schematic). The clean-clone ``.ci/run`` of commit
+   ace276e, which changed only documents after 5adc8ea, gave the same
+   figures in 60.3 minutes and 424.6 CPU-minutes. All three runs are over
+   the plan's 45 minutes and 280 CPU-minutes (``ci_two_cores``).
 
 FCW 6 at ss_hot and ff_cold and FCW 7 at tt missed or only just locked
    Run outside CI (``signoff sim`` of the loop bench at FCW 6 and 7 on

@@ -1353,14 +1353,14 @@ First loop and the plan's repairs (F1 to F15)
    * - F4
      - The ring's start from its DC operating point is shown at every
        corner.
-     - Row ``ring_start``: running at tt, ss_hot and ff_cold (``.ci/run`` of commits 67a4c73 and 5adc8ea), met, with no start cell, so which corner starts still follows the DC solution.
+     - Row ``ring_start``: running at tt, ss_hot and ff_cold (``.ci/run`` of commits 67a4c73 and ace276e), met, with no start cell, so which corner starts still follows the DC solution.
    * - F5
      - Switched groups are one device with a multiplier, KLU in transients,
        and the loop bench prints its minutes.
-     - The README's run times: the loop bench took 60.6 (with the FCW 6
-       loop beside the FCW 8 loop), 55.6 and 63.5 minutes at tt, ss_hot and
-       ff_cold, and ``.ci/run`` 65.2 minutes and 468.1 CPU-minutes
-       (``.ci/run`` of commit 5adc8ea, schematic), against 30 and 45;
+     - The README's run times: the loop bench took 54.7 (with the FCW 6
+       loop beside the FCW 8 loop), 50.6 and 58.6 minutes at tt, ss_hot and
+       ff_cold, and ``.ci/run`` 60.3 minutes and 424.6 CPU-minutes
+       (``.ci/run`` of commit ace276e, schematic), against 30 and 45;
        ``ci_two_cores`` in ``signoff/pending``.
    * - F6
      - The schematic reaches 1000 MHz at ss_hot before the ring is drawn.

@@ -43,14 +43,14 @@ schematic (transistors with estimated wire loads), an extracted layout or the
 phase-domain model. Nothing is drawn yet, so no figure comes from a layout.
 
 Every row below comes from the `signoff run signoff/botlock.toml` that
-`.ci/run` made on a clean clone of commit 5adc8ea (24 December 2026), on the
+`.ci/run` made on a clean clone of commit ace276e (24 December 2026), on the
 schematic (transistors with estimated wire loads and junction areas). It
-took 65.2 minutes and 468.1 CPU-minutes on 8 cores, within CI's 120 minutes
+took 60.3 minutes and 424.6 CPU-minutes on 8 cores, within CI's 120 minutes
 but over the plan's 45 minutes and 280 CPU-minutes (`ci_two_cores` in
 signoff/pending), and signoff ended OPEN: every failing item is on
-signoff/pending. The loop bench took 60.6, 55.6 and 63.5 minutes at tt
+signoff/pending. The loop bench took 54.7, 50.6 and 58.6 minutes at tt
 (with the FCW 6 loop beside the FCW 8 one), ss_hot and ff_cold, and the
-inject bench 30.0, 38.0 and 30.6 minutes, starting 24 to 26 minutes into
+inject bench 26.9, 32.9 and 27.5 minutes, starting 22 to 24 minutes into
 the run.
 Corners: tt (1.80 V, 27 C), ss_hot (1.71 V, 125 C), ff_cold (1.89 V,
 −40 C); the tuning bench also runs each corner's process and supply at −40
@@ -105,7 +105,7 @@ The project's own rows:
 
 The DCDL's coarse tap select is a one-hot two-level transmission-gate tree,
 which gives an output edge on every pass at ss, 1.71 V, −40 C (row
-`dcdl_edges` in the dcdl bench's temperature ends of the 5adc8ea run, and
+`dcdl_edges` in the dcdl bench's temperature ends of the ace276e run, and
 `make crossings` on commit c54fc71, both schematic). The DAC's units take their gates from the bias through
 `bias_filter`, about 1 Mohm of high-sheet poly against their 17 pF, shorted
 while INJ is low and with a half-size dummy that takes up the bypass's
@@ -115,7 +115,7 @@ schematic, table `tests/cases/tuning_noise.txt`), and the logic bench's noise
 runs (the logic in lock under that noise for 2^22 cycles a corner) leave TRACK
 0 times with 1.52, 0.97 and 2.19 ps of jitter at tt, ss_hot and ff_cold (rows
 `noise_exits` and `noise_jitter`, which judge all three corners in one run,
-in the 5adc8ea run).
+in the ace276e run).
 
 The ring's taps run from their own follower VRT, the bias resistor is n+
 diffusion, so the DAC's current no longer falls by a third when cold, and the
@@ -135,7 +135,7 @@ reference cycle and the injected edge 755, 871 and 667 ps after REF in the
 loop runs. Under injection the current-fed VR settles where the ring's
 charge for eight periods meets the header's charge for a reference cycle, so
 one DAC LSB moves T1 − T0 by 10.17, 5.06 and 13.50 ps at tt, ss_hot and
-ff_cold (open-loop runs of the whole top in the loop bench, in the 5adc8ea
+ff_cold (open-loop runs of the whole top in the loop bench, in the ace276e
 run), several times
 the static budget. The logic therefore dithers the DAC with the FTL
 integrator's fraction at every REF falling edge, so VR's 16 pF averages it
@@ -148,8 +148,8 @@ The extractor now alternates the CAL and TRACK slots itself and captures the
 BBPD's decision on a strobe at ring edge floor(FCW/2) + 1 after the clear,
 and the logic reads the capture at its next REF falling edge, so the CAL
 decision is taken 3.7 to 3.8 ns after it is valid at every corner (loop
-bench in the 5adc8ea run, schematic). A DCDL seam crossing searches DF again
-at the new coarse code instead of re-entering at mid-code. In the 5adc8ea run
+bench in the ace276e run, schematic). A DCDL seam crossing searches DF again
+at the new coarse code instead of re-entering at mid-code. In the ace276e run
 the transistor loop locked at tt (from cycle 28, 7.20 ps), ss_hot (from
 cycle 35, 14.41 ps) and ff_cold (from cycle 29, 8.39 ps), with CAL taking
 ring edges 1 and 2 and TRACK edge 7 and the injected edge in every held
@@ -184,7 +184,7 @@ time-domain run of its FTL under the tuning noise, an FTL bandwidth of
 6.09 MHz, a K ratio of 2.101 (unmet) and a relock of 24 cycles (unmet); at
 ss_hot and ff_cold it has not been run with the bias filter, so it is not
 yet in sign-off. The logic's sequencer runs in the
-Verilator logic bench (31 of 31 cases pass in the 5adc8ea run). Phase spacing fails on the ring and
+Verilator logic bench (31 of 31 cases pass in the ace276e run). Phase spacing fails on the ring and
 phase buffers as built under fixed-seed mismatch at ss_hot, and without
 mismatch the extractor's clock input on OUT0 already takes most of its
 12 ps. The logic's flow rows and standby on transistors are not built yet.
@@ -217,7 +217,7 @@ make test      # measurement and logic tests
 ```
 
 The loop bench, which at tt closes the FCW 8 and FCW 6 loops side by side,
-took 60.6 minutes at tt inside the clean-clone `.ci/run` of commit 5adc8ea,
+took 54.7 minutes at tt inside the clean-clone `.ci/run` of commit ace276e,
 beside the other benches. `make logic` runs the logic bench in Verilator on its own.
 
 `bash .ci/run` builds everything from source, runs the tests, runs
